@@ -1,0 +1,91 @@
+namespace eval ngspice {}
+
+# run folder setup
+proc ngspice::spiceinit {dir osdi_dir} {
+    set lines {"set num_threads=1" "set numdgt=10"}
+    set osdi [lsort [glob -nocomplain -directory $osdi_dir *.osdi]]
+    if {[llength $osdi] == 0} {
+        error "no osdi models in $osdi_dir"
+    }
+    foreach path $osdi {
+        lappend lines "osdi $path"
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# batch run
+proc ngspice::run {dir deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found"
+    }
+    if {![file exists [file join $dir .spiceinit]]} {
+        error "no .spiceinit in $dir"
+    }
+
+    # ngspice takes .spiceinit from its working folder
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck 2>@1} log options]
+    cd $here
+
+    set channel [open [file join $dir [file rootname [file tail $deck]].log] w]
+    puts $channel $log
+    close $channel
+
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run on $deck: $log"
+        }
+        error "ngspice exited [lindex $code 2] on $deck: [ngspice::first_error $log]"
+    }
+    ngspice::check_log $log $deck
+    return $log
+}
+
+proc ngspice::first_error {log} {
+    foreach line [split $log \n] {
+        if {[regexp {Error|error:} $line]} {
+            return [string trim $line]
+        }
+    }
+    return "no error line in log"
+}
+
+# log checks
+proc ngspice::check_log {log {deck log}} {
+    foreach line [split $log \n] {
+        if {[regexp {Error|error:|no such vector|is not available} $line]} {
+            error "$deck: [string trim $line]"
+        }
+    }
+}
+
+# name = value lines
+proc ngspice::values {log names} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "missing value: $name"
+        }
+        set values [dict get $found $name]
+        if {[llength $values] != 1} {
+            error "$name printed [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "garbled value: $name = $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}

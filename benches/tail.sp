@@ -1,0 +1,33 @@
+* tail ratio of four slice tails on one cml_bias_2
+vcc vcc 0 {vdd}
+xbias vb vcc 0 cml_bias_2
+
+* every pair over a tail takes L1 inputs, so its common emitter sits a VBE
+* under the L1 high level (vdd - 0.93) or somewhat lower
+vce1 c1 0 {vdd - 1.85}
+vce2 c2 0 {vdd - 1.85}
+vce3 c3 0 {vdd - 1.95}
+vce4 c4 0 {vdd - 1.95}
+
+xq1 c1 vb e1 0 npn13G2 Nx=1
+xq2 c2 vb e2 0 npn13G2 Nx=1
+xq3 c3 vb e3 0 npn13G2 Nx=1
+xq4 c4 vb e4 0 npn13G2 Nx=1
+xr1 e1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xr2 e2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xr3 e3 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xr4 e4 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+
+* tail and reference degeneration are the same rppd, so emitter voltages compare currents
+.control
+op
+let ratio1 = v(e1) / v(xbias.er)
+let ratio2 = v(e2) / v(xbias.er)
+let ratio3 = v(e3) / v(xbias.er)
+let ratio4 = v(e4) / v(xbias.er)
+echo "tail_ratio = $&ratio1"
+echo "tail_ratio = $&ratio2"
+echo "tail_ratio = $&ratio3"
+echo "tail_ratio = $&ratio4"
+.endc
+.end

@@ -1,0 +1,4 @@
+# logic of each cell as verilog assignments; a pair is a value and its complement
+dict create \
+    cml_bias_2 {} \
+    cml_ef_2 {Y A Y_N A_N}

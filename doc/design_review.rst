@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements and working failing cases through hand calculation and short schematic-level ngspice decks on the kit's models. Every finding of that first review changed the plan. The table keeps each failing case, its severity, the change, and the test or run that covers it. A row whose test comes with a later cell names that cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 0.15 V of tail degeneration and one VB line per 16-slice row, a 48 mV rise of VEE along the row cut a far tail from 2.00 to 1.57 mA and its swing to 0.24 V. The extraction has no wire resistance, so no bench would see it.
+     - high
+     - 0.4 V of degeneration (template), rows fed at both ends, one cml_bias per four logic slices at most, at most 10 mV of VEE offset between a bias slice and its tails.
+     - rail row on the demonstrator with lumped rail resistors, checked once against a hand calculation. Comes with the demonstrator macro (pending).
+   * - R2
+     - A tail judged against a fixed 2 mA fails at slow (1.68 to 1.79 mA), and at 3.465 V and 85 C the swing reached 0.354 to 0.370 V, above its ceiling, at a point that no bench visited.
+     - high
+     - cml_bias_2 sets its reference from a VBE multiplier across rppd and a VCC-compensating chain, so swing rather than current is held. Each tail is judged against its own reference current.
+     - tail row (four tails on cml_bias_2) and swing row at 3.135, 3.3 and 3.465 V at both corners, in signoff run.
+   * - R3
+     - A beta helper with its collector on VCC saw 2.23 V of VCE at 3.3 V. One-level stages fed from VCC reach about 2.4 V, above the 1.6 V limit.
+     - high
+     - The beta helper of cml_bias_2 has an rppd collector resistor, the emitter-follower sinks are rppd, pairs over a tail take L1 inputs.
+     - headroom rows on every npn13G2 of every cell at 3.465 V, in signoff run. cml_clkin_2 joins when drawn.
+   * - R4
+     - The first divider's I output, driving four AND pairs and the next divider with 10 fF of wire, fell to 162 mV of swing and gave phases of 6.0 and 10.6 ps instead of 8.6 ps.
+     - high
+     - cml_buf on I and Q with equal loads, a load budget per output in the template (2 bases, 40 um of pair wire), benches run with those loads.
+     - swing row with the load budget on cml_ef_2 now; quad row on the demonstrator with cml_quad_2 and cml_buf_2 (pending).
+   * - R5
+     - Counting 16 output edges in 32 input periods passes a free-running divider between about 27.2 and 30.8 GHz.
+     - medium
+     - A point also requires lock: each output crossing stays within 0.15 of an input period of the input crossing before it, over 64 input periods.
+     - div_sweep and chain58, each with a free-running test case that must fail. Come with cml_div2_2 (pending).
+   * - R6
+     - Abutment was checked only in the chain and the demonstrator, so several slices and every slice beside a copy of itself never met a neighbour in DRC.
+     - medium
+     - An abutment array in which every slice meets every slice on both sides, listed as a cell, and a 1.2 um side keep-out in the template.
+     - drc on the abutment array, not assembled yet (pending).
+   * - R7
+     - A sweep source of 300 mV amplitude from 0 ohm drove the divider about 2.4 times harder than the chain does.
+     - medium
+     - The sweep drives the divider through cml_ef from 250 mV peak to peak per wire through 150 ohm.
+     - div_sweep, with cml_div2_2 (pending).
+   * - R8
+     - A 1.7 um rppd load with 5 contacts per end carries 1.5 mA against 2.7 mA at 3.465 V, and a 0.3 um pair wire carrying load current allows 0.6 mA.
+     - medium
+     - Every resistor and DC wire sized for its largest current at 3.465 V and 85 C, DC paths at least 1.5 um wide off the pair tracks.
+     - em bench with its own tests, not written yet (pending).
+   * - R9
+     - A tail-cut fault left to div_sweep has no figure when the first point fails, and rows bound at slow would fail on a clean copy if tt only just reaches 58 GHz.
+     - medium
+     - divider_tail_cut is caught by lvs, div_sweep prints 0 when no point passes, chain58, quad and div_sweep bind at tt and are stretch rows at slow.
+     - faults check, with cml_div2_2 (pending).
+   * - R10
+     - A headroom row on vds_max_v has no figure while no cell holds a MOS device, so the row would fail.
+     - medium
+     - vds_max_v is left out until the first cell with a MOS device.
+     - headroom rows (vce_max_v and vbc_max_v only), in signoff run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The quad bench samples each phase once per quarter period. With Q 2 ps late at 29 GHz, I AND Q_N is high for 10.6 ps (31%) and I AND Q for 6.6 ps (19%), yet each sample lies at least 3.3 ps from an edge, so one_high and order still read 1 and overlap is never seen.
+     - high
+     - The quad bench also measures each phase's width at differential zero (25% within 1 ps at 29 GHz) and the overlap of neighbouring phases (under 1 ps), in the loaded macro. I and Q paths and buffer loads are matched. The rule stands in the cml_quad_2 description of doc/library.md.
+     - quad bench on the demonstrator, with cml_quad_2 (pending as library:case:quad_phase_width). Not simulated yet, because no part of the quad path is drawn.

@@ -1,0 +1,134 @@
+source [file join [file dirname [info script]] lib slice.tcl]
+
+set width 40.8
+set row 21.0
+set low [expr {$row - 1.26}]
+set high [expr {$row + 1.25}]
+
+slice::read_kit
+slice::begin cml_bias_2 $width
+
+# npn row: Q2 multiplier, Q1 diode, Q3 follower, Q4 reference
+foreach name {Q2 Q1 Q3 Q4} x {6.0 15.6 25.2 34.8} {
+    set column($name) $x
+    slice::npn $name $x $row
+    slice::npn_tie_down $x $row
+}
+
+# diode joins, base to collector on the left inside the ring
+foreach name {Q1 Q4} {
+    set x $column($name)
+    slice::rect m1 [expr {$x - 1.5}] $low [expr {$x - 0.9}] [expr {$low + 0.24}]
+    slice::rect m1 [expr {$x - 1.5}] [expr {$high - 0.24}] [expr {$x - 0.9}] $high
+    slice::rect m1 [expr {$x - 1.5}] $low [expr {$x - 1.1}] $high
+}
+
+# resistors under the VEE rail
+set r3 [slice::rppd R3 0.85 8.6 4.2 11.37]
+set r2 [slice::rppd R2 0.85 9.8 10.8 10.77]
+set r9 [slice::rppd R9 3.2 2.2 34.8 9.0]
+
+# resistors under the VCC rail
+set r1 [slice::rppd R1 1.5 8.4 15.6 39.33]
+set r8 [slice::rppd R8 3.2 5.3 25.2 37.78]
+foreach name {R4 R5 R6 R7} x {3.0 4.8 6.6 8.4} {
+    set chain($name) [slice::rppd $name 0.5 9.65 $x 39.775]
+
+    # the generator's Metal2 heads on a 0.5 um body are under the M2.d area
+    foreach end {top bottom} {
+        lassign [dict get $chain($name) $end] x1 y1 x2 y2
+        slice::rect m2 $x1 [expr {$y1 - 0.04}] $x2 [expr {$y2 + 0.04}]
+    }
+}
+
+# VCC bar and its stacks
+slice::rect m1 1.2 45.4 [expr {$width - 1.2}] 47.6
+for {set x 3.6} {$x < $width - 2.4} {set x [expr {$x + 4.8}]} {
+    slice::stack 1 7 $x 46.5 2.2
+}
+foreach pads [list [dict get $r1 top_m1] [dict get $r8 top_m1] [dict get $chain(R4) top_m1]] {
+    lassign $pads x1 y1 x2 y2
+    slice::rect m1 $x1 $y1 $x2 45.6
+}
+
+# feet to the ptap strip
+foreach pads [list [dict get $r3 bottom_m1] [dict get $r9 bottom_m1]] {
+    lassign $pads x1 y1 x2 y2
+    slice::rect m1 $x1 [slice::get ptap diffusion_bottom] $x2 $y2
+}
+
+# K chain, VCC to B
+proc join_pads {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second c1 d1 c2 d2
+    slice::rect m1 [expr {min($a1, $c1)}] [expr {min($b1, $d1)}] [expr {max($a2, $c2)}] [expr {max($b2, $d2)}]
+}
+join_pads [dict get $chain(R4) bottom_m1] [dict get $chain(R5) bottom_m1]
+join_pads [dict get $chain(R5) top_m1] [dict get $chain(R6) top_m1]
+join_pads [dict get $chain(R6) bottom_m1] [dict get $chain(R7) bottom_m1]
+
+# net B: R7 top, R3 top, R2 top and the Q2 base, on a Metal3 bar
+set bar 15.85
+slice::via 2 8.4 44.84
+slice::rect m3 8.2 [expr {$bar - 0.25}] 8.6 45.04
+foreach x {4.2 10.8 7.3} {
+    slice::via 2 $x $bar
+}
+slice::via 1 7.3 $bar
+slice::rect m3 4.0 [expr {$bar - 0.25}] 11.0 [expr {$bar + 0.25}]
+set x $column(Q2)
+slice::rect m1 [expr {$x + 0.9}] $low [expr {$x + 1.5}] [expr {$low + 0.24}]
+slice::rect m1 [expr {$x + 1.1}] [expr {$bar - 0.2}] [expr {$x + 1.5}] [expr {$low + 0.24}]
+
+# net VEE: Q2 emitter into the TopMetal1 rail
+slice::rect m2 [expr {$x - 0.745}] 10.3 [expr {$x + 0.745}] [expr {$row - 0.5}]
+slice::stack 2 6 $x 10.9 1.2
+
+# net M: Q2 collector, Q1 emitter, R2 foot, on a Metal3 riser at 11.8
+set riser 11.8
+slice::rect m1 [expr {$x - 0.925}] [expr {$high - 0.24}] [expr {$x + 0.925}] 25.4
+slice::via 1 $x 25.2
+slice::rect m2 [expr {$x - 0.2}] 25.0 [expr {$riser + 0.2}] 25.4
+lassign [dict get $r2 bottom] x1 y1 x2 y2
+slice::rect m2 $x1 $y1 [expr {$riser + 0.2}] $y2
+set foot [expr {($y1 + $y2) / 2.0}]
+slice::rect m3 [expr {$riser - 0.2}] [expr {$foot - 0.2}] [expr {$riser + 0.2}] 25.4
+slice::via 2 $riser $foot
+slice::via 2 $riser 25.2
+slice::via 2 $riser 16.6
+set x $column(Q1)
+slice::rect m2 [expr {$x - 0.745}] 16.4 [expr {$x + 0.745}] [expr {$row - 0.5}]
+slice::rect m2 [expr {$riser - 0.2}] 16.4 [expr {$x - 0.745}] 16.8
+
+# net S: Q1 collector up to R1, Q1 base over to the Q3 base
+slice::rect m1 [expr {$x - 0.925}] [expr {$high - 0.24}] [expr {$x + 0.925}] [lindex [dict get $r1 bottom_m1] 3]
+slice::rect m1 [expr {$x + 0.9}] $low [expr {$x + 1.5}] [expr {$low + 0.24}]
+slice::rect m1 [expr {$x + 1.1}] 17.0 [expr {$x + 1.5}] [expr {$low + 0.24}]
+slice::via 1 [expr {$x + 1.3}] 17.2
+set x3 $column(Q3)
+slice::rect m1 [expr {$x3 - 1.5}] $low [expr {$x3 - 0.9}] [expr {$low + 0.24}]
+slice::rect m1 [expr {$x3 - 1.5}] 17.0 [expr {$x3 - 1.1}] [expr {$low + 0.24}]
+slice::via 1 [expr {$x3 - 1.3}] 17.2
+slice::rect m2 [expr {$x + 1.1}] 17.0 [expr {$x3 - 1.1}] 17.4
+
+# net HC: Q3 collector up to R8
+slice::rect m1 [expr {$x3 - 0.925}] [expr {$high - 0.24}] [expr {$x3 + 0.925}] [lindex [dict get $r8 bottom_m1] 3]
+
+# net VB: Q3 emitter onto the Metal4 line and over to the Q4 diode
+slice::rect m2 [expr {$x3 - 0.745}] 13.4 [expr {$x3 + 0.745}] [expr {$row - 0.5}]
+slice::stack 2 4 $x3 14.0 1.2
+set x4 $column(Q4)
+slice::via 1 [expr {$x4 - 1.3}] 17.2
+slice::rect m1 [expr {$x4 - 1.5}] 17.0 [expr {$x4 - 1.1}] $low
+slice::rect m2 [expr {$x3 + 0.745}] 17.0 [expr {$x4 - 1.1}] 17.4
+
+# net ER: Q4 emitter down to R9
+lassign [dict get $r9 top] x1 y1 x2 y2
+slice::rect m2 [expr {$x4 - 0.745}] $y1 [expr {$x4 + 0.745}] [expr {$row - 0.5}]
+
+slice::pin VB m4 0 13.5 0.3 14.5 signal output
+slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
+slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+
+slice::finish
+quit -noprompt

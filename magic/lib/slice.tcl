@@ -1,0 +1,198 @@
+namespace eval slice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable template [source [file join $root template slice.tcl]]
+    variable build [file join $root build]
+    variable cell ""
+    variable width 0
+    variable npn_offset {}
+}
+
+proc slice::get {args} {
+    variable template
+    return [dict get $template {*}$args]
+}
+
+proc slice::fmt {value} {
+    return [format %.3f $value]
+}
+
+proc slice::rect {layer x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+# kit primitives
+
+proc slice::read_kit {} {
+    variable npn_offset
+    gds readonly true
+    gds rescale false
+    gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    load npn13G2
+    select top cell
+    set corner [box values]
+    set npn_offset [list [expr {-[lindex $corner 0]}] [expr {-[lindex $corner 1]}]]
+}
+
+# a via between two metal levels, centred on x y; cut layers of the magic tech
+proc slice::via {level x y {half 0.1}} {
+    set cut [dict get {1 via1 2 via2 3 via3 4 via4 5 via5 6 via6} $level]
+    set lower m$level
+    set upper m[expr {$level + 1}]
+    set pad [expr {$half + 0.1}]
+    if {$level >= 5} {
+        set pad [expr {$half + 0.05}]
+    }
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a square stack of metals and vias from one level to another
+proc slice::stack {from to x y size} {
+    set half [expr {$size / 2.0}]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 6 ? 0.15 : 0.1}]
+        set cut [dict get {1 via1 2 via2 3 via3 4 via4 5 via5 6 via6} $level]
+        rect $cut [expr {$x - $half + $inset}] [expr {$y - $half + $inset}] [expr {$x + $half - $inset}] [expr {$y + $half - $inset}]
+    }
+}
+
+proc slice::pin {name layer x1 y1 x2 y2 {use signal} {class inout}} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    label $name c $layer
+    port make
+    port use $use
+    port class $class
+}
+
+# cell frame: rails, ptap strip, VB line and through tracks
+
+proc slice::begin {name width {cut_tracks {}}} {
+    variable cell
+    variable build
+    set slice::cell $name
+    set slice::width $width
+    set grid [get width_grid]
+    if {abs($width / $grid - round($width / $grid)) > 1e-6} {
+        error "slice width $width is not a multiple of $grid um"
+    }
+    load $name
+    select top cell
+    erase *
+    set height [get height]
+
+    # supply rails
+    rect [get vee layer] 0 [get vee bottom] $width [get vee top]
+    rect [get vcc layer] 0 [get vcc bottom] $width [get vcc top]
+
+    # ptap strip along the bottom edge
+    rect psd 0 [get ptap diffusion_bottom] $width [get ptap diffusion_top]
+    rect psc 0.3 [expr {[get ptap diffusion_bottom] + 0.15}] [expr {$width - 0.3}] [expr {[get ptap diffusion_top] - 0.15}]
+    rect m1 0 [get ptap diffusion_bottom] $width [get ptap metal_top]
+    set pitch [get ptap stack_pitch]
+    for {set x [expr {$pitch / 2.0}]} {$x <= $width - 2.4 + 1e-6} {set x [expr {$x + $pitch}]} {
+        stack 1 6 [expr {$x + 1.2}] 0.9 1.2
+    }
+
+    # tail-bias line
+    set centre [get vb centre]
+    set half [expr {[get vb width] / 2.0}]
+    rect [get vb layer] 0 [expr {$centre - $half}] $width [expr {$centre + $half}]
+
+    # through tracks, left whole unless the cell cuts them
+    set index 0
+    foreach bottom [get tracks] {
+        incr index
+        foreach side {0 1} {
+            if {[lsearch $cut_tracks "$index.$side"] >= 0} continue
+            track_wire $index $side 0 $width
+        }
+    }
+    return [list 0 0 $width $height]
+}
+
+# centre line of one wire of a through track; side 0 is the lower wire
+proc slice::track_y {index side} {
+    return [expr {[lindex [get tracks] [expr {$index - 1}]] + $side * [get pair pitch]}]
+}
+
+proc slice::track_wire {index side x1 x2} {
+    set y [track_y $index $side]
+    set half [expr {[get pair wire] / 2.0}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# a vertical Metal3 drop from y1 onto a track wire at x, with vias at both ends
+proc slice::drop_to_track {x y1 index side} {
+    set y [track_y $index $side]
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via 2 $x $y1
+    via 2 $x $y
+}
+
+# npn13G2 from the kit library, origin at x y, substrate ring tied at both sides
+
+proc slice::npn {name x y} {
+    variable npn_offset
+    box [fmt [expr {$x - [lindex $npn_offset 0]}]] [fmt [expr {$y - [lindex $npn_offset 1]}]] \
+        [fmt [expr {$x - [lindex $npn_offset 0]}]] [fmt [expr {$y - [lindex $npn_offset 1]}]]
+    set instance [getcell npn13G2]
+    identify $name
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * 2.75}]
+        set outer [expr {$x + $side * 3.05}]
+        rect psc [expr {min($inner, $outer)}] [expr {$y - 2.5}] [expr {max($inner, $outer)}] [expr {$y + 2.9}]
+        set inner [expr {$x + $side * 2.65}]
+        set outer [expr {$x + $side * 3.15}]
+        rect m1 [expr {min($inner, $outer)}] [expr {$y - 2.6}] [expr {max($inner, $outer)}] [expr {$y + 3.0}]
+    }
+    return [dict create x $x y $y]
+}
+
+# tie metal of an npn ring down to the ptap strip
+proc slice::npn_tie_down {x y} {
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * 2.65}]
+        set outer [expr {$x + $side * 3.15}]
+        rect m1 [expr {min($inner, $outer)}] [get ptap diffusion_bottom] [expr {max($inner, $outer)}] [expr {$y - 2.5}]
+    }
+}
+
+# rppd from magic's generator, centred on x y, running upright; returns its terminal pads
+proc slice::rppd {name w l x y} {
+    set height [expr {$l + 0.86}]
+    box [fmt [expr {$x - $w / 2.0}]] [fmt [expr {$y - $height / 2.0}]] [fmt [expr {$x - $w / 2.0}]] [fmt [expr {$y - $height / 2.0}]]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    set top [expr {$y + $l / 2.0}]
+    set bottom [expr {$y - $l / 2.0}]
+    return [dict create \
+        top [list [expr {$x - $w / 2.0 + 0.07}] [expr {$top + 0.055}] [expr {$x + $w / 2.0 - 0.07}] [expr {$top + 0.425}]] \
+        bottom [list [expr {$x - $w / 2.0 + 0.07}] [expr {$bottom - 0.425}] [expr {$x + $w / 2.0 - 0.07}] [expr {$bottom - 0.055}]] \
+        top_m1 [list [expr {$x - $w / 2.0 + 0.02}] [expr {$top + 0.095}] [expr {$x + $w / 2.0 - 0.02}] [expr {$top + 0.385}]] \
+        bottom_m1 [list [expr {$x - $w / 2.0 + 0.02}] [expr {$bottom - 0.385}] [expr {$x + $w / 2.0 - 0.02}] [expr {$bottom - 0.095}]]]
+}
+
+# outputs: magic view, raw gds, lef
+
+proc slice::finish {} {
+    variable cell
+    variable width
+    variable build
+    select top cell
+    property FIXED_BBOX "0 0 [fmt $width] [fmt [get height]]"
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y"
+    file mkdir [file join $build mag] [file join $build lef]
+    cd [file join $build mag]
+    save $cell
+    gds write $cell.gds
+    lef write [file join $build lef $cell.lef]
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+        puts "feedback $index: [box values] [feedback why]"
+    }
+}

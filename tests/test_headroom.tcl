@@ -1,0 +1,222 @@
+source [file join $root benches headroom.tcl]
+set headroom_cases [file join $cases headroom]
+set probe_names {vce_xq2 vbc_xq2 vce_xq1 vbc_xq1}
+set spec_limits {vce_max 1.6 vbc_max 5.1}
+
+proc fixture {name} {
+    headroom::slurp [file join $::headroom_cases $name]
+}
+
+proc fresh_dir {name} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    return $dir
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+proc tt_header {dir} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines {}
+    foreach {library section} {
+        cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt
+    } {
+        lappend lines ".lib [file join $models $library] $section"
+    }
+    lappend lines ".option seed=1" ".temp 25" ".param vdd=3.465"
+    write_file [file join $dir header.spice] [join $lines \n]
+}
+
+proc extracted_cells {dir {extra ""}} {
+    set text ""
+    foreach cell {cml_ef_2 cml_bias_2} {
+        append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
+    }
+    write_file [file join $dir cells.spice] $text$extra
+}
+
+proc run_bench {dir header netlist} {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root benches headroom.tcl] \
+            2> [file join $dir stderr.txt]
+    } output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $status $output]
+}
+
+# log parsing
+case parse_good_log {
+    ngspice::check_log [fixture good.out]
+    set values [ngspice::values [fixture good.out] $probe_names]
+    check {[dict get $values vce_xq2] == 1.2212946920}
+    check {[dict get $values vbc_xq2] == 0.3}
+    check {[dict get $values vce_xq1] == 0.93631305928}
+    check {[dict get $values vbc_xq1] == 0}
+}
+
+case parse_missing_value {
+    raises {ngspice::values [fixture missing.out] $probe_names} "missing value*"
+}
+
+case parse_garbled_value {
+    raises {ngspice::values [fixture garbled.out] $probe_names} "garbled value: vce_xq2*"
+}
+
+case parse_truncated_log {
+    raises {ngspice::values [fixture truncated.out] $probe_names} "garbled value: vce_xq1*"
+}
+
+case parse_nan_value {
+    raises {ngspice::values "vce_xq1 = nan" vce_xq1} "garbled*"
+}
+
+case log_error_line {
+    raises {ngspice::check_log [fixture error.out]} "*unknown subckt*"
+}
+
+case log_vector_not_available {
+    raises {ngspice::check_log [fixture notavailable.out]} "*not available*"
+}
+
+# largest pick
+case largest_vce_both_orders {
+    set first {vce 1.21 vbc 0.55}
+    set second {vce 1.42 vbc 0.30}
+    check {[headroom::largest [list $first $second] vce] == 1.42}
+    check {[headroom::largest [list $second $first] vce] == 1.42}
+}
+
+case largest_vbc_both_orders {
+    set first {vce 1.21 vbc 0.55}
+    set second {vce 1.42 vbc 0.30}
+    check {[headroom::largest [list $first $second] vbc] == 0.55}
+    check {[headroom::largest [list $second $first] vbc] == 0.55}
+}
+
+case largest_without_rows {
+    raises {headroom::largest {} vce} "no npn13g2*"
+}
+
+# limits
+case vce_just_past_limit {
+    check {[headroom::verdict 1.601 0.3 $spec_limits] eq "over"}
+    check {[headroom::verdict 1.599 0.3 $spec_limits] eq "ok"}
+}
+
+case vbc_just_past_limit {
+    check {[headroom::verdict 1.2 5.101 $spec_limits] eq "over"}
+    check {[headroom::verdict 1.2 5.099 $spec_limits] eq "ok"}
+}
+
+case model_limits_from_kit {
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
+    set limits [headroom::model_limits [headroom::slurp $path]]
+    check {[dict get $limits vce_max] == 1.6}
+    check {[dict get $limits vbc_max] == 5.1}
+}
+
+case model_limits_missing_fail {
+    set text ".subckt npn13G2 c b e bn\n.model npn13G2_NX_vbic npn\n+ level = 9\n.ends npn13G2"
+    raises {headroom::model_limits $text} "*no vce_max*"
+    raises {headroom::model_limits ".subckt other a b\n.ends"} "*no .subckt*"
+}
+
+# netlist and states
+case netlist_devices_and_nets {
+    set cells [headroom::read_netlist [fixture cells.spice]]
+    check {[lsort [dict keys $cells]] eq {cml_bias_2 cml_ef_2}}
+    check {[llength [dict get $cells cml_bias_2 devices]] == 4}
+    set probes [dict create]
+    foreach cell {cml_bias_2 cml_ef_2} {
+        foreach {name vce vbc} [headroom::probes $cells $cell] {
+            dict set probes $cell.$name [list $vce $vbc]
+        }
+    }
+    check {[dict get $probes cml_bias_2.xq3] eq {{v(xdut.hc) - v(vb)} {v(xdut.hc) - v(xdut.s)}}}
+    check {[dict get $probes cml_ef_2.xq2] eq {{v(vcc) - v(y_n)} {v(vcc) - v(a_n)}}}
+}
+
+case netlist_unparsed_device_line {
+    set text ".subckt cell C B E VEE\nXQ1 C B E npn13g2 nx=1\n.ends"
+    raises {headroom::read_netlist $text} "unparsed npn13g2 line*"
+}
+
+case cell_without_state {
+    set cells [headroom::read_netlist [fixture cells.spice]]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    headroom::check_states $cells $states
+    dict unset states cml_bias_2
+    raises {headroom::check_states $cells $states} "cell cml_bias_2 has no headroom state"
+}
+
+case state_cell_not_in_netlist {
+    set cells [headroom::read_netlist [fixture cells.spice]]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    dict set states cml_spare_2 {idle {VCC {v {vdd}}}}
+    raises {headroom::check_states $cells $states} "*cml_spare_2, which is not in the netlist"
+}
+
+case state_missing_port {
+    set cells [headroom::read_netlist [fixture cells.spice]]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    dict unset states cml_ef_2 a_high Y_N
+    raises {headroom::check_states $cells $states} "cml_ef_2 a_high drives*"
+}
+
+# real ngspice
+case ngspice_error_fails_run {
+    set dir [fresh_dir ngspice_error]
+    ngspice::spiceinit $dir [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    write_file [file join $dir deck.spice] "* unknown cell\nxdut a b cml_none\n.control\nop\n.endc\n.end"
+    raises {ngspice::run $dir deck.spice} "ngspice exited 1*unknown subckt*"
+}
+
+case bench_prints_two_figures {
+    set dir [fresh_dir bench_tt]
+    lassign [run_bench $dir [tt_header $dir] [extracted_cells $dir]] status output
+    check {$status == 0} $output
+    set figures [regexp -all -inline -line {^\S+ = \S+$} $output]
+    check {[llength $figures] == 2} $output
+    check {[regexp {^vce_max_v = [0-9.]+\nvbc_max_v = [0-9.]+$} $output]} $output
+    set rows [split [string trim [headroom::slurp [file join $dir headroom.csv]]] \n]
+    check {[llength $rows] == 9}
+}
+
+case bench_fails_on_cell_without_state {
+    set dir [fresh_dir bench_spare]
+    set spare ".subckt cml_spare_2 VCC VEE\nXQ1 VCC VCC VEE VEE npn13g2 nx=1\n.ends cml_spare_2"
+    lassign [run_bench $dir [tt_header $dir] [extracted_cells $dir $spare]] status output
+    check {$status != 0}
+    check {[string match "*cml_spare_2 has no headroom state*" [headroom::slurp [file join $dir stderr.txt]]]}
+}
+
+# Hand value: VBE of npn13G2 at 2 mA, tt, 25 C is 0.915 V. The sink rppd
+# w=3.2 l=13.3 is 260 ohm/sq * 13.3/3.2 = 1080 ohm plus about 11 ohm per end,
+# so 1100 ohm; with its input at vdd - 0.3 the follower sinks
+# (3.465 - 0.3 - 0.915) / 1100 = 2.05 mA and VCE = VBE + 0.3 = 1.215 V.
+case ef_vce_hand_check {
+    set dir [fresh_dir hand_check]
+    set header [tt_header $dir]
+    set netlist [extracted_cells $dir]
+    set models [headroom::kit_models [headroom::slurp $header]]
+    ngspice::spiceinit $dir [file join $models .. osdi]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set rows [headroom::simulate $dir $header $netlist $states $spec_limits]
+    set ef_rows [lmap row $rows {
+        if {[dict get $row cell] ne "cml_ef_2"} continue
+        set row
+    }]
+    set vce [headroom::largest $ef_rows vce]
+    check {abs($vce - (0.915 + 0.3)) < 0.05} "simulated $vce"
+}

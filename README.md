@@ -1,0 +1,29 @@
+# CML cell library on the npn13G2 of IHP SG13G2
+
+Current-mode logic slices for the clock path of an optical-link receiver: a 58 GHz sine is divided into quadrature 29 GHz signals, shaped into four 25% phases, and divided on to 1.8125 GHz. Every slice is a full-custom block of one height, drawn by a Magic Tcl generator on the kit's own npn13G2 layout and rppd resistors, with rails on the top metals so that slices abut into a chain.
+
+The cells drawn so far are cml_bias_2 (tail-bias line VB) and cml_ef_2 (emitter-follower buffer). doc/library.md is the reference manual for the slice template, supply, levels and headroom. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
+
+## Building and testing
+
+On a fresh machine with the tools below:
+
+    make          # every schematic netlist, layout, LEF and Verilog view into build/
+    make test     # the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
+
+CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, logic, the spec rows on the benches) |
+| Magic | layout generators and LEF |
+| xschem | schematics and their netlists |
+| ngspice | benches and characterisation |
+| KLayout (Python module) | EXTBlock over rppd in the GDS |
+| tclsh with tcllib | generators' helpers, bench runners and tests |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Every package that the requirements name is served on the CI machine, so none is replaced.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/cml.toml` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, and no release is made while that list holds a row.

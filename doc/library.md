@@ -1,0 +1,73 @@
+# CML library reference
+
+## Slice template
+
+Every cell is a block of one height, drawn on the numbers of `template/slice.tcl`. Generators, benches and the macro assembler read that file, and no number below is repeated in their code.
+
+| Item | Value |
+|---|---|
+| slice height | 48.0 um |
+| width grid | 2.4 um |
+| side keep-out | 1.2 um on each side, no drawn shape but the rails, the VB line and the through tracks |
+| VCC rail | TopMetal2, y 36.0 to 48.0 um, full width |
+| VEE rail | TopMetal1, y 0.0 to 12.0 um, full width |
+| tail-bias line VB | Metal4, centred at y 14.0 um, 1.0 um wide, full width |
+| pair wires | 0.3 um wide at 0.8 um pitch, horizontal on Metal2, vertical on Metal3, 2.4 um between pairs |
+| through tracks | four pairs on Metal2, lower wires at y 26.0, 28.4, 30.8 and 33.2 um, upper wires 0.8 um above |
+| ptap strip | pSD diffusion from y 0.2 to 1.0 um, Metal1 to 1.6 um, stacked to TopMetal1 every 4.8 um |
+| load budget per L0 output | 2 bases and 40 um of pair wire (3.0 fF to substrate and 3.5 fF between the wires) |
+
+Rails, the VB line and any through track that a cell leaves whole run edge to edge, so slices join by abutment. A cell cuts a through track only where it takes a pair in or out, and then labels both pieces. Every npn13G2 is the kit's own layout from sg13g2_pr, placed unchanged with its substrate ring tied to the ptap strip. Resistors are rppd from Magic's generator with `bar 0`, and the GDS writer adds EXTBlock over each rppd body.
+
+The pair wire capacitances come from the kit's Magic extraction rules for a 0.3 um Metal2 wire (area and fringe to substrate, sidewall to the other wire of the pair at 0.5 um).
+
+## Supply
+
+| Item | Value |
+|---|---|
+| VCC | 3.3 V nominal, 3.135 V to 3.465 V |
+| VEE | 0 V, the substrate |
+| tail current | 2 mA nominal for the _2 drive |
+| tail degeneration | 0.4 V across rppd |
+
+A tail follows its local VEE at about 5 uA per mV with this degeneration. One cml_bias therefore serves at most four neighbouring logic slices, and rows are fed at both ends.
+
+## Levels
+
+Logic is differential, one pair per signal (A and A_N). Two levels are used.
+
+| Level | High | Low | Used for |
+|---|---|---|---|
+| L0 | VCC | VCC - swing | collector outputs, upper pairs |
+| L1 | about VCC - 0.93 V | about VCC - 1.23 V | emitter-follower outputs, lower pairs and every pair over a tail |
+
+The single-ended swing is 0.30 V nominal and must lie between 0.25 V and 0.35 V at every output, with its load budget on it, at both corners and over the VCC range. The signoff logic check holds cml_ef_2's outputs to a highest low level of VCC - 1.1 V and a lowest high level of VCC - 1.0 V.
+
+Swing, not tail current, is held constant. cml_bias_2 sets its reference current from a VBE multiplier across rppd, so the current scales with 1/R of rppd and the swing across an rppd load does not. A resistor chain from VCC into the multiplier takes out most of the VCC dependence.
+
+| Figure | tt 3.135 V | tt 3.3 V | tt 3.465 V | slow 3.135 V | slow 3.3 V | slow 3.465 V |
+|---|---|---|---|---|---|---|
+| cml_ef_2 output swing (V) | 0.294 | 0.299 | 0.303 | 0.258 | 0.263 | 0.268 |
+
+These are the swing bench's values (`benches/swing.sp`, extracted netlists) from `signoff sim signoff/cml.toml swing` at this revision, with cml_ef_2 driven by a slice pair with 2 mA rppd loads and carrying the load budget.
+
+## Headroom
+
+The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter and 5.1 V reverse base-collector, with at most 3 mA of collector current for one emitter. Every stage is arranged so that no device passes 1.6 V of VCE at 3.465 V. Pairs over a tail take L1 inputs, so the tail sits at about VCC - 1.9 V. The beta helper of cml_bias_2 drops its excess voltage across an rppd collector resistor, and the emitter-follower sinks are rppd.
+
+The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (tt) and the largest reverse base-collector voltage 0.57 V (tt), against 1.6 V and 5.1 V.
+
+## Cells
+
+| Cell | Function | Ports | Width |
+|---|---|---|---|
+| cml_bias_2 | tail-bias line for up to four neighbouring slices | VB VCC VEE | 40.8 um |
+| cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
+
+cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
+
+Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (four tails, collectors at VCC - 1.85 V and VCC - 1.95 V), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
+
+## Planned cells
+
+cml_quad_2 makes four 25% phases from the divider's I and Q. Its bench must do more than sample each quarter period at its middle, because a skew of 2 ps between I and Q at 29 GHz gives phases of 31% and 19% that still pass one sample per quarter. The quad bench therefore also measures the width of every phase at differential zero, which must be 25% of the period within 1 ps at 29 GHz, and the overlap of neighbouring phases above zero, which must stay under 1 ps. I and Q reach the AND stages through equal paths, and the buffers on I and Q carry equal loads.
