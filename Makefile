@@ -1,4 +1,4 @@
-CELLS := cml_bias_2 cml_ef_2
+CELLS := cml_bias_2 cml_ef_2 abutment_array
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -10,6 +10,7 @@ SLICE := template/slice.tcl magic/lib/slice.tcl
 
 .PHONY: all test unit signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG)
 
@@ -21,6 +22,9 @@ build/mag/%.gds: magic/%.tcl $(SLICE)
 	@mkdir -p build/mag build/log
 	magic -dnull -noconsole -rcfile $(MAGICRC) magic/$*.tcl > build/log/$*.magic.log 2>&1 </dev/null
 	@test -s build/lef/$*.lef
+
+# the array reads the built slices
+build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds
 
 build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 	@mkdir -p build/gds

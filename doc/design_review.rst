@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - Abutment was checked only in the chain and the demonstrator, so several slices and every slice beside a copy of itself never met a neighbour in DRC.
      - medium
      - An abutment array in which every slice meets every slice on both sides, listed as a cell, and a 1.2 um side keep-out in the template.
-     - drc on the abutment array, not assembled yet (pending).
+     - drc and lvs on abutment_array (cml_bias_2, cml_bias_2, cml_ef_2, cml_ef_2, cml_bias_2), in signoff run. Each new slice joins the array.
    * - R7
      - A sweep source of 300 mV amplitude from 0 ohm drove the divider about 2.4 times harder than the chain does.
      - medium

@@ -5,3 +5,4 @@ set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 append XSCHEM_LIBRARY_PATH :$project_xschem_dir
+lappend xschem_libs $project_xschem_dir

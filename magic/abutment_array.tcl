@@ -1,0 +1,50 @@
+source [file join [file dirname [info script]] lib slice.tcl]
+
+set order {bias1 cml_bias_2 bias2 cml_bias_2 ef1 cml_ef_2 ef2 cml_ef_2 bias3 cml_bias_2}
+set widths {cml_bias_2 40.8 cml_ef_2 21.6}
+
+# built slices, read as they were written
+# their .mag files do not carry the rppd cells, so the raw gds is read instead,
+# readonly like the kit cells, and copied unchanged into the array's gds
+slice::read_kit
+gds noduplicates true
+foreach cell [lsort -unique [dict values $order]] {
+    gds read [file join $slice::build mag $cell.gds]
+}
+
+# slices side by side, no flips
+load abutment_array
+select top cell
+erase *
+set x 0.0
+foreach {name cell} $order {
+    set place($name) $x
+    box [slice::fmt $x] 0 [slice::fmt $x] 0
+    getcell $cell child 0 0
+    identify $name
+    set x [expr {$x + [dict get $widths $cell]}]
+}
+set slice::cell abutment_array
+set slice::width $x
+
+# ports on top-cell copies of the slice metal
+set half [expr {[slice::get pair wire] / 2.0}]
+set left $place(ef1)
+set right [expr {$place(ef2) + [dict get $widths cml_ef_2]}]
+foreach input {A A_N} output {Y Y_N} side {0 1} {
+    set y [slice::track_y 1 $side]
+    slice::rect m2 $left [expr {$y - $half}] [expr {$left + 0.3}] [expr {$y + $half}]
+    slice::pin $input m2 $left [expr {$y - $half}] [expr {$left + 0.3}] [expr {$y + $half}] signal input
+    slice::rect m2 [expr {$right - 0.3}] [expr {$y - $half}] $right [expr {$y + $half}]
+    slice::pin $output m2 [expr {$right - 0.3}] [expr {$y - $half}] $right [expr {$y + $half}] signal output
+}
+
+slice::rect m4 0 13.5 0.3 14.5
+slice::pin VB m4 0 13.5 0.3 14.5 signal inout
+slice::rect m7 0 [slice::get vcc bottom] $x [slice::get vcc top]
+slice::pin VCC m7 0 [slice::get vcc bottom] $x [slice::get vcc top] power inout
+slice::rect m6 0 [slice::get vee bottom] $x [slice::get vee top]
+slice::pin VEE m6 0 [slice::get vee bottom] $x [slice::get vee top] ground inout
+
+slice::finish
+quit -noprompt

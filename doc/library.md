@@ -64,7 +64,9 @@ The headroom bench (`benches/headroom.tcl`) solves the operating point of every 
 | cml_bias_2 | tail-bias line for up to four neighbouring slices | VB VCC VEE | 40.8 um |
 | cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
 
-cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
+| abutment_array | test structure: cml_bias_2, cml_bias_2, cml_ef_2, cml_ef_2, cml_bias_2 abutted, so every slice meets every slice on both sides | A A_N Y Y_N VB VCC VEE | 165.6 um |
+
+cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched. In abutment_array the two emitter followers are in series, so its outputs lie two VBE under VCC, and the signoff logic check holds them to a highest low level of VCC - 1.95 V and a lowest high level of VCC - 1.9 V. Every new slice is added to the array so that the DRC of the array covers each junction.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (four tails, collectors at VCC - 1.85 V and VCC - 1.95 V), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
 
