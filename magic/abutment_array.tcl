@@ -1,7 +1,22 @@
 source [file join [file dirname [info script]] lib slice.tcl]
 
 set order {bias1 cml_bias_2 bias2 cml_bias_2 ef1 cml_ef_2 ef2 cml_ef_2 bias3 cml_bias_2}
-set widths {cml_bias_2 40.8 cml_ef_2 21.6}
+
+# slice widths as each generator declared them in its lef
+proc lef_width {cell} {
+    set path [file join $slice::build lef $cell.lef]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> width]} {
+        error "no SIZE in $path"
+    }
+    return $width
+}
+set widths {}
+foreach cell [lsort -unique [dict values $order]] {
+    dict set widths $cell [lef_width $cell]
+}
 
 # built slices, read as they were written
 # their .mag files do not carry the rppd cells, so the raw gds is read instead,
@@ -39,8 +54,9 @@ foreach input {A A_N} output {Y Y_N} side {0 1} {
     slice::pin $output m2 [expr {$right - 0.3}] [expr {$y - $half}] $right [expr {$y + $half}] signal output
 }
 
-slice::rect m4 0 13.5 0.3 14.5
-slice::pin VB m4 0 13.5 0.3 14.5 signal inout
+set half [expr {[slice::get vb width] / 2.0}]
+slice::rect [slice::get vb layer] 0 [expr {[slice::get vb centre] - $half}] 0.3 [expr {[slice::get vb centre] + $half}]
+slice::vb_pin inout
 slice::rect m7 0 [slice::get vcc bottom] $x [slice::get vcc top]
 slice::pin VCC m7 0 [slice::get vcc bottom] $x [slice::get vcc top] power inout
 slice::rect m6 0 [slice::get vee bottom] $x [slice::get vee top]

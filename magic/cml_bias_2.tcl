@@ -126,7 +126,7 @@ slice::rect m2 [expr {$x3 + 0.745}] 17.0 [expr {$x4 - 1.1}] 17.4
 lassign [dict get $r9 top] x1 y1 x2 y2
 slice::rect m2 [expr {$x4 - 0.745}] $y1 [expr {$x4 + 0.745}] [expr {$row - 0.5}]
 
-slice::pin VB m4 0 13.5 0.3 14.5 signal output
+slice::vb_pin output
 slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
 slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
 

@@ -71,6 +71,13 @@ proc slice::pin {name layer x1 y1 x2 y2 {use signal} {class inout}} {
 
 # cell frame: rails, ptap strip, VB line and through tracks
 
+# the tail-bias pin on the left end of the VB line
+proc slice::vb_pin {class} {
+    set half [expr {[get vb width] / 2.0}]
+    set centre [get vb centre]
+    pin VB [get vb layer] 0 [expr {$centre - $half}] 0.3 [expr {$centre + $half}] signal $class
+}
+
 proc slice::begin {name width {cut_tracks {}}} {
     variable cell
     variable build
