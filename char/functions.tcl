@@ -1,5 +1,8 @@
-# logic of each cell as verilog assignments; a pair is a value and its complement
+# logic of each cell; a pair is a value and its complement
+#   buf OUTPUT INPUT
+#   latch OUTPUT OUTPUT_N ENABLE DATA (transparent while ENABLE is high)
 dict create \
-    abutment_array {Y A Y_N A_N} \
+    abutment_array {{buf Y A} {buf Y_N A_N}} \
     cml_bias_2 {} \
-    cml_ef_2 {Y A Y_N A_N}
+    cml_ef_2 {{buf Y A} {buf Y_N A_N}} \
+    cml_latch_2 {{latch Q Q_N CLK D}}

@@ -48,6 +48,14 @@ proc slice::via {level x y {half 0.1}} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a via field over a box, metals 0.1 um beyond the cuts
+proc slice::via_area {level x1 y1 x2 y2} {
+    set cut [dict get {1 via1 2 via2 3 via3 4 via4 5 via5 6 via6} $level]
+    rect m$level $x1 $y1 $x2 $y2
+    rect m[expr {$level + 1}] $x1 $y1 $x2 $y2
+    rect $cut [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
 # a square stack of metals and vias from one level to another
 proc slice::stack {from to x y size} {
     set half [expr {$size / 2.0}]
