@@ -8,11 +8,23 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SLICE := template/slice.tcl magic/lib/slice.tcl
 
-.PHONY: all test unit signoff clean
+# characterisation: one job for each corner and part, each in its own run folder
+CHARACTERISED := cml_ef_2 cml_latch_2
+PARTS := cml_ef_2.tables cml_latch_2.tables cml_latch_2.constraints
+TYPICAL := build/lib/cml_tt_3p30V_25C.lib
+LIBERTY := $(TYPICAL) build/lib/cml_slow_3p135V_85C.lib
+CHAR_TOOLS := char/characterise.tcl char/simulate.tcl char/measure.tcl char/wave.tcl \
+	char/config.tcl char/cells.tcl benches/lib/ngspice.tcl signoff/cml.toml signoff/cml.limits.toml
+CHAR_NETLISTS := $(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_bias_2.spice
+LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED:%=lef/%.lef)
+
+.PHONY: all liberty test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG)
+all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY)
+
+liberty: $(LIBERTY)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $* build/xschem
@@ -32,6 +44,24 @@ build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 
 build/verilog/%.v: xschem/%.sym char/verilog.tcl char/functions.tcl
 	tclsh char/verilog.tcl $* build/verilog
+
+# characterised cells take their specify block from the typical liberty
+$(CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: xschem/%.sym char/verilog.tcl \
+		char/functions.tcl char/specify.tcl char/liberty.tcl $(TYPICAL)
+	tclsh char/verilog.tcl $* build/verilog $(TYPICAL)
+
+# build/char/CORNER/CELL.PART.dict
+build/char/%.dict: $(CHAR_TOOLS) $(CHAR_NETLISTS)
+	tclsh char/characterise.tcl $(patsubst %/,%,$(dir $*)) $(basename $(notdir $*)) \
+		$(subst .,,$(suffix $*)) $@
+
+build/lib/cml_tt_%.lib: $(PARTS:%=build/char/tt/%.dict) $(LIBERTY_TOOLS)
+	tclsh char/liberty.tcl tt build/lib $(filter %.dict,$^)
+	@test -s $@
+
+build/lib/cml_slow_%.lib: $(PARTS:%=build/char/slow/%.dict) $(LIBERTY_TOOLS)
+	tclsh char/liberty.tcl slow build/lib $(filter %.dict,$^)
+	@test -s $@
 
 # the headroom tests simulate the extracted netlists
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice

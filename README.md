@@ -8,7 +8,8 @@ The cells drawn so far are cml_bias_2 (tail-bias line VB) and cml_ef_2 (emitter-
 
 On a fresh machine with the tools below:
 
-    make          # every schematic netlist, layout, LEF and Verilog view into build/
+    make          # every schematic netlist, layout, LEF, Liberty and Verilog view into build/
+    make liberty  # only the characterisation, build/lib/cml_tt_3p30V_25C.lib and cml_slow_3p135V_85C.lib
     make test     # the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending.
@@ -20,7 +21,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` and prints s
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, logic, the spec rows on the benches) |
 | Magic | layout generators and LEF |
 | xschem | schematics and their netlists |
-| ngspice | benches and characterisation |
+| ngspice | benches and characterisation (char/) |
 | KLayout (Python module) | EXTBlock over rppd in the GDS |
 | tclsh with tcllib | generators' helpers, bench runners and tests |
 

@@ -70,6 +70,47 @@ cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (four tails, collectors at VCC - 1.85 V and VCC - 1.95 V), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
 
+## Characterisation
+
+The Liberty libraries lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib hold every logic cell at the two corners of the specification. `make liberty` builds them into build/lib from ngspice runs on the netlists that `signoff extract` writes. Each corner and part of a cell (tables, or setup and hold) is one job with its own run folder under build/char, one ngspice thread and the fixed seed of the corner header, so `make -j` runs them side by side and a rebuild gives the same figures. A full characterisation of cml_ef_2 and cml_latch_2 takes about 3.5 minutes of processor time, 1.7 minutes with `make -j3`.
+
+Every input pair is driven by complementary straight ramps between the levels that signoff/cml.toml gives the pin, and the table's input slew is the 20 to 80% time of the ramp. Each output wire carries the load capacitance of the table to ground. A latch runs with the cml_bias_2 of its fixture on VB, and that bias cell takes its supply from a source of its own, so that power figures belong to the latch alone. An open VB pin is tied to ground through 1 Tohm, because a node that holds only capacitors leaves the operating point singular.
+
+| Figure | Definition |
+|---|---|
+| delay | from the crossing of the two input wires to the crossing of the two output wires |
+| slew | 20 to 80% of the output pair's differential, from its settled start to its settled end |
+| capacitance | charge into the wire over an edge, beyond its static current, over the swing; the largest over every table run and state |
+| energy | supply energy over the edge and the following 60 ps, beyond the static power before and after it, half on each wire of the output pair |
+| leakage | static supply power of each input state; cell_leakage_power is the largest |
+| setup | least time from the data crossing to the closing clock crossing at which the latch stores the new data |
+| hold | least time from the closing clock crossing to the data crossing at which the old value stays, with the output pair keeping a third of its differential throughout |
+
+The tables span input slews of 2 to 40 ps and loads of 5 to 80 fF. The characterisation also simulates the midpoint of every slew interval at 20 fF and of every load interval at 10 ps, and stops when a delay or slew there differs from the tables' interpolation by more than 5% or 0.5 ps. Setup and hold come from one search for each clock slew, data slew and data value: 9 offsets from -20 to 20 ps, then twice 9 offsets inside the bracket, which leaves 0.05 ps. Energy is small and of either sign, because a CML stage draws a constant tail current. The tail current also keeps relaxing for nanoseconds after an edge as the devices heat or cool, so that drift is counted as static power and kept out of the energy. VB carries no capacitance in Liberty, because it is a bias line that no timing arc passes.
+
+char/verilog.tcl takes the specify block of each characterised cell from the typical library: path delays at 10 ps input slew and 10 fF load, and $setuphold at 20 ps clock and data slew.
+
+| Figure (slew 10 ps, load 10 fF; constraints at 20 ps) | cml_ef_2 tt | cml_ef_2 slow | cml_latch_2 tt | cml_latch_2 slow |
+|---|---|---|---|---|
+| delay A to Y, rise and fall (ps) | 0.76, 0.76 | 1.00, 1.00 | | |
+| delay D to Q, rise and fall (ps) | | | 5.50, 5.50 | 6.25, 6.26 |
+| delay CLK to Q, rise and fall (ps) | | | 5.84, 5.94 | 7.33, 7.46 |
+| output slew (ps) | 9.99 | 9.96 | 8.47 (D), 7.51 to 7.59 (CLK) | 9.55 (D), 8.55 to 8.61 (CLK) |
+| input capacitance (fF) | A 4.37, A_N 6.29 | A 5.06, A_N 6.96 | D 14.1, D_N 15.8, CLK 25.7, CLK_N 26.6 | D 14.8, D_N 16.5, CLK 26.6, CLK_N 27.4 |
+| setup, D rise and fall (ps) | | | 2.15, 2.05 | 1.60, 1.45 |
+| hold, D rise and fall (ps) | | | -0.30, -0.25 | 0.45, 0.55 |
+| leakage (uW) | 13353 | 10736 | 7054 to 7090 | 5442 to 5495 |
+
+These are the figures of lib/cml_*.lib as `make liberty` wrote them at this revision.
+
+### Agreement with signoff
+
+`signoff run signoff/cml.toml --only liberty,arcs,logic,rebuilt` passes liberty, logic and rebuilt at this revision. The arcs check passes every delay, capacitance, setup and hold it simulates, and fails on three kinds of item where its measurement does not fit a CML cell:
+
+- Energy: signoff subtracts the load's C times vdd squared for each output (108.9 fJ for two 5 fF loads at 3.3 V), although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt and -13.4 fJ for cml_latch_2 with its bias cell, lies near the tables' 0.12 fJ and -15.9 fJ for both wires.
+- Leakage of cml_latch_2: signoff counts the supply current of the cml_bias_2 fixture as the latch's own (16.8 mW against 7.05 mW at tt).
+- Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.58 ps in Liberty, 11.11 ps for Q alone).
+
 ## Planned cells
 
 cml_quad_2 makes four 25% phases from the divider's I and Q. Its bench must do more than sample each quarter period at its middle, because a skew of 2 ps between I and Q at 29 GHz gives phases of 31% and 19% that still pass one sample per quarter. The quad bench therefore also measures the width of every phase at differential zero, which must be 25% of the period within 1 ps at 29 GHz, and the overlap of neighbouring phases above zero, which must stay under 1 ps. I and Q reach the AND stages through equal paths, and the buffers on I and Q carry equal loads.
