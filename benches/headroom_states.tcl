@@ -21,3 +21,28 @@ dict set states cml_bias_2 {
         VB open
     }
 }
+
+# latch transparent with either data level, then holding
+dict set states cml_latch_2 {
+    open_d_high {
+        VCC {v {vdd}} VEE {v 0}
+        D {v {vdd}} D_N {v {vdd - 0.3}}
+        CLK {v {vdd - 0.92}} CLK_N {v {vdd - 1.22}}
+        VB {cell cml_bias_2}
+        Q open Q_N open
+    }
+    open_d_low {
+        VCC {v {vdd}} VEE {v 0}
+        D {v {vdd - 0.3}} D_N {v {vdd}}
+        CLK {v {vdd - 0.92}} CLK_N {v {vdd - 1.22}}
+        VB {cell cml_bias_2}
+        Q open Q_N open
+    }
+    hold_d_high {
+        VCC {v {vdd}} VEE {v 0}
+        D {v {vdd}} D_N {v {vdd - 0.3}}
+        CLK {v {vdd - 1.22}} CLK_N {v {vdd - 0.92}}
+        VB {cell cml_bias_2}
+        Q open Q_N open
+    }
+}

@@ -1,4 +1,4 @@
-* tail ratio of four slice tails on one cml_bias_2
+* tail ratio of four slice tails on one cml_bias_2, one of them a latch
 vcc vcc 0 {vdd}
 xbias vb vcc 0 cml_bias_2
 
@@ -7,16 +7,20 @@ xbias vb vcc 0 cml_bias_2
 vce1 c1 0 {vdd - 1.85}
 vce2 c2 0 {vdd - 1.85}
 vce3 c3 0 {vdd - 1.95}
-vce4 c4 0 {vdd - 1.95}
 
 xq1 c1 vb e1 0 npn13G2 Nx=1
 xq2 c2 vb e2 0 npn13G2 Nx=1
 xq3 c3 vb e3 0 npn13G2 Nx=1
-xq4 c4 vb e4 0 npn13G2 Nx=1
 xr1 e1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xr2 e2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xr3 e3 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
-xr4 e4 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+
+* latch transparent, clock pair at L1
+vd d 0 {vdd}
+vdn d_n 0 {vdd - 0.3}
+vclk clk 0 {vdd - 0.92}
+vclkn clk_n 0 {vdd - 1.22}
+xlatch d d_n clk clk_n q q_n vb vcc 0 cml_latch_2
 
 * tail and reference degeneration are the same rppd, so emitter voltages compare currents
 .control
@@ -24,7 +28,7 @@ op
 let ratio1 = v(e1) / v(xbias.er)
 let ratio2 = v(e2) / v(xbias.er)
 let ratio3 = v(e3) / v(xbias.er)
-let ratio4 = v(e4) / v(xbias.er)
+let ratio4 = v(xlatch.emitter) / v(xbias.er)
 echo "tail_ratio = $&ratio1"
 echo "tail_ratio = $&ratio2"
 echo "tail_ratio = $&ratio3"

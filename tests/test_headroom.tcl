@@ -35,7 +35,7 @@ proc tt_header {dir} {
 
 proc extracted_cells {dir {extra ""}} {
     set text ""
-    foreach cell {cml_ef_2 cml_bias_2} {
+    foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] $text$extra
@@ -135,7 +135,7 @@ case model_limits_missing_fail {
 # netlist and states
 case netlist_devices_and_nets {
     set cells [headroom::read_netlist [fixture cells.spice]]
-    check {[lsort [dict keys $cells]] eq {cml_bias_2 cml_ef_2}}
+    check {[lsort [dict keys $cells]] eq {cml_bias_2 cml_ef_2 cml_latch_2}}
     check {[llength [dict get $cells cml_bias_2 devices]] == 4}
     set probes [dict create]
     foreach cell {cml_bias_2 cml_ef_2} {
@@ -190,7 +190,7 @@ case bench_prints_two_figures {
     check {[llength $figures] == 2} $output
     check {[regexp {^vce_max_v = [0-9.]+\nvbc_max_v = [0-9.]+$} $output]} $output
     set rows [split [string trim [headroom::slurp [file join $dir headroom.csv]]] \n]
-    check {[llength $rows] == 9}
+    check {[llength $rows] == 30}
 }
 
 case bench_fails_on_cell_without_state {
