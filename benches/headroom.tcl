@@ -12,8 +12,7 @@ proc headroom::slurp {path} {
 }
 
 # netlist reading
-proc headroom::read_netlist {text} {
-    variable model
+proc headroom::join_lines {text} {
     set joined {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $joined] > 0} {
@@ -22,6 +21,15 @@ proc headroom::read_netlist {text} {
             lappend joined $line
         }
     }
+    return $joined
+}
+
+# a device is kept as its name, its terminals without the substrate, and its parameters
+proc headroom::read_netlist {text {model ""} {terminals 4}} {
+    if {$model eq ""} {
+        set model $headroom::model
+    }
+    set joined [join_lines $text]
 
     set cells [dict create]
     set cell ""
@@ -60,17 +68,24 @@ proc headroom::read_netlist {text} {
             continue
         }
 
-        # extracted form: XQ1 C B E S npn13g2 nx=1
+        # extracted forms: XQ1 C B E S npn13g2 nx=1, X0 A B S rppd l=2u w=0.5u
         if {$cell eq "" || ![string match x* $key]
-            || [string tolower [lindex $words 5]] ne $model} {
+            || [string tolower [lindex $words $terminals+1]] ne $model} {
             error "unparsed $model line: $line"
         }
         if {![regexp {^[A-Za-z0-9_]+$} [lindex $words 0]]} {
             error "device name not usable as a vector: [lindex $words 0]"
         }
-        lassign $words name collector base emitter
+        set parameters [dict create]
+        foreach word [lrange $words $terminals+2 end] {
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> parameter value]} {
+                error "unparsed $model parameter: $line"
+            }
+            dict set parameters [string tolower $parameter] $value
+        }
+        set device [list [string tolower [lindex $words 0]] {*}[lrange $words 1 $terminals-1]]
         dict with cells $cell {
-            lappend devices [list [string tolower $name] $collector $base $emitter]
+            lappend devices [linsert $device end $parameters]
         }
     }
     if {$cell ne ""} {
@@ -149,8 +164,8 @@ proc headroom::probes {cells cell} {
 }
 
 # deck writing
-proc headroom::deck {cells cell state drive header netlist} {
-    set lines [list "* headroom $cell $state" ".include $header" ".include $netlist"]
+proc headroom::circuit {cells cell state drive header netlist {bench headroom}} {
+    set lines [list "* $bench $cell $state" ".include $header" ".include $netlist"]
     set dut_nets [string tolower [dict get $cells $cell ports]]
 
     # sources and feeding cells
@@ -179,6 +194,11 @@ proc headroom::deck {cells cell state drive header netlist} {
         lappend lines "x$feeder $nets $feeder"
     }
     lappend lines "xdut $dut_nets $cell"
+    return $lines
+}
+
+proc headroom::deck {cells cell state drive header netlist} {
+    set lines [circuit $cells $cell $state $drive $header $netlist]
 
     # operating point and prints
     lappend lines .control op

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - A 1.7 um rppd load with 5 contacts per end carries 1.5 mA against 2.7 mA at 3.465 V, and a 0.3 um pair wire carrying load current allows 0.6 mA.
      - medium
      - Every resistor and DC wire sized for its largest current at 3.465 V and 85 C, DC paths at least 1.5 um wide off the pair tracks.
-     - em bench with its own tests, not written yet (pending).
+     - em row on every rppd of every cell (body, end contacts and Via1) at 3.465 V at both corners, in signoff run, with tests/test_em.tcl. DC wires are not checked yet (pending).
    * - R9
      - A tail-cut fault left to div_sweep has no figure when the first point fails, and rows bound at slow would fail on a clean copy if tt only just reaches 58 GHz.
      - medium

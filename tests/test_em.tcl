@@ -1,0 +1,233 @@
+source [file join $root benches em.tcl]
+set em_cases [file join $cases em]
+
+proc em_dir {name} {
+    set dir [file join $::scratch em_$name]
+    file mkdir $dir
+    return $dir
+}
+
+proc em_write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+proc em_header {dir} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines {}
+    foreach {library section} {
+        cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt
+    } {
+        lappend lines ".lib [file join $models $library] $section"
+    }
+    lappend lines ".option seed=1" ".temp 25" ".param vdd=3.465"
+    em_write [file join $dir header.spice] [join $lines \n]
+}
+
+proc em_cells {dir {edit {}}} {
+    set text ""
+    foreach cell {cml_ef_2 cml_bias_2} {
+        append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
+    }
+    em_write [file join $dir cells.spice] [string map $edit $text]
+}
+
+proc em_bench {dir header netlist} {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root benches em.tcl] \
+            2> [file join $dir stderr.txt]
+    } output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $status $output [headroom::slurp [file join $dir stderr.txt]]]
+}
+
+# synthetic rppd cells, written as GDS at test time
+set em_gds [em_dir gds]
+case em_case_layouts {
+    exec [em::python] [file join $em_cases rppd_cells.py] $em_gds
+    check {[file exists [file join $em_gds good.gds]]}
+}
+
+# limits
+case em_body_just_past_limit {
+    set over [em::ratio 0.601 0.5 4 4]
+    set under [em::ratio 0.599 0.5 4 4]
+    check {[dict get $over body_limit] == 0.6}
+    check {[dict get $over ratio] > 1 && [dict get $under ratio] < 1}
+    check {abs([dict get $over ratio] - 0.601 / 0.6) < 1e-9}
+}
+
+case em_contacts_just_past_limit {
+    set over [em::ratio 2.701 3.2 9 8]
+    set under [em::ratio 2.699 3.2 9 8]
+    check {abs([dict get $over contact_limit] - 2.7) < 1e-9}
+    check {[dict get $over ratio] > 1 && [dict get $under ratio] < 1}
+}
+
+case em_vias_just_past_limit {
+    set over [em::ratio 2.801 3.2 12 7]
+    set under [em::ratio 2.799 3.2 12 7]
+    check {abs([dict get $over via_limit] - 2.8) < 1e-9}
+    check {[dict get $over ratio] > 1 && [dict get $under ratio] < 1}
+}
+
+# largest current over states
+case em_largest_both_orders {
+    set low {cell cml_ef_2 resistor x0 state a_high w 3.2 l 13.3 current 2.05e-3}
+    set high {cell cml_ef_2 resistor x0 state a_n_high w 3.2 l 13.3 current 2.30e-3}
+    set other {cell cml_ef_2 resistor x1 state a_high w 3.2 l 13.3 current 2.10e-3}
+    foreach rows [list [list $low $high $other] [list $high $other $low]] {
+        set picked [dict create]
+        foreach row [em::largest $rows] {
+            dict set picked [dict get $row resistor] $row
+        }
+        check {[dict size $picked] == 2}
+        check {[dict get $picked x0 current] == 2.30e-3}
+        check {[dict get $picked x0 state] eq "a_n_high"}
+        check {[dict get $picked x1 current] == 2.10e-3}
+    }
+}
+
+# layout counts
+case em_layout_rows_and_weaker_end {
+    set rppd [em::read_layout [file join $em_gds good.gds]]
+    set found [em::match $rppd 3.2 13.3]
+    check {[dict get $found name] eq "rppd_TWOROWS"}
+    check {[dict get $found contacts] == 18}
+    check {[dict get $found vias] == 5}
+}
+
+case em_layout_shared_size_weaker_cell {
+    set rppd [em::read_layout [file join $em_gds good.gds]]
+    set found [em::match $rppd 0.85 9.8]
+    check {[dict get $found contacts] == 1}
+    check {[dict get $found vias] == 2}
+    check {[llength [dict get $found name]] == 2}
+}
+
+case em_layout_along_x {
+    set found [em::match [em::read_layout [file join $em_gds good.gds]] 0.5 2.0]
+    check {[dict get $found name] eq "rppd_ACROSS"}
+    check {[dict get $found contacts] == 1 && [dict get $found vias] == 1}
+}
+
+case em_layout_built_sink {
+    set found [em::match [em::read_layout [file join $root build gds cml_ef_2.gds]] 3.2 13.3]
+    check {[dict get $found contacts] == 9 && [dict get $found vias] == 7}
+}
+
+case em_end_without_via {
+    set rppd [em::read_layout [file join $em_gds novia.gds]]
+    raises {em::match $rppd 1.5 8.4} "rppd_NOVIA has an end without vias"
+}
+
+case em_body_without_salblock {
+    raises {em::read_layout [file join $em_gds nosalblock.gds]} "*SalBlock is not one rectangle*"
+}
+
+case em_missing_gds {
+    raises {em::read_layout [file join $em_gds cml_none.gds]} "no layout *cml_none.gds"
+}
+
+case em_garbled_gds {
+    set path [em_write [file join $em_gds garbled.gds] "not a stream file"]
+    raises {em::read_layout $path} "rppd_ends failed*"
+}
+
+case em_no_matching_cell {
+    set rppd [em::read_layout [file join $em_gds good.gds]]
+    raises {em::match $rppd 3.2 13.4} "no rppd cell with w = 3.2 and l = 13.4"
+    raises {em::match $rppd 3.3 13.3} "no rppd cell with w = 3.3 and l = 13.3"
+}
+
+# netlist
+case em_sizes {
+    check {[em::microns 13.3u] == 13.3}
+    check {abs([em::microns 1.33e-05] - 13.3) < 1e-9}
+    raises {em::microns 13.3um} "unparsed size*"
+    raises {em::microns -1u} "unparsed size*"
+}
+
+case em_garbled_netlist_lines {
+    set head ".subckt cell A B VEE\n"
+    raises {em::read_resistors "${head}X0 A B rppd l=2u w=0.5u\n.ends"} "unparsed rppd line*"
+    raises {em::read_resistors "${head}X0 A B VEE rppd l=2u w=half\n.ends"} "unparsed size: half"
+    raises {em::read_resistors "${head}X0 A B VEE rppd l=2u\n.ends"} "cell x0 has no w"
+    raises {em::read_resistors "${head}X0 A B VEE rppd l=2u w\n.ends"} "unparsed rppd parameter*"
+    raises {em::read_resistors "${head}X0 A B VEE rsil l=2u w=0.5u\n.ends"} "no current limit for rsil*"
+}
+
+case em_series_sources {
+    set text ".subckt cell A B VEE\nX0 A B VEE rppd l=2u w=0.5u\nXQ1 B A VEE VEE npn13g2 nx=1\n.ends cell"
+    set probed [split [em::probe_netlist $text] \n]
+    check {[lindex $probed 1] eq "vem_x0 A em_x0 0"}
+    check {[lindex $probed 2] eq "X0 em_x0 B VEE rppd l=2u w=0.5u"}
+    check {[lindex $probed 3] eq "XQ1 B A VEE VEE npn13g2 nx=1"}
+    raises {em::probe_netlist [string map {B em_x0} $text]} "cell already uses the name em_x0"
+}
+
+# whole bench on the extracted cells
+case em_bench_prints_every_resistor {
+    set dir [em_dir bench]
+    lassign [em_bench $dir [em_header $dir] [em_cells $dir]] status output errors
+    check {$status == 0} $errors
+    set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
+    check {[llength $figures] == 11} $output
+    check {[llength [split [string trim $output] \n]] == 11} $output
+    set rows [split [string trim [headroom::slurp [file join $dir em.csv]]] \n]
+    check {[llength $rows] == 12}
+}
+
+case em_bench_resistor_without_cell {
+    set dir [em_dir nomatch]
+    set netlist [em_cells $dir {l=13.3u l=13.4u}]
+    lassign [em_bench $dir [em_header $dir] $netlist] status output errors
+    check {$status != 0}
+    check {[string match "*no rppd cell with w = 3.2 and l = 13.4*" $errors]} $errors
+}
+
+case em_bench_missing_gds {
+    set dir [em_dir nogds]
+    set header [em_header $dir]
+    ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set rows [em::simulate $dir $header [em_cells $dir] $states]
+    raises {em::judge $rows [em_dir empty]} "no layout *cml_ef_2.gds"
+}
+
+# Hand value: the sink rppd w=3.2 l=13.3 is 260 ohm/sq * 13.3/3.2 = 1080 ohm
+# plus about 11 ohm per end, so 1100 ohm. With its input at vdd - 0.3 and
+# VBE 0.915 V at 2 mA it carries (3.465 - 0.3 - 0.915) / 1100 = 2.05 mA; with
+# its input at vdd and VBE 0.925 V at 2.3 mA, (3.465 - 0.925) / 1100 = 2.31 mA.
+# Its ends hold 9 contacts (2.7 mA) and 7 Via1 (2.8 mA), so em_ratio = 2.31 / 2.7.
+case em_sink_hand_check {
+    set dir [em_dir hand_check]
+    set header [em_header $dir]
+    ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
+    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set rows [em::simulate $dir $header [em_cells $dir] $states]
+    foreach row $rows {
+        if {[dict get $row cell] eq "cml_ef_2" && [dict get $row resistor] eq "x0"} {
+            dict set sink [dict get $row state] [dict get $row current]
+        }
+    }
+    set low [dict get $sink a_high]
+    set high [dict get $sink a_n_high]
+    check {abs($low / 2.05e-3 - 1) < 0.03} "simulated $low"
+    check {abs($high / 2.31e-3 - 1) < 0.03} "simulated $high"
+
+    foreach row [em::judge $rows [file join $root build gds]] {
+        if {[dict get $row cell] eq "cml_ef_2" && [dict get $row resistor] eq "x0"} {
+            set ratio [dict get $row ratio]
+        }
+    }
+    check {abs($ratio / (2.31 / 2.7) - 1) < 0.03} "em_ratio $ratio"
+}

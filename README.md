@@ -21,7 +21,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` and prints s
 | Magic | layout generators and LEF |
 | xschem | schematics and their netlists |
 | ngspice | benches and characterisation |
-| KLayout (Python module) | EXTBlock over rppd in the GDS |
+| KLayout (Python module) | EXTBlock over rppd in the GDS, rppd end counts for the em bench |
 | tclsh with tcllib | generators' helpers, bench runners and tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Every package that the requirements name is served on the CI machine, so none is replaced.

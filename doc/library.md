@@ -57,6 +57,30 @@ The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter 
 
 The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (tt) and the largest reverse base-collector voltage 0.57 V (tt), against 1.6 V and 5.1 V.
 
+## Current density
+
+Every rppd resistor is held to the current limits of the SG13G2 Process Specification. The em bench (`benches/em.tcl`) runs each cell in the states of the headroom bench at 3.465 V, with a 0 V source in series with one end of every resistor in a copy of the extracted netlist, and keeps each resistor's largest current over the states. The body width and the contacts and Via1 at each end are counted in the resistor's rppd cell in `build/gds/CELL.gds` by `benches/lib/rppd_ends.py` (KLayout), and a netlist resistor is matched to its cell by w and l. Where two cells have the same w and l the weaker counts are used, and a resistor that matches no cell fails the bench. A resistor's em_ratio is the largest of its current over the body limit, over the contacts of its weaker end and over the Via1 of its weaker end, and must not exceed 1. The bench writes one line per resistor to em.csv in its run folder.
+
+| Limit | Value | Specification |
+|---|---|---|
+| rppd body | 1.2 mA per um of width | section 2.8 |
+| Contact | 0.3 mA per contact | section 2.15 |
+| Via1 | 0.4 mA per via | section 2.15 |
+
+| Cell | Resistor (nets) | w, l (um) | Contacts, Via1 per end | Current tt (mA) | em_ratio tt | Current slow (mA) | em_ratio slow |
+|---|---|---|---|---|---|---|---|
+| cml_ef_2 | emitter sinks (Y, Y_N to VEE) | 3.2, 13.3 | 9, 7 | 2.303 | 0.853 | 2.098 | 0.777 |
+| cml_bias_2 | reference degeneration (er to VEE) | 3.2, 2.2 | 9, 7 | 2.162 | 0.801 | 1.814 | 0.672 |
+| cml_bias_2 | helper collector (VCC to hc) | 3.2, 5.3 | 9, 7 | 2.158 | 0.799 | 1.804 | 0.668 |
+| cml_bias_2 | VCC to s | 1.5, 8.4 | 4, 3 | 0.788 | 0.656 | 0.777 | 0.648 |
+| cml_bias_2 | b to VEE | 0.85, 8.6 | 2, 2 | 0.318 | 0.530 | 0.275 | 0.459 |
+| cml_bias_2 | four of the VCC chain | 0.5, 9.65 | 1, 1 | 0.130 | 0.432 | 0.119 | 0.395 |
+| cml_bias_2 | b to m | 0.85, 9.8 | 2, 2 | 0.189 | 0.315 | 0.159 | 0.265 |
+
+These are the em values of `signoff run signoff/cml.toml` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench.
+
+DC wires are not checked yet. The bench reads no collector, emitter or rail path on Metal1 to TopMetal2, nor the vias along them, and no other resistor type than rppd (a netlist with rsil or rhigh fails the bench).
+
 ## Cells
 
 | Cell | Function | Ports | Width |
