@@ -30,7 +30,7 @@ set r9 [slice::rppd R9 3.2 2.2 34.8 9.0]
 
 # resistors under the VCC rail
 set r1 [slice::rppd R1 1.5 8.4 15.6 39.33]
-set r8 [slice::rppd R8 3.2 5.3 25.2 37.78]
+set r8 [slice::rppd R8 3.2 5.3 25.2 38.78]
 foreach name {R4 R5 R6 R7} x {3.0 4.8 6.6 8.4} {
     set chain($name) [slice::rppd $name 0.5 9.65 $x 39.775]
 
@@ -85,20 +85,22 @@ slice::rect m2 [expr {$x - 0.745}] 10.3 [expr {$x + 0.745}] [expr {$row - 0.5}]
 slice::stack 2 6 $x 10.9 1.2
 
 # net M: Q2 collector, Q1 emitter, R2 foot, on a Metal3 riser at 11.8
+# the reference current runs Q1 emitter to Q2 collector, so that path is 0.8 um wide or more, with via fields
 set riser 11.8
 slice::rect m1 [expr {$x - 0.925}] [expr {$high - 0.24}] [expr {$x + 0.925}] 25.4
-slice::via 1 $x 25.2
-slice::rect m2 [expr {$x - 0.2}] 25.0 [expr {$riser + 0.2}] 25.4
+slice::via_area 1 [expr {$x - 0.925}] 24.4 [expr {$x + 0.925}] 25.4
+slice::rect m2 [expr {$x - 0.925}] 24.4 [expr {$riser + 0.5}] 25.4
 lassign [dict get $r2 bottom] x1 y1 x2 y2
 slice::rect m2 $x1 $y1 [expr {$riser + 0.2}] $y2
 set foot [expr {($y1 + $y2) / 2.0}]
-slice::rect m3 [expr {$riser - 0.2}] [expr {$foot - 0.2}] [expr {$riser + 0.2}] 25.4
+slice::rect m3 [expr {$riser - 0.2}] [expr {$foot - 0.2}] [expr {$riser + 0.2}] 16.4
+slice::rect m3 [expr {$riser - 0.5}] 16.4 [expr {$riser + 0.5}] 25.4
 slice::via 2 $riser $foot
-slice::via 2 $riser 25.2
-slice::via 2 $riser 16.6
+slice::via_area 2 [expr {$riser - 0.5}] 24.2 [expr {$riser + 0.5}] 25.4
+slice::via_area 2 [expr {$riser - 0.5}] 16.4 [expr {$riser + 0.5}] 17.4
 set x $column(Q1)
 slice::rect m2 [expr {$x - 0.745}] 16.4 [expr {$x + 0.745}] [expr {$row - 0.5}]
-slice::rect m2 [expr {$riser - 0.2}] 16.4 [expr {$x - 0.745}] 16.8
+slice::rect m2 [expr {$riser - 0.5}] 16.4 [expr {$x - 0.745}] 17.4
 
 # net S: Q1 collector up to R1, Q1 base over to the Q3 base
 slice::rect m1 [expr {$x - 0.925}] [expr {$high - 0.24}] [expr {$x + 0.925}] [lindex [dict get $r1 bottom_m1] 3]
@@ -111,16 +113,24 @@ slice::rect m1 [expr {$x3 - 1.5}] 17.0 [expr {$x3 - 1.1}] [expr {$low + 0.24}]
 slice::via 1 [expr {$x3 - 1.3}] 17.2
 slice::rect m2 [expr {$x + 1.1}] 17.0 [expr {$x3 - 1.1}] 17.4
 
-# net HC: Q3 collector up to R8
-slice::rect m1 [expr {$x3 - 0.925}] [expr {$high - 0.24}] [expr {$x3 + 0.925}] [lindex [dict get $r8 bottom_m1] 3]
+# net HC: Q3 collector lifted to Metal3 at its strip and up to R8; the strip's Metal1 carries only 1.85 mA
+foreach level {1 2} {
+    slice::via_area $level [expr {$x3 - 0.925}] [expr {$row + 1.01}] [expr {$x3 + 0.925}] [expr {$row + 2.6}]
+}
+lassign [dict get $r8 bottom] x1 y1 x2 y2
+slice::via_area 2 [expr {$x3 - 1.5}] 35.0 [expr {$x3 + 1.5}] $y2
+slice::rect m3 [expr {$x3 - 0.925}] [expr {$row + 1.01}] [expr {$x3 + 0.925}] $y2
 
-# net VB: Q3 emitter onto the Metal4 line and over to the Q4 diode
+# net VB: Q3 emitter onto the Metal4 line, and on Metal3 over to the Q4 collector, which carries the follower current
 slice::rect m2 [expr {$x3 - 0.745}] 13.4 [expr {$x3 + 0.745}] [expr {$row - 0.5}]
 slice::stack 2 4 $x3 14.0 1.2
 set x4 $column(Q4)
-slice::via 1 [expr {$x4 - 1.3}] 17.2
-slice::rect m1 [expr {$x4 - 1.5}] 17.0 [expr {$x4 - 1.1}] $low
-slice::rect m2 [expr {$x3 + 0.745}] 17.0 [expr {$x4 - 1.1}] 17.4
+slice::via_area 2 [expr {$x3 - 0.645}] [expr {$row - 0.68}] [expr {$x3 + 0.645}] [expr {$row + 0.67}]
+foreach level {1 2} {
+    slice::via_area $level [expr {$x4 - 0.925}] [expr {$row + 1.01}] [expr {$x4 + 0.925}] [expr {$row + 2.6}]
+}
+slice::rect m3 [expr {$x3 - 0.645}] [expr {$row - 0.68}] [expr {$x4 + 0.925}] [expr {$row + 0.67}]
+slice::rect m3 [expr {$x4 - 0.925}] [expr {$row - 0.68}] [expr {$x4 + 0.925}] [expr {$row + 2.6}]
 
 # net ER: Q4 emitter down to R9
 lassign [dict get $r9 top] x1 y1 x2 y2

@@ -33,9 +33,12 @@ foreach x $columns input {A A_N} output {Y Y_N} side {0 1} index {1 2} {
     slice::drop_to_track [expr {$x - 4.2}] 17.2 1 $side
     slice::track_wire 1 $side 0 [expr {$x - 4.0}]
 
-    # collector up to VCC
-    slice::rect m1 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] 38.4
-    slice::stack 1 7 $x 37.3 2.2
+    # collector lifted to Metal3 at its strip, whose Metal1 carries only 1.85 mA, then up to VCC
+    foreach level {1 2} {
+        slice::via_area $level [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.6}]
+    }
+    slice::rect m3 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] 38.4
+    slice::stack 3 7 $x 37.3 2.2
 
     set half [expr {[slice::get pair wire] / 2.0}]
     set y [slice::track_y 1 $side]

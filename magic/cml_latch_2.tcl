@@ -21,9 +21,10 @@ set clock_in(CLK_N) [expr {$lower - 4.6}]
 set bus_n {1.6 3.1}
 set bus_p {3.9 5.4}
 
-# collector strip of a device, carried up to y
-proc collector_up {x y top} {
-    slice::rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] $top
+# Via1 field from the collector strip of a device up to y. The strip's 1.85 um of
+# Metal1 carries only 1.85 mA, so the collector current is lifted to Metal2 at once.
+proc collector_field {x y top} {
+    slice::via_area 1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] $top
 }
 
 # base strip out to a 0.4 um column beside the device, run to y_end; side -1 left, 1 right
@@ -64,21 +65,18 @@ slice::npn_tie_down $x4 $upper
 # net DATA: Q1 and Q2 emitters down to the Q5 collector
 slice::rect m2 [expr {$x1 - 0.745}] [expr {$upper - 0.78}] [expr {$x2 + 0.745}] [expr {$upper + 0.77}]
 slice::rect m2 [expr {$x1 - 0.745}] [expr {$lower + 2.0}] [expr {$x1 + 0.745}] [expr {$upper - 0.78}]
-collector_up $x1 $lower [expr {$lower + 2.9}]
-slice::via_area 1 [expr {$x1 - 0.925}] [expr {$lower + 2.0}] [expr {$x1 + 0.925}] [expr {$lower + 2.9}]
+collector_field $x1 $lower [expr {$lower + 2.9}]
 
 # net HOLD: Q3 and Q4 emitters down to the Q6 collector
 slice::rect m2 [expr {$x3 - 0.745}] [expr {$upper - 0.78}] [expr {$x4 + 0.745}] [expr {$upper + 0.77}]
 slice::rect m2 [expr {$x3 - 0.745}] [expr {$lower + 2.0}] [expr {$x3 + 0.745}] [expr {$upper - 0.78}]
-collector_up $x3 $lower [expr {$lower + 2.9}]
-slice::via_area 1 [expr {$x3 - 0.925}] [expr {$lower + 2.0}] [expr {$x3 + 0.925}] [expr {$lower + 2.9}]
+collector_field $x3 $lower [expr {$lower + 2.9}]
 
 # net TAIL: a Metal3 plate over the clock pair emitters and the Q7 collector
 foreach x [list $x1 $x3] {
     slice::via_area 2 [expr {$x - 0.645}] [expr {$lower - 0.68}] [expr {$x + 0.645}] [expr {$lower + 0.67}]
 }
-collector_up $x2 $lower [expr {$lower + 2.6}]
-slice::via_area 1 [expr {$x2 - 0.925}] [expr {$lower + 1.3}] [expr {$x2 + 0.925}] [expr {$lower + 2.6}]
+collector_field $x2 $lower [expr {$lower + 2.6}]
 slice::via_area 2 [expr {$x2 - 0.925}] [expr {$lower + 1.3}] [expr {$x2 + 0.925}] [expr {$lower + 2.6}]
 slice::rect m3 [expr {$x1 - 0.745}] [expr {$lower - 0.68}] [expr {$x3 + 0.745}] [expr {$lower + 2.6}]
 
@@ -98,20 +96,17 @@ slice::stack 1 6 $x4 [expr {$lower + 3.6}] 1.6
 
 # net Q: Q2 and Q4 collectors on a Metal2 bus above the row
 foreach x [list $x2 $x4] {
-    collector_up $x $upper [expr {$upper + [lindex $bus_p 1]}]
-    slice::via_area 1 [expr {$x - 0.925}] [expr {$upper + [lindex $bus_p 0]}] \
-        [expr {$x + 0.925}] [expr {$upper + [lindex $bus_p 1]}]
+    collector_field $x $upper [expr {$upper + 2.0}]
+    slice::rect m2 [expr {$x - 0.925}] [expr {$upper + 2.0}] [expr {$x + 0.925}] [expr {$upper + [lindex $bus_p 1]}]
 }
 slice::rect m2 [expr {$x2 - 0.925}] [expr {$upper + [lindex $bus_p 0]}] \
     [expr {$x4 + 0.925}] [expr {$upper + [lindex $bus_p 1]}]
 
 # net Q_N: Q1 and Q3 collectors on a Metal3 bus below it
 foreach x [list $x1 $x3] {
-    collector_up $x $upper [expr {$upper + [lindex $bus_n 1]}]
-    foreach level {1 2} {
-        slice::via_area $level [expr {$x - 0.925}] [expr {$upper + [lindex $bus_n 0]}] \
-            [expr {$x + 0.925}] [expr {$upper + [lindex $bus_n 1]}]
-    }
+    collector_field $x $upper [expr {$upper + [lindex $bus_n 1]}]
+    slice::via_area 2 [expr {$x - 0.925}] [expr {$upper + [lindex $bus_n 0]}] \
+        [expr {$x + 0.925}] [expr {$upper + [lindex $bus_n 1]}]
 }
 slice::rect m3 [expr {$x1 - 0.925}] [expr {$upper + [lindex $bus_n 0]}] \
     [expr {$x3 + 0.925}] [expr {$upper + [lindex $bus_n 1]}]

@@ -29,7 +29,7 @@ proc em_header {dir} {
 
 proc em_cells {dir {edit {}}} {
     set text ""
-    foreach cell {cml_ef_2 cml_bias_2} {
+    foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
     em_write [file join $dir cells.spice] [string map $edit $text]
@@ -180,10 +180,10 @@ case em_bench_prints_every_resistor {
     lassign [em_bench $dir [em_header $dir] [em_cells $dir]] status output errors
     check {$status == 0} $errors
     set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
-    check {[llength $figures] == 11} $output
-    check {[llength [split [string trim $output] \n]] == 11} $output
+    check {[llength $figures] == 14} $output
+    check {[llength [split [string trim $output] \n]] == 14} $output
     set rows [split [string trim [headroom::slurp [file join $dir em.csv]]] \n]
-    check {[llength $rows] == 12}
+    check {[llength $rows] == 15}
 }
 
 case em_bench_resistor_without_cell {
