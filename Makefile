@@ -24,7 +24,7 @@ build/mag/%.gds: magic/%.tcl $(SLICE)
 	@test -s build/lef/$*.lef
 
 # the array reads the built slices
-build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds
+build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds
 
 build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 	@mkdir -p build/gds

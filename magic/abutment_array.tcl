@@ -1,6 +1,11 @@
 source [file join [file dirname [info script]] lib slice.tcl]
 
-set order {bias1 cml_bias_2 bias2 cml_bias_2 ef1 cml_ef_2 ef2 cml_ef_2 bias3 cml_bias_2}
+# every ordered pair of slices meets once; the one follower ahead of the latches
+# keeps their clocks at L1
+set order {
+    bias1 cml_bias_2 bias2 cml_bias_2 ef1 cml_ef_2 latch1 cml_latch_2 latch2 cml_latch_2
+    bias3 cml_bias_2 latch3 cml_latch_2 ef2 cml_ef_2 ef3 cml_ef_2 bias4 cml_bias_2
+}
 
 # slice widths as each generator declared them in its lef
 proc lef_width {cell} {
@@ -42,16 +47,14 @@ foreach {name cell} $order {
 set slice::cell abutment_array
 set slice::width $x
 
-# ports on top-cell copies of the slice metal
+# ports on top-cell copies of the track ends at the array edges
 set half [expr {[slice::get pair wire] / 2.0}]
-set left $place(ef1)
-set right [expr {$place(ef2) + [dict get $widths cml_ef_2]}]
-foreach input {A A_N} output {Y Y_N} side {0 1} {
-    set y [slice::track_y 1 $side]
-    slice::rect m2 $left [expr {$y - $half}] [expr {$left + 0.3}] [expr {$y + $half}]
-    slice::pin $input m2 $left [expr {$y - $half}] [expr {$left + 0.3}] [expr {$y + $half}] signal input
-    slice::rect m2 [expr {$right - 0.3}] [expr {$y - $half}] $right [expr {$y + $half}]
-    slice::pin $output m2 [expr {$right - 0.3}] [expr {$y - $half}] $right [expr {$y + $half}] signal output
+foreach input {A A_N D D_N} output {Y Y_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
+    set y [slice::track_y $index $side]
+    slice::rect m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}]
+    slice::pin $input m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
+    slice::rect m2 [expr {$x - 0.3}] [expr {$y - $half}] $x [expr {$y + $half}]
+    slice::pin $output m2 [expr {$x - 0.3}] [expr {$y - $half}] $x [expr {$y + $half}] signal output
 }
 
 set half [expr {[slice::get vb width] / 2.0}]
