@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - Abutment was checked only in the chain and the demonstrator, so several slices and every slice beside a copy of itself never met a neighbour in DRC.
      - medium
      - An abutment array in which every slice meets every slice on both sides, listed as a cell, and a 1.2 um side keep-out in the template.
-     - drc and lvs on abutment_array (cml_bias_2, cml_bias_2, cml_ef_2, cml_ef_2, cml_bias_2), in signoff run. Each new slice joins the array.
+     - drc and lvs on abutment_array (bias, bias, follower, latch, latch, bias, latch, follower, follower, bias, so every ordered pair of the three slices meets once), in signoff run. Each new slice joins the array.
    * - R7
      - A sweep source of 300 mV amplitude from 0 ohm drove the divider about 2.4 times harder than the chain does.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - A 1.7 um rppd load with 5 contacts per end carries 1.5 mA against 2.7 mA at 3.465 V, and a 0.3 um pair wire carrying load current allows 0.6 mA.
      - medium
      - Every resistor and DC wire sized for its largest current at 3.465 V and 85 C, DC paths at least 1.5 um wide off the pair tracks.
-     - em row on every rppd of every cell (body, end contacts and Via1) at 3.465 V at both corners, in signoff run, with tests/test_em.tcl. DC wires are not checked yet (pending).
+     - em row on every rppd of every cell (body, end contacts and Via1) at 3.465 V at both corners, in signoff run, with tests/test_em.tcl. DC wires are drawn to the limits but not checked (pending).
    * - R9
      - A tail-cut fault left to div_sweep has no figure when the first point fails, and rows bound at slow would fail on a clean copy if tt only just reaches 58 GHz.
      - medium

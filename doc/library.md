@@ -41,21 +41,22 @@ Logic is differential, one pair per signal (A and A_N). Two levels are used.
 | L0 | VCC | VCC - swing | collector outputs, upper pairs |
 | L1 | about VCC - 0.93 V | about VCC - 1.23 V | emitter-follower outputs, lower pairs and every pair over a tail |
 
-The single-ended swing is 0.30 V nominal and must lie between 0.25 V and 0.35 V at every output, with its load budget on it, at both corners and over the VCC range. The signoff logic check holds cml_ef_2's outputs to a highest low level of VCC - 1.1 V and a lowest high level of VCC - 1.0 V.
+The single-ended swing is 0.30 V nominal and must lie between 0.25 V and 0.35 V at every output, with its load budget on it, at both corners and over the VCC range. The signoff logic check holds cml_ef_2's outputs to a highest low level of VCC - 1.1 V and a lowest high level of VCC - 1.0 V, and cml_latch_2's outputs (L0) to VCC - 0.2 V and VCC - 0.05 V. The latch is driven at its clock pair from VCC - 1.22 V to VCC - 0.92 V and at its data pair from VCC - 0.3 V to VCC.
 
 Swing, not tail current, is held constant. cml_bias_2 sets its reference current from a VBE multiplier across rppd, so the current scales with 1/R of rppd and the swing across an rppd load does not. A resistor chain from VCC into the multiplier takes out most of the VCC dependence.
 
 | Figure | tt 3.135 V | tt 3.3 V | tt 3.465 V | slow 3.135 V | slow 3.3 V | slow 3.465 V |
 |---|---|---|---|---|---|---|
-| cml_ef_2 output swing (V) | 0.294 | 0.299 | 0.303 | 0.258 | 0.263 | 0.268 |
+| cml_ef_2 output swing (V) | 0.293 | 0.298 | 0.302 | 0.256 | 0.262 | 0.266 |
+| cml_latch_2 output swing (V) | 0.316 | 0.322 | 0.327 | 0.281 | 0.288 | 0.293 |
 
-These are the swing bench's values (`benches/swing.sp`, extracted netlists) from `signoff sim signoff/cml.toml swing` at this revision, with cml_ef_2 driven by a slice pair with 2 mA rppd loads and carrying the load budget.
+These are the swing bench's values (`benches/swing.sp`, extracted netlists) from `signoff run signoff/cml.toml` at this revision, with both wires of each pair within 0.2 mV of the figure given. cml_ef_2 is driven by a slice pair with 2 mA rppd loads, cml_latch_2 is held transparent with its data from the same pair, and every output carries its load budget (for the latch, two upper-pair bases on each wire and the pair wire).
 
 ## Headroom
 
 The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter and 5.1 V reverse base-collector, with at most 3 mA of collector current for one emitter. Every stage is arranged so that no device passes 1.6 V of VCE at 3.465 V. Pairs over a tail take L1 inputs, so the tail sits at about VCC - 1.9 V. The beta helper of cml_bias_2 drops its excess voltage across an rppd collector resistor, and the emitter-follower sinks are rppd.
 
-The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (tt) and the largest reverse base-collector voltage 0.57 V (tt), against 1.6 V and 5.1 V.
+The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (cml_latch_2 Q6, slow), against 1.6 V and 5.1 V. In cml_latch_2 the off device of the clock pair sees the most, 1.22 V at both corners.
 
 ## Current density
 
@@ -76,10 +77,14 @@ Every rppd resistor is held to the current limits of the SG13G2 Process Specific
 | cml_bias_2 | b to VEE | 0.85, 8.6 | 2, 2 | 0.318 | 0.530 | 0.275 | 0.459 |
 | cml_bias_2 | four of the VCC chain | 0.5, 9.65 | 1, 1 | 0.130 | 0.432 | 0.119 | 0.395 |
 | cml_bias_2 | b to m | 0.85, 9.8 | 2, 2 | 0.189 | 0.315 | 0.159 | 0.265 |
+| cml_latch_2 | tail degeneration (emitter to VEE) | 3.2, 2.2 | 9, 7 | 2.181 | 0.808 | 1.832 | 0.679 |
+| cml_latch_2 | loads (VCC to Q, Q_N) | 3.4, 1.72 | 10, 8 | 2.166 | 0.722 | 1.803 | 0.601 |
 
 These are the em values of `signoff run signoff/cml.toml` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench.
 
 DC wires are not checked yet. The bench reads no collector, emitter or rail path on Metal1 to TopMetal2, nor the vias along them, and no other resistor type than rppd (a netlist with rsil or rhigh fails the bench).
+
+The generators are drawn to the same limits (1 mA per um of Metal1 wider than 0.36 um, 2 mA per um of Metal2 to Metal5, 0.4 mA per via). The collector strip of the kit's npn13G2 is 1.85 um of Metal1, so a collector that carries a tail or follower current takes a Via1 field on the strip itself and leaves on Metal2 or Metal3 (cml_ef_2, cml_latch_2, the helper and reference devices of cml_bias_2). The follower current of cml_bias_2 reaches its reference diode on Metal3, and its reference current runs on 0.8 um or wider Metal2 and Metal3 with via fields of four or more cuts. These widths follow from the drawing, and no bench checks them.
 
 ## Cells
 
@@ -87,12 +92,25 @@ DC wires are not checked yet. The bench reads no collector, emitter or rail path
 |---|---|---|---|
 | cml_bias_2 | tail-bias line for up to four neighbouring slices | VB VCC VEE | 40.8 um |
 | cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
+| cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
+| abutment_array | test structure in which every ordered pair of slices meets once | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 336.0 um |
 
-| abutment_array | test structure: cml_bias_2, cml_bias_2, cml_ef_2, cml_ef_2, cml_bias_2 abutted, so every slice meets every slice on both sides | A A_N Y Y_N VB VCC VEE | 165.6 um |
+cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
 
-cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched. In abutment_array the two emitter followers are in series, so its outputs lie two VBE under VCC, and the signoff logic check holds them to a highest low level of VCC - 1.95 V and a lowest high level of VCC - 1.9 V. Every new slice is added to the array so that the DRC of the array covers each junction.
+cml_latch_2 holds its clock pair and tail on a lower npn row and its data and hold pairs on an upper row, so the two-level stack is drawn as it is wired. The clock pair takes CLK and CLK_N from through track 1, which runs whole through the cell, so an emitter follower abutted on the left clocks it and the clock passes on to the right. D and D_N come in on the left pieces of track 2 and Q and Q_N leave on its right pieces, so latches on one clock abut into a chain. The loads are rppd of 3.4 um by 1.72 um (10 contacts and 8 Via1 at each end), and the tail has the 3.2 um by 2.2 um rppd degeneration of the bias reference. Q runs on a Metal2 bus above the upper row and Q_N on a Metal3 bus beside it, each with a Metal3 riser to its load under the VCC rail.
 
-Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (four tails, collectors at VCC - 1.85 V and VCC - 1.95 V), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
+The wiring on each latch output, summed from the netlist that `signoff extract` writes (`tclsh char/wiring.tcl build/extracted/cml_latch_2.spice Q Q_N`), is below. It leaves out the load budget of the output and the devices' own capacitances.
+
+| Net | Total (fF) | To its complement (fF) | To other nets (fF) |
+|---|---|---|---|
+| Q | 10.82 | 2.72 | 8.10 |
+| Q_N | 11.05 | 2.72 | 8.33 |
+
+In the trial of the divider's wiring budget (wiring to ground plus half as much between the wires), a drive 2 latch output reaches 58 GHz at tt with up to 16 fF. Weighting the coupling twice for a differential edge, each output here loads about 14 fF against the 32 fF of that budget, and the output's load budget (3.0 fF to ground and 3.5 fF between the wires) adds about 10 fF more. The divider's own benches measure what this gives.
+
+abutment_array abuts cml_bias_2, cml_bias_2, cml_ef_2, cml_latch_2, cml_latch_2, cml_bias_2, cml_latch_2, cml_ef_2, cml_ef_2 and cml_bias_2, so that the DRC of the array covers every junction of two slices in either order. Through the tracks this is a working circuit. The first follower turns A into the clock of the three latches, which pass D on to Q while A is high, and the last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
+
+Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, and a transparent cml_latch_2), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
 
 ## Planned cells
 
