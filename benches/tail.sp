@@ -20,7 +20,9 @@ vd d 0 {vdd}
 vdn d_n 0 {vdd - 0.3}
 vclk clk 0 {vdd - 0.92}
 vclkn clk_n 0 {vdd - 1.22}
-xlatch d d_n clk clk_n q q_n vb vcc 0 cml_latch_2
+* the latch returns its tail current through a VEE source of its own
+vvee_latch vee_latch 0 0
+xlatch d d_n clk clk_n q q_n vb vcc vee_latch cml_latch_2
 
 * tail and reference degeneration are the same rppd, so emitter voltages compare currents
 .control
@@ -33,5 +35,7 @@ echo "tail_ratio = $&ratio1"
 echo "tail_ratio = $&ratio2"
 echo "tail_ratio = $&ratio3"
 echo "tail_ratio = $&ratio4"
+let latch_tail = 1000 * i(vvee_latch)
+echo "latch_tail_ma = $&latch_tail"
 .endc
 .end
