@@ -182,19 +182,23 @@ proc characterise::buffer {context dir} {
     foreach point [points $plan] {
         lassign $point slew load
         foreach value {1 0} {
-            set wave [lindex $waves $index]
-            set edge [lindex $edges $index]
-            incr index
-            set direction [expr {$value ? "rise" : "fall"}]
-            lassign [measure::arc $wave $input $output $direction positive_unate $edge] delay slew_out
-            dict set events $value $slew,$load [dict create delay $delay slew $slew_out \
-                energy [switching $wave $edge [ramp $slew] $vdd]]
-            foreach pin $input {
-                dict lappend charges $pin [measure::capacitance $wave $pin $edge]
-            }
-            set state [state $plan [list [expr {$value ? $wire : "!$wire"}]]]
-            if {![dict exists $power $state]} {
-                dict set power $state [measure::static_power $wave $vdd]
+            try {
+                set wave [lindex $waves $index]
+                set edge [lindex $edges $index]
+                incr index
+                set direction [expr {$value ? "rise" : "fall"}]
+                lassign [measure::arc $wave $input $output $direction positive_unate $edge] delay slew_out
+                dict set events $value $slew,$load [dict create delay $delay slew $slew_out \
+                    energy [switching $wave $edge [ramp $slew] $vdd]]
+                foreach pin $input {
+                    dict lappend charges $pin [measure::capacitance $wave $pin $edge]
+                }
+                set state [state $plan [list [expr {$value ? $wire : "!$wire"}]]]
+                if {![dict exists $power $state]} {
+                    dict set power $state [measure::static_power $wave $vdd]
+                }
+            } on error message {
+                error "[lindex $input 0] to $value at slew $slew ps and load $load fF: $message"
             }
         }
     }
@@ -263,49 +267,53 @@ proc characterise::latch {context dir} {
     foreach point [points $plan] {
         lassign $point slew load
         foreach value {1 0} {
-            set direction [expr {$value ? "rise" : "fall"}]
-            set ramp [ramp $slew]
+            try {
+                set direction [expr {$value ? "rise" : "fall"}]
+                set ramp [ramp $slew]
 
-            # transparent
-            set wave [lindex $waves $index]
-            set edge [dict get [lindex $marks $index] data]
-            incr index
-            lassign [measure::arc $wave $data_pair $output $direction positive_unate $edge] delay slew_out
-            dict set events data$value $slew,$load [dict create delay $delay slew $slew_out \
-                energy [switching $wave $edge $ramp $vdd]]
-            foreach wire $data_pair {
-                dict lappend charges $wire [measure::capacitance $wave $wire $edge]
-            }
-            set state [state $plan [list $enable [expr {$value ? $data : "!$data"}]]]
-            if {![dict exists $power $state]} {
-                dict set power $state [measure::static_power $wave $vdd]
-            }
+                # transparent
+                set wave [lindex $waves $index]
+                set edge [dict get [lindex $marks $index] data]
+                incr index
+                lassign [measure::arc $wave $data_pair $output $direction positive_unate $edge] delay slew_out
+                dict set events data$value $slew,$load [dict create delay $delay slew $slew_out \
+                    energy [switching $wave $edge $ramp $vdd]]
+                foreach wire $data_pair {
+                    dict lappend charges $wire [measure::capacitance $wave $wire $edge]
+                }
+                set state [state $plan [list $enable [expr {$value ? $data : "!$data"}]]]
+                if {![dict exists $power $state]} {
+                    dict set power $state [measure::static_power $wave $vdd]
+                }
 
-            # closing, change while closed, opening
-            set wave [lindex $waves $index]
-            set mark [lindex $marks $index]
-            incr index
-            set close [dict get $mark close]
-            set change [dict get $mark change]
-            set open [dict get $mark open]
-            set closed [around $wave $close $change $ramp]
-            set changed [around $wave $change $open $ramp]
-            set opened [around $wave $open [lindex [wave::column $wave time] end] $ramp]
-            set clock_edge [wave::pair_edge $opened {*}$clock_pair rise]
-            set answer [wave::pair_edge $opened {*}$output $direction $clock_edge]
-            dict set events clock$value $slew,$load [dict create delay [expr {$answer - $clock_edge}] \
-                slew [wave::pair_slew $opened {*}$output $direction] \
-                energy [switching $wave $open $ramp $vdd]]
-            foreach wire $clock_pair {
-                dict lappend charges $wire [measure::capacitance $closed $wire $close] \
-                    [measure::capacitance $opened $wire $open]
-            }
-            foreach wire $data_pair {
-                dict lappend charges $wire [measure::capacitance $changed $wire $change]
-            }
-            set state [state $plan [list !$enable [expr {$value ? "!$data" : $data}]]]
-            if {![dict exists $power $state]} {
-                dict set power $state [measure::static_power $closed $vdd]
+                # closing, change while closed, opening
+                set wave [lindex $waves $index]
+                set mark [lindex $marks $index]
+                incr index
+                set close [dict get $mark close]
+                set change [dict get $mark change]
+                set open [dict get $mark open]
+                set closed [around $wave $close $change $ramp]
+                set changed [around $wave $change $open $ramp]
+                set opened [around $wave $open [lindex [wave::column $wave time] end] $ramp]
+                set clock_edge [wave::pair_edge $opened {*}$clock_pair rise]
+                set answer [wave::pair_edge $opened {*}$output $direction $clock_edge]
+                dict set events clock$value $slew,$load [dict create delay [expr {$answer - $clock_edge}] \
+                    slew [wave::pair_slew $opened {*}$output $direction] \
+                    energy [switching $wave $open $ramp $vdd]]
+                foreach wire $clock_pair {
+                    dict lappend charges $wire [measure::capacitance $closed $wire $close] \
+                        [measure::capacitance $opened $wire $open]
+                }
+                foreach wire $data_pair {
+                    dict lappend charges $wire [measure::capacitance $changed $wire $change]
+                }
+                set state [state $plan [list !$enable [expr {$value ? "!$data" : $data}]]]
+                if {![dict exists $power $state]} {
+                    dict set power $state [measure::static_power $closed $vdd]
+                }
+            } on error message {
+                error "$data to $value at slew $slew ps and load $load fF: $message"
             }
         }
     }

@@ -74,6 +74,13 @@ case char_wave_too_short {
     raises {wave::parse "time v(a)\n0 1\n"} "*fewer than two samples"
 }
 
+case char_window_inside_and_outside {
+    set wave [char_wave time {0 10 20 30} a {1 2 3 4}]
+    check {[dict get [wave::window $wave 5 25] a] eq {2 3}}
+    raises {wave::window $wave 5 40} "*outside*"
+    raises {wave::window $wave 11 19} "*fewer than two samples"
+}
+
 # crossings
 case char_crossing_on_ramp {
     check {[wave::crossing {0 10} {0 10} 2.5 rise] == 2.5}

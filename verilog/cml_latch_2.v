@@ -17,11 +17,11 @@ module cml_latch_2 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = ~state_Q;
 
   specify
-    (D => Q) = (5.496, 5.502);
-    (posedge CLK => (Q : D)) = (5.838, 5.938);
-    (D => Q_N) = (5.502, 5.496);
-    (posedge CLK => (Q_N : D)) = (5.938, 5.838);
-    $setuphold(negedge CLK, posedge D, 2.150, -0.300);
-    $setuphold(negedge CLK, negedge D, 2.050, -0.250);
+    (D => Q) = (5.602, 5.605);
+    (posedge CLK => (Q : D)) = (6.017, 6.107);
+    (D => Q_N) = (5.605, 5.602);
+    (posedge CLK => (Q_N : D)) = (6.107, 6.017);
+    $setuphold(negedge CLK, posedge D, 2.100, -0.200);
+    $setuphold(negedge CLK, negedge D, 2.000, -0.150);
   endspecify
 endmodule

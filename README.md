@@ -2,7 +2,7 @@
 
 Current-mode logic slices for the clock path of an optical-link receiver: a 58 GHz sine is divided into quadrature 29 GHz signals, shaped into four 25% phases, and divided on to 1.8125 GHz. Every slice is a full-custom block of one height, drawn by a Magic Tcl generator on the kit's own npn13G2 layout and rppd resistors, with rails on the top metals so that slices abut into a chain.
 
-The cells drawn so far are cml_bias_2 (tail-bias line VB) and cml_ef_2 (emitter-follower buffer), with abutment_array, in which every slice meets every slice on both sides. doc/library.md is the reference manual for the slice template, supply, levels and headroom. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
+The cells drawn so far are cml_bias_2 (tail-bias line VB), cml_ef_2 (emitter-follower buffer) and cml_latch_2 (D-latch), with abutment_array, in which every slice meets every slice on both sides. doc/library.md is the reference manual for the slice template, supply, levels, headroom, current density and cells, and doc/datasheets/ holds a measured page for each logic cell. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
 
 ## Building and testing
 
@@ -22,7 +22,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` and prints s
 | Magic | layout generators and LEF |
 | xschem | schematics and their netlists |
 | ngspice | benches and characterisation (char/) |
-| KLayout (Python module) | EXTBlock over rppd in the GDS |
+| KLayout (Python module) | EXTBlock over rppd in the GDS, rppd end counts for the em bench |
 | tclsh with tcllib | generators' helpers, bench runners and tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Every package that the requirements name is served on the CI machine, so none is replaced.
