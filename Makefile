@@ -18,13 +18,19 @@ CHAR_TOOLS := char/characterise.tcl char/simulate.tcl char/measure.tcl char/wave
 CHAR_NETLISTS := $(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_bias_2.spice
 LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED:%=lef/%.lef)
 
-.PHONY: all liberty test unit signoff clean
+# datasheets read the swing bench from a signoff sim run of their own
+DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
+SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
+
+.PHONY: all liberty datasheets test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY)
+all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY) $(DATASHEETS)
 
 liberty: $(LIBERTY)
+
+datasheets: $(DATASHEETS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $* build/xschem
@@ -63,11 +69,18 @@ build/lib/cml_slow_%.lib: $(PARTS:%=build/char/slow/%.dict) $(LIBERTY_TOOLS)
 	tclsh char/liberty.tcl slow build/lib $(filter %.dict,$^)
 	@test -s $@
 
+$(SWING_RUNS)/tt_vdd_3.3/run.log: $(LAYOUTS) $(SCHEMATICS) benches/swing.sp signoff/cml.toml
+	@mkdir -p build/log
+	signoff sim signoff/cml.toml swing > build/log/swing.sim.log 2>&1
+
+build/doc/%.md: char/datasheet.tcl char/liberty.tcl $(LIBERTY) lef/%.lef $(SWING_RUNS)/tt_vdd_3.3/run.log
+	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)
+
 # the headroom tests simulate the extracted netlists
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract signoff/cml.toml $*
 
-unit: $(EXTRACTED)
+unit: $(EXTRACTED) $(DATASHEETS)
 	tclsh tests/run.tcl
 
 signoff: all

@@ -1,0 +1,353 @@
+# tclsh char/datasheet.tcl CELL OUTDIR LIBDIR SWING_RUNS
+
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+
+namespace eval datasheet {
+    variable here [file dirname [file normalize [info script]]]
+    variable slew 20
+    variable load 10
+    variable constraint_slew 20
+    variable kit_folder [file join ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    variable corners {
+        tt {library cml_tt_3p30V_25C kit sg13g2_stdcell_typ_1p20V_25C vdd 3.3 swing tt_vdd_3.3}
+        slow {library cml_slow_3p135V_85C kit sg13g2_stdcell_slow_1p08V_125C vdd 3.135 swing slow_vdd_3.135}
+    }
+
+    # arcs as {pin related timing_type}; wires are the swing bench's measure names
+    variable cells {
+        cml_ef_2 {
+            title "Emitter-follower buffer"
+            kit sg13g2_buf_1
+            wires {Y y Y_N yn}
+            arcs {{A to Y} {Y A combinational} {X A combinational}}
+            inputs {A A}
+            constraints {}
+        }
+        cml_latch_2 {
+            title "D-latch, transparent while CLK is high"
+            kit sg13g2_dlhq_1
+            wires {Q q Q_N qn}
+            arcs {{D to Q} {Q D combinational} {Q D combinational}
+                  {CLK to Q} {Q CLK rising_edge} {Q GATE rising_edge}}
+            inputs {D D CLK GATE}
+            constraints {{D setup to the falling CLK} {D CLK setup_falling} {D GATE setup_falling}
+                         {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
+        }
+    }
+}
+
+proc datasheet::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# one cell group of a liberty file, cut out by its braces, so that a large kit file parses quickly
+proc datasheet::cell_text {text cell} {
+    if {![regexp -indices "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b" $text found]} {
+        error "no cell $cell"
+    }
+    set start [lindex $found 0]
+    set depth 0
+    for {set index [lindex $found 1]} {$index < [string length $text]} {incr index} {
+        scan [string index $text $index] %c code
+        if {$code == 123} {
+            incr depth
+        } elseif {$code == 125} {
+            incr depth -1
+            if {$depth == 0} {
+                return [string range $text $start $index]
+            }
+        }
+    }
+    error "cell $cell is not closed"
+}
+
+# library header and one cell, as parsed groups
+proc datasheet::read_cell {path cell} {
+    set text [slurp $path]
+    regexp -indices {cell\s*\(} $text found
+    set header [string range $text 0 [expr {[lindex $found 0] - 1}]]
+    set library [liberty::parse "$header [cell_text $text $cell] [format %c 125]" $path]
+    set groups [liberty::children $library cell $cell]
+    if {[llength $groups] != 1} {
+        error "$path: no cell $cell"
+    }
+    return [list $library [lindex $groups 0]]
+}
+
+# scale of a unit attribute such as "1ns" or "1ps", in seconds or farads
+proc datasheet::unit {library name} {
+    set attributes [lindex $library 2]
+    if {$name eq "capacitive_load_unit"} {
+        set groups [liberty::children $library capacitive_load_unit]
+        if {[llength $groups] != 1} {
+            error "no capacitive_load_unit"
+        }
+        lassign [lindex $groups 0 1] count scale
+        set factor [dict get {ff 1e-15 pf 1e-12} [string tolower $scale]]
+        return [expr {$count * $factor}]
+    }
+    set value [liberty::attribute $library $name]
+    if {![regexp {^([0-9.]+)\s*([a-zA-Z]+)$} $value -> count scale]} {
+        error "garbled $name: $value"
+    }
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set prefix [string index $scale 0]
+    if {![dict exists $prefixes $prefix]} {
+        error "unknown prefix in $name: $value"
+    }
+    return [expr {$count * [dict get $prefixes $prefix]}]
+}
+
+proc datasheet::table {group} {
+    set indices {}
+    set values {}
+    foreach child [lindex $group 3] {
+        switch -- [lindex $child 0] {
+            index_1 - index_2 {
+                dict set indices [lindex $child 0] [liberty::split_numbers [join [lindex $child 1] ,]]
+            }
+            values {
+                set values [lmap row [lindex $child 1] {liberty::split_numbers $row}]
+            }
+        }
+    }
+    foreach key {index_1 index_2} {
+        if {![dict exists $indices $key]} {
+            error "[lindex $group 0] has no $key"
+        }
+    }
+    if {[llength $values] != [llength [dict get $indices index_1]]} {
+        error "[lindex $group 0] has [llength $values] rows for [llength [dict get $indices index_1]] indices"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength [dict get $indices index_2]]} {
+            error "[lindex $group 0] has a row of [llength $row] values"
+        }
+    }
+    return [list [dict get $indices index_1] [dict get $indices index_2] $values]
+}
+
+# the two neighbours of x on an index, for interpolation inside the table only
+proc datasheet::bracket {index x} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "an index of $count points"
+    }
+    if {$x < [lindex $index 0] || $x > [lindex $index end]} {
+        error "$x lies outside [lindex $index 0] to [lindex $index end]"
+    }
+    for {set lower 0} {$lower < $count - 2} {incr lower} {
+        if {$x <= [lindex $index [expr {$lower + 1}]]} break
+    }
+    return $lower
+}
+
+proc datasheet::interpolate {table x y} {
+    lassign $table first second values
+    set i [bracket $first $x]
+    set j [bracket $second $y]
+    set x0 [lindex $first $i]
+    set x1 [lindex $first [expr {$i + 1}]]
+    set y0 [lindex $second $j]
+    set y1 [lindex $second [expr {$j + 1}]]
+    set u [expr {double($x - $x0) / ($x1 - $x0)}]
+    set v [expr {double($y - $y0) / ($y1 - $y0)}]
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i [expr {$j + 1}]]
+    set v10 [lindex $values [expr {$i + 1}] $j]
+    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}]
+}
+
+proc datasheet::timing {cell pin related type} {
+    set pins [liberty::children $cell pin $pin]
+    if {[llength $pins] != 1} {
+        error "[lindex $cell 1] has no pin $pin"
+    }
+    foreach group [liberty::children [lindex $pins 0] timing] {
+        set attributes [lindex $group 2]
+        set this_type combinational
+        if {[dict exists $attributes timing_type]} {
+            set this_type [dict get $attributes timing_type]
+        }
+        if {[dict get $attributes related_pin] eq $related && $this_type eq $type} {
+            return $group
+        }
+    }
+    error "[lindex $cell 1] has no $type arc from $related to $pin"
+}
+
+# a delay, slew or constraint table of an arc, in ps, at a slew in ps and a load in fF
+proc datasheet::lookup {library timing name slew second} {
+    set time [unit $library time_unit]
+    set groups [liberty::children $timing $name]
+    if {[llength $groups] != 1} {
+        error "[llength $groups] $name tables"
+    }
+    set scale [expr {$time / 1e-12}]
+    if {[string match *constraint $name]} {
+        set y [expr {$second / $scale}]
+    } else {
+        set y [expr {$second * 1e-15 / [unit $library capacitive_load_unit]}]
+    }
+    return [expr {[interpolate [table [lindex $groups 0]] [expr {$slew / $scale}] $y] * $scale}]
+}
+
+proc datasheet::capacitance {library cell pin} {
+    set pins [liberty::children $cell pin $pin]
+    if {[llength $pins] != 1} {
+        error "[lindex $cell 1] has no pin $pin"
+    }
+    return [expr {[liberty::attribute [lindex $pins 0] capacitance] * [unit $library capacitive_load_unit] / 1e-15}]
+}
+
+proc datasheet::static_power_mw {library cell} {
+    set scale [unit $library leakage_power_unit]
+    return [expr {[liberty::attribute $cell cell_leakage_power] * $scale / 1e-3}]
+}
+
+# settled levels of each wire from a swing bench log, as name = value lines
+proc datasheet::swing {log wire} {
+    foreach level {high low} {
+        set name ${wire}_$level
+        set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $log]
+        if {[llength $matches] != 2} {
+            error "the swing log has [expr {[llength $matches] / 2}] values of $name"
+        }
+        set value [lindex $matches 1]
+        if {![string is double -strict $value]} {
+            error "garbled $name: $value"
+        }
+        set $level $value
+    }
+    return [expr {$high - $low}]
+}
+
+proc datasheet::lef_area {path cell} {
+    set text [slurp $path]
+    set start [string first "MACRO $cell\n" $text]
+    if {$start < 0 || ![regexp -start $start {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$path has no SIZE for $cell"
+    }
+    return [expr {$width * $height}]
+}
+
+proc datasheet::format_ps {value} { format %.2f $value }
+proc datasheet::format_ff {value} { format %.1f $value }
+
+# the measured figures of one cell beside its kit cell, for both corners
+proc datasheet::figures {cell root libdir swing_runs kit_root} {
+    variable corners
+    variable cells
+    variable slew
+    variable load
+    variable constraint_slew
+    variable kit_folder
+    set spec [dict get $cells $cell]
+    set rows {}
+
+    dict for {corner info} $corners {
+        lassign [read_cell [file join $libdir [dict get $info library].lib] $cell] library ours
+        lassign [read_cell [file join $kit_root $kit_folder [dict get $info kit].lib] [dict get $spec kit]] kit_library kit
+        set vdd [dict get $info vdd]
+        set log [slurp [file join $swing_runs [dict get $info swing] run.log]]
+
+        foreach {pin wire} [dict get $spec wires] {
+            dict set rows "Swing of $pin (V)" $corner [format %.3f [swing $log $wire]]
+            dict set rows "Swing of $pin (V)" kit_$corner [format %.2f [liberty::attribute $kit_library nom_voltage]]
+        }
+        set power [static_power_mw $library $ours]
+        dict set rows "Supply current (mA)" $corner [format %.3f [expr {$power / $vdd}]]
+        dict set rows "Static power (mW)" $corner [format %.2f $power]
+        dict set rows "Static power (mW)" kit_$corner [format %.3g [static_power_mw $kit_library $kit]]
+
+        foreach {label ours_arc kit_arc} [dict get $spec arcs] {
+            foreach {edge table} {rise cell_rise fall cell_fall} {
+                dict set rows "Delay $label, $edge (ps)" $corner \
+                    [format_ps [lookup $library [timing $ours {*}$ours_arc] $table $slew $load]]
+                dict set rows "Delay $label, $edge (ps)" kit_$corner \
+                    [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $slew $load]]
+            }
+            foreach {edge table} {rise rise_transition fall fall_transition} {
+                dict set rows "Output slew $label, $edge (ps)" $corner \
+                    [format_ps [lookup $library [timing $ours {*}$ours_arc] $table $slew $load]]
+                dict set rows "Output slew $label, $edge (ps)" kit_$corner \
+                    [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $slew $load]]
+            }
+        }
+        foreach {label ours_arc kit_arc} [dict get $spec constraints] {
+            foreach {edge table} {rise rise_constraint fall fall_constraint} {
+                dict set rows "$label, data $edge (ps)" $corner \
+                    [format_ps [lookup $library [timing $ours {*}$ours_arc] $table $constraint_slew $constraint_slew]]
+                dict set rows "$label, data $edge (ps)" kit_$corner \
+                    [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $constraint_slew $constraint_slew]]
+            }
+        }
+        foreach {pin kit_pin} [dict get $spec inputs] {
+            dict set rows "Input capacitance of $pin (fF)" $corner [format_ff [capacitance $library $ours $pin]]
+            dict set rows "Input capacitance of $pin (fF)" kit_$corner [format_ff [capacitance $kit_library $kit $kit_pin]]
+        }
+        set area [format %.1f [lef_area [file join $root lef $cell.lef] $cell]]
+        dict set rows "Area (um2)" $corner $area
+        dict set rows "Area (um2)" kit_$corner [format %.1f [liberty::attribute $kit area]]
+    }
+    return $rows
+}
+
+proc datasheet::page {cell rows} {
+    variable cells
+    variable slew
+    variable load
+    variable constraint_slew
+    set spec [dict get $cells $cell]
+    set kit [dict get $spec kit]
+    set lines [list "<!-- generated by char/datasheet.tcl from lib/, lef/, the swing bench and the kit's Liberty -->" \
+        "# $cell" "" "[dict get $spec title]. Figures of the extracted layout at the library's two corners, beside the kit's $kit at its own typical (1.2 V, 25 C) and slow (1.08 V, 125 C) corners." \
+        "" "| Figure | tt | slow | $kit typ | $kit slow |" "|---|---|---|---|---|"]
+    dict for {name values} $rows {
+        set cells_text {}
+        foreach key {tt slow kit_tt kit_slow} {
+            lappend cells_text [expr {[dict exists $values $key] ? [dict get $values $key] : "n/a"}]
+        }
+        lappend lines "| $name | [join $cells_text { | }] |"
+    }
+    lappend lines "" "## Sources" "" \
+        "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail." \
+        "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks." \
+        "" "The maximum toggle rate is not measured yet. It stands in signoff/pending."
+    return [join $lines \n]
+}
+
+proc datasheet::main {argv} {
+    variable here
+    variable cells
+    global env
+    if {[llength $argv] != 4} {
+        error "usage: tclsh char/datasheet.tcl CELL OUTDIR LIBDIR SWING_RUNS"
+    }
+    lassign $argv cell outdir libdir swing_runs
+    if {![dict exists $cells $cell]} {
+        error "no datasheet entry for $cell"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rows [figures $cell [file dirname $here] $libdir $swing_runs $env(PDK_ROOT)]
+    file mkdir $outdir
+    set channel [open [file join $outdir $cell.md] w]
+    puts $channel [page $cell $rows]
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,72 @@
+source [file join $root char datasheet.tcl]
+set datasheet_cases [file join $cases datasheet]
+
+proc small_cell {} {
+    datasheet::read_cell [file join $::datasheet_cases small.lib] small_1
+}
+
+# hand value: the middle of a 2 by 2 table is the mean of its corners, 0.25 ns
+case datasheet_interpolate_by_hand {
+    set table {{0.01 0.03} {0.001 0.021} {{0.10 0.30} {0.20 0.40}}}
+    check {abs([datasheet::interpolate $table 0.02 0.011] - 0.25) < 1e-12}
+    check {abs([datasheet::interpolate $table 0.01 0.021] - 0.30) < 1e-12}
+    check {abs([datasheet::interpolate $table 0.03 0.001] - 0.20) < 1e-12}
+}
+
+case datasheet_interpolate_just_outside {
+    set table {{0.01 0.03} {0.001 0.021} {{0.10 0.30} {0.20 0.40}}}
+    raises {datasheet::interpolate $table 0.0099 0.011} "*lies outside*"
+    raises {datasheet::interpolate $table 0.02 0.0211} "*lies outside*"
+}
+
+case datasheet_units_scaled {
+    lassign [small_cell] library cell
+    check {[datasheet::unit $library time_unit] == 1e-9}
+    check {abs([datasheet::unit $library capacitive_load_unit] - 1e-12) < 1e-24}
+    set timing [datasheet::timing $cell X A combinational]
+    check {abs([datasheet::lookup $library $timing cell_rise 20 11] - 250.0) < 1e-9}
+    check {abs([datasheet::capacitance $library $cell A] - 2.0) < 1e-9}
+    check {abs([datasheet::static_power_mw $library $cell] - 2e-3) < 1e-15}
+}
+
+case datasheet_garbled_unit {
+    raises {datasheet::unit {library {} {time_unit 1xs} {} group} time_unit} "unknown prefix*"
+    raises {datasheet::unit {library {} {time_unit ns} {} group} time_unit} "garbled time_unit*"
+}
+
+case datasheet_missing_cell_and_arc {
+    raises {datasheet::read_cell [file join $datasheet_cases small.lib] large_1} "no cell large_1"
+    lassign [small_cell] library cell
+    raises {datasheet::timing $cell X A rising_edge} "*no rising_edge arc from A to X"
+    raises {datasheet::read_cell [file join $datasheet_cases none.lib] small_1} "*not found"
+}
+
+case datasheet_unclosed_cell {
+    raises {datasheet::cell_text "cell (small_1) \{ area : 1;" small_1} "cell small_1 is not closed"
+}
+
+case datasheet_swing_from_log {
+    set log [datasheet::slurp [file join $datasheet_cases swing.log]]
+    check {abs([datasheet::swing $log q] - 0.3222) < 1e-9}
+    raises {datasheet::swing $log qn} "garbled qn_low*"
+    raises {datasheet::swing $log y} "the swing log has 0 values of y_high"
+    raises {datasheet::swing "$log\nq_high = 3.2" q} "the swing log has 2 values of q_high"
+}
+
+case datasheet_lef_area_of_its_macro {
+    check {[datasheet::lef_area [file join $datasheet_cases block.lef] small_1] == 1728.0}
+    check {[datasheet::lef_area [file join $datasheet_cases block.lef] other_1] == 2.0}
+    raises {datasheet::lef_area [file join $datasheet_cases block.lef] large_1} "*no SIZE for large_1"
+}
+
+# Hand check of two figures that the datasheet takes from different runs: the
+# latch's supply current from the Liberty static power over VCC against its swing
+# over the load rppd, (260 ohm/sq * 1.72 um + 70 ohm um) / 3.4 um = 152.1 ohm at tt.
+case datasheet_latch_current_against_swing {
+    set rows [datasheet::figures cml_latch_2 $root [file join $root build lib] \
+        [file join $root build signoff cml.sim.swing spec swing] $env(PDK_ROOT)]
+    set current [dict get $rows "Supply current (mA)" tt]
+    set swing [dict get $rows "Swing of Q (V)" tt]
+    set by_hand [expr {$swing / 152.1 * 1000}]
+    check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
+}

@@ -149,9 +149,15 @@ These are the figures of lib/cml_*.lib as `make liberty` wrote them at this revi
 
 `signoff run signoff/cml.toml --only liberty,arcs,logic,rebuilt` passes liberty, logic and rebuilt at this revision. The arcs check passes every delay, capacitance, setup and hold it simulates, and fails on three kinds of item where its measurement does not fit a CML cell:
 
-- Energy: signoff subtracts the load's C times vdd squared for each output (108.9 fJ for two 5 fF loads at 3.3 V), although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt and -12.6 fJ for cml_latch_2 with its bias cell, lies near the tables' 0.13 fJ and -15.9 fJ for both wires.
+- Energy: the figure that signoff prints lies 108.9 fJ below the supply energy, which is the C times vdd squared of two 5 fF loads at 3.3 V, although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt and -12.6 fJ for cml_latch_2 with its bias cell, lies near the tables' 0.13 fJ and -15.9 fJ for both wires.
 - Leakage of cml_latch_2: signoff counts the supply current of the cml_bias_2 fixture as the latch's own (16.8 mW against 7.05 mW at tt).
 - Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.78 ps in Liberty, 11.34 ps for Q alone).
+
+Each of the three stands in signoff/pending as a 'tool:' row, with the project's own check that takes its place.
+
+### Datasheets
+
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
 
 ## Planned cells
 
