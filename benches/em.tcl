@@ -267,17 +267,8 @@ proc em::write_csv {path rows} {
 }
 
 proc em::main {} {
-    global env
     variable root
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name not set"
-        }
-    }
-    set dir [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    file mkdir $dir
+    lassign [ngspice::bench_env] dir header netlist
 
     set models [headroom::kit_models [headroom::slurp $header]]
     ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]

@@ -298,17 +298,8 @@ proc headroom::write_csv {path rows} {
 }
 
 proc headroom::main {} {
-    global env
     variable here
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name not set"
-        }
-    }
-    set dir [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    file mkdir $dir
+    lassign [ngspice::bench_env] dir header netlist
 
     set models [kit_models [slurp $header]]
     set limits [model_limits [slurp [file join $models sg13g2_hbt_mod.lib]]]

@@ -36,17 +36,6 @@ namespace eval datasheet {
     }
 }
 
-proc datasheet::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# one cell group of a liberty file, cut out by its braces, so that a large kit file parses quickly
 proc datasheet::cell_text {text cell} {
     if {![regexp -indices "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b" $text found]} {
         error "no cell $cell"
@@ -69,7 +58,7 @@ proc datasheet::cell_text {text cell} {
 
 # library header and one cell, as parsed groups
 proc datasheet::read_cell {path cell} {
-    set text [slurp $path]
+    set text [config::slurp $path]
     regexp -indices {cell\s*\(} $text found
     set header [string range $text 0 [expr {[lindex $found 0] - 1}]]
     set library [liberty::parse "$header [cell_text $text $cell] [format %c 125]" $path]
@@ -230,7 +219,7 @@ proc datasheet::swing {log wire} {
 }
 
 proc datasheet::lef_area {path cell} {
-    set text [slurp $path]
+    set text [config::slurp $path]
     set start [string first "MACRO $cell\n" $text]
     if {$start < 0 || ![regexp -start $start {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$path has no SIZE for $cell"
@@ -256,7 +245,7 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
         lassign [read_cell [file join $libdir [dict get $info library].lib] $cell] library ours
         lassign [read_cell [file join $kit_root $kit_folder [dict get $info kit].lib] [dict get $spec kit]] kit_library kit
         set vdd [dict get $info vdd]
-        set log [slurp [file join $swing_runs [dict get $info swing] run.log]]
+        set log [config::slurp [file join $swing_runs [dict get $info swing] run.log]]
 
         foreach {pin wire} [dict get $spec wires] {
             dict set rows "Swing of $pin (V)" $corner [format %.3f [swing $log $wire]]

@@ -4,6 +4,7 @@ namespace eval liberty {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join $liberty::here config.tcl]
+source [file join $liberty::here measure.tcl]
 
 proc liberty::number {value} {
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
@@ -93,7 +94,7 @@ proc liberty::cell_lines {cell data plan area} {
         error "$cell has no leakage states"
     }
     set lines [list "  cell ($cell) \{" "    area : [number $area];" \
-        "    cell_leakage_power : [number [largest [lmap state $leakage {lindex $state 1}]]];"]
+        "    cell_leakage_power : [number [measure::largest [lmap state $leakage {lindex $state 1}]]];"]
     foreach state $leakage {
         lassign $state when value
         lappend lines "    leakage_power () \{" "      when : \"$when\";" \
@@ -193,20 +194,6 @@ proc liberty::cell_lines {cell data plan area} {
     return $lines
 }
 
-proc liberty::largest {values} {
-    if {[llength $values] == 0} {
-        error "no values to pick the largest from"
-    }
-    set best [lindex $values 0]
-    foreach value $values {
-        if {$value > $best} {
-            set best $value
-        }
-    }
-    return $best
-}
-
-# one library of every characterised cell at one corner
 proc liberty::write {root corner_name results} {
     variable here
     set corners [config::corners [config::slurp [file join $root signoff cml.limits.toml]] cml.limits.toml]

@@ -203,7 +203,7 @@ proc simulate::run {context dir name runs} {
     close $channel
     file delete [file join $dir $name.op.nodes]
     ngspice::run $dir $name.op.sp
-    nodeset [wave::slurp [file join $dir $name.op.nodes]] [file join $dir $name.nodeset]
+    nodeset [config::slurp [file join $dir $name.op.nodes]] [file join $dir $name.nodeset]
 
     set channel [open [file join $dir $name.sp] w]
     puts $channel [deck $context $name $runs $name.nodeset]

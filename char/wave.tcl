@@ -1,4 +1,5 @@
 namespace eval wave {}
+source [file join [file dirname [file normalize [info script]]] config.tcl]
 
 # wrdata text with wr_singlescale and wr_vecnames
 proc wave::parse {text {source wrdata}} {
@@ -44,18 +45,8 @@ proc wave::parse {text {source wrdata}} {
     return $wave
 }
 
-proc wave::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc wave::load {path} {
-    return [parse [slurp $path] $path]
+    return [parse [config::slurp $path] $path]
 }
 
 proc wave::column {wave name} {

@@ -23,6 +23,52 @@ proc check {condition {message ""}} {
     }
 }
 
+# a run folder for one case
+proc fresh_dir {name} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    return $dir
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# corner header of the typical models at the em and headroom supply
+proc tt_header {dir} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines {}
+    foreach {library section} {
+        cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt
+    } {
+        lappend lines ".lib [file join $models $library] $section"
+    }
+    lappend lines ".option seed=1" ".temp 25" ".param vdd=3.465"
+    write_file [file join $dir header.spice] [join $lines \n]
+}
+
+# a command bench run as signoff runs it: status, standard output, standard error
+proc run_bench {script dir header netlist} {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root benches $script] \
+            2> [file join $dir stderr.txt]
+    } output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set channel [open [file join $dir stderr.txt] r]
+    set errors [read $channel]
+    close $channel
+    return [list $status $output $errors]
+}
+
 proc raises {body {pattern *}} {
     if {![catch {uplevel 1 $body} message]} {
         error "no error from: [string trim $body]"

@@ -152,8 +152,8 @@ case char_energy_by_hand {
 case char_largest_both_orders {
     check {[measure::largest {9.8 12.2}] == 12.2}
     check {[measure::largest {12.2 9.8}] == 12.2}
-    check {[liberty::largest {-3.5 -4.0}] == -3.5}
-    check {[liberty::largest {-4.0 -3.5}] == -3.5}
+    check {[measure::largest {-3.5 -4.0}] == -3.5}
+    check {[measure::largest {-4.0 -3.5}] == -3.5}
     raises {measure::largest {}} "no values*"
 }
 

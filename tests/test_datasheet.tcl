@@ -38,7 +38,7 @@ case datasheet_missing_cell_and_arc {
     raises {datasheet::read_cell [file join $datasheet_cases small.lib] large_1} "no cell large_1"
     lassign [small_cell] library cell
     raises {datasheet::timing $cell X A rising_edge} "*no rising_edge arc from A to X"
-    raises {datasheet::read_cell [file join $datasheet_cases none.lib] small_1} "*not found"
+    raises {datasheet::read_cell [file join $datasheet_cases none.lib] small_1} "no file*"
 }
 
 case datasheet_unclosed_cell {
@@ -46,7 +46,7 @@ case datasheet_unclosed_cell {
 }
 
 case datasheet_swing_from_log {
-    set log [datasheet::slurp [file join $datasheet_cases swing.log]]
+    set log [config::slurp [file join $datasheet_cases swing.log]]
     check {abs([datasheet::swing $log q] - 0.3222) < 1e-9}
     raises {datasheet::swing $log qn} "garbled qn_low*"
     raises {datasheet::swing $log y} "the swing log has 0 values of y_high"

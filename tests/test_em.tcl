@@ -1,56 +1,16 @@
 source [file join $root benches em.tcl]
 set em_cases [file join $cases em]
 
-proc em_dir {name} {
-    set dir [file join $::scratch em_$name]
-    file mkdir $dir
-    return $dir
-}
-
-proc em_write {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
-}
-
-proc em_header {dir} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines {}
-    foreach {library section} {
-        cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
-        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt
-    } {
-        lappend lines ".lib [file join $models $library] $section"
-    }
-    lappend lines ".option seed=1" ".temp 25" ".param vdd=3.465"
-    em_write [file join $dir header.spice] [join $lines \n]
-}
-
 proc em_cells {dir {edit {}}} {
     set text ""
     foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
-    em_write [file join $dir cells.spice] [string map $edit $text]
-}
-
-proc em_bench {dir header netlist} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches em.tcl] \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output [headroom::slurp [file join $dir stderr.txt]]]
+    write_file [file join $dir cells.spice] [string map $edit $text]
 }
 
 # synthetic rppd cells, written as GDS at test time
-set em_gds [em_dir gds]
+set em_gds [fresh_dir em_gds]
 case em_case_layouts {
     exec [em::python] [file join $em_cases rppd_cells.py] $em_gds
     check {[file exists [file join $em_gds good.gds]]}
@@ -138,7 +98,7 @@ case em_missing_gds {
 }
 
 case em_garbled_gds {
-    set path [em_write [file join $em_gds garbled.gds] "not a stream file"]
+    set path [write_file [file join $em_gds garbled.gds] "not a stream file"]
     raises {em::read_layout $path} "rppd_ends failed*"
 }
 
@@ -176,8 +136,8 @@ case em_series_sources {
 
 # whole bench on the extracted cells
 case em_bench_prints_every_resistor {
-    set dir [em_dir bench]
-    lassign [em_bench $dir [em_header $dir] [em_cells $dir]] status output errors
+    set dir [fresh_dir em_bench]
+    lassign [run_bench em.tcl $dir [tt_header $dir] [em_cells $dir]] status output errors
     check {$status == 0} $errors
     set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
     check {[llength $figures] == 14} $output
@@ -187,20 +147,20 @@ case em_bench_prints_every_resistor {
 }
 
 case em_bench_resistor_without_cell {
-    set dir [em_dir nomatch]
+    set dir [fresh_dir em_nomatch]
     set netlist [em_cells $dir {l=13.3u l=13.4u}]
-    lassign [em_bench $dir [em_header $dir] $netlist] status output errors
+    lassign [run_bench em.tcl $dir [tt_header $dir] $netlist] status output errors
     check {$status != 0}
     check {[string match "*no rppd cell with w = 3.2 and l = 13.4*" $errors]} $errors
 }
 
 case em_bench_missing_gds {
-    set dir [em_dir nogds]
-    set header [em_header $dir]
+    set dir [fresh_dir em_nogds]
+    set header [tt_header $dir]
     ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]
-    raises {em::judge $rows [em_dir empty]} "no layout *cml_ef_2.gds"
+    raises {em::judge $rows [fresh_dir em_empty]} "no layout *cml_ef_2.gds"
 }
 
 # Hand value: the sink rppd w=3.2 l=13.3 is 260 ohm/sq * 13.3/3.2 = 1080 ohm
@@ -209,8 +169,8 @@ case em_bench_missing_gds {
 # its input at vdd and VBE 0.925 V at 2.3 mA, (3.465 - 0.925) / 1100 = 2.31 mA.
 # Its ends hold 9 contacts (2.7 mA) and 7 Via1 (2.8 mA), so em_ratio = 2.31 / 2.7.
 case em_sink_hand_check {
-    set dir [em_dir hand_check]
-    set header [em_header $dir]
+    set dir [fresh_dir em_hand_check]
+    set header [tt_header $dir]
     ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]

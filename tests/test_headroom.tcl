@@ -7,52 +7,12 @@ proc fixture {name} {
     headroom::slurp [file join $::headroom_cases $name]
 }
 
-proc fresh_dir {name} {
-    set dir [file join $::scratch $name]
-    file mkdir $dir
-    return $dir
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
-}
-
-proc tt_header {dir} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines {}
-    foreach {library section} {
-        cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
-        cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt
-    } {
-        lappend lines ".lib [file join $models $library] $section"
-    }
-    lappend lines ".option seed=1" ".temp 25" ".param vdd=3.465"
-    write_file [file join $dir header.spice] [join $lines \n]
-}
-
 proc extracted_cells {dir {extra ""}} {
     set text ""
     foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] $text$extra
-}
-
-proc run_bench {dir header netlist} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches headroom.tcl] \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output]
 }
 
 # log parsing
@@ -184,7 +144,7 @@ case ngspice_error_fails_run {
 
 case bench_prints_two_figures {
     set dir [fresh_dir bench_tt]
-    lassign [run_bench $dir [tt_header $dir] [extracted_cells $dir]] status output
+    lassign [run_bench headroom.tcl $dir [tt_header $dir] [extracted_cells $dir]] status output
     check {$status == 0} $output
     set figures [regexp -all -inline -line {^\S+ = \S+$} $output]
     check {[llength $figures] == 2} $output
@@ -196,7 +156,7 @@ case bench_prints_two_figures {
 case bench_fails_on_cell_without_state {
     set dir [fresh_dir bench_spare]
     set spare ".subckt cml_spare_2 VCC VEE\nXQ1 VCC VCC VEE VEE npn13g2 nx=1\n.ends cml_spare_2"
-    lassign [run_bench $dir [tt_header $dir] [extracted_cells $dir $spare]] status output
+    lassign [run_bench headroom.tcl $dir [tt_header $dir] [extracted_cells $dir $spare]] status output
     check {$status != 0}
     check {[string match "*cml_spare_2 has no headroom state*" [headroom::slurp [file join $dir stderr.txt]]]}
 }

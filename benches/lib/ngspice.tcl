@@ -15,6 +15,19 @@ proc ngspice::spiceinit {dir osdi_dir} {
     close $channel
 }
 
+# run folder, corner header and netlist that signoff hands a command bench
+proc ngspice::bench_env {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name not set"
+        }
+    }
+    set dir [file normalize $env(SIGNOFF_DIR)]
+    file mkdir $dir
+    return [list $dir [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+}
+
 # batch run
 proc ngspice::run {dir deck} {
     if {[auto_execok ngspice] eq ""} {
