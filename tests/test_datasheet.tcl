@@ -46,7 +46,7 @@ case datasheet_unclosed_cell {
 }
 
 case datasheet_swing_from_log {
-    set log [config::slurp [file join $datasheet_cases swing.log]]
+    set log [config::slurp [file join $datasheet_cases swing.out]]
     check {abs([datasheet::swing $log q] - 0.3222) < 1e-9}
     raises {datasheet::swing $log qn} "garbled qn_low*"
     raises {datasheet::swing $log y} "the swing log has 0 values of y_high"
