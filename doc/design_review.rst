@@ -80,3 +80,38 @@ Second review
      - high
      - The quad bench also measures each phase's width at differential zero (25% within 1 ps at 29 GHz) and the overlap of neighbouring phases (under 1 ps), in the loaded macro. I and Q paths and buffer loads are matched. The rule stands in the cml_quad_2 description of doc/library.md.
      - quad bench on the demonstrator, with cml_quad_2 (pending as library:case:quad_phase_width). Not simulated yet, because no part of the quad path is drawn.
+
+Drives and the wiring budget
+----------------------------
+
+The section of the plan that adds a drive 4 first divider on the same VB line was reviewed by reading and one ngspice deck at tt. Every finding changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A tail judged against its bias slice's reference current within 0.95 to 1.05 fails by design at drive 4 (4.03 mA over 1.99 mA, ratio 2.03).
+     - medium
+     - A tail is judged against its own emitter count times the reference current.
+     - tail row, with the first drive 4 cell (not drawn yet).
+   * - D2
+     - Magic's rppd generator draws one row of end contacts and of Via1, so a 2.3 um drive 2 load has 6 contacts (1.8 mA) and 5 Via1 (2.0 mA) against 2.7 mA, and the em bench would read 1.35 to 1.5.
+     - high
+     - Loads and degeneration sized by their end contacts and Via1, about 3.4 um at drive 2 and 6.5 um at drive 4, their capacitance counted in the wiring budget.
+     - em row on cml_latch_2, whose 3.4 um loads have 10 contacts and 8 Via1 at each end (em_ratio 0.72 at tt, 3.465 V), in signoff run. The loads' capacitance is part of the latch wiring in doc/library.md.
+   * - D3
+     - The kit's primitive library holds npn13G2 only at Nx = 1, and Nx = 2 from a KLayout PCell was never tried through signoff here.
+     - medium
+     - Every drive 4 device is two Nx = 1 instances in parallel, and each drive 4 tail is two drive 2 tails with their own degeneration.
+     - drc, lvs and div_sweep on the first drive 4 cell (not drawn yet).
+   * - D4
+     - A one-stage cml_clkin steers 0.79 of its tail at tt and 0.68 at slow from 200 mV peak to peak differential, so it cannot reach 0.25 V of swing.
+     - medium
+     - cml_clkin has two gain stages.
+     - clkin row, with cml_clkin_2 (not drawn yet).
