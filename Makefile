@@ -73,7 +73,8 @@ $(SWING_RUNS)/tt_vdd_3.3/run.log: $(LAYOUTS) $(SCHEMATICS) benches/swing.sp sign
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml swing > build/log/swing.sim.log 2>&1
 
-build/doc/%.md: char/datasheet.tcl char/liberty.tcl $(LIBERTY) lef/%.lef $(SWING_RUNS)/tt_vdd_3.3/run.log
+build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl $(LIBERTY) lef/%.lef \
+		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log
 	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)
 
 # the headroom tests simulate the extracted netlists

@@ -1,6 +1,7 @@
 # tclsh char/datasheet.tcl CELL OUTDIR LIBDIR SWING_RUNS
 
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -22,6 +23,7 @@ namespace eval datasheet {
             arcs {{A to Y} {Y A combinational} {X A combinational}}
             inputs {A A}
             constraints {}
+            wiring {}
         }
         cml_latch_2 {
             title "D-latch, transparent while CLK is high"
@@ -32,6 +34,7 @@ namespace eval datasheet {
             inputs {D D CLK GATE}
             constraints {{D setup to the falling CLK} {D CLK setup_falling} {D GATE setup_falling}
                          {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
+            wiring {Q Q_N}
         }
     }
 }
@@ -282,6 +285,14 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
             dict set rows "Input capacitance of $pin (fF)" $corner [format_ff [capacitance $library $ours $pin]]
             dict set rows "Input capacitance of $pin (fF)" kit_$corner [format_ff [capacitance $kit_library $kit $kit_pin]]
         }
+        foreach {net complement} [dict get $spec wiring] {
+            set capacitors [wiring::capacitors [config::slurp [file join $root build extracted $cell.spice]]]
+            foreach {this that} [list $net $complement $complement $net] {
+                set figures [wiring::of_net $capacitors $this $that]
+                dict set rows "Wiring on $this, in all (fF)" $corner [format %.2f [expr {[dict get $figures total] * 1e15}]]
+                dict set rows "Wiring on $this, to $that (fF)" $corner [format %.2f [expr {[dict get $figures pair] * 1e15}]]
+            }
+        }
         set area [format %.1f [lef_area [file join $root lef $cell.lef] $cell]]
         dict set rows "Area (um2)" $corner $area
         dict set rows "Area (um2)" kit_$corner [format %.1f [liberty::attribute $kit area]]
@@ -310,6 +321,9 @@ proc datasheet::page {cell rows} {
         "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail." \
         "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks." \
         "" "The maximum toggle rate is not measured yet. It stands in signoff/pending."
+    if {[llength [dict get $spec wiring]] > 0} {
+        lappend lines "" "Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners."
+    }
     return [join $lines \n]
 }
 

@@ -23,6 +23,10 @@ D-latch, transparent while CLK is high. Figures of the extracted layout at the l
 | D hold to the falling CLK, data fall (ps) | -0.15 | 0.65 | -36.66 | -61.12 |
 | Input capacitance of D (fF) | 14.1 | 14.9 | 2.3 | 2.1 |
 | Input capacitance of CLK (fF) | 25.7 | 26.5 | 2.3 | 2.1 |
+| Wiring on Q, in all (fF) | 10.82 | 10.82 | n/a | n/a |
+| Wiring on Q, to Q_N (fF) | 2.72 | 2.72 | n/a | n/a |
+| Wiring on Q_N, in all (fF) | 11.05 | 11.05 | n/a | n/a |
+| Wiring on Q_N, to Q (fF) | 2.72 | 2.72 | n/a | n/a |
 | Area (um2) | 1728.0 | 1728.0 | 30.8 | 30.8 |
 
 ## Sources
@@ -32,3 +36,5 @@ Delays and slews are interpolated in the Liberty tables at 20 ps of input slew a
 Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks.
 
 The maximum toggle rate is not measured yet. It stands in signoff/pending.
+
+Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners.
