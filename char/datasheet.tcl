@@ -125,38 +125,6 @@ proc datasheet::table {group} {
     return [list [dict get $indices index_1] [dict get $indices index_2] $values]
 }
 
-# the two neighbours of x on an index, for interpolation inside the table only
-proc datasheet::bracket {index x} {
-    set count [llength $index]
-    if {$count < 2} {
-        error "an index of $count points"
-    }
-    if {$x < [lindex $index 0] || $x > [lindex $index end]} {
-        error "$x lies outside [lindex $index 0] to [lindex $index end]"
-    }
-    for {set lower 0} {$lower < $count - 2} {incr lower} {
-        if {$x <= [lindex $index [expr {$lower + 1}]]} break
-    }
-    return $lower
-}
-
-proc datasheet::interpolate {table x y} {
-    lassign $table first second values
-    set i [bracket $first $x]
-    set j [bracket $second $y]
-    set x0 [lindex $first $i]
-    set x1 [lindex $first [expr {$i + 1}]]
-    set y0 [lindex $second $j]
-    set y1 [lindex $second [expr {$j + 1}]]
-    set u [expr {double($x - $x0) / ($x1 - $x0)}]
-    set v [expr {double($y - $y0) / ($y1 - $y0)}]
-    set v00 [lindex $values $i $j]
-    set v01 [lindex $values $i [expr {$j + 1}]]
-    set v10 [lindex $values [expr {$i + 1}] $j]
-    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}]
-}
-
 proc datasheet::timing {cell pin related type} {
     set pins [liberty::children $cell pin $pin]
     if {[llength $pins] != 1} {
@@ -188,7 +156,12 @@ proc datasheet::lookup {library timing name slew second} {
     } else {
         set y [expr {$second * 1e-15 / [unit $library capacitive_load_unit]}]
     }
-    return [expr {[interpolate [table [lindex $groups 0]] [expr {$slew / $scale}] $y] * $scale}]
+
+    # rounded to 12 digits, so that a point on an index (10 ps is 0.01 ns) is not lost to a unit change
+    set x [expr {double([format %.12g [expr {$slew / $scale}]])}]
+    set y [expr {double([format %.12g $y])}]
+    lassign [table [lindex $groups 0]] first second values
+    return [expr {[measure::interpolate $values $first $second $x $y] * $scale}]
 }
 
 proc datasheet::capacitance {library cell pin} {
@@ -221,15 +194,6 @@ proc datasheet::swing {log wire} {
     return [expr {$high - $low}]
 }
 
-proc datasheet::lef_area {path cell} {
-    set text [config::slurp $path]
-    set start [string first "MACRO $cell\n" $text]
-    if {$start < 0 || ![regexp -start $start {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "$path has no SIZE for $cell"
-    }
-    return [expr {$width * $height}]
-}
-
 proc datasheet::format_ps {value} { format %.2f $value }
 proc datasheet::format_ff {value} { format %.1f $value }
 
@@ -260,16 +224,13 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
         dict set rows "Static power (mW)" kit_$corner [format %.3g [static_power_mw $kit_library $kit]]
 
         foreach {label ours_arc kit_arc} [dict get $spec arcs] {
-            foreach {edge table} {rise cell_rise fall cell_fall} {
-                dict set rows "Delay $label, $edge (ps)" $corner \
+            foreach {figure edge table} {
+                Delay rise cell_rise Delay fall cell_fall
+                "Output slew" rise rise_transition "Output slew" fall fall_transition
+            } {
+                dict set rows "$figure $label, $edge (ps)" $corner \
                     [format_ps [lookup $library [timing $ours {*}$ours_arc] $table $slew $load]]
-                dict set rows "Delay $label, $edge (ps)" kit_$corner \
-                    [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $slew $load]]
-            }
-            foreach {edge table} {rise rise_transition fall fall_transition} {
-                dict set rows "Output slew $label, $edge (ps)" $corner \
-                    [format_ps [lookup $library [timing $ours {*}$ours_arc] $table $slew $load]]
-                dict set rows "Output slew $label, $edge (ps)" kit_$corner \
+                dict set rows "$figure $label, $edge (ps)" kit_$corner \
                     [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $slew $load]]
             }
         }
@@ -293,7 +254,7 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
                 dict set rows "Wiring on $this, to $that (fF)" $corner [format %.2f [expr {[dict get $figures pair] * 1e15}]]
             }
         }
-        set area [format %.1f [lef_area [file join $root lef $cell.lef] $cell]]
+        set area [format %.1f [liberty::lef_area [file join $root lef $cell.lef] $cell]]
         dict set rows "Area (um2)" $corner $area
         dict set rows "Area (um2)" kit_$corner [format %.1f [liberty::attribute $kit area]]
     }

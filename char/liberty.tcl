@@ -55,9 +55,13 @@ proc liberty::check_slews {name rows} {
     }
 }
 
+# the SIZE inside the cell's own MACRO group, which may not be the file's first
 proc liberty::lef_area {path cell} {
     set text [config::slurp $path]
-    if {![regexp "MACRO\\s+$cell\\M.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
+    set start [string first "MACRO $cell\n" $text]
+    set end [string first "END $cell\n" $text $start]
+    if {$start < 0 || $end < 0
+        || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $end] -> width height]} {
         error "no SIZE for $cell in $path"
     }
     return [expr {$width * $height}]

@@ -84,7 +84,7 @@ Second review
 Drives and the wiring budget
 ----------------------------
 
-The section of the plan that adds a drive 4 first divider on the same VB line was reviewed by reading and one ngspice deck at tt. Every finding changed the plan.
+The plan's design review records a later round on the section that adds a drive 4 first divider on the same VB line, held by reading and one ngspice deck at tt, and a change of the plan for each finding. Its rows are kept here with the test or run that covers each.
 
 .. list-table::
    :header-rows: 1

@@ -5,26 +5,16 @@ proc small_cell {} {
     datasheet::read_cell [file join $::datasheet_cases small.lib] small_1
 }
 
-# hand value: the middle of a 2 by 2 table is the mean of its corners, 0.25 ns
-case datasheet_interpolate_by_hand {
-    set table {{0.01 0.03} {0.001 0.021} {{0.10 0.30} {0.20 0.40}}}
-    check {abs([datasheet::interpolate $table 0.02 0.011] - 0.25) < 1e-12}
-    check {abs([datasheet::interpolate $table 0.01 0.021] - 0.30) < 1e-12}
-    check {abs([datasheet::interpolate $table 0.03 0.001] - 0.20) < 1e-12}
-}
-
-case datasheet_interpolate_just_outside {
-    set table {{0.01 0.03} {0.001 0.021} {{0.10 0.30} {0.20 0.40}}}
-    raises {datasheet::interpolate $table 0.0099 0.011} "*lies outside*"
-    raises {datasheet::interpolate $table 0.02 0.0211} "*lies outside*"
-}
-
+# hand value: the middle of the 2 by 2 table is the mean of its corners, 0.25 ns
 case datasheet_units_scaled {
     lassign [small_cell] library cell
     check {[datasheet::unit $library time_unit] == 1e-9}
     check {abs([datasheet::unit $library capacitive_load_unit] - 1e-12) < 1e-24}
     set timing [datasheet::timing $cell X A combinational]
     check {abs([datasheet::lookup $library $timing cell_rise 20 11] - 250.0) < 1e-9}
+    check {abs([datasheet::lookup $library $timing cell_rise 10 21] - 300.0) < 1e-9}
+    raises {datasheet::lookup $library $timing cell_rise 9.9 11} "*lies outside*"
+    raises {datasheet::lookup $library $timing cell_rise 20 21.1} "*lies outside*"
     check {abs([datasheet::capacitance $library $cell A] - 2.0) < 1e-9}
     check {abs([datasheet::static_power_mw $library $cell] - 2e-3) < 1e-15}
 }
@@ -54,9 +44,9 @@ case datasheet_swing_from_log {
 }
 
 case datasheet_lef_area_of_its_macro {
-    check {[datasheet::lef_area [file join $datasheet_cases block.lef] small_1] == 1728.0}
-    check {[datasheet::lef_area [file join $datasheet_cases block.lef] other_1] == 2.0}
-    raises {datasheet::lef_area [file join $datasheet_cases block.lef] large_1} "*no SIZE for large_1"
+    check {[liberty::lef_area [file join $datasheet_cases block.lef] small_1] == 1728.0}
+    check {[liberty::lef_area [file join $datasheet_cases block.lef] other_1] == 2.0}
+    raises {liberty::lef_area [file join $datasheet_cases block.lef] large_1} "no SIZE for large_1*"
 }
 
 # Hand check of two figures that the datasheet takes from different runs: the
