@@ -36,7 +36,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.t
 	tclsh xschem/netlist.tcl $* build/xschem
 
 # magic writes the lef beside the raw gds
-build/mag/%.gds: magic/%.tcl $(SLICE)
+build/mag/%.gds: magic/%.tcl $(SLICE) magic/lib/latch.tcl
 	@mkdir -p build/mag build/log
 	magic -dnull -noconsole -rcfile $(MAGICRC) magic/$*.tcl > build/log/$*.magic.log 2>&1 </dev/null
 	@test -s build/lef/$*.lef
