@@ -1,4 +1,4 @@
-CELLS := cml_bias_2 cml_ef_2 cml_latch_2 abutment_array
+CELLS := cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2 abutment_array central_chain
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -41,8 +41,9 @@ build/mag/%.gds: magic/%.tcl $(SLICE) magic/lib/latch.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) magic/$*.tcl > build/log/$*.magic.log 2>&1 </dev/null
 	@test -s build/lef/$*.lef
 
-# the array reads the built slices
-build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds
+# rows read the built slices
+build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds magic/lib/row.tcl
+build/mag/central_chain.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 
 build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 	@mkdir -p build/gds

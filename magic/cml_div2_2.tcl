@@ -1,0 +1,83 @@
+source [file join [file dirname [info script]] lib slice.tcl]
+source [file join [file dirname [info script]] lib latch.tcl]
+
+set width [expr {2 * $latch::width}]
+set half [expr {[slice::get pair wire] / 2.0}]
+
+slice::read_kit
+slice::begin cml_div2_2 $width {1.0 1.1 2.0 2.1 3.0 3.1}
+
+# master open while CLK is low, slave while CLK is high
+set names(master) {}
+set names(slave) {}
+foreach device {Q1 Q2 Q3 Q4 Q5 Q6 Q7 R1 R2 R3} {
+    set index [string range $device 1 end]
+    lappend names(master) $device [string index $device 0]M$index
+    lappend names(slave) $device [string index $device 0]S$index
+}
+set master [latch::body 0.0 $names(master)]
+set slave [latch::body $latch::width $names(slave)]
+
+# clock on track 1 from the left edge to the slave's drops; the master's clock pair is crossed
+foreach end [dict get $master clock] side {1 0} {
+    lassign $end x y
+    slice::drop_to_track $x $y 1 $side
+}
+foreach end [dict get $slave clock] side {0 1} {
+    lassign $end x y
+    slice::drop_to_track $x $y 1 $side
+}
+set clock_end [expr {[lindex [dict get $slave clock] 0 0] + 0.2}]
+foreach side {0 1} {
+    slice::track_wire 1 $side 0 $clock_end
+}
+
+# master output on track 2, into the slave's data pair and out to the right edge as Q
+lassign [dict get $master output] q q_n
+lassign $q x y
+slice::drop_to_track $x $y 2 0
+slice::track_wire 2 0 [expr {$x - 0.2}] $width
+lassign $q_n x y
+slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y 2 1]
+slice::via 2 $x [slice::track_y 2 1]
+slice::track_wire 2 1 [expr {$x - 0.2}] $width
+foreach end [dict get $slave data] side {0 1} {
+    lassign $end x y
+    latch::riser_to_track $x $y 2 $side
+}
+
+# slave output on track 1 to the right edge as I
+lassign [dict get $slave output] q q_n
+lassign $q x y
+slice::drop_to_track $x $y 1 0
+slice::track_wire 1 0 [expr {$x - 0.2}] $width
+lassign $q_n x y
+slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y 1 1]
+slice::via 2 $x [slice::track_y 1 1]
+slice::track_wire 1 1 [expr {$x - 0.2}] $width
+
+# feedback on track 3, taken off the slave's load risers: I_N into the master's D, I into D_N
+lassign [dict get $slave riser] riser_i riser_i_n
+slice::via 2 $riser_i_n [slice::track_y 3 0]
+slice::via 2 $riser_i [slice::track_y 3 1]
+foreach end [dict get $master data] side {0 1} riser [list $riser_i_n $riser_i] {
+    lassign $end x y
+    latch::riser_to_track $x $y 3 $side
+    slice::track_wire 3 $side [expr {$x - 0.2}] [expr {$riser + 0.2}]
+}
+
+# pins
+foreach pin {CLK CLK_N} side {0 1} {
+    set y [slice::track_y 1 $side]
+    slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
+}
+foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
+    set y [slice::track_y $index $side]
+    slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
+}
+slice::vb_pin inout
+slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
+slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+
+slice::finish
+quit -noprompt
