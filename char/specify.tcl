@@ -77,12 +77,20 @@ proc specify::table_entry {timing name first second} {
     return [liberty::entry [lindex $tables 0] $first $second]
 }
 
-# an edge-sensitive path names the data that the edge passes on
+# An edge-sensitive path names the data that the edge passes on. A divider's next
+# state is its own complement, so the pin of that function stands for it.
 proc specify::data_source {cell} {
-    foreach kind {latch ff} attribute {data_in next_state} {
-        foreach group [liberty::children $cell $kind] {
-            return [liberty::attribute $group $attribute]
+    foreach group [liberty::children $cell latch] {
+        return [liberty::attribute $group data_in]
+    }
+    foreach group [liberty::children $cell ff] {
+        set source [liberty::attribute $group next_state]
+        foreach pin [liberty::children $cell pin] {
+            if {![catch {liberty::attribute $pin function} function] && $function eq $source} {
+                return [lindex $pin 1]
+            }
         }
+        return $source
     }
     error "[lindex $cell 1] has a clocked arc but no latch or ff group"
 }

@@ -63,17 +63,34 @@ foreach pin $pins {
     lappend declarations "  $keyword $name;"
 }
 
-# statements must drive outputs from inputs of the same cell
-proc pin_check {cell names args} {
+# statements drive outputs or inner nets from pins or from other statements' outputs
+set driven {}
+foreach statement [dict get $functions $cell] {
+    switch -- [lindex $statement 0] {
+        buf { lappend driven [lindex $statement 1] }
+        latch - div2 { lappend driven {*}[lrange $statement 1 [expr {[lindex $statement 0] eq "latch" ? 2 : 4}]] }
+    }
+}
+set wires {}
+foreach name $driven {
+    if {[lsearch -exact $names $name] < 0 && [lsearch -exact $wires $name] < 0} {
+        lappend wires $name
+    }
+}
+proc pin_check {cell known args} {
     foreach name $args {
-        if {[lsearch -exact $names $name] < 0} {
-            fail "$cell: char/functions.tcl names $name, a pin the symbol lacks"
+        if {[lsearch -exact $known $name] < 0} {
+            fail "$cell: char/functions.tcl names $name, a pin the symbol lacks and no statement drives"
         }
     }
 }
+set known [concat $names $wires]
 
 set body {}
 set registers {}
+foreach wire $wires {
+    lappend registers "  wire $wire;"
+}
 foreach statement [dict get $functions $cell] {
     set arguments [lrange $statement 1 end]
     switch -- [lindex $statement 0] {
@@ -82,7 +99,7 @@ foreach statement [dict get $functions $cell] {
                 fail "$cell: buf takes an output and an input: $statement"
             }
             lassign $arguments output input
-            pin_check $cell $names $output $input
+            pin_check $cell $known $output $input
             lappend body "  buf ($output, $input);"
         }
         latch {
@@ -90,12 +107,26 @@ foreach statement [dict get $functions $cell] {
                 fail "$cell: latch takes two outputs, an enable and a data input: $statement"
             }
             lassign $arguments output output_n enable data
-            pin_check $cell $names {*}$arguments
+            pin_check $cell $known {*}$arguments
             set state state_$output
             lappend registers "  reg $state;"
             lappend body "  always @* if ($enable) $state = $data;" \
                 "  assign $output = $state;" \
                 "  assign $output_n = ~$state;"
+        }
+        div2 {
+            if {[llength $arguments] != 5} {
+                fail "$cell: div2 takes the I and Q pairs and a clock: $statement"
+            }
+            lassign $arguments output output_n quadrature quadrature_n clock
+            pin_check $cell $known {*}$arguments
+            set state state_$output
+            lappend registers "  reg $state = 1'b0;"
+            lappend body "  always @(posedge $clock) $state <= ~$state;" \
+                "  assign $output = $state;" \
+                "  assign $output_n = ~$state;" \
+                "  assign $quadrature = $clock ? $state : ~$state;" \
+                "  assign $quadrature_n = $clock ? ~$state : $state;"
         }
         default {
             fail "$cell: unknown statement in char/functions.tcl: $statement"
