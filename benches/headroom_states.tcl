@@ -46,3 +46,35 @@ dict set states cml_latch_2 {
         Q open Q_N open
     }
 }
+
+# divider with its clock high (slave open) and low (master open)
+dict set states cml_div2_2 {
+    clock_high {
+        VCC {v {vdd}} VEE {v 0}
+        CLK {v {vdd - 0.92}} CLK_N {v {vdd - 1.22}}
+        VB {cell cml_bias_2}
+        I open I_N open Q open Q_N open
+    }
+    clock_low {
+        VCC {v {vdd}} VEE {v 0}
+        CLK {v {vdd - 1.22}} CLK_N {v {vdd - 0.92}}
+        VB {cell cml_bias_2}
+        I open I_N open Q open Q_N open
+    }
+}
+
+# chain on its own bias slice, input either way
+dict set states central_chain {
+    a_high {
+        VCC {v {vdd}} VEE {v 0}
+        A {v {vdd}} A_N {v {vdd - 0.3}}
+        VB open
+        I open I_N open Q open Q_N open
+    }
+    a_low {
+        VCC {v {vdd}} VEE {v 0}
+        A {v {vdd - 0.3}} A_N {v {vdd}}
+        VB open
+        I open I_N open Q open Q_N open
+    }
+}

@@ -1,4 +1,4 @@
-* cml_ef_2 and cml_latch_2 output swing with the load budget, driven by a slice pair
+* output swing of every logic cell and of the central chain with the load budget, driven by a slice pair
 vcc vcc 0 {vdd}
 xbias vb vcc 0 cml_bias_2
 
@@ -48,8 +48,70 @@ cq q 0 3.0f
 cqn q_n 0 3.0f
 cqpair q q_n 3.52f
 
-* levels averaged over the settled part of each half period
-.tran 0.5p 1200p
+* divider clocked at 2.5 GHz on L1 levels, outputs with the load budget
+vdclk dclk 0 pulse({vdd - 1.22} {vdd - 0.92} 20p 20p 20p 180p 400p)
+vdclkn dclk_n 0 pulse({vdd - 0.92} {vdd - 1.22} 20p 20p 20p 180p 400p)
+xdiv dclk dclk_n i i_n dq dq_n vb vcc 0 cml_div2_2
+xdi1 vcc i diu1 0 npn13G2 Nx=1
+xdi2 vcc i_n diu1 0 npn13G2 Nx=1
+xdi3 vcc i diu2 0 npn13G2 Nx=1
+xdi4 vcc i_n diu2 0 npn13G2 Nx=1
+xdi5 diu1 clk dil1 0 npn13G2 Nx=1
+xdi6 diu2 clk dil2 0 npn13G2 Nx=1
+xdi7 dil1 vb die1 0 npn13G2 Nx=1
+xdi8 dil2 vb die2 0 npn13G2 Nx=1
+xdie1 die1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xdie2 die2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cdip i 0 3.0f
+cdin i_n 0 3.0f
+cdipair i i_n 3.52f
+xdq1 vcc dq dqu1 0 npn13G2 Nx=1
+xdq2 vcc dq_n dqu1 0 npn13G2 Nx=1
+xdq3 vcc dq dqu2 0 npn13G2 Nx=1
+xdq4 vcc dq_n dqu2 0 npn13G2 Nx=1
+xdq5 dqu1 clk dql1 0 npn13G2 Nx=1
+xdq6 dqu2 clk dql2 0 npn13G2 Nx=1
+xdq7 dql1 vb dqe1 0 npn13G2 Nx=1
+xdq8 dql2 vb dqe2 0 npn13G2 Nx=1
+xdqe1 dqe1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xdqe2 dqe2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cdqp dq 0 3.0f
+cdqn dq_n 0 3.0f
+cdqpair dq dq_n 3.52f
+
+* central chain on its own bias slice, input from the driving pair, outputs with the load budget
+xchain a a_n ci ci_n cq cq_n vb_chain vcc 0 central_chain
+xci1 vcc ci ciu1 0 npn13G2 Nx=1
+xci2 vcc ci_n ciu1 0 npn13G2 Nx=1
+xci3 vcc ci ciu2 0 npn13G2 Nx=1
+xci4 vcc ci_n ciu2 0 npn13G2 Nx=1
+xci5 ciu1 clk cil1 0 npn13G2 Nx=1
+xci6 ciu2 clk cil2 0 npn13G2 Nx=1
+xci7 cil1 vb cie1 0 npn13G2 Nx=1
+xci8 cil2 vb cie2 0 npn13G2 Nx=1
+xcie1 cie1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xcie2 cie2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+ccip ci 0 3.0f
+ccin ci_n 0 3.0f
+ccipair ci ci_n 3.52f
+xcq1 vcc cq cqu1 0 npn13G2 Nx=1
+xcq2 vcc cq_n cqu1 0 npn13G2 Nx=1
+xcq3 vcc cq cqu2 0 npn13G2 Nx=1
+xcq4 vcc cq_n cqu2 0 npn13G2 Nx=1
+xcq5 cqu1 clk cql1 0 npn13G2 Nx=1
+xcq6 cqu2 clk cql2 0 npn13G2 Nx=1
+xcq7 cql1 vb cqe1 0 npn13G2 Nx=1
+xcq8 cql2 vb cqe2 0 npn13G2 Nx=1
+xcqe1 cqe1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xcqe2 cqe2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+ccqp cq 0 3.0f
+ccqn cq_n 0 3.0f
+ccqpair cq cq_n 3.52f
+
+* levels averaged over the settled part of each half period; a divider's output
+* half periods start at its first rising crossing after settling, since its
+* power-up state is not set
+.tran 0.5p 4800p
 .control
 run
 meas tran y_high avg v(y) from=900p to=1010p
@@ -68,5 +130,39 @@ echo "swing_v = $&swing_y"
 echo "swing_v = $&swing_yn"
 echo "swing_v = $&swing_q"
 echo "swing_v = $&swing_qn"
+meas tran i_rise when v(i)=v(i_n) rise=1 from=1000p
+meas tran dq_rise when v(dq)=v(dq_n) rise=1 from=1000p
+meas tran ci_rise when v(ci)=v(ci_n) rise=1 from=1700p
+meas tran cq_rise when v(cq)=v(cq_n) rise=1 from=1700p
+foreach pair i dq
+  let start = {$pair}_rise
+  let high_from = start + 100p
+  let high_to = start + 350p
+  let low_from = start + 500p
+  let low_to = start + 750p
+  meas tran p_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran p_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = p_high - p_low
+  let swing_n = n_high - n_low
+  echo "swing_v = $&swing_p"
+  echo "swing_v = $&swing_n"
+end
+foreach pair ci cq
+  let start = {$pair}_rise
+  let high_from = start + 200p
+  let high_to = start + 700p
+  let low_from = start + 1000p
+  let low_to = start + 1500p
+  meas tran p_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran p_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = p_high - p_low
+  let swing_n = n_high - n_low
+  echo "swing_v = $&swing_p"
+  echo "swing_v = $&swing_n"
+end
 .endc
 .end

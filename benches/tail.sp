@@ -1,4 +1,4 @@
-* tail ratio of four slice tails on one cml_bias_2, one of them a latch
+* tail ratio of the slice tails on one cml_bias_2, and of the central chain on its own bias slice
 vcc vcc 0 {vdd}
 xbias vb vcc 0 cml_bias_2
 
@@ -24,6 +24,13 @@ vclkn clk_n 0 {vdd - 1.22}
 vvee_latch vee_latch 0 0
 xlatch d d_n clk clk_n q q_n vb vcc vee_latch cml_latch_2
 
+* divider with its clock high, two tails
+vvee_div vee_div 0 0
+xdiv clk clk_n i i_n iq iq_n vb vcc vee_div cml_div2_2
+
+* central chain, input high; its VB is driven by its own bias slice
+xchain d d_n ci ci_n cq cq_n vb_chain vcc 0 central_chain
+
 * tail and reference degeneration are the same rppd, so emitter voltages compare currents
 .control
 op
@@ -35,7 +42,21 @@ echo "tail_ratio = $&ratio1"
 echo "tail_ratio = $&ratio2"
 echo "tail_ratio = $&ratio3"
 echo "tail_ratio = $&ratio4"
+let ratio5 = v(xdiv.xmaster.emitter) / v(xbias.er)
+let ratio6 = v(xdiv.xslave.emitter) / v(xbias.er)
+echo "tail_ratio = $&ratio5"
+echo "tail_ratio = $&ratio6"
+let ratio7 = v(xchain.xdiv1.xmaster.emitter) / v(xchain.xbias.er)
+let ratio8 = v(xchain.xdiv1.xslave.emitter) / v(xchain.xbias.er)
+let ratio9 = v(xchain.xdiv2.xmaster.emitter) / v(xchain.xbias.er)
+let ratio10 = v(xchain.xdiv2.xslave.emitter) / v(xchain.xbias.er)
+echo "tail_ratio = $&ratio7"
+echo "tail_ratio = $&ratio8"
+echo "tail_ratio = $&ratio9"
+echo "tail_ratio = $&ratio10"
 let latch_tail = 1000 * i(vvee_latch)
 echo "latch_tail_ma = $&latch_tail"
+let div_tail = 1000 * i(vvee_div) / 2
+echo "div_tail_ma = $&div_tail"
 .endc
 .end
