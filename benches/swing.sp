@@ -140,12 +140,12 @@ foreach pair i dq
   let high_to = start + 350p
   let low_from = start + 500p
   let low_to = start + 750p
-  meas tran p_high avg v($pair) from=$&high_from to=$&high_to
-  meas tran p_low avg v($pair) from=$&low_from to=$&low_to
-  meas tran n_high avg v({$pair}_n) from=$&low_from to=$&low_to
-  meas tran n_low avg v({$pair}_n) from=$&high_from to=$&high_to
-  let swing_p = p_high - p_low
-  let swing_n = n_high - n_low
+  meas tran {$pair}_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran {$pair}_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = {$pair}_high - {$pair}_low
+  let swing_n = {$pair}_n_high - {$pair}_n_low
   echo "swing_v = $&swing_p"
   echo "swing_v = $&swing_n"
 end
@@ -155,12 +155,12 @@ foreach pair ci cq
   let high_to = start + 700p
   let low_from = start + 1000p
   let low_to = start + 1500p
-  meas tran p_high avg v($pair) from=$&high_from to=$&high_to
-  meas tran p_low avg v($pair) from=$&low_from to=$&low_to
-  meas tran n_high avg v({$pair}_n) from=$&low_from to=$&low_to
-  meas tran n_low avg v({$pair}_n) from=$&high_from to=$&high_to
-  let swing_p = p_high - p_low
-  let swing_n = n_high - n_low
+  meas tran {$pair}_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran {$pair}_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = {$pair}_high - {$pair}_low
+  let swing_n = {$pair}_n_high - {$pair}_n_low
   echo "swing_v = $&swing_p"
   echo "swing_v = $&swing_n"
 end
