@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - With 0.15 V of tail degeneration and one VB line per 16-slice row, a 48 mV rise of VEE along the row cut a far tail from 2.00 to 1.57 mA and its swing to 0.24 V. The extraction has no wire resistance, so no bench would see it.
      - high
      - 0.4 V of degeneration (template), rows fed at both ends, one cml_bias per four logic slices at most, at most 10 mV of VEE offset between a bias slice and its tails.
-     - rail row on the demonstrator with lumped rail resistors, checked once against a hand calculation. Comes with the demonstrator macro (pending).
+     - rail row on the central chain with lumped rail resistors, its tail offsets checked against a hand superposition of the simulated slice currents (rail_chain_against_hand in tests/test_rail.tcl). The run on the demonstrator comes with the macro (pending).
    * - R2
      - A tail judged against a fixed 2 mA fails at slow (1.68 to 1.79 mA), and at 3.465 V and 85 C the swing reached 0.354 to 0.370 V, above its ceiling, at a point that no bench visited.
      - high
