@@ -42,7 +42,7 @@ build/mag/%.gds: magic/%.tcl $(SLICE) magic/lib/latch.tcl
 	@test -s build/lef/$*.lef
 
 # rows read the built slices
-build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds magic/lib/row.tcl
+build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 build/mag/central_chain.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 
 build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py

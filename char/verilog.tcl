@@ -120,13 +120,17 @@ foreach statement [dict get $functions $cell] {
             }
             lassign $arguments output output_n quadrature quadrature_n clock
             pin_check $cell $known {*}$arguments
+            # Q as a register of the falling clock, because Q = CLOCK ? I : ~I
+            # glitches in a zero-delay model where I moves after the rising clock
             set state state_$output
-            lappend registers "  reg $state = 1'b0;"
+            set master state_$quadrature
+            lappend registers "  reg $state = 1'b0;" "  reg $master = 1'b1;"
             lappend body "  always @(posedge $clock) $state <= ~$state;" \
+                "  always @(negedge $clock) $master <= ~$state;" \
                 "  assign $output = $state;" \
                 "  assign $output_n = ~$state;" \
-                "  assign $quadrature = $clock ? $state : ~$state;" \
-                "  assign $quadrature_n = $clock ? ~$state : $state;"
+                "  assign $quadrature = $master;" \
+                "  assign $quadrature_n = ~$master;"
         }
         default {
             fail "$cell: unknown statement in char/functions.tcl: $statement"

@@ -17,18 +17,22 @@ module central_chain (A, A_N, I, I_N, Q, Q_N, VB, VCC, VEE);
   wire HALF_Q_N;
   wire CLOCK2;
   reg state_HALF = 1'b0;
+  reg state_HALF_Q = 1'b1;
   reg state_I = 1'b0;
+  reg state_Q = 1'b1;
 
   buf (CLOCK1, A);
   always @(posedge CLOCK1) state_HALF <= ~state_HALF;
+  always @(negedge CLOCK1) state_HALF_Q <= ~state_HALF;
   assign HALF = state_HALF;
   assign HALF_N = ~state_HALF;
-  assign HALF_Q = CLOCK1 ? state_HALF : ~state_HALF;
-  assign HALF_Q_N = CLOCK1 ? ~state_HALF : state_HALF;
+  assign HALF_Q = state_HALF_Q;
+  assign HALF_Q_N = ~state_HALF_Q;
   buf (CLOCK2, HALF);
   always @(posedge CLOCK2) state_I <= ~state_I;
+  always @(negedge CLOCK2) state_Q <= ~state_I;
   assign I = state_I;
   assign I_N = ~state_I;
-  assign Q = CLOCK2 ? state_I : ~state_I;
-  assign Q_N = CLOCK2 ? ~state_I : state_I;
+  assign Q = state_Q;
+  assign Q_N = ~state_Q;
 endmodule
