@@ -2,7 +2,7 @@
 
 Current-mode logic slices for the clock path of an optical-link receiver: a 58 GHz sine is divided into quadrature 29 GHz signals, shaped into four 25% phases, and divided on to 1.8125 GHz. Every slice is a full-custom block of one height, drawn by a Magic Tcl generator on the kit's own npn13G2 layout and rppd resistors, with rails on the top metals so that slices abut into a chain.
 
-The cells drawn so far are cml_bias_2 (tail-bias line VB), cml_ef_2 (emitter-follower buffer) and cml_latch_2 (D-latch), with abutment_array, in which every slice meets every slice on both sides. doc/library.md is the reference manual for the slice template, supply, levels, headroom, current density and cells, and doc/datasheets/ holds a measured page for each logic cell. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
+The cells drawn so far are cml_bias_2 (tail-bias line VB), cml_ef_2 (emitter-follower buffer), cml_latch_2 (D-latch) and cml_div2_2 (static divide-by-2), with central_chain, the abutted row of the central cells that divides by four, and abutment_array, in which the slices meet each other on both sides. doc/library.md is the reference manual for the slice template, supply, levels, headroom, current density and cells, and doc/datasheets/ holds a measured page for each logic cell. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
 
 ## Building and testing
 

@@ -41,7 +41,7 @@ Logic is differential, one pair per signal (A and A_N). Two levels are used.
 | L0 | VCC | VCC - swing | collector outputs, upper pairs |
 | L1 | about VCC - 0.93 V | about VCC - 1.23 V | emitter-follower outputs, lower pairs and every pair over a tail |
 
-The single-ended swing is 0.30 V nominal and must lie between 0.25 V and 0.35 V at every output, with its load budget on it, at both corners and over the VCC range. The signoff logic check holds cml_ef_2's outputs to a highest low level of VCC - 1.1 V and a lowest high level of VCC - 1.0 V, and cml_latch_2's outputs (L0) to VCC - 0.2 V and VCC - 0.05 V. The latch is driven at its clock pair from VCC - 1.22 V to VCC - 0.92 V and at its data pair from VCC - 0.3 V to VCC.
+The single-ended swing is 0.30 V nominal and must lie between 0.25 V and 0.35 V at every output, with its load budget on it, at both corners and over the VCC range. The signoff logic check holds cml_ef_2's outputs to a highest low level of VCC - 1.1 V and a lowest high level of VCC - 1.0 V, and cml_latch_2's outputs (L0) to VCC - 0.2 V and VCC - 0.05 V. The latch is driven at its clock pair from VCC - 1.22 V to VCC - 0.92 V and at its data pair from VCC - 0.3 V to VCC. cml_div2_2 is clocked like the latch, and its I and Q pairs are held to the latch's output levels. It has no reset, so the logic check starts it from a stated state, I low and Q high with CLK low, and the Verilog model and Liberty take that as their start.
 
 Swing, not tail current, is held constant. cml_bias_2 sets its reference current from a VBE multiplier across rppd, so the current scales with 1/R of rppd and the swing across an rppd load does not. A resistor chain from VCC into the multiplier takes out most of the VCC dependence.
 
@@ -108,7 +108,9 @@ These are the figures of `signoff sim signoff/cml.toml rail` on the extracted ne
 | cml_bias_2 | tail-bias line for up to four neighbouring slices | VB VCC VEE | 40.8 um |
 | cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
 | cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
-| abutment_array | test structure in which every ordered pair of slices meets once | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 336.0 um |
+| cml_div2_2 | static divide-by-2, two latches in master-slave feedback, I and Q outputs | CLK CLK_N I I_N Q Q_N VB VCC VEE | 72.0 um |
+| central_chain | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2, cml_div2_2 abutted, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 228.0 um |
+| abutment_array | test structure in which the slices meet in pairs | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 734.4 um |
 
 cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
 
@@ -123,7 +125,28 @@ The wiring on each latch output, summed from the netlist that `signoff extract` 
 
 In the trial of the divider's wiring budget (wiring to ground plus half as much between the wires), a drive 2 latch output reaches 58 GHz at tt with up to 16 fF. Weighting the coupling twice for a differential edge, each output here loads about 14 fF against the 32 fF of that budget, and the output's load budget (3.0 fF to ground and 3.5 fF between the wires) adds about 10 fF more. The divider's own benches measure what this gives.
 
-abutment_array abuts cml_bias_2, cml_bias_2, cml_ef_2, cml_latch_2, cml_latch_2, cml_bias_2, cml_latch_2, cml_ef_2, cml_ef_2 and cml_bias_2, so that the DRC of the array covers every junction of two slices in either order. Through the tracks this is a working circuit. The first follower turns A into the clock of the three latches, which pass D on to Q while A is high, and the last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
+cml_div2_2 draws two latch bodies side by side from the same procedure as cml_latch_2 (magic/lib/latch.tcl). The master on the left is open while CLK is low, because its clock pair takes CLK_N and CLK crossed from track 1, and the slave on the right is open while CLK is high. Track 1 carries the clock from the left edge to the slave's clock drops and is cut there. The master's output runs on track 2 into the slave's data pair and on to the right edge as Q. The slave's output leaves on the right piece of track 1 as I, so a follower abutted on the right turns it into the clock of the next divider. The feedback from the slave to the master's data pair runs back on track 3, taken off the slave's load risers (I_N to D, I to D_N), and track 3 ends 3 um inside both edges. Track 4 runs through. I toggles on every rising CLK and starts low, and Q is the complement of I taken at every falling CLK, so Q lags I by a quarter of the output period.
+
+| Pin | Level | Track |
+|---|---|---|
+| CLK, CLK_N | L1 | 1, left |
+| I, I_N | L0 | 1, right |
+| Q, Q_N | L0 | 2, right |
+
+The wiring on each latch output of cml_div2_2, summed from the netlist that `signoff extract` writes (`tclsh char/wiring.tcl build/extracted/cml_div2_2.spice Q Q_N I I_N`), is below. Q and Q_N belong to the master, I and I_N to the slave. It leaves out the load budget of the output and the devices' own capacitances.
+
+| Net | Total (fF) | To its complement (fF) | To other nets (fF) |
+|---|---|---|---|
+| Q | 18.78 | 7.41 | 11.37 |
+| Q_N | 20.85 | 7.41 | 13.44 |
+| I | 22.41 | 8.17 | 14.24 |
+| I_N | 19.94 | 8.17 | 11.77 |
+
+Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge and I the 45 um to 53 um of feedback on track 3, each as a pair at 0.8 um pitch. In the terms of the trial of the wiring budget (C_w to ground and C_w/2 between the wires, so 2 C_w for a differential edge), the wiring with the output's load budget comes to C_w of about 18 fF on Q and 20 fF on I, above the 16 fF at which a drive 2 divider reaches 58 GHz at tt.
+
+central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
+
+abutment_array abuts 19 slices (bias, bias, follower, latch, latch, bias, latch, divider, follower, divider, bias, follower, bias, divider, follower, latch, follower, follower, bias), so that the DRC of the array covers every junction of two slices in either order but two. A divider never stands left of a latch or of another divider, because its L0 output I on track 1 would then reach a clock pair, which takes L1. Those two junctions stand in signoff/pending. Through the tracks the array is a working circuit. The first follower turns A into the clock of the first three latches and the first divider, each further divider is clocked by a follower from the I of the one before, and the last latch takes the third divider's Q as data and its I, through a follower, as clock. The last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, and a transparent cml_latch_2), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
 
