@@ -36,6 +36,17 @@ namespace eval datasheet {
                          {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
             wiring {Q Q_N}
         }
+        cml_div2_2 {
+            title "Static divide-by-2, I toggling on the rising CLK and Q on the falling CLK"
+            kit sg13g2_dfrbp_1
+            wires {I i I_N i_n Q dq Q_N dq_n}
+            arcs {{CLK to I} {I CLK rising_edge} {Q CLK rising_edge}
+                  {CLK to Q} {Q CLK falling_edge} {Q CLK rising_edge}}
+            inputs {CLK CLK}
+            constraints {}
+            wiring {Q Q_N I I_N}
+            toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
+        }
     }
 }
 
@@ -194,6 +205,56 @@ proc datasheet::swing {log wire} {
     return [expr {$high - $low}]
 }
 
+# one figure that a command bench printed as name = value in its run log
+proc datasheet::bench_figure {path name} {
+    set log [config::slurp $path]
+    set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $log]
+    if {[llength $matches] != 2} {
+        error "$path has [expr {[llength $matches] / 2}] values of $name"
+    }
+    set value [lindex $matches 1]
+    if {![string is double -strict $value] || $value < 0} {
+        error "garbled $name in $path: $value"
+    }
+    return $value
+}
+
+# The kit flip-flop as a divider, Q_N fed back to D: the clock period must hold
+# its CLK to Q_N delay plus the setup of D, and twice its least clock pulse.
+proc datasheet::kit_toggle_ghz {library cell toggle} {
+    variable slew
+    variable load
+    variable constraint_slew
+    set delay 0.0
+    foreach table {cell_rise cell_fall} {
+        set delay [expr {max($delay, [lookup $library [timing $cell {*}[dict get $toggle loop]] $table $slew $load])}]
+    }
+    set setup 0.0
+    foreach table {rise_constraint fall_constraint} {
+        set setup [expr {max($setup, [lookup $library [timing $cell {*}[dict get $toggle setup]] $table $constraint_slew $constraint_slew])}]
+    }
+    set pulse 0.0
+    set pin [dict get $toggle pulse]
+    foreach group [liberty::children [lindex [liberty::children $cell pin $pin] 0] timing] {
+        if {[dict exists [lindex $group 2] timing_type] && [dict get [lindex $group 2] timing_type] eq "min_pulse_width"} {
+            foreach table {rise_constraint fall_constraint} {
+                foreach constraint [liberty::children $group $table] {
+                    lassign [table $constraint] first second values
+                    if {[llength $second] == 0} {
+                        set second {0}
+                    }
+                    set pulse [expr {max($pulse, [measure::largest [concat {*}$values]] * [unit $library time_unit] / 1e-12)}]
+                }
+            }
+        }
+    }
+    if {$pulse <= 0} {
+        error "[lindex $cell 1] has no min_pulse_width on $pin"
+    }
+    set period [expr {max($delay + $setup, 2 * $pulse)}]
+    return [expr {1000.0 / $period}]
+}
+
 proc datasheet::format_ps {value} { format %.2f $value }
 proc datasheet::format_ff {value} { format %.1f $value }
 
@@ -254,11 +315,31 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
                 dict set rows "Wiring on $this, to $that (fF)" $corner [format %.2f [expr {[dict get $figures pair] * 1e15}]]
             }
         }
+        if {[dict exists $spec toggle]} {
+            set runs [file join $root build signoff]
+            set fmax [bench_figure [file join $runs cml.sim.div_sweep spec div_sweep $corner command.log] fmax_in_ghz]
+            set fosc [bench_figure [file join $runs cml.sim.div_selfosc spec div_selfosc $corner command.log] fosc_ghz]
+            dict set rows "Maximum input frequency (GHz)" $corner [format %.1f $fmax]
+            dict set rows "Maximum input frequency (GHz)" kit_$corner [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
+            dict set rows "Self-oscillation (GHz)" $corner [format %.1f $fosc]
+        }
         set area [format %.1f [liberty::lef_area [file join $root lef $cell.lef] $cell]]
         dict set rows "Area (um2)" $corner $area
         dict set rows "Area (um2)" kit_$corner [format %.1f [liberty::attribute $kit area]]
     }
     return $rows
+}
+
+# the toggle rate at the two corners, with the tail currents that explain most of it
+proc datasheet::toggle_text {rows} {
+    set tt [dict get $rows "Maximum input frequency (GHz)" tt]
+    set slow [dict get $rows "Maximum input frequency (GHz)" slow]
+    set current_tt [dict get $rows "Supply current (mA)" tt]
+    set current_slow [dict get $rows "Supply current (mA)" slow]
+    return [join [list \
+        "The maximum input frequency is fmax_in_ghz of the div_sweep bench (benches/div_sweep.tcl) and the self-oscillation fosc_ghz of div_selfosc, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above." \
+        "" \
+        "At slow the divider reaches [format %.0f [expr {100.0 * $slow / $tt}]]% of its tt input frequency ($slow against $tt GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave [format %.0f [expr {100.0 * $current_slow / $current_tt}]]% of the tt supply current ($current_slow against $current_tt mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop."] \n]
 }
 
 proc datasheet::page {cell rows} {
@@ -280,8 +361,12 @@ proc datasheet::page {cell rows} {
     }
     lappend lines "" "## Sources" "" \
         "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail." \
-        "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks." \
-        "" "The maximum toggle rate is not measured yet. It stands in signoff/pending."
+        "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks."
+    if {[dict exists $spec toggle]} {
+        lappend lines "" [toggle_text $rows]
+    } else {
+        lappend lines "" "The maximum toggle rate is not measured for this cell. It stands in signoff/pending."
+    }
     if {[llength [dict get $spec wiring]] > 0} {
         lappend lines "" "Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners."
     }
