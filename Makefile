@@ -9,8 +9,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SLICE := template/slice.tcl magic/lib/slice.tcl
 
 # characterisation: one job for each corner and part, each in its own run folder
-CHARACTERISED := cml_ef_2 cml_latch_2
-PARTS := cml_ef_2.tables cml_latch_2.tables cml_latch_2.constraints
+CHARACTERISED := cml_ef_2 cml_latch_2 cml_div2_2
+PARTS := cml_ef_2.tables cml_latch_2.tables cml_latch_2.constraints cml_div2_2.tables
 TYPICAL := build/lib/cml_tt_3p30V_25C.lib
 LIBERTY := $(TYPICAL) build/lib/cml_slow_3p135V_85C.lib
 CHAR_TOOLS := char/characterise.tcl char/simulate.tcl char/measure.tcl char/wave.tcl \
@@ -19,7 +19,7 @@ CHAR_NETLISTS := $(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_
 LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED:%=lef/%.lef)
 
 # datasheets read the swing bench from a signoff sim run of their own
-DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
+DATASHEETS := $(filter-out build/doc/cml_div2_2.md,$(CHARACTERISED:%=build/doc/%.md))
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
 .PHONY: all liberty datasheets test unit signoff clean

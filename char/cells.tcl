@@ -19,4 +19,14 @@ dict create \
         constraint_slews {5 20 40}
         constraint_load 10
         search {{-20 20 9} 9 9}
+    } \
+    cml_div2_2 {
+        kind divider
+        pairs {{CLK CLK_N}}
+        outputs {{I I_N} {Q Q_N}}
+        clock CLK
+        rising {I I_N}
+        falling {Q Q_N}
+        slews {2 5 10 20 40}
+        loads {5 10 20 40 80}
     }

@@ -344,6 +344,179 @@ proc characterise::latch {context dir} {
         capacitance [dict map {wire values} $charges {measure::largest $values}]]
 }
 
+# divider: from its start state the clock rises, falls, rises and falls, so that
+# each output pair switches both ways
+proc characterise::divider_run {plan slew load} {
+    variable lead
+    variable settle
+    set ramp [ramp $slew]
+    set edges {}
+    set instant [expr {$lead + $ramp / 2.0}]
+    foreach value {1 0 1 0} {
+        lappend edges [list $instant $value]
+        set instant [expr {$instant + $ramp + $settle}]
+    }
+    set drives [dict create [dict get $plan clock] [list 0 $edges $ramp]]
+    set stop [expr {[lindex $edges end 0] + $ramp / 2.0 + $settle}]
+    return [list [run $drives $load $stop] $edges]
+}
+
+# value of each output pair's true wire from the start levels
+proc characterise::start_state {plan start} {
+    set state [dict create]
+    foreach pair [dict get $plan outputs] {
+        lassign $pair true complement
+        foreach wire $pair {
+            if {![dict exists $start $wire]} {
+                error "$wire has no start level"
+            }
+        }
+        set difference [expr {[dict get $start $true] - [dict get $start $complement]}]
+        if {$difference == 0} {
+            error "$true and $complement start at one level"
+        }
+        dict set state $true [expr {$difference > 0}]
+    }
+    return $state
+}
+
+# the pair that a clock edge moves, the pair that holds, the direction of the
+# move and the state after it: a rising clock passes the master's value on to
+# the slave, and a falling clock passes the slave's complement on to the master
+proc characterise::divider_step {plan state clock_value} {
+    set slave [dict get $plan rising]
+    set master [dict get $plan falling]
+    if {$clock_value} {
+        lassign [list $slave $master [dict get $state [lindex $master 0]]] moving holding value
+    } else {
+        lassign [list $master $slave [expr {![dict get $state [lindex $slave 0]]}]] moving holding value
+    }
+    set wire [lindex $moving 0]
+    if {[dict get $state $wire] == $value} {
+        error "a [expr {$clock_value ? "rising" : "falling"}] clock leaves $wire at $value"
+    }
+    dict set state $wire $value
+    return [list $moving $holding [expr {$value ? "rise" : "fall"}] $state]
+}
+
+# delay and slew of the pair that a clock edge moves, while the other pair
+# keeps a third of its differential
+proc characterise::divider_edge {wave clock_pair moving holding direction clock_direction} {
+    variable retained
+    set clock_edge [wave::pair_edge $wave {*}$clock_pair $clock_direction]
+    set answer [wave::pair_edge $wave {*}$moving $direction $clock_edge]
+    set slew [wave::pair_slew $wave {*}$moving $direction]
+    if {[wave::pair_retained $wave {*}$holding] < $retained} {
+        error "[join $holding /] does not hold on a [expr {$clock_direction eq "rise" ? "rising" : "falling"}] clock"
+    }
+    return [list [expr {$answer - $clock_edge}] $slew]
+}
+
+# the largest static power seen in each state
+proc characterise::leakage_states {samples} {
+    set states [dict create]
+    foreach sample $samples {
+        lassign $sample state value
+        dict lappend states $state $value
+    }
+    set leakage {}
+    dict for {state values} $states {
+        lappend leakage [list $state [measure::largest $values]]
+    }
+    return $leakage
+}
+
+# every edge of one divider run in order, each as {event delay slew energy},
+# with the charge into each clock wire and the static power of each state
+proc characterise::divider_events {plan start wave edges ramp vdd} {
+    set clock [dict get $plan clock]
+    set clock_pair [pair_of $plan $clock]
+    set end [lindex [wave::column $wave time] end]
+    set state $start
+    set events {}
+    set charges [dict create]
+    set samples {}
+    foreach edge $edges next [lrange $edges 1 end] {
+        lassign $edge instant value
+        set clock_direction [expr {$value ? "rise" : "fall"}]
+        try {
+            lassign [divider_step $plan $state $value] moving holding direction state
+            set window [around $wave $instant [expr {$next eq "" ? $end : [lindex $next 0]}] $ramp]
+            lassign [divider_edge $window $clock_pair $moving $holding $direction $clock_direction] delay slew
+            lappend events [list "[lindex $moving 0] $direction" $delay $slew [switching $wave $instant $ramp $vdd]]
+            foreach wire $clock_pair {
+                dict lappend charges $wire [measure::capacitance $window $wire $instant]
+            }
+            lappend samples [list [state $plan [list [expr {$value ? $clock : "!$clock"}]]] \
+                [measure::static_power $window $vdd]]
+        } on error message {
+            error "$clock $clock_direction at [format %.1f $instant] ps: $message"
+        }
+    }
+    return [dict create events $events charges $charges samples $samples]
+}
+
+# divider tables, clock capacitance and leakage
+proc characterise::divider {context dir} {
+    set plan [dict get $context plan]
+    set vdd [dict get $context vdd]
+    set clock [dict get $plan clock]
+    set start [start_state $plan [dict get $context start]]
+
+    set runs {}
+    set marks {}
+    foreach point [points $plan] {
+        lassign $point slew load
+        lassign [divider_run $plan $slew $load] run edges
+        lappend runs $run
+        lappend marks $edges
+    }
+    set waves [simulate::run $context $dir tables $runs]
+
+    set events [dict create]
+    set charges [dict create]
+    set samples {}
+    foreach point [points $plan] wave $waves edges $marks {
+        lassign $point slew load
+        if {[catch {divider_events $plan $start $wave $edges [ramp $slew] $vdd} found]} {
+            error "slew $slew ps and load $load fF: $found"
+        }
+        foreach event [dict get $found events] {
+            lassign $event name delay slew_out energy
+            dict set events $name $slew,$load [dict create delay $delay slew $slew_out energy $energy]
+        }
+        dict for {wire values} [dict get $found charges] {
+            dict lappend charges $wire {*}$values
+        }
+        lappend samples {*}[dict get $found samples]
+    }
+
+    set tables [dict create]
+    foreach pair {rising falling} {
+        set wire [lindex [dict get $plan $pair] 0]
+        foreach direction {rise fall} {
+            set event "$wire $direction"
+            if {![dict exists $events $event]} {
+                error "no clock edge makes $wire $direction"
+            }
+            foreach key {delay slew energy} {
+                dict set tables $event $key [grid $plan [dict get $events $event] $key]
+            }
+            interpolation_check $plan [dict get $events $event] [dict get $tables $event] "$clock to $event"
+        }
+    }
+
+    set arcs {}
+    foreach pair {rising falling} type {rising_edge falling_edge} {
+        lassign [dict get $plan $pair] true false
+        lappend arcs \
+            [wire_arc $true $clock non_unate $type [dict get $tables "$true rise"] [dict get $tables "$true fall"]] \
+            [wire_arc $false $clock non_unate $type [dict get $tables "$true fall"] [dict get $tables "$true rise"]]
+    }
+    return [dict create arcs $arcs constraints {} leakage [leakage_states $samples] \
+        capacitance [dict map {wire values} $charges {measure::largest $values}]]
+}
+
 proc characterise::pair_of {plan wire} {
     foreach pair [dict get $plan pairs] {
         if {[lindex $pair 0] eq $wire} {
@@ -507,6 +680,7 @@ proc characterise::main {argv} {
     switch -- $part/$kind {
         tables/buffer {set result [buffer $context $dir]}
         tables/latch {set result [latch $context $dir]}
+        tables/divider {set result [divider $context $dir]}
         constraints/latch {set result [constraints $context $dir]}
         default {error "no part $part for a $kind cell"}
     }

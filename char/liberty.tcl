@@ -90,6 +90,44 @@ proc liberty::merge {results} {
     return $cells
 }
 
+proc liberty::clock_pin {plan} {
+    switch -- [dict get $plan kind] {
+        latch {return [dict get $plan enable]}
+        divider {return [dict get $plan clock]}
+        default {return ""}
+    }
+}
+
+# function of each output pin; the divider's master follows the slave while
+# the clock is high and its complement while the clock is low
+proc liberty::functions {plan} {
+    set functions [dict create]
+    switch -- [dict get $plan kind] {
+        latch {
+            lassign [lindex [dict get $plan outputs] 0] true false
+            dict set functions $true IQ
+            dict set functions $false IQN
+        }
+        divider {
+            set clock [dict get $plan clock]
+            lassign [dict get $plan rising] true false
+            dict set functions $true IQ
+            dict set functions $false IQN
+            lassign [dict get $plan falling] true false
+            dict set functions $true "($clock & IQ) | (!$clock & IQN)"
+            dict set functions $false "($clock & IQN) | (!$clock & IQ)"
+        }
+        default {
+            foreach input [dict get $plan pairs] output [dict get $plan outputs] {
+                foreach wire $input pin $output {
+                    dict set functions $pin $wire
+                }
+            }
+        }
+    }
+    return $functions
+}
+
 proc liberty::cell_lines {cell data plan area} {
     set slews [dict get $data slews]
     set loads [dict get $data loads]
@@ -106,10 +144,17 @@ proc liberty::cell_lines {cell data plan area} {
     }
     lappend lines "    pg_pin (VCC) \{" "      voltage_name : VCC;" "      pg_type : primary_power;" "    \}" \
         "    pg_pin (VEE) \{" "      voltage_name : VEE;" "      pg_type : primary_ground;" "    \}"
-    if {[dict get $plan kind] eq "latch"} {
-        lappend lines "    latch (IQ, IQN) \{" \
-            "      enable : \"[dict get $plan enable]\";" \
-            "      data_in : \"[dict get $plan data]\";" "    \}"
+    switch -- [dict get $plan kind] {
+        latch {
+            lappend lines "    latch (IQ, IQN) \{" \
+                "      enable : \"[dict get $plan enable]\";" \
+                "      data_in : \"[dict get $plan data]\";" "    \}"
+        }
+        divider {
+            lappend lines "    ff (IQ, IQN) \{" \
+                "      clocked_on : \"[dict get $plan clock]\";" \
+                "      next_state : \"IQN\";" "    \}"
+        }
     }
 
     # bias pins are no signal and carry no capacitance
@@ -124,7 +169,7 @@ proc liberty::cell_lines {cell data plan area} {
                 error "$cell: no capacitance for $pin"
             }
             lappend lines "    pin ($pin) \{" "      direction : input;"
-            if {[dict get $plan kind] eq "latch" && $pin eq [dict get $plan enable]} {
+            if {$pin eq [clock_pin $plan]} {
                 lappend lines "      clock : true;"
             }
             lappend lines "      capacitance : [number [dict get $data capacitance $pin]];" \
@@ -146,18 +191,7 @@ proc liberty::cell_lines {cell data plan area} {
     }
 
     # outputs with their arcs and energies
-    set functions [dict create]
-    if {[dict get $plan kind] eq "latch"} {
-        lassign [lindex [dict get $plan outputs] 0] true false
-        dict set functions $true IQ
-        dict set functions $false IQN
-    } else {
-        foreach input [dict get $plan pairs] output [dict get $plan outputs] {
-            foreach wire $input pin $output {
-                dict set functions $pin $wire
-            }
-        }
-    }
+    set functions [functions $plan]
     foreach pair [dict get $plan outputs] {
         foreach pin $pair {
             set arcs [lmap arc [dict get $data arcs] {

@@ -34,10 +34,16 @@ proc simulate::context {root cell corner_name plan} {
         dict set levels $pin [lmap expression $pair {config::level $expression $vdd}]
     }
     set bias [expr {[dict exists $settings bias] ? [dict get $settings bias] : {}}]
+    set start [dict create]
+    if {[dict exists $settings start]} {
+        dict for {net expression} [dict get $settings start] {
+            dict set start $net [config::level $expression $vdd]
+        }
+    }
     return [dict create cell $cell corner $corner vdd $vdd \
         header [config::header $corner $models] osdi [file join $models .. osdi] \
         netlists $netlists fixture $fixture ports [dict get $settings ports] \
-        levels $levels bias $bias plan $plan]
+        levels $levels bias $bias start $start plan $plan]
 }
 
 # the fixture gets a supply of its own, so that the cell's current is measured alone
@@ -125,6 +131,13 @@ proc simulate::deck {context name runs {nodeset ""}} {
     lappend vectors "i(vvcc)"
     if {$nodeset ne ""} {
         lappend lines ".include $nodeset"
+    }
+
+    # a cell with no reset starts every transient from its stated nets
+    if {[dict exists $context start]} {
+        dict for {net volts} $start {
+            lappend lines ".ic v([string tolower $net])=[format %.6g $volts]"
+        }
     }
     lappend lines ".option $::simulate::options" .control "set wr_singlescale" "set wr_vecnames" \
         "save [join $vectors]"
