@@ -403,11 +403,14 @@ proc characterise::divider_step {plan state clock_value} {
 # keeps a third of its differential
 proc characterise::divider_edge {wave clock_pair moving holding direction clock_direction} {
     variable retained
+    set clock_word [expr {$clock_direction eq "rise" ? "rising" : "falling"}]
     set clock_edge [wave::pair_edge $wave {*}$clock_pair $clock_direction]
-    set answer [wave::pair_edge $wave {*}$moving $direction $clock_edge]
+    if {[catch {wave::pair_edge $wave {*}$moving $direction $clock_edge} answer]} {
+        error "[join $moving /] does not $direction after a $clock_word clock"
+    }
     set slew [wave::pair_slew $wave {*}$moving $direction]
     if {[wave::pair_retained $wave {*}$holding] < $retained} {
-        error "[join $holding /] does not hold on a [expr {$clock_direction eq "rise" ? "rising" : "falling"}] clock"
+        error "[join $holding /] does not hold on a $clock_word clock"
     }
     return [list [expr {$answer - $clock_edge}] $slew]
 }

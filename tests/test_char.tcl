@@ -475,3 +475,328 @@ case char_ngspice_error_fails {
     lassign [characterise::buffer_run $char_plain_plan 5 10 1] run
     raises {simulate::run $context [char_dir error] error [list $run]} "*unknown subckt*absent_2"
 }
+
+# divider edges
+set char_divider_plan {kind divider pairs {{CLK CLK_N}} outputs {{I I_N} {Q Q_N}} clock CLK
+    rising {I I_N} falling {Q Q_N} slews {10} loads {10}}
+set char_divider_edges {{20 1} {120 0} {220 1} {320 0}}
+
+# samples every picosecond along the points of a pwl
+proc char_sampled {points times} {
+    set values {}
+    set index 0
+    foreach time $times {
+        while {$index < [llength $points] - 4 && [lindex $points [expr {$index + 2}]] <= $time} {
+            incr index 2
+        }
+        lassign [lrange $points $index [expr {$index + 3}]] t0 v0 t1 v1
+        if {$t1 eq "" || $time <= $t0} {
+            lappend values $v0
+        } elseif {$time >= $t1} {
+            lappend values $v1
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+
+# a divider run on 10 ps ramps: the clock follows char_divider_edges, and each
+# answer is {pair crossing value}; I starts low and Q high
+proc char_divider_wave {answers {stop 420}} {
+    set times {}
+    for {set time 0} {$time <= $stop} {incr time} {
+        lappend times $time
+    }
+    set wave [dict create time $times]
+    lassign [simulate::pair_pwl 2.08 2.38 0 $::char_divider_edges 10] clock clock_n
+    dict set wave clk [char_sampled $clock $times]
+    dict set wave clk_n [char_sampled $clock_n $times]
+    foreach {true false} {i i_n q q_n} initial {0 1} {
+        set edges [lmap answer $answers {
+            expr {[lindex $answer 0] eq $true ? [lrange $answer 1 2] : [continue]}
+        }]
+        lassign [simulate::pair_pwl 3.1 3.25 $initial $edges 10] up down
+        dict set wave $true [char_sampled $up $times]
+        dict set wave $false [char_sampled $down $times]
+    }
+    set zero [lrepeat [llength $times] 0.0]
+    dict set wave i(clk) $zero
+    dict set wave i(clk_n) $zero
+    dict set wave i(vcc) [lrepeat [llength $times] -4e-3]
+    return $wave
+}
+
+# the pair at its sample nearest an instant pulled to a share of its differential
+proc char_dip {wave true false instant share} {
+    set index [lsearch -exact -integer [dict get $wave time] $instant]
+    set high [lindex [dict get $wave $true] $index]
+    set low [lindex [dict get $wave $false] $index]
+    set middle [expr {($high + $low) / 2.0}]
+    dict set wave $true [lreplace [dict get $wave $true] $index $index [expr {$middle + $share * ($high - $middle)}]]
+    dict set wave $false [lreplace [dict get $wave $false] $index $index [expr {$middle + $share * ($low - $middle)}]]
+    return $wave
+}
+
+proc char_divider_events {wave {plan ""}} {
+    if {$plan eq ""} {
+        set plan $::char_divider_plan
+    }
+    set start [characterise::start_state $plan {I 3.0 I_N 3.3 Q 3.3 Q_N 3.0}]
+    characterise::divider_events $plan $start $wave $::char_divider_edges 10 3.3
+}
+
+set char_divider_answers {{i 28 1} {q 127 0} {i 229 0} {q 326 1}}
+
+case char_divider_start_from_levels {
+    set plan $char_divider_plan
+    check {[characterise::start_state $plan {I 3.0 I_N 3.3 Q 3.3 Q_N 3.0}] eq {I 0 Q 1}}
+    check {[characterise::start_state $plan {I 3.3 I_N 3.0 Q 3.0 Q_N 3.3}] eq {I 1 Q 0}}
+    raises {characterise::start_state $plan {I 3.0 I_N 3.3 Q 3.3}} "Q_N has no start level"
+    raises {characterise::start_state $plan {I 3.0 I_N 3.0 Q 3.3 Q_N 3.0}} "I and I_N start at one level"
+}
+
+case char_divider_rising_clock_moves_i_and_falling_moves_q {
+    set state {I 0 Q 1}
+    set steps {}
+    foreach value {1 0 1 0} {
+        lassign [characterise::divider_step $char_divider_plan $state $value] moving holding direction state
+        lappend steps [list $moving $holding $direction]
+    }
+    check {$steps eq {{{I I_N} {Q Q_N} rise} {{Q Q_N} {I I_N} fall} {{I I_N} {Q Q_N} fall} {{Q Q_N} {I I_N} rise}}} $steps
+
+    # the other start runs the same cycle from its third step
+    set state {I 1 Q 0}
+    set steps {}
+    foreach value {1 0} {
+        lassign [characterise::divider_step $char_divider_plan $state $value] moving holding direction state
+        lappend steps [list [lindex $moving 0] $direction]
+    }
+    check {$steps eq {{I fall} {Q rise}}} $steps
+}
+
+case char_divider_step_that_changes_nothing {
+    raises {characterise::divider_step $char_divider_plan {I 1 Q 1} 1} "a rising clock leaves I at 1"
+    raises {characterise::divider_step $char_divider_plan {I 1 Q 0} 0} "a falling clock leaves Q at 0"
+}
+
+case char_divider_events_on_known_waves {
+    set found [char_divider_events [char_divider_wave $char_divider_answers]]
+    set events [dict get $found events]
+    check {[lmap event $events {lindex $event 0}] eq {{I rise} {Q fall} {I fall} {Q rise}}}
+    foreach event $events delay {8 7 9 6} {
+        check {[char_near [lindex $event 1] $delay 1e-6]} $event
+
+        # differential from -0.15 to 0.15 V over 10 ps
+        check {[char_near [lindex $event 2] 6.0 1e-6]} $event
+    }
+    check {[lmap sample [dict get $found samples] {lindex $sample 0}] eq \
+        {{CLK & !CLK_N} {!CLK & CLK_N} {CLK & !CLK_N} {!CLK & CLK_N}}}
+    check {[char_near [lindex [dict get $found samples] 0 1] 13200.0 1e-6]}
+}
+
+case char_divider_plan_with_q_on_the_rising_clock {
+    set plan [dict replace $char_divider_plan rising {Q Q_N} falling {I I_N}]
+    raises {char_divider_events [char_divider_wave $char_divider_answers] $plan} \
+        "CLK rise at 20.0 ps: Q/Q_N does not fall after a rising clock"
+}
+
+case char_divider_wired_the_other_way {
+    set answers {{q 28 0} {i 127 1} {q 229 1} {i 326 0}}
+    raises {char_divider_events [char_divider_wave $answers]} "CLK rise at 20.0 ps: I/I_N does not rise after a rising clock"
+}
+
+case char_divider_both_pairs_move {
+    set answers [linsert $char_divider_answers 1 {q 30 0}]
+    raises {char_divider_events [char_divider_wave $answers]} "CLK rise at 20.0 ps: Q/Q_N does not hold on a rising clock"
+}
+
+case char_divider_hold_just_past_a_third {
+    set wave [char_divider_wave $char_divider_answers]
+    char_divider_events [char_dip $wave q q_n 60 0.34]
+    raises {char_divider_events [char_dip $wave q q_n 60 0.32]} "*Q/Q_N does not hold on a rising clock"
+    raises {char_divider_events [char_dip $wave i i_n 160 0.32]} "*I/I_N does not hold on a falling clock"
+}
+
+case char_divider_short_run {
+    set wave [wave::window [char_divider_wave $char_divider_answers] 0 300]
+    raises {char_divider_events $wave} "CLK fall at 320.0 ps: window 305.0 to 300 *"
+}
+
+case char_divider_run_without_a_wire {
+    set wave [dict remove [char_divider_wave $char_divider_answers] q_n]
+    raises {char_divider_events $wave} "CLK rise at 20.0 ps: no vector Q_N*"
+}
+
+case char_divider_run_that_stops_dividing {
+    # I rises and then stays, as if the slave lost its clock
+    set wave [char_divider_wave [lrange $char_divider_answers 0 1]]
+    raises {char_divider_events $wave} "CLK rise at 220.0 ps: I/I_N does not fall after a rising clock"
+}
+
+case char_leakage_states_both_orders {
+    set samples {{{CLK & !CLK_N} 14147.0} {{!CLK & CLK_N} 14143.3} {{CLK & !CLK_N} 14150.2} {{!CLK & CLK_N} 14140.1}}
+    set expected {{{CLK & !CLK_N} 14150.2} {{!CLK & CLK_N} 14143.3}}
+    check {[characterise::leakage_states $samples] eq $expected}
+    set reversed [characterise::leakage_states [lreverse $samples]]
+    check {[lsort -index 0 $reversed] eq [lsort -index 0 $expected]}
+    check {[characterise::leakage_states {}] eq {}}
+}
+
+# divider in the liberty file
+proc char_divider_result {} {
+    set rows {{1.0 2.0} {3.0 4.0}}
+    set arcs {}
+    foreach pin {I I_N Q Q_N} type {rising_edge rising_edge falling_edge falling_edge} {
+        lappend arcs [dict create pin $pin related CLK sense non_unate type $type \
+            cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows \
+            rise_power $rows fall_power $rows]
+    }
+    return [dict create cell cml_div2_2 corner {name tt} part tables slews {2 5} loads {10 20} \
+        arcs $arcs constraints {} bias {VB open} \
+        leakage {{{CLK & !CLK_N} 14147.0} {{!CLK & CLK_N} 14143.3}} capacitance {CLK 44.3 CLK_N 43.6}]
+}
+
+case char_liberty_divider_functions {
+    lassign [liberty::write $root tt [list [char_divider_result]]] name text
+    set cell [lindex [liberty::children [liberty::parse $text] cell cml_div2_2] 0]
+    set flop [lindex [liberty::children $cell ff] 0]
+    check {[liberty::attribute $flop clocked_on] eq "CLK" && [liberty::attribute $flop next_state] eq "IQN"}
+    check {[liberty::attribute [lindex [liberty::children $cell pin CLK] 0] clock] eq "true"}
+    check {[catch {liberty::attribute [lindex [liberty::children $cell pin CLK_N] 0] clock}]}
+    set functions [lmap pin {I I_N Q Q_N} {liberty::attribute [lindex [liberty::children $cell pin $pin] 0] function}]
+    check {$functions eq {IQ IQN {(CLK & IQ) | (!CLK & IQN)} {(CLK & IQN) | (!CLK & IQ)}}} $functions
+    set types [lmap pin {I Q} {
+        liberty::attribute [lindex [liberty::children [lindex [liberty::children $cell pin $pin] 0] timing] 0] timing_type
+    }]
+    check {$types eq {rising_edge falling_edge}}
+    set lines [specify::lines [liberty::parse $text] cml_div2_2 2 10 20]
+    check {"    (posedge CLK => (I : I_N)) = (1.000, 1.000);" in $lines} $lines
+    check {"    (negedge CLK => (Q : I_N)) = (1.000, 1.000);" in $lines} $lines
+}
+
+case char_liberty_divider_without_leakage {
+    set result [char_divider_result]
+    dict set result leakage {}
+    raises {liberty::write $root tt [list $result]} "cml_div2_2 has no leakage states"
+}
+
+# the extracted divider against its typical tables
+proc char_divider_table {cell pin name slew load} {
+    set pin_group [lindex [liberty::children $cell pin $pin] 0]
+    set timing [lindex [liberty::children $pin_group timing] 0]
+    liberty::entry [lindex [liberty::children $timing $name] 0] $slew $load
+}
+
+proc char_divider_typical {} {
+    set library [liberty::parse [config::slurp [file join $::root lib cml_tt_3p30V_25C.lib]]]
+    list $library [lindex [liberty::children $library cell cml_div2_2] 0]
+}
+
+# events of one run for each {slew load} on the divider of a context
+proc char_divider_runs {context points dir} {
+    set plan [dict get $context plan]
+    set runs {}
+    set marks {}
+    foreach point $points {
+        lassign [characterise::divider_run $plan {*}$point] run edges
+        lappend runs $run
+        lappend marks $edges
+    }
+    set waves [simulate::run $context [char_dir $dir] $dir $runs]
+    set start [characterise::start_state $plan [dict get $context start]]
+    set found {}
+    foreach point $points wave $waves edges $marks {
+        lappend found [characterise::divider_events $plan $start $wave $edges \
+            [characterise::ramp [lindex $point 0]] [dict get $context vdd]] $wave
+    }
+    return $found
+}
+
+# every event against the entries of both wires of its pair
+proc char_divider_against_tables {cell point found percent absolute} {
+    lassign $point slew load
+    foreach event [dict get $found events] {
+        lassign $event name delay slew_out
+        lassign $name wire direction
+        set other [dict get {rise fall fall rise} $direction]
+        set complement [dict get {I I_N Q Q_N} $wire]
+        foreach pin [list $wire $complement] side [list $direction $other] {
+            set table [char_divider_table $cell $pin cell_$side $slew $load]
+            set transition [char_divider_table $cell $pin ${side}_transition $slew $load]
+            check {[measure::within $table $delay $percent $absolute]} "$name at $point: $delay ps, $pin cell_$side $table ps"
+            check {[measure::within $transition $slew_out $percent $absolute]} "$name at $point: $slew_out ps, $pin ${side}_transition $transition ps"
+        }
+    }
+}
+
+set char_divider_points {{10 10} {40 5}}
+
+# the same runs again give the table entries, each on the wire and edge that
+# it names; I rises 0.28 ps later than it falls at 10 ps and 10 fF
+case char_divider_tables_second_run {
+    set plans [source [file join $root char cells.tcl]]
+    set context [simulate::context $root cml_div2_2 tt [dict get $plans cml_div2_2]]
+    lassign [char_divider_typical] library cell
+    foreach point $char_divider_points {found wave} [char_divider_runs $context $char_divider_points divider] {
+        char_divider_against_tables $cell $point $found 0.5 0.02
+    }
+}
+
+# Second simulation: the divider built from two extracted latches, with the
+# wiring that the drawn divider adds to each output as a capacitor to VEE. Its
+# delays came out 3 to 7% below the drawn divider's (tt), since the lumped
+# wiring leaves out the coupling between the wires of a pair.
+proc char_node_capacitance {path net} {
+    set total 0.0
+    foreach line [split [config::slurp $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]] && $net in [lrange $words 1 2]} {
+            set total [expr {$total + [lindex $words 3] * 1e15}]
+        }
+    }
+    return $total
+}
+
+case char_divider_against_two_latches {
+    set plans [source [file join $root char cells.tcl]]
+    set context [simulate::context $root cml_div2_2 tt [dict get $plans cml_div2_2]]
+    set divider [file join $root build extracted cml_div2_2.spice]
+    set latch [file join $root build extracted cml_latch_2.spice]
+
+    # I is the slave's Q and the master's D_N, and so on round the loop
+    set header [dict get $context header]
+    foreach {net output input} {I Q D_N I_N Q_N D Q Q D Q_N Q_N D_N} {
+        set extra [expr {[char_node_capacitance $divider $net] - [char_node_capacitance $latch $output]
+            - [char_node_capacitance $latch $input]}]
+        check {$extra > 0 && $extra < 20} "$net adds $extra fF"
+        lappend header ".param wire_[string tolower $net]=[format %.4g $extra]f"
+    }
+    dict set context header $header
+    dict set context cell latch_divider
+    dict set context netlists [list $latch [file join $root build extracted cml_bias_2.spice] \
+        [char_case latch_divider.spice]]
+
+    lassign [char_divider_typical] library cell
+    foreach point $char_divider_points {found wave} [char_divider_runs $context $char_divider_points latches] {
+        char_divider_against_tables $cell $point $found 10.0 0.3
+    }
+}
+
+# Hand check of the static power: two tails, each the swing of its pair over
+# the load rppd, (260 ohm/sq * 1.72 um + 70 ohm um) / 3.4 um = 152.1 ohm at tt.
+case char_divider_current_against_swing {
+    set plans [source [file join $root char cells.tcl]]
+    set context [simulate::context $root cml_div2_2 tt [dict get $plans cml_div2_2]]
+    lassign [char_divider_runs $context {{10 10}} swing] found wave
+    set end [lindex [wave::column $wave time] end]
+    set swing [expr {abs([wave::pair_value $wave i i_n $end]) + abs([wave::pair_value $wave q q_n $end])}]
+    set by_hand [expr {$swing / 152.1 * 1000}]
+    lassign [char_divider_typical] library cell
+    set low [lmap group [liberty::children $cell leakage_power] {
+        expr {[liberty::attribute $group when] eq "!CLK & CLK_N" ? [liberty::attribute $group value] : [continue]}
+    }]
+    check {[llength $low] == 1}
+    set current [expr {$low / 3.3 / 1000}]
+    check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
+}
