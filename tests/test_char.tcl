@@ -744,9 +744,9 @@ case char_divider_tables_second_run {
 }
 
 # Second simulation: the divider built from two extracted latches, with the
-# wiring that the drawn divider adds to each output as a capacitor to VEE. Its
-# delays came out 3 to 7% below the drawn divider's (tt), since the lumped
-# wiring leaves out the coupling between the wires of a pair.
+# wiring that the drawn divider adds to each output as a capacitor to VEE. In
+# this case's runs its delays come out 3 to 7% below the typical tables, since
+# the lumped wiring leaves out the coupling between the wires of a pair.
 proc char_node_capacitance {path net} {
     set total 0.0
     foreach line [split [config::slurp $path] \n] {

@@ -114,9 +114,9 @@ Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the
 
 ## Characterisation
 
-The Liberty libraries lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib hold every logic cell at the two corners of the specification. `make liberty` builds them into build/lib from ngspice runs on the netlists that `signoff extract` writes. Each corner and part of a cell (tables, or setup and hold) is one job with its own run folder under build/char, one ngspice thread and the fixed seed of the corner header, so `make -j` runs them side by side and a rebuild gives the same figures. A full characterisation of cml_ef_2 and cml_latch_2 takes about 3.5 minutes of processor time, 1.7 minutes with `make -j3`.
+The Liberty libraries lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib hold every logic cell at the two corners of the specification. `make liberty` builds them into build/lib from ngspice runs on the netlists that `signoff extract` writes. Each corner and part of a cell (tables, or setup and hold) is one job with its own run folder under build/char, one ngspice thread and the fixed seed of the corner header, so `make -j` runs them side by side and a rebuild gives the same figures. A full characterisation of cml_ef_2, cml_latch_2 and cml_div2_2 took 3.7 minutes of processor time, 1.9 minutes with `make -j3 liberty`.
 
-Every input pair is driven by complementary straight ramps between the levels that signoff/cml.toml gives the pin, and the table's input slew is the 20 to 80% time of the ramp. Each output wire carries the load capacitance of the table to ground. A latch runs with the cml_bias_2 of its fixture on VB, and that bias cell takes its supply from a source of its own, so that power figures belong to the latch alone. An open VB pin is tied to ground through 1 Tohm, because a node that holds only capacitors leaves the operating point singular.
+Every input pair is driven by complementary straight ramps between the levels that signoff/cml.toml gives the pin, and the table's input slew is the 20 to 80% time of the ramp. Each output wire carries the load capacitance of the table to ground. A latch or divider runs with the cml_bias_2 of its fixture on VB, and that bias cell takes its supply from a source of its own, so that power figures belong to the cell alone. An open VB pin is tied to ground through 1 Tohm, because a node that holds only capacitors leaves the operating point singular.
 
 | Figure | Definition |
 |---|---|
@@ -129,6 +129,8 @@ Every input pair is driven by complementary straight ramps between the levels th
 | hold | least time from the closing clock crossing to the data crossing at which the old value stays, with the output pair keeping a third of its differential throughout |
 
 The tables span input slews of 2 to 40 ps and loads of 5 to 80 fF. The characterisation also simulates the midpoint of every slew interval at 20 fF and of every load interval at 10 ps, and stops when a delay or slew there differs from the tables' interpolation by more than 5% or 0.5 ps. Setup and hold come from one search for each clock slew, data slew and data value: 9 offsets from -20 to 20 ps, then twice 9 offsets inside the bracket, which leaves 0.05 ps. Energy is small and of either sign, because a CML stage draws a constant tail current. The tail current also keeps relaxing for nanoseconds after an edge as the devices heat or cool, so that drift is counted as static power and kept out of the energy. VB carries no capacitance in Liberty, because it is a bias line that no timing arc passes.
+
+cml_div2_2 has no reset, so every transient starts from the nets that signoff/cml.toml gives as `start` (I low, Q high), held by .ic through the operating point, with CLK low. The clock then rises, falls, rises and falls, 150 ps after each ramp, and each edge must move the pair that it names while the other pair keeps a third of its differential: a rising clock moves I, which takes the value of Q, and a falling clock moves Q, which takes the complement of I. One run at each table point therefore gives I rising and falling on the rising clock (timing_type rising_edge) and Q falling and rising on the falling clock (falling_edge). The other output pair carries the same load during the run. Leakage is given for CLK high and CLK low, each the largest static power seen in that clock state.
 
 char/verilog.tcl takes the specify block of each characterised cell from the typical library: path delays at 10 ps input slew and 10 fF load, and $setuphold at 20 ps clock and data slew.
 
@@ -143,21 +145,29 @@ char/verilog.tcl takes the specify block of each characterised cell from the typ
 | hold, D rise and fall (ps) | | | -0.20, -0.15 | 0.55, 0.65 |
 | leakage (uW) | 13353 | 10736 | 7054 to 7091 | 5442 to 5495 |
 
+| Figure of cml_div2_2 (slew 10 ps, load 10 fF) | tt | slow |
+|---|---|---|
+| delay CLK rise to I, rise and fall (ps) | 9.35, 9.08 | 11.12, 10.77 |
+| delay CLK fall to Q, rise and fall (ps) | 7.98, 8.00 | 9.79, 9.85 |
+| output slew, I and Q (ps) | 11.75 to 11.83, 11.31 | 13.47 to 13.48, 12.92 to 12.94 |
+| input capacitance (fF) | CLK 44.3, CLK_N 43.6 | CLK 46.1, CLK_N 45.4 |
+| leakage (uW) | 14143 to 14147 | 10941 to 10944 |
+
 These are the figures of lib/cml_*.lib as `make liberty` wrote them at this revision.
 
 ### Agreement with signoff
 
 `signoff run signoff/cml.toml --only liberty,arcs,logic,rebuilt` passes liberty, logic and rebuilt at this revision. The arcs check passes every delay, capacitance, setup and hold it simulates, and fails on three kinds of item where its measurement does not fit a CML cell:
 
-- Energy: the figure that signoff prints lies 108.9 fJ below the supply energy, which is the C times vdd squared of two 5 fF loads at 3.3 V, although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt and -12.6 fJ for cml_latch_2 with its bias cell, lies near the tables' 0.13 fJ and -15.9 fJ for both wires.
-- Leakage of cml_latch_2: signoff counts the supply current of the cml_bias_2 fixture as the latch's own (16.8 mW against 7.05 mW at tt).
-- Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.78 ps in Liberty, 11.34 ps for Q alone).
+- Energy: the figure that signoff prints lies 108.9 fJ below the supply energy, which is the C times vdd squared of two 5 fF loads at 3.3 V, although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt, -12.6 fJ for cml_latch_2 with its bias cell and -4.7 fJ (I) and 2.9 fJ (Q) for cml_div2_2, lies near the tables' 0.13 fJ, -15.9 fJ, -5.3 fJ and -1.5 fJ for both wires.
+- Leakage of cml_latch_2 and cml_div2_2: signoff counts the supply current of the cml_bias_2 fixture as the cell's own (16.8 mW against 7.05 mW for the latch and 23.9 mW against 14.1 mW for the divider at tt).
+- Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.78 ps in Liberty, 11.34 ps for Q alone). The divider exceeds it at four slow points: I rising (12.34 ps in Liberty, 15.32 ps for I alone at 5 ps and 5 fF) and falling (14.34 ps, 11.82 ps at 20 ps and 10 fF), Q rising (15.94 ps, 18.74 ps at 20 ps and 20 fF) and Q_N falling (14.08 ps, 11.56 ps at 20 ps and 10 fF).
 
 Each of the three stands in signoff/pending as a 'tool:' row, with the project's own check that takes its place.
 
 ### Datasheets
 
-doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages. cml_div2_2 has no page yet, because its maximum toggle rate comes from the sine-sweep bench, which is not run on it yet.
 
 ## Planned cells
 
