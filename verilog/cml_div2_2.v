@@ -11,12 +11,14 @@ module cml_div2_2 (CLK, CLK_N, I, I_N, Q, Q_N, VB, VCC, VEE);
   inout VCC;
   inout VEE;
   reg state_I = 1'b0;
+  reg state_Q = 1'b1;
 
   always @(posedge CLK) state_I <= ~state_I;
+  always @(negedge CLK) state_Q <= ~state_I;
   assign I = state_I;
   assign I_N = ~state_I;
-  assign Q = CLK ? state_I : ~state_I;
-  assign Q_N = CLK ? ~state_I : state_I;
+  assign Q = state_Q;
+  assign Q_N = ~state_Q;
 
   specify
     (posedge CLK => (I : I_N)) = (9.354, 9.078);
