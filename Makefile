@@ -19,7 +19,7 @@ CHAR_NETLISTS := $(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_
 LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED:%=lef/%.lef)
 
 # datasheets read the swing bench from a signoff sim run of their own
-DATASHEETS := $(filter-out build/doc/cml_div2_2.md,$(CHARACTERISED:%=build/doc/%.md))
+DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
 .PHONY: all liberty datasheets test unit signoff clean

@@ -1,9 +1,12 @@
 source [file join $root benches em.tcl]
 set em_cases [file join $cases em]
 
+# every cell that benches/headroom_states.tcl gives a state
+set state_cells [dict keys [headroom::load_states [file join $root benches headroom_states.tcl]]]
+
 proc em_cells {dir {edit {}}} {
     set text ""
-    foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
+    foreach cell $::state_cells {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] [string map $edit $text]
@@ -140,7 +143,8 @@ case em_bench_prints_every_resistor {
     lassign [run_bench em.tcl $dir [tt_header $dir] [em_cells $dir]] status output errors
     check {$status == 0} $errors
     set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
-    check {[llength $figures] == 14} $output
+    # cml_ef_2 2, cml_bias_2 9, cml_latch_2 3, cml_div2_2 6, central_chain 9 + 2 * 2 + 2 * 6
+    check {[llength $figures] == 45} $output
     check {[llength [split [string trim $output] \n]] == 14} $output
     set rows [split [string trim [headroom::slurp [file join $dir em.csv]]] \n]
     check {[llength $rows] == 15}

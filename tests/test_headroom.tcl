@@ -7,9 +7,12 @@ proc fixture {name} {
     headroom::slurp [file join $::headroom_cases $name]
 }
 
+# every cell that benches/headroom_states.tcl gives a state
+set state_cells [dict keys [headroom::load_states [file join $root benches headroom_states.tcl]]]
+
 proc extracted_cells {dir {extra ""}} {
     set text ""
-    foreach cell {cml_ef_2 cml_bias_2 cml_latch_2} {
+    foreach cell $::state_cells {
         append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] $text$extra
@@ -112,9 +115,15 @@ case netlist_unparsed_device_line {
     raises {headroom::read_netlist $text} "unparsed npn13g2 line*"
 }
 
+# the states of the cells in the fixture netlist only
+proc fixture_states {cells} {
+    set states [headroom::load_states [file join $::root benches headroom_states.tcl]]
+    return [dict filter $states script {cell drive} {dict exists $cells $cell}]
+}
+
 case cell_without_state {
     set cells [headroom::read_netlist [fixture cells.spice]]
-    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set states [fixture_states $cells]
     headroom::check_states $cells $states
     dict unset states cml_bias_2
     raises {headroom::check_states $cells $states} "cell cml_bias_2 has no headroom state"
@@ -122,14 +131,14 @@ case cell_without_state {
 
 case state_cell_not_in_netlist {
     set cells [headroom::read_netlist [fixture cells.spice]]
-    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set states [fixture_states $cells]
     dict set states cml_spare_2 {idle {VCC {v {vdd}}}}
     raises {headroom::check_states $cells $states} "*cml_spare_2, which is not in the netlist"
 }
 
 case state_missing_port {
     set cells [headroom::read_netlist [fixture cells.spice]]
-    set states [headroom::load_states [file join $root benches headroom_states.tcl]]
+    set states [fixture_states $cells]
     dict unset states cml_ef_2 a_high Y_N
     raises {headroom::check_states $cells $states} "cml_ef_2 a_high drives*"
 }
@@ -150,7 +159,9 @@ case bench_prints_two_figures {
     check {[llength $figures] == 2} $output
     check {[regexp {^vce_max_v = [0-9.]+\nvbc_max_v = [0-9.]+$} $output]} $output
     set rows [split [string trim [headroom::slurp [file join $dir headroom.csv]]] \n]
-    check {[llength $rows] == 30}
+    # header, then devices times states: cml_ef_2 2 * 2, cml_bias_2 4 * 1, cml_latch_2 7 * 3,
+    # cml_div2_2 14 * 2, central_chain 36 * 2
+    check {[llength $rows] == 130}
 }
 
 case bench_fails_on_cell_without_state {
