@@ -1,0 +1,34 @@
+source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
+
+proc divider::sweep_main {} {
+    lassign [ngspice::bench_env] dir header netlist
+    setup $dir $header
+
+    set log [open [file join $dir div_sweep.csv] w]
+    puts $log "ghz,pass,edges,spread,reason"
+    set evaluate [list apply {{dir header netlist log ghz} {
+        set result [divider::point $dir $header $netlist $ghz]
+        dict with result {
+            puts $log [join [list [format %.4f $ghz] $pass $edges $spread "\"$reason\""] ,]
+        }
+        flush $log
+        return [dict get $result pass]
+    }} $dir $header $netlist $log]
+    set found [search $evaluate]
+    close $log
+
+    set channel [open [file join $dir div_sweep.step] w]
+    puts $channel "step_ghz [dict get $found step]"
+    close $channel
+    puts stderr "div_sweep: [expr {[llength [dict get $found points]] / 2}] points,\
+        last step [dict get $found step] GHz, points in [file join $dir div_sweep.csv]"
+
+    puts "fmax_in_ghz = [format %.4g [dict get $found fmax]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch divider::sweep_main message]} {
+        puts stderr "div_sweep: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,347 @@
+namespace eval divider {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+
+    # sine drive of the follower
+    variable drive_pp_v 0.25
+    variable drive_ohm 150
+    variable mid_below_vdd 0.15
+
+    # point judgement, in input periods
+    variable settle_periods 20
+    variable judged_periods 64
+    variable lock_limit 0.15
+    variable steps_per_period 100
+
+    # search, in GHz
+    variable start_ghz 5.0
+    variable coarse_ghz 16.0
+    variable coarse_count 12
+    variable halvings 5
+
+    # self-oscillation run, in ps
+    variable free_settle_ps 1000.0
+    variable free_window_ps 1000.0
+    variable free_step_ps 0.1
+    variable free_edges_min 8
+    variable free_swing_min_v 0.1
+}
+source [file join $divider::here .. headroom.tcl]
+source [file join $divider::root char wave.tcl]
+
+# zero crossings of a trace, linear between samples
+proc divider::crossings {times values {direction rise}} {
+    set found {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise" ? ($v0 < 0 && $v1 >= 0) : ($v0 > 0 && $v1 <= 0)} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+        }
+    }
+    return $found
+}
+
+# smallest arc of the unit circle that holds every phase
+proc divider::circular_spread {phases} {
+    if {[llength $phases] == 0} {
+        error "no phases"
+    }
+    set sorted [lsort -real [lmap phase $phases {expr {$phase - floor($phase)}}]]
+    set widest [expr {1.0 - [lindex $sorted end] + [lindex $sorted 0]}]
+    foreach previous [lrange $sorted 0 end-1] next [lrange $sorted 1 end] {
+        set widest [expr {max($widest, $next - $previous)}]
+    }
+    return [expr {1.0 - $widest}]
+}
+
+proc divider::count_in {times from to} {
+    set count 0
+    foreach time $times {
+        if {$time >= $from && $time < $to} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# one point: input and output rising crossings in seconds, period in seconds;
+# the output is judged from its last edge before the window to its first after it
+proc divider::judge {inputs outputs period start} {
+    variable judged_periods
+    variable lock_limit
+    set stop [expr {$start + $judged_periods * $period}]
+
+    # the input is an ideal source, so a wrong count means a broken trace
+    set input_count [count_in $inputs $start $stop]
+    if {$input_count != $judged_periods} {
+        error "input holds $input_count rising crossings in $judged_periods periods"
+    }
+
+    set before ""
+    set after ""
+    set window {}
+    foreach time $outputs {
+        if {$time < $start} {
+            set before $time
+        } elseif {$time < $stop} {
+            lappend window $time
+        } elseif {$after eq ""} {
+            set after $time
+        }
+    }
+    set result [dict create pass 0 edges [llength $window] spread ""]
+    if {$before eq "" || $after eq ""} {
+        dict set result reason "no output edge before or after the $judged_periods input periods"
+        return $result
+    }
+
+    # every edge two input periods after the one before
+    set edges [list $before {*}$window $after]
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set periods [expr {round(($next - $previous) / $period)}]
+        if {$periods != 2} {
+            dict set result reason "output edges $periods input periods apart at [format %.4g $next] s"
+            return $result
+        }
+    }
+
+    # delay back to the input edge before, as a phase of the input period
+    set phases {}
+    foreach time $window {
+        set last ""
+        foreach input $inputs {
+            if {$input > $time} {
+                break
+            }
+            set last $input
+        }
+        if {$last eq ""} {
+            error "no input crossing before the output edge at $time s"
+        }
+        lappend phases [expr {($time - $last) / $period}]
+    }
+    set spread [circular_spread $phases]
+    dict set result spread $spread
+    if {$spread > $lock_limit} {
+        dict set result reason "not locked: delay spreads over [format %.4f $spread] of an input period"
+        return $result
+    }
+    dict set result pass 1
+    dict set result reason locked
+    return $result
+}
+
+# trace reading
+proc divider::read_trace {path stop {largest_step ""}} {
+    if {![file exists $path]} {
+        error "no trace $path"
+    }
+    set wave [wave::parse [headroom::slurp $path] $path]
+    set times [wave::column $wave time]
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        error "$path ends at [lindex $times end] s, before $stop s"
+    }
+    if {$largest_step ne ""} {
+        foreach previous [lrange $times 0 end-1] next [lrange $times 1 end] {
+            if {$next - $previous > $largest_step * (1 + 1e-6)} {
+                error "$path steps [expr {$next - $previous}] s at $previous s, more than $largest_step s"
+            }
+        }
+    }
+    return $wave
+}
+
+# deck
+proc divider::template {} {
+    variable root
+    return [source [file join $root template slice.tcl]]
+}
+
+# two bases on each wire and the pair wire of the load budget
+proc divider::load_lines {positive negative index} {
+    set budget [dict get [template] load_budget]
+    set ground [expr {[dict get $budget wire_um] * [dict get $budget ground_ff_per_um]}]
+    set coupling [expr {[dict get $budget wire_um] * [dict get $budget coupling_ff_per_um]}]
+    set lines {}
+    for {set base 1} {$base <= [dict get $budget bases]} {incr base} {
+        set upper upper_${index}_$base
+        set lower lower_${index}_$base
+        set emitter emitter_${index}_$base
+        lappend lines \
+            "xload_${index}_${base}p vcc $positive $upper 0 npn13G2 Nx=1" \
+            "xload_${index}_${base}n vcc $negative $upper 0 npn13G2 Nx=1" \
+            "xload_${index}_${base}c $upper load_clk $lower 0 npn13G2 Nx=1" \
+            "xload_${index}_${base}t $lower vb $emitter 0 npn13G2 Nx=1" \
+            "xload_${index}_${base}r $emitter 0 0 rppd w=3.2e-6 l=2.2e-6 b=0"
+    }
+    lappend lines \
+        "cload_${index}p $positive 0 [format %.4g $ground]f" \
+        "cload_${index}n $negative 0 [format %.4g $ground]f" \
+        "cload_${index}pair $positive $negative [format %.4g $coupling]f"
+    return $lines
+}
+
+# frequency in Hz, 0 for the clock held at its mid level; times in s
+proc divider::deck {header netlist frequency stop step trace} {
+    variable drive_pp_v
+    variable drive_ohm
+    variable mid_below_vdd
+    set amplitude [expr {$frequency > 0 ? $drive_pp_v / 2.0 : 0}]
+    set lines [list "* cml_div2_2 driven through cml_ef_2 at [format %.6g $frequency] Hz" \
+        ".include $header" ".include $netlist" \
+        "vcc vcc 0 {vdd}" \
+        "xbias vb vcc 0 cml_bias_2"]
+
+    # sine pair through the source resistance
+    lappend lines \
+        "vdrive_p drive_p 0 sin({vdd - $mid_below_vdd} $amplitude $frequency)" \
+        "vdrive_n drive_n 0 sin({vdd - $mid_below_vdd} -$amplitude $frequency)" \
+        "rdrive_p drive_p a $drive_ohm" \
+        "rdrive_n drive_n a_n $drive_ohm" \
+        "xfollower a a_n clk clk_n vb vcc 0 cml_ef_2" \
+        "xdut clk clk_n i i_n q q_n vb vcc 0 cml_div2_2"
+
+    # the symmetric operating point is an equilibrium of the loop, so a short
+    # current pulse into I starts it
+    lappend lines "ikick 0 i pulse(0 1m 2p 2p 2p 10p 1)"
+
+    lappend lines "vload_clk load_clk 0 {vdd - 0.92}"
+    lappend lines {*}[load_lines i i_n i] {*}[load_lines q q_n q]
+
+    lappend lines \
+        ".tran [format %.10g $step] [format %.10g $stop] 0 [format %.10g $step]" \
+        .control "set wr_singlescale" "set wr_vecnames" run \
+        "let input = v(drive_p) - v(drive_n)" \
+        "let output = v(i) - v(i_n)" \
+        "wrdata $trace input output" \
+        .endc .end
+    return [join $lines \n]
+}
+
+proc divider::run_deck {dir name text} {
+    set path [file join $dir $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    ngspice::run $dir [file tail $path]
+}
+
+proc divider::setup {dir header} {
+    set models [headroom::kit_models [headroom::slurp $header]]
+    ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
+}
+
+# one sweep point; frequency in GHz
+proc divider::point {dir header netlist ghz} {
+    variable settle_periods
+    variable judged_periods
+    variable steps_per_period
+    set period [expr {1e-9 / $ghz}]
+    set start [expr {($settle_periods + 0.5) * $period}]
+    set stop [expr {$start + ($judged_periods + 3) * $period}]
+    set step [expr {$period / $steps_per_period}]
+
+    set name [format "div_sweep_%.4f" $ghz]
+    set trace [file join $dir $name.txt]
+    file delete $trace
+    run_deck $dir $name [deck $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $trace]]
+
+    set wave [read_trace $trace $stop $step]
+    set times [wave::column $wave time]
+    set inputs [crossings $times [wave::column $wave input]]
+    set outputs [crossings $times [wave::column $wave output]]
+    return [judge $inputs $outputs $period $start]
+}
+
+# search: coarse steps up to the first failure, then halving between the
+# last pass and the first failure; evaluate takes GHz and returns 1 or 0
+proc divider::search {evaluate} {
+    variable start_ghz
+    variable coarse_ghz
+    variable coarse_count
+    variable halvings
+    set points {}
+    set pass ""
+    set fail ""
+
+    for {set index 0} {$index <= $coarse_count} {incr index} {
+        set ghz [expr {$start_ghz + $index * $coarse_ghz}]
+        set verdict [{*}$evaluate $ghz]
+        lappend points $ghz $verdict
+        if {!$verdict} {
+            set fail $ghz
+            break
+        }
+        set pass $ghz
+    }
+    if {$fail eq ""} {
+        error "no failing point up to $pass GHz"
+    }
+    if {$pass eq ""} {
+        return [dict create fmax 0 step $coarse_ghz points $points]
+    }
+
+    set step $coarse_ghz
+    for {set index 0} {$index < $halvings} {incr index} {
+        set step [expr {$step / 2.0}]
+        set ghz [expr {$pass + $step}]
+        set verdict [{*}$evaluate $ghz]
+        lappend points $ghz $verdict
+        if {$verdict} {
+            set pass $ghz
+        } else {
+            set fail $ghz
+        }
+    }
+    return [dict create fmax $pass step $step points $points]
+}
+
+# self-oscillation: rising output edges after settling, frequency in Hz or 0
+proc divider::oscillation {times values start} {
+    variable free_edges_min
+    variable free_swing_min_v
+    set edges {}
+    foreach time [crossings $times $values] {
+        if {$time >= $start} {
+            lappend edges $time
+        }
+    }
+    if {[llength $edges] < $free_edges_min} {
+        return 0
+    }
+
+    # a ring from the kick that dies away is no oscillation
+    foreach from [lrange $edges 0 end-1] to [lrange $edges 1 end] {
+        set low Inf
+        set high -Inf
+        foreach time $times value $values {
+            if {$time >= $from && $time <= $to} {
+                set low [expr {min($low, $value)}]
+                set high [expr {max($high, $value)}]
+            }
+        }
+        if {$high - $low < $free_swing_min_v} {
+            return 0
+        }
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+proc divider::free_run {dir header netlist} {
+    variable free_settle_ps
+    variable free_window_ps
+    variable free_step_ps
+    set start [expr {$free_settle_ps * 1e-12}]
+    set stop [expr {($free_settle_ps + $free_window_ps) * 1e-12}]
+    set step [expr {$free_step_ps * 1e-12}]
+    set trace [file join $dir div_selfosc.txt]
+    file delete $trace
+    run_deck $dir div_selfosc [deck $header $netlist 0 $stop $step [file tail $trace]]
+
+    set wave [read_trace $trace $stop $step]
+    return [oscillation [wave::column $wave time] [wave::column $wave output] $start]
+}
