@@ -22,7 +22,7 @@ LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED
 DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
-.PHONY: all liberty datasheets test unit signoff clean
+.PHONY: all liberty datasheets test unit signoff clean div_compare
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -84,6 +84,11 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 
 unit: $(EXTRACTED) $(DATASHEETS)
 	tclsh tests/run.tcl
+
+# search of div_sweep against a fine linear sweep, at tt on the extracted divider;
+# about ten minutes on three cores, so CI leaves it out
+div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
+	tclsh benches/div_compare.tcl tt doc/div_sweep_compare.txt
 
 signoff: all
 	signoff run signoff/cml.toml

@@ -186,7 +186,7 @@ proc divider::load_lines {positive negative index} {
 }
 
 # frequency in Hz, 0 for the clock held at its mid level; times in s
-proc divider::deck {header netlist frequency stop step trace} {
+proc divider::deck {header netlist frequency stop step trace {measures {}}} {
     variable drive_pp_v
     variable drive_ohm
     variable mid_below_vdd
@@ -218,7 +218,7 @@ proc divider::deck {header netlist frequency stop step trace} {
         "let input = v(drive_p) - v(drive_n)" \
         "let output = v(i) - v(i_n)" \
         "wrdata $trace input output" \
-        .endc .end
+        {*}$measures .endc .end
     return [join $lines \n]
 }
 
