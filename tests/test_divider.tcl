@@ -119,13 +119,28 @@ case divider_broken_input_raises {
 
 # traces
 case divider_trace_good {
-    set wave [divider::read_trace [file join $divider_cases good.txt] 4e-12 1e-12]
-    check {[llength [wave::column $wave output]] == 5}
-    set times [wave::column $wave time]
-    set rising [divider::crossings $times [wave::column $wave output]]
-    set falling [divider::crossings $times [wave::column $wave input] fall]
+    set trace [divider::read_trace [file join $divider_cases good.txt] 4e-12 1e-12]
+    check {[llength [divider::column $trace output]] == 5}
+    set times [divider::column $trace time]
+    set rising [divider::crossings $times [divider::column $trace output]]
+    set falling [divider::crossings $times [divider::column $trace input] fall]
     check {[llength $rising] == 1 && abs($rising - 2.5e-12) < 1e-24} $rising
     check {[llength $falling] == 1 && abs($falling - 1.4e-12) < 1e-24} $falling
+}
+
+case divider_trace_repeated_breakpoint {
+    set trace [divider::read_trace [file join $divider_cases repeated.txt] 4e-12 1e-12]
+    check {[divider::column $trace time] eq {0.0000000000e+00 1.0000000000e-12 2.0000000000e-12 3.0000000000e-12 4.0000000000e-12}}
+    check {[lindex [divider::column $trace output] 2] == -5e-2}
+}
+
+case divider_trace_backwards {
+    raises {divider::read_trace [file join $divider_cases backwards.txt] 4e-12} "*time runs back*"
+}
+
+case divider_trace_without_vector {
+    set trace [divider::read_trace [file join $divider_cases good.txt] 4e-12]
+    raises {divider::column $trace clk} "no vector clk*"
 }
 
 case divider_trace_missing {

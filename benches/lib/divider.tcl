@@ -27,7 +27,6 @@ namespace eval divider {
     variable free_swing_min_v 0.1
 }
 source [file join $divider::here .. headroom.tcl]
-source [file join $divider::root char wave.tcl]
 
 # zero crossings of a trace, linear between samples
 proc divider::crossings {times values {direction rise}} {
@@ -135,13 +134,65 @@ proc divider::judge {inputs outputs period start} {
     return $result
 }
 
-# trace reading
+# trace reading: wrdata with wr_singlescale and wr_vecnames
+proc divider::parse_trace {text source} {
+    set lines [lmap line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 3} {
+        error "$source: fewer than two samples"
+    }
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[lindex $names 0] ne "time"} {
+        error "$source: no header line starting with time"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "$source: garbled line: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                error "$source: garbled value $word"
+            }
+        }
+
+        # ngspice writes a breakpoint twice, so a repeated time is dropped
+        set time [lindex $words 0]
+        if {$time < $previous} {
+            error "$source: time runs back at $time"
+        }
+        if {$time == $previous} {
+            continue
+        }
+        set previous $time
+        for {set i 0} {$i < [llength $words]} {incr i} {
+            lset columns $i end+1 [lindex $words $i]
+        }
+    }
+    set trace [dict create]
+    foreach name $names column $columns {
+        dict set trace $name $column
+    }
+    return $trace
+}
+
+proc divider::column {trace name} {
+    if {![dict exists $trace $name]} {
+        error "no vector $name in the trace"
+    }
+    return [dict get $trace $name]
+}
+
 proc divider::read_trace {path stop {largest_step ""}} {
     if {![file exists $path]} {
         error "no trace $path"
     }
-    set wave [wave::parse [headroom::slurp $path] $path]
-    set times [wave::column $wave time]
+    set trace [parse_trace [headroom::slurp $path] $path]
+    set times [column $trace time]
     if {[lindex $times end] < $stop * (1 - 1e-6)} {
         error "$path ends at [lindex $times end] s, before $stop s"
     }
@@ -152,7 +203,7 @@ proc divider::read_trace {path stop {largest_step ""}} {
             }
         }
     }
-    return $wave
+    return $trace
 }
 
 # deck
@@ -250,10 +301,10 @@ proc divider::point {dir header netlist ghz} {
     file delete $trace
     run_deck $dir $name [deck $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $trace]]
 
-    set wave [read_trace $trace $stop $step]
-    set times [wave::column $wave time]
-    set inputs [crossings $times [wave::column $wave input]]
-    set outputs [crossings $times [wave::column $wave output]]
+    set trace [read_trace $trace $stop $step]
+    set times [column $trace time]
+    set inputs [crossings $times [column $trace input]]
+    set outputs [crossings $times [column $trace output]]
     return [judge $inputs $outputs $period $start]
 }
 
@@ -342,6 +393,6 @@ proc divider::free_run {dir header netlist} {
     file delete $trace
     run_deck $dir div_selfosc [deck $header $netlist 0 $stop $step [file tail $trace]]
 
-    set wave [read_trace $trace $stop $step]
-    return [oscillation [wave::column $wave time] [wave::column $wave output] $start]
+    set trace [read_trace $trace $stop $step]
+    return [oscillation [column $trace time] [column $trace output] $start]
 }
