@@ -112,6 +112,45 @@ abutment_array abuts cml_bias_2, cml_bias_2, cml_ef_2, cml_latch_2, cml_latch_2,
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, and a transparent cml_latch_2), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
 
+## Divider benches
+
+The divide-by-2 cml_div2_2 is measured by two command benches, div_sweep (`benches/div_sweep.tcl`) and div_selfosc (`benches/div_selfosc.tcl`), which share `benches/lib/divider.tcl`. Both simulate one deck: a cml_bias_2 on VB, a cml_ef_2 in front of the clock pair, and the divider with the load budget of an L0 output on each of I and Q (two upper-pair bases on each wire, over a clock device and a tail, and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire, computed from `template/slice.tcl`). The follower is driven from a differential sine of 250 mV peak to peak on each wire, centred on vdd - 0.15 V, through 150 ohm per wire. The loop starts from a symmetric operating point on which it can rest, so a 1 mA pulse of 10 ps into I starts it.
+
+### Sweep points
+
+The output is the differential I - I_N, and its edges are its rising zero crossings. The input edges are the rising zero crossings of the sine pair at the source. A point passes when:
+
+| Rule | Value |
+|---|---|
+| Settling | 20.5 input periods |
+| Judged window | the next 64 input periods |
+| Edge spacing | every output edge lies two input periods after the one before (rounded to whole periods), from the last edge before the window to the first edge after it |
+| Lock | the delays from each output edge in the window back to the input edge before it, as fractions of the input period, lie on an arc of at most 0.15 of the circle |
+| Time step | at most 1/100 of the input period, checked on the trace |
+
+The spread is taken on the circle, so a locked divider whose edges sit close to the input edges passes although their delays lie near 0 and near one period. A divider that runs free near half the input frequency keeps its edge spacing and fails the lock. A failed ngspice run, an error line in its log, or a missing, garbled or short trace stops the bench with an error, and is never a failed point.
+
+### Search
+
+The search starts at 5 GHz and steps up by 16 GHz to the first failure, then halves the interval between the last pass and the first failure five times, so it ends on a 0.5 GHz step after at most 18 points. fmax_in_ghz is the last pass, which lies below every failed point, and is 0 when 5 GHz fails. A search that finds no failure up to 197 GHz is an error. The bench writes every point with its verdict to div_sweep.csv in its run folder and the final step to div_sweep.step, and prints the step on standard error.
+
+### Self-oscillation
+
+div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 0.1 ps step, and counts the rising edges of I - I_N in the second nanosecond. fosc_ghz is 0 when fewer than 8 edges are found or when any cycle swings less than 0.1 V differential, so that a ring from the start-up pulse that dies away is not counted.
+
+### Results
+
+These are the figures of `signoff sim signoff/cml.toml div_sweep` and `div_selfosc` on the extracted netlists at this revision, with the wall time of each run on one core.
+
+| Figure | tt | Run time | slow | Run time |
+|---|---|---|---|---|
+| fmax_in_ghz | 48.5 | 49 s | 37 | 53 s |
+| fosc_ghz | 13.44 | 15 s | 11.4 | 11 s |
+
+The divider misses the 58 GHz of the specification at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation.
+
+`make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
+
 ## Characterisation
 
 The Liberty libraries lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib hold every logic cell at the two corners of the specification. `make liberty` builds them into build/lib from ngspice runs on the netlists that `signoff extract` writes. Each corner and part of a cell (tables, or setup and hold) is one job with its own run folder under build/char, one ngspice thread and the fixed seed of the corner header, so `make -j` runs them side by side and a rebuild gives the same figures. A full characterisation of cml_ef_2 and cml_latch_2 takes about 3.5 minutes of processor time, 1.7 minutes with `make -j3`.
