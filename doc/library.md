@@ -144,8 +144,8 @@ These are the figures of `signoff sim signoff/cml.toml div_sweep` and `div_selfo
 
 | Figure | tt | Run time | slow | Run time |
 |---|---|---|---|---|
-| fmax_in_ghz | 48.5 | 49 s | 37 | 53 s |
-| fosc_ghz | 13.44 | 15 s | 11.4 | 11 s |
+| fmax_in_ghz | 48.5 | 50 s | 37 | 51 s |
+| fosc_ghz | 13.44 | 14 s | 11.4 | 12 s |
 
 The divider misses the 58 GHz of the specification at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation.
 
