@@ -260,6 +260,7 @@ proc divider::deck {header netlist frequency stop step trace {measures {}}} {
     # current pulse into I starts it
     lappend lines "ikick 0 i pulse(0 1m 2p 2p 2p 10p 1)"
 
+    # loads of I and Q, their clock devices held on
     lappend lines "vload_clk load_clk 0 {vdd - 0.92}"
     lappend lines {*}[load_lines i i_n i] {*}[load_lines q q_n q]
 
@@ -297,11 +298,11 @@ proc divider::point {dir header netlist ghz} {
     set step [expr {$period / $steps_per_period}]
 
     set name [format "div_sweep_%.4f" $ghz]
-    set trace [file join $dir $name.txt]
-    file delete $trace
-    run_deck $dir $name [deck $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $trace]]
+    set path [file join $dir $name.txt]
+    file delete $path
+    run_deck $dir $name [deck $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $path]]
 
-    set trace [read_trace $trace $stop $step]
+    set trace [read_trace $path $stop $step]
     set times [column $trace time]
     set inputs [crossings $times [column $trace input]]
     set outputs [crossings $times [column $trace output]]
@@ -389,10 +390,10 @@ proc divider::free_run {dir header netlist} {
     set start [expr {$free_settle_ps * 1e-12}]
     set stop [expr {($free_settle_ps + $free_window_ps) * 1e-12}]
     set step [expr {$free_step_ps * 1e-12}]
-    set trace [file join $dir div_selfosc.txt]
-    file delete $trace
-    run_deck $dir div_selfosc [deck $header $netlist 0 $stop $step [file tail $trace]]
+    set path [file join $dir div_selfosc.txt]
+    file delete $path
+    run_deck $dir div_selfosc [deck $header $netlist 0 $stop $step [file tail $path]]
 
-    set trace [read_trace $trace $stop $step]
+    set trace [read_trace $path $stop $step]
     return [oscillation [column $trace time] [column $trace output] $start]
 }
