@@ -36,17 +36,17 @@ The plan was reviewed before design work by reading it against the requirements 
      - Counting 16 output edges in 32 input periods passes a free-running divider between about 27.2 and 30.8 GHz.
      - medium
      - A point also requires lock: each output crossing stays within 0.15 of an input period of the input crossing before it, over 64 input periods.
-     - div_sweep and chain58, each with a free-running test case that must fail. Come with cml_div2_2 (pending).
+     - div_sweep on cml_div2_2, whose lock rule has the free-running case divider_free_running_fails and the cases just past 0.15 of a period (divider_lock_just_past_limit) in tests/test_divider.tcl. chain58 comes with the demonstrator (pending).
    * - R6
      - Abutment was checked only in the chain and the demonstrator, so several slices and every slice beside a copy of itself never met a neighbour in DRC.
      - medium
      - An abutment array in which every slice meets every slice on both sides, listed as a cell, and a 1.2 um side keep-out in the template.
-     - drc and lvs on abutment_array (bias, bias, follower, latch, latch, bias, latch, follower, follower, bias, so every ordered pair of the three slices meets once), in signoff run. Each new slice joins the array.
+     - drc and lvs on abutment_array (19 slices, in which every ordered pair of bias, follower, latch and divider slices meets, but a divider left of a latch or of another divider), in signoff run. Those two junctions would clock an L1 pair from the divider's L0 output, so no logic-checked array holds them, and they stand in signoff/pending. Each new slice joins the array.
    * - R7
      - A sweep source of 300 mV amplitude from 0 ohm drove the divider about 2.4 times harder than the chain does.
      - medium
      - The sweep drives the divider through cml_ef from 250 mV peak to peak per wire through 150 ohm.
-     - div_sweep, with cml_div2_2 (pending).
+     - div_sweep on cml_div2_2 at both corners, in signoff run.
    * - R8
      - A 1.7 um rppd load with 5 contacts per end carries 1.5 mA against 2.7 mA at 3.465 V, and a 0.3 um pair wire carrying load current allows 0.6 mA.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading it against the requirements 
      - A tail-cut fault left to div_sweep has no figure when the first point fails, and rows bound at slow would fail on a clean copy if tt only just reaches 58 GHz.
      - medium
      - divider_tail_cut is caught by lvs, div_sweep prints 0 when no point passes, chain58, quad and div_sweep bind at tt and are stretch rows at slow.
-     - faults check, with cml_div2_2 (pending).
+     - divider_tail_cut, caught by lvs in the faults check; div_sweep prints 0 when 5 GHz fails (divider_search_first_point_fails in tests/test_divider.tcl); div_fmax binds at tt and div_fmax_slow is a stretch row.
    * - R10
      - A headroom row on vds_max_v has no figure while no cell holds a MOS device, so the row would fail.
      - medium
