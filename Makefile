@@ -74,7 +74,8 @@ $(SWING_RUNS)/tt_vdd_3.3/run.log: $(LAYOUTS) $(SCHEMATICS) benches/swing.sp sign
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml swing > build/log/swing.sim.log 2>&1
 
-# the divider's page reads its sweep and self-oscillation from runs of their own
+# the divider's page reads its sweep and self-oscillation from runs of their own;
+# signoff sim exits 1 on a missed row, which is no failure of the run
 DIVIDER_RUNS := build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log \
 	build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log
 DIVIDER_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
@@ -82,12 +83,14 @@ DIVIDER_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.sp
 build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log: benches/div_sweep.tcl \
 		benches/lib/divider.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
 	@mkdir -p build/log
-	signoff sim signoff/cml.toml div_sweep > build/log/div_sweep.sim.log 2>&1
+	signoff sim signoff/cml.toml div_sweep > build/log/div_sweep.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_sweep.sim.log
+	@test -s $@
 
 build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log: benches/div_selfosc.tcl \
 		benches/lib/divider.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
 	@mkdir -p build/log
-	signoff sim signoff/cml.toml div_selfosc > build/log/div_selfosc.sim.log 2>&1
+	signoff sim signoff/cml.toml div_selfosc > build/log/div_selfosc.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_selfosc.sim.log
+	@test -s $@
 
 build/doc/cml_div2_2.md: $(DIVIDER_RUNS)
 

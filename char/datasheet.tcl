@@ -219,6 +219,25 @@ proc datasheet::bench_figure {path name} {
     return $value
 }
 
+# a least pulse width in ps, from a table over the clock slew only
+proc datasheet::pulse_width {library group slew} {
+    set index {}
+    set values {}
+    foreach child [lindex $group 3] {
+        switch -- [lindex $child 0] {
+            index_1 { set index [liberty::split_numbers [join [lindex $child 1] ,]] }
+            index_2 { error "[lindex $group 0] of a pulse width has an index_2" }
+            values { set values [concat {*}[lmap row [lindex $child 1] {liberty::split_numbers $row}]] }
+        }
+    }
+    if {[llength $values] != [llength $index] || [llength $index] == 0} {
+        error "[lindex $group 0] of a pulse width has [llength $values] values for [llength $index] slews"
+    }
+    set scale [expr {[unit $library time_unit] / 1e-12}]
+    lassign [measure::bracket $index [expr {double([format %.12g [expr {$slew / $scale}]])}]] i u
+    return [expr {((1 - $u) * [lindex $values $i] + $u * [lindex $values [expr {$i + 1}]]) * $scale}]
+}
+
 # The kit flip-flop as a divider, Q_N fed back to D: the clock period must hold
 # its CLK to Q_N delay plus the setup of D, and twice its least clock pulse.
 proc datasheet::kit_toggle_ghz {library cell toggle} {
@@ -239,11 +258,7 @@ proc datasheet::kit_toggle_ghz {library cell toggle} {
         if {[dict exists [lindex $group 2] timing_type] && [dict get [lindex $group 2] timing_type] eq "min_pulse_width"} {
             foreach table {rise_constraint fall_constraint} {
                 foreach constraint [liberty::children $group $table] {
-                    lassign [table $constraint] first second values
-                    if {[llength $second] == 0} {
-                        set second {0}
-                    }
-                    set pulse [expr {max($pulse, [measure::largest [concat {*}$values]] * [unit $library time_unit] / 1e-12)}]
+                    set pulse [expr {max($pulse, [pulse_width $library $constraint $slew])}]
                 }
             }
         }

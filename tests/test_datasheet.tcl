@@ -60,3 +60,44 @@ case datasheet_latch_current_against_swing {
     set by_hand [expr {$swing / 152.1 * 1000}]
     check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
 }
+
+# Hand value of the kit flop as a divider at 20 ps of slew and 10 fF: 20 ps lies
+# half way along the slews and 10 fF 0.45 of the way along the loads, so CLK to
+# Q_N is 0.15 + 0.45 * 0.2 = 0.24 ns rising and 0.26 ns falling. Setup at 20 ps of
+# both slews is 0.055 ns rising and 0.035 ns falling, so the loop takes
+# 0.26 + 0.055 = 0.315 ns. The least pulse at 20 ps is 0.100 ns, and twice that
+# is shorter, so the figure is 1 / 0.315 ns.
+case datasheet_kit_toggle_by_hand {
+    lassign [datasheet::read_cell [file join $::datasheet_cases flop.lib] flop_1] library cell
+    set toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
+    check {abs([datasheet::kit_toggle_ghz $library $cell $toggle] - 1000.0 / 315.0) < 1e-6}
+}
+
+# a pulse width that outlasts the loop sets the period in its place
+case datasheet_kit_toggle_pulse_bound {
+    lassign [datasheet::read_cell [file join $::datasheet_cases flop.lib] flop_1] library cell
+    set pin [lindex [liberty::children $cell pin CLK] 0]
+    set group [lindex [liberty::children $pin timing] 0]
+    set table [lindex [liberty::children $group rise_constraint] 0]
+    check {abs([datasheet::pulse_width $library $table 20] - 100.0) < 1e-9}
+    raises {datasheet::pulse_width $library $table 40} "*lies outside*"
+    set text [config::slurp [file join $::datasheet_cases flop.lib]]
+    set wide [string map {{"0.080, 0.120"} {"0.180, 0.220"}} $text]
+    write_file [file join [fresh_dir flop_wide] flop.lib] $wide
+    lassign [datasheet::read_cell [file join $::scratch flop_wide flop.lib] flop_1] library cell
+    set toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
+    check {abs([datasheet::kit_toggle_ghz $library $cell $toggle] - 1000.0 / 400.0) < 1e-6}
+}
+
+case datasheet_bench_figure {
+    set dir [fresh_dir bench_figure]
+    write_file [file join $dir good.log] "div_sweep: 9 points\nfmax_in_ghz = 48.5\n"
+    check {[datasheet::bench_figure [file join $dir good.log] fmax_in_ghz] == 48.5}
+    write_file [file join $dir twice.log] "fmax_in_ghz = 48.5\nfmax_in_ghz = 47\n"
+    raises {datasheet::bench_figure [file join $dir twice.log] fmax_in_ghz} "*has 2 values of fmax_in_ghz"
+    write_file [file join $dir garbled.log] "fmax_in_ghz = 4x8\n"
+    raises {datasheet::bench_figure [file join $dir garbled.log] fmax_in_ghz} "garbled fmax_in_ghz*"
+    write_file [file join $dir negative.log] "fmax_in_ghz = -1\n"
+    raises {datasheet::bench_figure [file join $dir negative.log] fmax_in_ghz} "garbled fmax_in_ghz*"
+    raises {datasheet::bench_figure [file join $dir none.log] fmax_in_ghz} "*no file*"
+}

@@ -145,9 +145,9 @@ case em_bench_prints_every_resistor {
     set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
     # cml_ef_2 2, cml_bias_2 9, cml_latch_2 3, cml_div2_2 6, central_chain 9 + 2 * 2 + 2 * 6
     check {[llength $figures] == 45} $output
-    check {[llength [split [string trim $output] \n]] == 14} $output
+    check {[llength [split [string trim $output] \n]] == 45} $output
     set rows [split [string trim [headroom::slurp [file join $dir em.csv]]] \n]
-    check {[llength $rows] == 15}
+    check {[llength $rows] == 46}
 }
 
 case em_bench_resistor_without_cell {
