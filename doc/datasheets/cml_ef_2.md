@@ -5,8 +5,8 @@ Emitter-follower buffer. Figures of the extracted layout at the library's two co
 
 | Figure | tt | slow | sg13g2_buf_1 typ | sg13g2_buf_1 slow |
 |---|---|---|---|---|
-| Swing of Y (V) | 0.298 | 0.256 | 1.2 | 1.08 |
-| Swing of Y_N (V) | 0.298 | 0.256 | 1.2 | 1.08 |
+| Swing of Y (V) | 0.297 | 0.254 | 1.2 | 1.08 |
+| Swing of Y_N (V) | 0.297 | 0.254 | 1.2 | 1.08 |
 | Supply current (mA) | 4.046 | 3.425 | n/a | n/a |
 | Static power (mW) | 13.35 | 10.74 | 1.1e-7 | 5.32e-7 |
 | Delay A to Y, rise (ps) | 0.7 | 0.96 | 76.67 | 116.25 |
@@ -22,4 +22,4 @@ Delays and slews are interpolated in the Liberty tables at 20 ps of input slew a
 
 Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks.
 
-The maximum toggle rate is not measured yet. It stands in signoff/pending.
+The maximum toggle rate is not measured for this cell. It stands in signoff/pending.

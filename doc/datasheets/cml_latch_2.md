@@ -5,8 +5,8 @@ D-latch, transparent while CLK is high. Figures of the extracted layout at the l
 
 | Figure | tt | slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
-| Swing of Q (V) | 0.322 | 0.281 | 1.2 | 1.08 |
-| Swing of Q_N (V) | 0.322 | 0.281 | 1.2 | 1.08 |
+| Swing of Q (V) | 0.321 | 0.279 | 1.2 | 1.08 |
+| Swing of Q_N (V) | 0.321 | 0.279 | 1.2 | 1.08 |
 | Supply current (mA) | 2.149 | 1.753 | n/a | n/a |
 | Static power (mW) | 7.09 | 5.49 | 3.69e-7 | 1.7e-6 |
 | Delay D to Q, rise (ps) | 6.6 | 7.41 | 203.91 | 315.29 |
@@ -35,6 +35,6 @@ Delays and slews are interpolated in the Liberty tables at 20 ps of input slew a
 
 Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks.
 
-The maximum toggle rate is not measured yet. It stands in signoff/pending.
+The maximum toggle rate is not measured for this cell. It stands in signoff/pending.
 
 Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners.
