@@ -48,18 +48,20 @@ cq q 0 3.0f
 cqn q_n 0 3.0f
 cqpair q q_n 3.52f
 
-* divider clocked at 2.5 GHz on L1 levels, outputs with the load budget
+* divider clocked at 2.5 GHz on L1 levels, outputs with the load budget, on a bias
+* slice of its own, as each bias slice serves at most four logic slices
 vdclk dclk 0 pulse({vdd - 1.22} {vdd - 0.92} 20p 20p 20p 180p 400p)
 vdclkn dclk_n 0 pulse({vdd - 0.92} {vdd - 1.22} 20p 20p 20p 180p 400p)
-xdiv dclk dclk_n i i_n dq dq_n vb vcc 0 cml_div2_2
+xbias_div vb_div vcc 0 cml_bias_2
+xdiv dclk dclk_n i i_n dq dq_n vb_div vcc 0 cml_div2_2
 xdi1 vcc i diu1 0 npn13G2 Nx=1
 xdi2 vcc i_n diu1 0 npn13G2 Nx=1
 xdi3 vcc i diu2 0 npn13G2 Nx=1
 xdi4 vcc i_n diu2 0 npn13G2 Nx=1
 xdi5 diu1 clk dil1 0 npn13G2 Nx=1
 xdi6 diu2 clk dil2 0 npn13G2 Nx=1
-xdi7 dil1 vb die1 0 npn13G2 Nx=1
-xdi8 dil2 vb die2 0 npn13G2 Nx=1
+xdi7 dil1 vb_div die1 0 npn13G2 Nx=1
+xdi8 dil2 vb_div die2 0 npn13G2 Nx=1
 xdie1 die1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xdie2 die2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 cdip i 0 3.0f
@@ -71,8 +73,8 @@ xdq3 vcc dq dqu2 0 npn13G2 Nx=1
 xdq4 vcc dq_n dqu2 0 npn13G2 Nx=1
 xdq5 dqu1 clk dql1 0 npn13G2 Nx=1
 xdq6 dqu2 clk dql2 0 npn13G2 Nx=1
-xdq7 dql1 vb dqe1 0 npn13G2 Nx=1
-xdq8 dql2 vb dqe2 0 npn13G2 Nx=1
+xdq7 dql1 vb_div dqe1 0 npn13G2 Nx=1
+xdq8 dql2 vb_div dqe2 0 npn13G2 Nx=1
 xdqe1 dqe1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xdqe2 dqe2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 cdqp dq 0 3.0f
@@ -87,8 +89,8 @@ xci3 vcc ci ciu2 0 npn13G2 Nx=1
 xci4 vcc ci_n ciu2 0 npn13G2 Nx=1
 xci5 ciu1 clk cil1 0 npn13G2 Nx=1
 xci6 ciu2 clk cil2 0 npn13G2 Nx=1
-xci7 cil1 vb cie1 0 npn13G2 Nx=1
-xci8 cil2 vb cie2 0 npn13G2 Nx=1
+xci7 cil1 vb_chain cie1 0 npn13G2 Nx=1
+xci8 cil2 vb_chain cie2 0 npn13G2 Nx=1
 xcie1 cie1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xcie2 cie2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 ccip ci 0 3.0f
@@ -100,8 +102,8 @@ xcq3 vcc cq cqu2 0 npn13G2 Nx=1
 xcq4 vcc cq_n cqu2 0 npn13G2 Nx=1
 xcq5 cqu1 clk cql1 0 npn13G2 Nx=1
 xcq6 cqu2 clk cql2 0 npn13G2 Nx=1
-xcq7 cql1 vb cqe1 0 npn13G2 Nx=1
-xcq8 cql2 vb cqe2 0 npn13G2 Nx=1
+xcq7 cql1 vb_chain cqe1 0 npn13G2 Nx=1
+xcq8 cql2 vb_chain cqe2 0 npn13G2 Nx=1
 xcqe1 cqe1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 xcqe2 cqe2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
 ccqp cq 0 3.0f

@@ -5,10 +5,10 @@ Static divide-by-2, I toggling on the rising CLK and Q on the falling CLK. Figur
 
 | Figure | tt | slow | sg13g2_dfrbp_1 typ | sg13g2_dfrbp_1 slow |
 |---|---|---|---|---|
-| Swing of I (V) | 0.317 | 0.274 | 1.2 | 1.08 |
-| Swing of I_N (V) | 0.317 | 0.274 | 1.2 | 1.08 |
-| Swing of Q (V) | 0.317 | 0.274 | 1.2 | 1.08 |
-| Swing of Q_N (V) | 0.317 | 0.274 | 1.2 | 1.08 |
+| Swing of I (V) | 0.318 | 0.276 | 1.2 | 1.08 |
+| Swing of I_N (V) | 0.318 | 0.276 | 1.2 | 1.08 |
+| Swing of Q (V) | 0.318 | 0.276 | 1.2 | 1.08 |
+| Swing of Q_N (V) | 0.318 | 0.276 | 1.2 | 1.08 |
 | Supply current (mA) | 4.287 | 3.491 | n/a | n/a |
 | Static power (mW) | 14.15 | 10.94 | 5.67e-7 | 2.63e-6 |
 | Delay CLK to I, rise (ps) | 10.3 | 12.03 | 214.15 | 331.14 |

@@ -5,8 +5,8 @@ Emitter-follower buffer. Figures of the extracted layout at the library's two co
 
 | Figure | tt | slow | sg13g2_buf_1 typ | sg13g2_buf_1 slow |
 |---|---|---|---|---|
-| Swing of Y (V) | 0.297 | 0.254 | 1.2 | 1.08 |
-| Swing of Y_N (V) | 0.297 | 0.254 | 1.2 | 1.08 |
+| Swing of Y (V) | 0.298 | 0.256 | 1.2 | 1.08 |
+| Swing of Y_N (V) | 0.298 | 0.256 | 1.2 | 1.08 |
 | Supply current (mA) | 4.046 | 3.425 | n/a | n/a |
 | Static power (mW) | 13.35 | 10.74 | 1.1e-7 | 5.32e-7 |
 | Delay A to Y, rise (ps) | 0.7 | 0.96 | 76.67 | 116.25 |

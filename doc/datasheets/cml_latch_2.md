@@ -5,8 +5,8 @@ D-latch, transparent while CLK is high. Figures of the extracted layout at the l
 
 | Figure | tt | slow | sg13g2_dlhq_1 typ | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
-| Swing of Q (V) | 0.321 | 0.279 | 1.2 | 1.08 |
-| Swing of Q_N (V) | 0.321 | 0.279 | 1.2 | 1.08 |
+| Swing of Q (V) | 0.322 | 0.281 | 1.2 | 1.08 |
+| Swing of Q_N (V) | 0.322 | 0.281 | 1.2 | 1.08 |
 | Supply current (mA) | 2.149 | 1.753 | n/a | n/a |
 | Static power (mW) | 7.09 | 5.49 | 3.69e-7 | 1.7e-6 |
 | Delay D to Q, rise (ps) | 6.6 | 7.41 | 203.91 | 315.29 |
