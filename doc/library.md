@@ -49,14 +49,16 @@ Swing, not tail current, is held constant. cml_bias_2 sets its reference current
 |---|---|---|---|---|---|---|
 | cml_ef_2 output swing (V) | 0.293 | 0.298 | 0.302 | 0.256 | 0.262 | 0.266 |
 | cml_latch_2 output swing (V) | 0.316 | 0.322 | 0.327 | 0.281 | 0.288 | 0.293 |
+| cml_div2_2 output swing, I and Q (V) | 0.312 | 0.318 | 0.322 | 0.276 | 0.282 | 0.287 |
+| central_chain output swing, I and Q (V) | 0.313 | 0.318 | 0.323 | 0.276 | 0.282 | 0.287 |
 
-These are the swing bench's values (`benches/swing.sp`, extracted netlists) from `signoff run signoff/cml.toml` at this revision, with both wires of each pair within 0.2 mV of the figure given. cml_ef_2 is driven by a slice pair with 2 mA rppd loads, cml_latch_2 is held transparent with its data from the same pair, and every output carries its load budget (for the latch, two upper-pair bases on each wire and the pair wire).
+These are the swing bench's values (`benches/swing.sp`, extracted netlists) from `signoff run signoff/cml.toml` at this revision, with both wires of each pair within 0.2 mV of the figure given. cml_ef_2 is driven by a slice pair with 2 mA rppd loads, cml_latch_2 is held transparent with its data from the same pair, and every output carries its load budget (for the latch, two upper-pair bases on each wire and the pair wire). cml_div2_2 is clocked at 2.5 GHz on L1 levels, and the central chain takes the driving pair at its input, each on a bias slice of its own. A divider's power-up state is not set, so its levels are averaged over the half periods that follow its first rising output crossing after settling.
 
 ## Headroom
 
 The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter and 5.1 V reverse base-collector, with at most 3 mA of collector current for one emitter. Every stage is arranged so that no device passes 1.6 V of VCE at 3.465 V. Pairs over a tail take L1 inputs, so the tail sits at about VCC - 1.9 V. The beta helper of cml_bias_2 drops its excess voltage across an rppd collector resistor, and the emitter-follower sinks are rppd.
 
-The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (cml_latch_2 Q6, slow), against 1.6 V and 5.1 V. In cml_latch_2 the off device of the clock pair sees the most, 1.22 V at both corners.
+The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (cml_latch_2 Q6, slow), against 1.6 V and 5.1 V. In cml_latch_2 the off device of the clock pair sees the most, 1.22 V at both corners. cml_div2_2 is solved with its clock high and low, and its largest VCE is 1.18 V at tt and 1.25 V at slow (the master's tail QM7 with the clock low). The central chain, with its input either way, reaches the 1.42 V of its own bias slice.
 
 ## Current density
 
@@ -148,7 +150,7 @@ central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, s
 
 abutment_array abuts 19 slices (bias, bias, follower, latch, latch, bias, latch, divider, follower, divider, bias, follower, bias, divider, follower, latch, follower, follower, bias), so that the DRC of the array covers every junction of two slices in either order but two. A divider never stands left of a latch or of another divider, because its L0 output I on track 1 would then reach a clock pair, which takes L1. Those two junctions stand in signoff/pending. Through the tracks the array is a working circuit. The first follower turns A into the clock of the first three latches and the first divider, each further divider is clocked by a follower from the I of the one before, and the last latch takes the third divider's Q as data and its I, through a follower, as clock. The last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
 
-Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, and a transparent cml_latch_2), against the 5% that the specification allows. The port IREF for an external reference is not drawn yet.
+Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, a transparent cml_latch_2 and the two tails of cml_div2_2 with its clock high), against the 5% that the specification allows. The four tails of the central chain stay within 0.3% of the reference current of the chain's own bias slice. A divider tail carries 2.147 mA at tt and 1.754 mA at slow. The port IREF for an external reference is not drawn yet.
 
 ## Divider benches
 
