@@ -14,13 +14,6 @@ proc compare::point_main {dir header netlist ghz} {
     puts [list $ghz [dict get $result pass] [dict get $result reason]]
 }
 
-proc compare::slurp {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    return [headroom::slurp $path]
-}
-
 proc compare::figure {log name} {
     set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
@@ -109,10 +102,10 @@ proc compare::main {corner report args} {
 
     # search and self-oscillation as signoff runs them
     lassign [signoff_sim div_sweep $corner $flags] run search_seconds
-    set log [slurp [file join $run command.log]]
+    set log [ngspice::slurp [file join $run command.log]]
     set search_fmax [figure $log fmax_in_ghz]
-    set step [lindex [slurp [file join $run div_sweep.step]] 1]
-    set search_points [expr {[llength [split [string trim [slurp [file join $run div_sweep.csv]]] \n]] - 1}]
+    set step [lindex [ngspice::slurp [file join $run div_sweep.step]] 1]
+    set search_points [expr {[llength [split [string trim [ngspice::slurp [file join $run div_sweep.csv]]] \n]] - 1}]
     foreach name {header.spice cells.spice div_sweep.csv} {
         file copy [file join $run $name] [file join $dir $name]
     }
@@ -120,7 +113,7 @@ proc compare::main {corner report args} {
     set netlist [file join $dir cells.spice]
 
     lassign [signoff_sim div_selfosc $corner $flags] run selfosc_seconds
-    set fosc [figure [slurp [file join $run command.log]] fosc_ghz]
+    set fosc [figure [ngspice::slurp [file join $run command.log]] fosc_ghz]
 
     # second measurements
     divider::setup $dir $header

@@ -18,7 +18,7 @@ source [file join $em::here headroom.tcl]
 proc em::read_resistors {text} {
     variable model
     variable other_resistors
-    foreach line [headroom::join_lines $text] {
+    foreach line [ngspice::join_lines $text] {
         set words [string tolower [regexp -all -inline {\S+} $line]]
         foreach name $other_resistors {
             if {[lsearch -exact $words $name] >= 0} {
@@ -62,7 +62,7 @@ proc em::probe_netlist {text} {
     set words_in_text [string tolower [regexp -all -inline {\S+} $text]]
     set lines {}
     set cell ""
-    foreach line [headroom::join_lines $text] {
+    foreach line [ngspice::join_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set key [string tolower [lindex $words 0]]
         if {$key eq ".subckt"} {
@@ -199,7 +199,7 @@ proc em::ratio {current_ma width contacts vias} {
 
 # simulation
 proc em::simulate {dir header netlist states} {
-    set text [headroom::slurp $netlist]
+    set text [ngspice::slurp $netlist]
     set cells [read_resistors $text]
     headroom::check_states $cells $states
 
@@ -270,7 +270,7 @@ proc em::main {} {
     variable root
     lassign [ngspice::bench_env] dir header netlist
 
-    set models [headroom::kit_models [headroom::slurp $header]]
+    set models [headroom::kit_models [ngspice::slurp $header]]
     ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
 
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]

@@ -4,32 +4,12 @@ namespace eval headroom {
 }
 source [file join $headroom::here lib ngspice.tcl]
 
-proc headroom::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# netlist reading
-proc headroom::join_lines {text} {
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $joined] > 0} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    return $joined
-}
-
 # a device is kept as its name, its terminals without the substrate, and its parameters
 proc headroom::read_netlist {text {model ""} {terminals 4}} {
     if {$model eq ""} {
         set model $headroom::model
     }
-    set joined [join_lines $text]
+    set joined [ngspice::join_lines $text]
 
     set cells [dict create]
     set cell ""
@@ -260,7 +240,7 @@ proc headroom::largest {rows key} {
 
 # simulation
 proc headroom::simulate {dir header netlist states limits} {
-    set cells [read_netlist [slurp $netlist]]
+    set cells [read_netlist [ngspice::slurp $netlist]]
     check_states $cells $states
     set rows {}
     dict for {cell cell_states} $states {
@@ -301,8 +281,8 @@ proc headroom::main {} {
     variable here
     lassign [ngspice::bench_env] dir header netlist
 
-    set models [kit_models [slurp $header]]
-    set limits [model_limits [slurp [file join $models sg13g2_hbt_mod.lib]]]
+    set models [kit_models [ngspice::slurp $header]]
+    set limits [model_limits [ngspice::slurp [file join $models sg13g2_hbt_mod.lib]]]
     ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
 
     set states [load_states [file join $here headroom_states.tcl]]

@@ -35,19 +35,9 @@ namespace eval rail {
 }
 source [file join $rail::here lib ngspice.tcl]
 
-proc rail::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # kit and template figures
 proc rail::sheet_resistance {path layer} {
-    set text [slurp $path]
+    set text [ngspice::slurp $path]
     if {![regexp -line "^\\s*CONDUCTOR\\s+$layer\\s+\\{(\[^\}\]*)\\}" $text -> fields]} {
         error "no CONDUCTOR $layer in $path"
     }
@@ -75,7 +65,7 @@ proc rail::metal {template rail} {
 
 # the SIZE inside the cell's own MACRO
 proc rail::lef_width {path cell} {
-    set text [slurp $path]
+    set text [ngspice::slurp $path]
     set start [string first "MACRO $cell\n" $text]
     set end [string first "END $cell\n" $text [expr {max($start, 0)}]]
     if {$start < 0 || $end < 0
@@ -87,21 +77,9 @@ proc rail::lef_width {path cell} {
 }
 
 # netlists
-proc rail::join_lines {text} {
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $joined] > 0} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    return $joined
-}
-
 proc rail::subckt_ports {text} {
     set ports [dict create]
-    foreach line [join_lines $text] {
+    foreach line [ngspice::join_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] ne ".subckt"} {
             continue
@@ -123,7 +101,7 @@ proc rail::read_chain {text cell} {
     set inside 0
     set inputs {}
     set instances {}
-    foreach line [join_lines $text] {
+    foreach line [ngspice::join_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set key [string tolower [lindex $words 0]]
         if {$key eq ".subckt" && [lindex $words 1] eq $cell} {
@@ -456,7 +434,7 @@ proc rail::schematic {dir cell} {
     if {[catch {exec [info nameofexecutable] [file join $root xschem netlist.tcl] $cell $folder 2>@1} message]} {
         error "no schematic netlist of $cell: $message"
     }
-    return [slurp [file join $folder $cell.spice]]
+    return [ngspice::slurp [file join $folder $cell.spice]]
 }
 
 proc rail::number_env {name} {
@@ -508,10 +486,10 @@ proc rail::main {} {
     if {abs($drawn - $length) > $merge_um} {
         error "slices add up to $length um, $chain is drawn $drawn um wide"
     }
-    set ports [dict create schematic $schematic_ports netlist [subckt_ports [slurp $netlist]]]
+    set ports [dict create schematic $schematic_ports netlist [subckt_ports [ngspice::slurp $netlist]]]
     set plan [plan $slices $length $ports $resistance]
 
-    if {![regexp -line {^\s*\.lib\s+(\S+)/cornerHBT\.lib\s} [slurp $header] -> models]} {
+    if {![regexp -line {^\s*\.lib\s+(\S+)/cornerHBT\.lib\s} [ngspice::slurp $header] -> models]} {
         error "header has no cornerHBT.lib line"
     }
     ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]

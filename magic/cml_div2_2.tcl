@@ -33,28 +33,14 @@ foreach side {0 1} {
 }
 
 # master output on track 2, into the slave's data pair and out to the right edge as Q
-lassign [dict get $master output] q q_n
-lassign $q x y
-slice::drop_to_track $x $y 2 0
-slice::track_wire 2 0 [expr {$x - 0.2}] $width
-lassign $q_n x y
-slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y 2 1]
-slice::via 2 $x [slice::track_y 2 1]
-slice::track_wire 2 1 [expr {$x - 0.2}] $width
+latch::outputs_to_track $master 2 $width
 foreach end [dict get $slave data] side {0 1} {
     lassign $end x y
     latch::riser_to_track $x $y 2 $side
 }
 
 # slave output on track 1 to the right edge as I
-lassign [dict get $slave output] q q_n
-lassign $q x y
-slice::drop_to_track $x $y 1 0
-slice::track_wire 1 0 [expr {$x - 0.2}] $width
-lassign $q_n x y
-slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y 1 1]
-slice::via 2 $x [slice::track_y 1 1]
-slice::track_wire 1 1 [expr {$x - 0.2}] $width
+latch::outputs_to_track $slave 1 $width
 
 # feedback on track 3, taken off the slave's load risers: I_N into the master's D, I into D_N
 lassign [dict get $slave riser] riser_i riser_i_n

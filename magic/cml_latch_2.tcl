@@ -9,14 +9,7 @@ slice::begin cml_latch_2 $width {2.0 2.1}
 set ends [latch::body 0.0 {}]
 
 # outputs to the right pieces of track 2
-lassign [dict get $ends output] q q_n
-lassign $q x y
-slice::drop_to_track $x $y 2 0
-slice::track_wire 2 0 [expr {$x - 0.2}] $width
-lassign $q_n x y
-slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y 2 1]
-slice::via 2 $x [slice::track_y 2 1]
-slice::track_wire 2 1 [expr {$x - 0.2}] $width
+latch::outputs_to_track $ends 2 $width
 
 # data inputs from the left pieces of track 2
 foreach end [dict get $ends data] side {0 1} {

@@ -43,7 +43,7 @@ proc divider_cells {dir {leave {}}} {
     set text ""
     foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2} {
         if {$cell ni $leave} {
-            append text [headroom::slurp [file join $::root build xschem $cell.spice]] \n
+            append text [ngspice::slurp [file join $::root build xschem $cell.spice]] \n
         }
     }
     write_file [file join $dir cells.spice] $text

@@ -7,7 +7,7 @@ set state_cells [dict keys [headroom::load_states [file join $root benches headr
 proc em_cells {dir {edit {}}} {
     set text ""
     foreach cell $::state_cells {
-        append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
+        append text [ngspice::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] [string map $edit $text]
 }
@@ -146,7 +146,7 @@ case em_bench_prints_every_resistor {
     # cml_ef_2 2, cml_bias_2 9, cml_latch_2 3, cml_div2_2 6, central_chain 9 + 2 * 2 + 2 * 6
     check {[llength $figures] == 45} $output
     check {[llength [split [string trim $output] \n]] == 45} $output
-    set rows [split [string trim [headroom::slurp [file join $dir em.csv]]] \n]
+    set rows [split [string trim [ngspice::slurp [file join $dir em.csv]]] \n]
     check {[llength $rows] == 46}
 }
 
@@ -161,7 +161,7 @@ case em_bench_resistor_without_cell {
 case em_bench_missing_gds {
     set dir [fresh_dir em_nogds]
     set header [tt_header $dir]
-    ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
+    ngspice::spiceinit $dir [file join [headroom::kit_models [ngspice::slurp $header]] .. osdi]
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]
     raises {em::judge $rows [fresh_dir em_empty]} "no layout *cml_ef_2.gds"
@@ -175,7 +175,7 @@ case em_bench_missing_gds {
 case em_sink_hand_check {
     set dir [fresh_dir em_hand_check]
     set header [tt_header $dir]
-    ngspice::spiceinit $dir [file join [headroom::kit_models [headroom::slurp $header]] .. osdi]
+    ngspice::spiceinit $dir [file join [headroom::kit_models [ngspice::slurp $header]] .. osdi]
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]
     foreach row $rows {

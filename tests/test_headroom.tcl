@@ -4,7 +4,7 @@ set probe_names {vce_xq2 vbc_xq2 vce_xq1 vbc_xq1}
 set spec_limits {vce_max 1.6 vbc_max 5.1}
 
 proc fixture {name} {
-    headroom::slurp [file join $::headroom_cases $name]
+    ngspice::slurp [file join $::headroom_cases $name]
 }
 
 # every cell that benches/headroom_states.tcl gives a state
@@ -13,7 +13,7 @@ set state_cells [dict keys [headroom::load_states [file join $root benches headr
 proc extracted_cells {dir {extra ""}} {
     set text ""
     foreach cell $::state_cells {
-        append text [headroom::slurp [file join $::root build extracted $cell.spice]] \n
+        append text [ngspice::slurp [file join $::root build extracted $cell.spice]] \n
     }
     write_file [file join $dir cells.spice] $text$extra
 }
@@ -84,7 +84,7 @@ case vbc_just_past_limit {
 
 case model_limits_from_kit {
     set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
-    set limits [headroom::model_limits [headroom::slurp $path]]
+    set limits [headroom::model_limits [ngspice::slurp $path]]
     check {[dict get $limits vce_max] == 1.6}
     check {[dict get $limits vbc_max] == 5.1}
 }
@@ -158,7 +158,7 @@ case bench_prints_two_figures {
     set figures [regexp -all -inline -line {^\S+ = \S+$} $output]
     check {[llength $figures] == 2} $output
     check {[regexp {^vce_max_v = [0-9.]+\nvbc_max_v = [0-9.]+$} $output]} $output
-    set rows [split [string trim [headroom::slurp [file join $dir headroom.csv]]] \n]
+    set rows [split [string trim [ngspice::slurp [file join $dir headroom.csv]]] \n]
     # header, then devices times states: cml_ef_2 2 * 2, cml_bias_2 4 * 1, cml_latch_2 7 * 3,
     # cml_div2_2 14 * 2, central_chain 36 * 2
     check {[llength $rows] == 130}
@@ -169,7 +169,7 @@ case bench_fails_on_cell_without_state {
     set spare ".subckt cml_spare_2 VCC VEE\nXQ1 VCC VCC VEE VEE npn13g2 nx=1\n.ends cml_spare_2"
     lassign [run_bench headroom.tcl $dir [tt_header $dir] [extracted_cells $dir $spare]] status output
     check {$status != 0}
-    check {[string match "*cml_spare_2 has no headroom state*" [headroom::slurp [file join $dir stderr.txt]]]}
+    check {[string match "*cml_spare_2 has no headroom state*" [ngspice::slurp [file join $dir stderr.txt]]]}
 }
 
 # Hand value: VBE of npn13G2 at 2 mA, tt, 25 C is 0.915 V. The sink rppd
@@ -180,7 +180,7 @@ case ef_vce_hand_check {
     set dir [fresh_dir hand_check]
     set header [tt_header $dir]
     set netlist [extracted_cells $dir]
-    set models [headroom::kit_models [headroom::slurp $header]]
+    set models [headroom::kit_models [ngspice::slurp $header]]
     ngspice::spiceinit $dir [file join $models .. osdi]
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [headroom::simulate $dir $header $netlist $states $spec_limits]

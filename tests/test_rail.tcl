@@ -10,7 +10,7 @@ set rail_resistance {vee 1.5e-3 vcc 0.9166666667e-3}
 
 # a 400 um row of a 100 um bias slice and a 300 um load with two tails
 proc rail_plan {} {
-    lassign [rail::read_chain [rail::slurp [rail_case chain.spice]] rail_chain] instances inputs
+    lassign [rail::read_chain [ngspice::slurp [rail_case chain.spice]] rail_chain] instances inputs
     set widths [dict create]
     foreach cell {rail_bias rail_load} {
         dict set widths $cell [rail::lef_width [rail_case $cell.lef] $cell]
@@ -20,8 +20,8 @@ proc rail_plan {} {
         rail_load {vee {100.0 0.5 200.0 0.5} tails {100.0 200.0}}
     }
     lassign [rail::floorplan $instances $widths $places] slices length
-    set ports [dict create schematic [rail::subckt_ports [rail::slurp [rail_case schematic.spice]]] \
-        netlist [rail::subckt_ports [rail::slurp [rail_case cells.spice]]]]
+    set ports [dict create schematic [rail::subckt_ports [ngspice::slurp [rail_case schematic.spice]]] \
+        netlist [rail::subckt_ports [ngspice::slurp [rail_case cells.spice]]]]
     return [list [rail::plan $slices $length $ports $::rail_resistance] $inputs]
 }
 
@@ -65,7 +65,7 @@ case rail_lef_width {
 }
 
 case rail_width_missing {
-    lassign [rail::read_chain [rail::slurp [rail_case chain.spice]] rail_chain] instances
+    lassign [rail::read_chain [ngspice::slurp [rail_case chain.spice]] rail_chain] instances
     raises {rail::floorplan $instances {rail_bias 100.0} {rail_bias {vee centre} rail_load {vee centre}}} \
         "no width for rail_load"
 }
@@ -147,13 +147,13 @@ case rail_deck_fixed_currents {
 case rail_output_garbled {
     lassign [rail_plan] plan
     lassign [rail::deck $plan load {A {vdd} A_N {vdd - 0.3}} header.spice cells.spice] text names
-    set good [rail::result $plan [ngspice::values [rail::slurp [rail_case good.out]] $names]]
+    set good [rail::result $plan [ngspice::values [ngspice::slurp [rail_case good.out]] $names]]
     check {abs([dict get [lindex [dict get $good rows] 1] offset_mv] - 0.5625) < 1e-5}
-    raises {rail::result $plan [ngspice::values [rail::slurp [rail_case garbled.out]] $names]} \
+    raises {rail::result $plan [ngspice::values [ngspice::slurp [rail_case garbled.out]] $names]} \
         "garbled value: v_tail_2*"
-    raises {rail::result $plan [ngspice::values [rail::slurp [rail_case truncated.out]] $names]} \
+    raises {rail::result $plan [ngspice::values [ngspice::slurp [rail_case truncated.out]] $names]} \
         "missing value: v_tail_2"
-    raises {ngspice::check_log [rail::slurp [rail_case error.out]]} "*unknown subckt*"
+    raises {ngspice::check_log [ngspice::slurp [rail_case error.out]]} "*unknown subckt*"
 }
 
 # a ladder that disagrees with its own currents, as from a reversed source
@@ -186,7 +186,7 @@ case rail_worst_tail_both_orders {
 }
 
 case rail_points_inside_slice {
-    lassign [rail::read_chain [rail::slurp [rail_case chain.spice]] rail_chain] instances
+    lassign [rail::read_chain [ngspice::slurp [rail_case chain.spice]] rail_chain] instances
     raises {rail::floorplan $instances {rail_bias 100.0 rail_load 300.0} \
         {rail_bias {vee {120.0 1.0} reference 50.0} rail_load {vee centre}}} "*outside*"
     raises {rail::floorplan $instances {rail_bias 100.0 rail_load 300.0} \
@@ -200,7 +200,7 @@ case rail_chain_against_hand {
     set header [tt_header $dir]
     set text ""
     foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2} {
-        append text [rail::slurp [file join $root build xschem $cell.spice]] \n
+        append text [ngspice::slurp [file join $root build xschem $cell.spice]] \n
     }
     set netlist [write_file [file join $dir cells.spice] $text]
     set ::env(SIGNOFF_TEMP) 25

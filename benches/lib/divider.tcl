@@ -191,7 +191,7 @@ proc divider::read_trace {path stop {largest_step ""}} {
     if {![file exists $path]} {
         error "no trace $path"
     }
-    set trace [parse_trace [headroom::slurp $path] $path]
+    set trace [parse_trace [ngspice::slurp $path] $path]
     set times [column $trace time]
     if {[lindex $times end] < $stop * (1 - 1e-6)} {
         error "$path ends at [lindex $times end] s, before $stop s"
@@ -283,7 +283,7 @@ proc divider::run_deck {dir name text} {
 }
 
 proc divider::setup {dir header} {
-    set models [headroom::kit_models [headroom::slurp $header]]
+    set models [headroom::kit_models [ngspice::slurp $header]]
     ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
 }
 

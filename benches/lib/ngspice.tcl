@@ -1,5 +1,28 @@
 namespace eval ngspice {}
 
+proc ngspice::slurp {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# netlist lines with their + continuations joined
+proc ngspice::join_lines {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $joined] > 0} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    return $joined
+}
+
 # run folder setup
 proc ngspice::spiceinit {dir osdi_dir} {
     set lines {"set num_threads=1" "set numdgt=10"}

@@ -179,3 +179,16 @@ proc latch::riser_to_track {x y index side} {
     slice::rect m3 [expr {$x - 0.2}] [expr {min($y, $track) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $track) + 0.2}]
     slice::via 2 $x $track
 }
+
+# the output pair from its ends onto both wires of a through track, out to x_end
+proc latch::outputs_to_track {ends index x_end} {
+    set half [expr {[slice::get pair wire] / 2.0}]
+    lassign [dict get $ends output] q q_n
+    lassign $q x y
+    slice::drop_to_track $x $y $index 0
+    slice::track_wire $index 0 [expr {$x - 0.2}] $x_end
+    lassign $q_n x y
+    slice::rect m3 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [slice::track_y $index 1]
+    slice::via 2 $x [slice::track_y $index 1]
+    slice::track_wire $index 1 [expr {$x - 0.2}] $x_end
+}
