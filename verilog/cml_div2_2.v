@@ -21,9 +21,9 @@ module cml_div2_2 (CLK, CLK_N, I, I_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = ~state_Q;
 
   specify
-    (posedge CLK => (I : I_N)) = (9.354, 9.078);
-    (posedge CLK => (I_N : I_N)) = (9.078, 9.354);
-    (negedge CLK => (Q : I_N)) = (7.975, 8.002);
-    (negedge CLK => (Q_N : I_N)) = (8.002, 7.975);
+    (posedge CLK => (I : I_N)) = (9.290, 9.079);
+    (posedge CLK => (I_N : I_N)) = (9.079, 9.290);
+    (negedge CLK => (Q : I_N)) = (7.980, 7.951);
+    (negedge CLK => (Q_N : I_N)) = (7.951, 7.980);
   endspecify
 endmodule

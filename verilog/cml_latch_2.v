@@ -17,11 +17,11 @@ module cml_latch_2 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = ~state_Q;
 
   specify
-    (D => Q) = (5.602, 5.605);
-    (posedge CLK => (Q : D)) = (6.017, 6.107);
-    (D => Q_N) = (5.605, 5.602);
-    (posedge CLK => (Q_N : D)) = (6.107, 6.017);
-    $setuphold(negedge CLK, posedge D, 2.100, -0.200);
+    (D => Q) = (5.609, 5.611);
+    (posedge CLK => (Q : D)) = (6.026, 6.112);
+    (D => Q_N) = (5.611, 5.609);
+    (posedge CLK => (Q_N : D)) = (6.112, 6.026);
+    $setuphold(negedge CLK, posedge D, 2.100, -0.250);
     $setuphold(negedge CLK, negedge D, 2.000, -0.150);
   endspecify
 endmodule

@@ -134,10 +134,11 @@ proc latch::body {x0 names} {
     slice::rect m2 [expr {$x4 + 0.925}] [expr {$y_p - $half}] [expr {$drop_p + 0.2}] [expr {$y_p + $half}]
     slice::rect m3 [expr {$x3 + 0.925}] [expr {$y_n - $half}] [expr {$drop_n + 0.2}] [expr {$y_n + $half}]
 
-    # data inputs on Metal3 under the upper row, ends left of Q1
+    # Data inputs on Metal3 under the upper row, ends left of Q1. Their drops keep
+    # 0.8 um from the clock drops, which run beside them for 11 um.
     set data {}
     foreach x [list $x1 $x2] y [list [expr {$upper - 3.8}] [expr {$upper - 4.6}]] \
-            drop [list [expr {$x0 + 4.0}] [expr {$x0 + 3.2}]] {
+            drop [list [expr {$x0 + 4.4}] [expr {$x0 + 3.6}]] {
         set column [base_column $x $upper -1 $y]
         slice::via 1 $column $y
         slice::via 2 $column $y

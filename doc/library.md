@@ -123,7 +123,7 @@ The wiring on each latch output, summed from the netlist that `signoff extract` 
 | Net | Total (fF) | To its complement (fF) | To other nets (fF) |
 |---|---|---|---|
 | Q | 10.82 | 2.72 | 8.10 |
-| Q_N | 11.05 | 2.72 | 8.33 |
+| Q_N | 11.13 | 2.72 | 8.40 |
 
 In the trial of the divider's wiring budget (wiring to ground plus half as much between the wires), a drive 2 latch output reaches 58 GHz at tt with up to 16 fF. Weighting the coupling twice for a differential edge, each output here loads about 14 fF against the 32 fF of that budget, and the output's load budget (3.0 fF to ground and 3.5 fF between the wires) adds about 10 fF more. The divider's own benches measure what this gives.
 
@@ -139,12 +139,14 @@ The wiring on each latch output of cml_div2_2, summed from the netlist that `sig
 
 | Net | Total (fF) | To its complement (fF) | To other nets (fF) |
 |---|---|---|---|
-| Q | 18.78 | 7.41 | 11.37 |
-| Q_N | 20.85 | 7.41 | 13.44 |
-| I | 22.41 | 8.17 | 14.24 |
-| I_N | 19.94 | 8.17 | 11.77 |
+| Q | 18.83 | 7.37 | 11.45 |
+| Q_N | 20.24 | 7.37 | 12.87 |
+| I | 21.64 | 8.10 | 13.53 |
+| I_N | 20.01 | 8.10 | 11.91 |
 
-Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge and I the 45 um to 53 um of feedback on track 3, each as a pair at 0.8 um pitch. In the terms of the trial of the wiring budget (C_w to ground and C_w/2 between the wires, so 2 C_w for a differential edge), the wiring with the output's load budget comes to C_w of about 18 fF on Q and 20 fF on I, above the 16 fF at which a drive 2 divider reaches 58 GHz at tt.
+The data drops of each latch body run beside its clock drops for about 11 um, so they are drawn 0.8 um clear of them rather than 0.4 um. With the nearer drops the extracted divider carried 1.33 fF from CLK_N to I and 1.43 fF from CLK to Q_N, and reached 48.5 GHz at tt. The clearance halves both couplings and gives 49 GHz (div_sweep at tt, one 0.5 GHz search step higher).
+
+Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge and I the 45 um to 53 um of feedback on track 3, each as a pair at 0.8 um pitch. In the terms of the trial of the wiring budget (C_w to ground and C_w/2 between the wires, so 2 C_w for a differential edge), the wiring with the output's load budget comes to C_w of about 18 fF on Q and 19 fF on I, above the 16 fF at which a drive 2 divider reaches 58 GHz at tt.
 
 central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
 
@@ -184,8 +186,8 @@ These are the figures of `signoff sim signoff/cml.toml div_sweep` and `div_selfo
 
 | Figure | tt | Run time | slow | Run time |
 |---|---|---|---|---|
-| fmax_in_ghz | 48.5 | 50 s | 37 | 51 s |
-| fosc_ghz | 13.44 | 14 s | 11.4 | 12 s |
+| fmax_in_ghz | 49 | 50 s | 37 | 51 s |
+| fosc_ghz | 13.5 | 14 s | 11.45 | 12 s |
 
 The divider misses the 58 GHz of the specification at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation.
 
@@ -216,20 +218,20 @@ char/verilog.tcl takes the specify block of each characterised cell from the typ
 | Figure (slew 10 ps, load 10 fF; constraints at 20 ps) | cml_ef_2 tt | cml_ef_2 slow | cml_latch_2 tt | cml_latch_2 slow |
 |---|---|---|---|---|
 | delay A to Y, rise and fall (ps) | 0.77, 0.78 | 1.01, 1.02 | | |
-| delay D to Q, rise and fall (ps) | | | 5.60, 5.60 | 6.36, 6.36 |
-| delay CLK to Q, rise and fall (ps) | | | 6.02, 6.11 | 7.54, 7.66 |
-| output slew (ps) | 9.99 | 9.96 | 8.65 (D), 7.70 to 7.74 (CLK) | 9.76 (D), 8.76 to 8.81 (CLK) |
-| input capacitance (fF) | A 4.35, A_N 6.29 | A 5.04, A_N 6.96 | D 14.1, D_N 15.8, CLK 25.7, CLK_N 26.6 | D 14.9, D_N 16.5, CLK 26.5, CLK_N 27.4 |
+| delay D to Q, rise and fall (ps) | | | 5.61, 5.61 | 6.37, 6.37 |
+| delay CLK to Q, rise and fall (ps) | | | 6.03, 6.11 | 7.55, 7.66 |
+| output slew (ps) | 9.99 | 9.96 | 8.66 (D), 7.70 to 7.75 (CLK) | 9.77 (D), 8.77 to 8.81 (CLK) |
+| input capacitance (fF) | A 4.35, A_N 6.29 | A 5.04, A_N 6.96 | D 14.3, D_N 15.1, CLK 25.1, CLK_N 26.6 | D 15.0, D_N 15.9, CLK 25.9, CLK_N 27.4 |
 | setup, D rise and fall (ps) | | | 2.10, 2.00 | 1.55, 1.40 |
-| hold, D rise and fall (ps) | | | -0.20, -0.15 | 0.55, 0.65 |
+| hold, D rise and fall (ps) | | | -0.25, -0.15 | 0.55, 0.65 |
 | leakage (uW) | 13353 | 10736 | 7054 to 7091 | 5442 to 5495 |
 
 | Figure of cml_div2_2 (slew 10 ps, load 10 fF) | tt | slow |
 |---|---|---|
-| delay CLK rise to I, rise and fall (ps) | 9.35, 9.08 | 11.12, 10.77 |
-| delay CLK fall to Q, rise and fall (ps) | 7.98, 8.00 | 9.79, 9.85 |
-| output slew, I and Q (ps) | 11.75 to 11.83, 11.31 | 13.47 to 13.48, 12.92 to 12.94 |
-| input capacitance (fF) | CLK 44.3, CLK_N 43.6 | CLK 46.1, CLK_N 45.4 |
+| delay CLK rise to I, rise and fall (ps) | 9.29, 9.08 | 11.04, 10.78 |
+| delay CLK fall to Q, rise and fall (ps) | 7.98, 7.95 | 9.79, 9.80 |
+| output slew, I and Q (ps) | 11.67 to 11.72, 11.22 to 11.24 | 13.37 to 13.39, 12.85 |
+| input capacitance (fF) | CLK 43.7, CLK_N 42.5 | CLK 45.5, CLK_N 44.3 |
 | leakage (uW) | 14143 to 14147 | 10941 to 10944 |
 
 These are the figures of lib/cml_*.lib as `make liberty` wrote them at this revision.

@@ -11,25 +11,25 @@ Static divide-by-2, I toggling on the rising CLK and Q on the falling CLK. Figur
 | Swing of Q_N (V) | 0.318 | 0.276 | 1.2 | 1.08 |
 | Supply current (mA) | 4.287 | 3.491 | n/a | n/a |
 | Static power (mW) | 14.15 | 10.94 | 5.67e-7 | 2.63e-6 |
-| Delay CLK to I, rise (ps) | 10.3 | 12.03 | 214.15 | 331.14 |
-| Delay CLK to I, fall (ps) | 10.04 | 11.7 | 193.64 | 304.6 |
-| Output slew CLK to I, rise (ps) | 12.75 | 14.4 | 53.52 | 82.64 |
-| Output slew CLK to I, fall (ps) | 12.89 | 14.34 | 41.28 | 67.43 |
-| Delay CLK to Q, rise (ps) | 8.0 | 9.95 | 214.15 | 331.14 |
-| Delay CLK to Q, fall (ps) | 7.99 | 9.99 | 193.64 | 304.6 |
-| Output slew CLK to Q, rise (ps) | 12.69 | 14.08 | 53.52 | 82.64 |
-| Output slew CLK to Q, fall (ps) | 12.72 | 14.1 | 41.28 | 67.43 |
-| Input capacitance of CLK (fF) | 44.3 | 46.1 | 2.8 | 2.6 |
-| Wiring on Q, in all (fF) | 18.78 | 18.78 | n/a | n/a |
-| Wiring on Q, to Q_N (fF) | 7.41 | 7.41 | n/a | n/a |
-| Wiring on Q_N, in all (fF) | 20.85 | 20.85 | n/a | n/a |
-| Wiring on Q_N, to Q (fF) | 7.41 | 7.41 | n/a | n/a |
-| Wiring on I, in all (fF) | 22.41 | 22.41 | n/a | n/a |
-| Wiring on I, to I_N (fF) | 8.17 | 8.17 | n/a | n/a |
-| Wiring on I_N, in all (fF) | 19.94 | 19.94 | n/a | n/a |
-| Wiring on I_N, to I (fF) | 8.17 | 8.17 | n/a | n/a |
-| Maximum input frequency (GHz) | 48.5 | 37.0 | 3.35 | 2.12 |
-| Self-oscillation (GHz) | 13.4 | 11.4 | n/a | n/a |
+| Delay CLK to I, rise (ps) | 10.24 | 11.96 | 214.15 | 331.14 |
+| Delay CLK to I, fall (ps) | 10.03 | 11.69 | 193.64 | 304.6 |
+| Output slew CLK to I, rise (ps) | 12.67 | 14.31 | 53.52 | 82.64 |
+| Output slew CLK to I, fall (ps) | 12.82 | 14.26 | 41.28 | 67.43 |
+| Delay CLK to Q, rise (ps) | 7.99 | 9.95 | 214.15 | 331.14 |
+| Delay CLK to Q, fall (ps) | 7.94 | 9.93 | 193.64 | 304.6 |
+| Output slew CLK to Q, rise (ps) | 12.65 | 14.03 | 53.52 | 82.64 |
+| Output slew CLK to Q, fall (ps) | 12.65 | 14.03 | 41.28 | 67.43 |
+| Input capacitance of CLK (fF) | 43.7 | 45.5 | 2.8 | 2.6 |
+| Wiring on Q, in all (fF) | 18.83 | 18.83 | n/a | n/a |
+| Wiring on Q, to Q_N (fF) | 7.37 | 7.37 | n/a | n/a |
+| Wiring on Q_N, in all (fF) | 20.24 | 20.24 | n/a | n/a |
+| Wiring on Q_N, to Q (fF) | 7.37 | 7.37 | n/a | n/a |
+| Wiring on I, in all (fF) | 21.64 | 21.64 | n/a | n/a |
+| Wiring on I, to I_N (fF) | 8.1 | 8.1 | n/a | n/a |
+| Wiring on I_N, in all (fF) | 20.01 | 20.01 | n/a | n/a |
+| Wiring on I_N, to I (fF) | 8.1 | 8.1 | n/a | n/a |
+| Maximum input frequency (GHz) | 49.0 | 37.0 | 3.35 | 2.12 |
+| Self-oscillation (GHz) | 13.5 | 11.4 | n/a | n/a |
 | Area (um2) | 3456.0 | 3456.0 | 52.6 | 52.6 |
 
 ## Sources
@@ -40,6 +40,6 @@ Swing is the settled high level less the settled low level of each wire in the s
 
 The maximum input frequency is fmax_in_ghz of the div_sweep bench (benches/div_sweep.tcl) and the self-oscillation fosc_ghz of div_selfosc, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above.
 
-At slow the divider reaches 76% of its tt input frequency (37.0 against 48.5 GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave 81% of the tt supply current (3.491 against 4.287 mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop.
+At slow the divider reaches 76% of its tt input frequency (37.0 against 49.0 GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave 81% of the tt supply current (3.491 against 4.287 mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop.
 
 Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners.

@@ -9,23 +9,23 @@ D-latch, transparent while CLK is high. Figures of the extracted layout at the l
 | Swing of Q_N (V) | 0.322 | 0.281 | 1.2 | 1.08 |
 | Supply current (mA) | 2.149 | 1.753 | n/a | n/a |
 | Static power (mW) | 7.09 | 5.49 | 3.69e-7 | 1.7e-6 |
-| Delay D to Q, rise (ps) | 6.6 | 7.41 | 203.91 | 315.29 |
-| Delay D to Q, fall (ps) | 6.6 | 7.41 | 179.64 | 279.09 |
-| Output slew D to Q, rise (ps) | 12.04 | 13.31 | 51.72 | 79.81 |
+| Delay D to Q, rise (ps) | 6.61 | 7.42 | 203.91 | 315.29 |
+| Delay D to Q, fall (ps) | 6.61 | 7.42 | 179.64 | 279.09 |
+| Output slew D to Q, rise (ps) | 12.05 | 13.32 | 51.72 | 79.81 |
 | Output slew D to Q, fall (ps) | 12.05 | 13.31 | 41.14 | 66.95 |
-| Delay CLK to Q, rise (ps) | 5.71 | 7.36 | 177.88 | 275.13 |
+| Delay CLK to Q, rise (ps) | 5.72 | 7.37 | 177.88 | 275.13 |
 | Delay CLK to Q, fall (ps) | 5.79 | 7.46 | 183.92 | 288.23 |
 | Output slew CLK to Q, rise (ps) | 9.79 | 10.88 | 51.61 | 79.94 |
 | Output slew CLK to Q, fall (ps) | 9.83 | 10.92 | 41.03 | 66.78 |
 | D setup to the falling CLK, data rise (ps) | 2.1 | 1.55 | 102.97 | 159.3 |
 | D setup to the falling CLK, data fall (ps) | 2.0 | 1.4 | 46.43 | 75.77 |
-| D hold to the falling CLK, data rise (ps) | -0.2 | 0.55 | -95.59 | -147.02 |
+| D hold to the falling CLK, data rise (ps) | -0.25 | 0.55 | -95.59 | -147.02 |
 | D hold to the falling CLK, data fall (ps) | -0.15 | 0.65 | -36.66 | -61.12 |
-| Input capacitance of D (fF) | 14.1 | 14.9 | 2.3 | 2.1 |
-| Input capacitance of CLK (fF) | 25.7 | 26.5 | 2.3 | 2.1 |
+| Input capacitance of D (fF) | 14.3 | 15.0 | 2.3 | 2.1 |
+| Input capacitance of CLK (fF) | 25.1 | 25.9 | 2.3 | 2.1 |
 | Wiring on Q, in all (fF) | 10.82 | 10.82 | n/a | n/a |
 | Wiring on Q, to Q_N (fF) | 2.72 | 2.72 | n/a | n/a |
-| Wiring on Q_N, in all (fF) | 11.05 | 11.05 | n/a | n/a |
+| Wiring on Q_N, in all (fF) | 11.13 | 11.13 | n/a | n/a |
 | Wiring on Q_N, to Q (fF) | 2.72 | 2.72 | n/a | n/a |
 | Area (um2) | 1728.0 | 1728.0 | 30.8 | 30.8 |
 
