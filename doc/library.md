@@ -240,9 +240,9 @@ These are the figures of lib/cml_*.lib as `make liberty` wrote them at this revi
 
 `signoff run signoff/cml.toml --only liberty,arcs,logic,rebuilt` passes liberty, logic and rebuilt at this revision. The arcs check passes every delay, capacitance, setup and hold it simulates, and fails on three kinds of item where its measurement does not fit a CML cell:
 
-- Energy: the figure that signoff prints lies 108.9 fJ below the supply energy, which is the C times vdd squared of two 5 fF loads at 3.3 V, although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt, -12.6 fJ for cml_latch_2 with its bias cell and -4.7 fJ (I) and 2.9 fJ (Q) for cml_div2_2, lies near the tables' 0.13 fJ, -15.9 fJ, -5.3 fJ and -1.5 fJ for both wires.
+- Energy: the figure that signoff prints lies 108.9 fJ below the supply energy, which is the C times vdd squared of two 5 fF loads at 3.3 V, although the outputs swing by 0.3 V and the supply current of a CML stage is constant. What is left, 0.3 fJ for a rise and a fall of cml_ef_2 at tt, -12.8 fJ for cml_latch_2 with its bias cell and -4.7 fJ (I) and 2.8 fJ (Q) for cml_div2_2, lies near the tables' 0.13 fJ, -15.9 fJ, -5.3 fJ and -1.4 fJ for both wires.
 - Leakage of cml_latch_2 and cml_div2_2: signoff counts the supply current of the cml_bias_2 fixture as the cell's own (16.8 mW against 7.05 mW for the latch and 23.9 mW against 14.1 mW for the divider at tt).
-- Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.78 ps in Liberty, 11.34 ps for Q alone). The divider exceeds it at four slow points: I rising (12.34 ps in Liberty, 15.32 ps for I alone at 5 ps and 5 fF) and falling (14.34 ps, 11.82 ps at 20 ps and 10 fF), Q rising (15.94 ps, 18.74 ps at 20 ps and 20 fF) and Q_N falling (14.08 ps, 11.56 ps at 20 ps and 10 fF).
+- Slew: signoff takes 20 to 80% of one output wire alone, where the library takes the pair's differential. The two differ most where a collector rises through its load resistor while the other wire falls fast, which exceeds the 2 ps allowance for CLK to Q at 5 fF at the slow corner (7.79 ps in Liberty, 11.35 ps for Q alone). The divider exceeds it at four slow points: I rising (12.27 ps in Liberty, 15.23 ps for I alone at 5 ps and 5 fF) and falling (14.26 ps, 11.70 ps at 20 ps and 10 fF), Q rising (15.88 ps, 18.72 ps at 20 ps and 20 fF) and Q_N falling (14.03 ps, 11.49 ps at 20 ps and 10 fF).
 
 Each of the three stands in signoff/pending as a 'tool:' row, with the project's own check that takes its place.
 
