@@ -1,6 +1,7 @@
 namespace eval config {
     variable corner_keys {name process res cap hbt vdd temp}
 }
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib ngspice.tcl]
 
 # toml values of the forms the signoff files use: strings, numbers,
 # booleans, arrays and inline tables, one line each
@@ -100,15 +101,6 @@ proc config::tables {text name {source toml}} {
     return $tables
 }
 
-proc config::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # corners of the locked limits, by name
 proc config::corners {text {source toml}} {

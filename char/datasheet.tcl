@@ -72,7 +72,7 @@ proc datasheet::cell_text {text cell} {
 
 # library header and one cell, as parsed groups
 proc datasheet::read_cell {path cell} {
-    set text [config::slurp $path]
+    set text [ngspice::slurp $path]
     regexp -indices {cell\s*\(} $text found
     set header [string range $text 0 [expr {[lindex $found 0] - 1}]]
     set library [liberty::parse "$header [cell_text $text $cell] [format %c 125]" $path]
@@ -207,7 +207,7 @@ proc datasheet::swing {log wire} {
 
 # one figure that a command bench printed as name = value in its run log
 proc datasheet::bench_figure {path name} {
-    set log [config::slurp $path]
+    set log [ngspice::slurp $path]
     set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $log]
     if {[llength $matches] != 2} {
         error "$path has [expr {[llength $matches] / 2}] values of $name"
@@ -288,7 +288,7 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
         lassign [read_cell [file join $libdir [dict get $info library].lib] $cell] library ours
         lassign [read_cell [file join $kit_root $kit_folder [dict get $info kit].lib] [dict get $spec kit]] kit_library kit
         set vdd [dict get $info vdd]
-        set log [config::slurp [file join $swing_runs [dict get $info swing] run.log]]
+        set log [ngspice::slurp [file join $swing_runs [dict get $info swing] run.log]]
 
         foreach {pin wire} [dict get $spec wires] {
             dict set rows "Swing of $pin (V)" $corner [format %.3f [swing $log $wire]]
@@ -323,7 +323,7 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
             dict set rows "Input capacitance of $pin (fF)" kit_$corner [format_ff [capacitance $kit_library $kit $kit_pin]]
         }
         foreach {net complement} [dict get $spec wiring] {
-            set capacitors [wiring::capacitors [config::slurp [file join $root build extracted $cell.spice]]]
+            set capacitors [wiring::capacitors [ngspice::slurp [file join $root build extracted $cell.spice]]]
             foreach {this that} [list $net $complement $complement $net] {
                 set figures [wiring::of_net $capacitors $this $that]
                 dict set rows "Wiring on $this, in all (fF)" $corner [format %.2f [expr {[dict get $figures total] * 1e15}]]

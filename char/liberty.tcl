@@ -57,7 +57,7 @@ proc liberty::check_slews {name rows} {
 
 # the SIZE inside the cell's own MACRO group, which may not be the file's first
 proc liberty::lef_area {path cell} {
-    set text [config::slurp $path]
+    set text [ngspice::slurp $path]
     set start [string first "MACRO $cell\n" $text]
     set end [string first "END $cell\n" $text $start]
     if {$start < 0 || $end < 0
@@ -234,7 +234,7 @@ proc liberty::cell_lines {cell data plan area} {
 
 proc liberty::write {root corner_name results} {
     variable here
-    set corners [config::corners [config::slurp [file join $root signoff cml.limits.toml]] cml.limits.toml]
+    set corners [config::corners [ngspice::slurp [file join $root signoff cml.limits.toml]] cml.limits.toml]
     if {![dict exists $corners $corner_name]} {
         error "no corner $corner_name in signoff/cml.limits.toml"
     }
@@ -465,7 +465,7 @@ proc liberty::main {argv} {
     if {[llength $argv] < 3} {
         error "usage: tclsh char/liberty.tcl CORNER OUTDIR RESULT..."
     }
-    set results [lmap path [lrange $argv 2 end] {config::slurp $path}]
+    set results [lmap path [lrange $argv 2 end] {ngspice::slurp $path}]
     foreach result $results path [lrange $argv 2 end] {
         foreach key {cell corner arcs constraints leakage capacitance bias} {
             if {[catch {dict exists $result $key} present] || !$present} {

@@ -9,13 +9,13 @@ source [file join [file dirname $simulate::here] benches lib ngspice.tcl]
 # everything a deck of one cell at one corner needs
 proc simulate::context {root cell corner_name plan} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set corners [config::corners [config::slurp [file join $root signoff cml.limits.toml]] cml.limits.toml]
+    set corners [config::corners [ngspice::slurp [file join $root signoff cml.limits.toml]] cml.limits.toml]
     if {![dict exists $corners $corner_name]} {
         error "no corner $corner_name in signoff/cml.limits.toml"
     }
     set corner [dict get $corners $corner_name]
     set vdd [dict get $corner vdd]
-    set settings [config::cell [config::slurp [file join $root signoff cml.toml]] $cell cml.toml]
+    set settings [config::cell [ngspice::slurp [file join $root signoff cml.toml]] $cell cml.toml]
 
     set netlists [list [file join $root build extracted $cell.spice]]
     set fixture ""
@@ -216,7 +216,7 @@ proc simulate::run {context dir name runs} {
     close $channel
     file delete [file join $dir $name.op.nodes]
     ngspice::run $dir $name.op.sp
-    nodeset [config::slurp [file join $dir $name.op.nodes]] [file join $dir $name.nodeset]
+    nodeset [ngspice::slurp [file join $dir $name.op.nodes]] [file join $dir $name.nodeset]
 
     set channel [open [file join $dir $name.sp] w]
     puts $channel [deck $context $name $runs $name.nodeset]

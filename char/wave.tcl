@@ -46,7 +46,7 @@ proc wave::parse {text {source wrdata}} {
 }
 
 proc wave::load {path} {
-    return [parse [config::slurp $path] $path]
+    return [parse [ngspice::slurp $path] $path]
 }
 
 proc wave::column {wave name} {

@@ -28,7 +28,7 @@ proc char_wave {args} {
 
 # deck context around the plain elements of tests/cases/char/plain.spice
 proc char_plain_context {plan} {
-    set corners [config::corners [config::slurp [file join $::root signoff cml.limits.toml]]]
+    set corners [config::corners [ngspice::slurp [file join $::root signoff cml.limits.toml]]]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     return [dict create cell plain_2 corner [dict get $corners tt] vdd 3.3 \
         header [config::header [dict get $corners tt] $models] osdi [file join $models .. osdi] \
@@ -269,7 +269,7 @@ case char_fixture_gets_own_supply {
 case char_nodeset_from_operating_point {
     set path [file join [char_dir nodeset] nodes]
     simulate::nodeset ".ic v(a) = 3.3\n.ic v(xdut.t) = 27.1\n" $path
-    check {[config::slurp $path] eq ".nodeset v(a)=3.3\n.nodeset v(xdut.t)=27.1\n"}
+    check {[ngspice::slurp $path] eq ".nodeset v(a)=3.3\n.nodeset v(xdut.t)=27.1\n"}
     raises {simulate::nodeset "* nothing\n" $path} "no node voltages*"
     raises {simulate::nodeset ".ic v(a) = 3.x3\n" $path} "garbled*"
     raises {simulate::nodeset ".ic i(a) = 1\n" $path} "unparsed*"
@@ -277,24 +277,24 @@ case char_nodeset_from_operating_point {
 
 # configuration
 case char_corners_read {
-    set corners [config::corners [config::slurp [char_case limits.toml]]]
+    set corners [config::corners [ngspice::slurp [char_case limits.toml]]]
     check {[dict keys $corners] eq {tt cold}}
     check {[dict get $corners cold temp] == -40 && [dict get $corners cold hbt] eq "bcs"}
 }
 
 case char_corner_missing_key {
-    raises {config::corners [config::slurp [char_case corner_without_hbt.toml]]} "*a corner has no hbt"
+    raises {config::corners [ngspice::slurp [char_case corner_without_hbt.toml]]} "*a corner has no hbt"
 }
 
 case char_corner_garbled_value {
-    raises {config::corners [config::slurp [char_case corner_garbled_vdd.toml]]} "*garbled value*"
+    raises {config::corners [ngspice::slurp [char_case corner_garbled_vdd.toml]]} "*garbled value*"
 }
 
 case char_cell_settings {
-    set cell [config::cell [config::slurp [char_case cell.toml]] plain_2]
+    set cell [config::cell [ngspice::slurp [char_case cell.toml]] plain_2]
     check {[dict get $cell levels A] eq {{vdd - 0.3} vdd}}
     check {[dict get $cell bias] eq {VB open}}
-    raises {config::cell [config::slurp [char_case cell.toml]] other_2} "*tables name other_2"
+    raises {config::cell [ngspice::slurp [char_case cell.toml]] other_2} "*tables name other_2"
     check {[config::level "vdd - 1.22" 3.3] == 2.08}
     raises {config::level "vdd - x" 3.3} "garbled level*"
 }
@@ -360,7 +360,7 @@ case char_liberty_unknown_corner {
 
 # specify extraction
 case char_specify_entries {
-    set library [liberty::parse [config::slurp [char_case specify.lib]]]
+    set library [liberty::parse [ngspice::slurp [char_case specify.lib]]]
     check {[specify::lines $library buffer_2 10 5 20] eq {{  specify} {    (A => Y) = (3.000, 7.000);} {  endspecify}}}
     set lines [specify::lines $library store_2 10 5 20]
     check {"    (posedge EN => (Q : D)) = (13.000, 17.000);" in $lines}
@@ -369,24 +369,24 @@ case char_specify_entries {
 }
 
 case char_specify_point_off_grid {
-    set library [liberty::parse [config::slurp [char_case specify.lib]]]
+    set library [liberty::parse [ngspice::slurp [char_case specify.lib]]]
     raises {specify::lines $library buffer_2 7 5 20} "*no point at 7 and 5"
 }
 
 case char_specify_missing_cell {
-    set library [liberty::parse [config::slurp [char_case specify.lib]]]
+    set library [liberty::parse [ngspice::slurp [char_case specify.lib]]]
     raises {specify::lines $library other_2 10 5 20} "0 cells named other_2*"
 }
 
 case char_specify_hold_without_setup {
-    set text [config::slurp [char_case specify.lib]]
+    set text [ngspice::slurp [char_case specify.lib]]
     regsub {timing_type : setup_falling;} $text {timing_type : hold_falling;} text
     set library [liberty::parse $text]
     raises {specify::lines $library store_2 10 5 20} "*hold check but no setup"
 }
 
 case char_specify_garbled_table {
-    set text [config::slurp [char_case specify.lib]]
+    set text [ngspice::slurp [char_case specify.lib]]
     regsub {"5.0, 6.0"} $text {"5.0, 6.x"} text
     raises {specify::lines [liberty::parse $text] buffer_2 10 5 20} "garbled number 6.x"
 }
@@ -444,7 +444,7 @@ case char_latch_setup_second_simulation {
     set plans [source [file join $root char cells.tcl]]
     set plan [dict get $plans cml_latch_2]
     set context [simulate::context $root cml_latch_2 tt $plan]
-    set library [liberty::parse [config::slurp [file join $root lib cml_tt_3p30V_25C.lib]]]
+    set library [liberty::parse [ngspice::slurp [file join $root lib cml_tt_3p30V_25C.lib]]]
     set cell [lindex [liberty::children $library cell cml_latch_2] 0]
     set setup [lindex [lmap timing [liberty::children [lindex [liberty::children $cell pin D] 0] timing] {
         expr {[liberty::attribute $timing timing_type] eq "setup_falling" ? $timing : [continue]}
@@ -689,7 +689,7 @@ proc char_divider_table {cell pin name slew load} {
 }
 
 proc char_divider_typical {} {
-    set library [liberty::parse [config::slurp [file join $::root lib cml_tt_3p30V_25C.lib]]]
+    set library [liberty::parse [ngspice::slurp [file join $::root lib cml_tt_3p30V_25C.lib]]]
     list $library [lindex [liberty::children $library cell cml_div2_2] 0]
 }
 
@@ -749,7 +749,7 @@ case char_divider_tables_second_run {
 # the lumped wiring leaves out the coupling between the wires of a pair.
 proc char_node_capacitance {path net} {
     set total 0.0
-    foreach line [split [config::slurp $path] \n] {
+    foreach line [split [ngspice::slurp $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match -nocase c* [lindex $words 0]] && $net in [lrange $words 1 2]} {
             set total [expr {$total + [lindex $words 3] * 1e15}]

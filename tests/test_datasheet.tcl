@@ -36,7 +36,7 @@ case datasheet_unclosed_cell {
 }
 
 case datasheet_swing_from_log {
-    set log [config::slurp [file join $datasheet_cases swing.out]]
+    set log [ngspice::slurp [file join $datasheet_cases swing.out]]
     check {abs([datasheet::swing $log q] - 0.3222) < 1e-9}
     raises {datasheet::swing $log qn} "garbled qn_low*"
     raises {datasheet::swing $log y} "the swing log has 0 values of y_high"
@@ -81,7 +81,7 @@ case datasheet_kit_toggle_pulse_bound {
     set table [lindex [liberty::children $group rise_constraint] 0]
     check {abs([datasheet::pulse_width $library $table 20] - 100.0) < 1e-9}
     raises {datasheet::pulse_width $library $table 40} "*lies outside*"
-    set text [config::slurp [file join $::datasheet_cases flop.lib]]
+    set text [ngspice::slurp [file join $::datasheet_cases flop.lib]]
     set wide [string map {{"0.080, 0.120"} {"0.180, 0.220"}} $text]
     write_file [file join [fresh_dir flop_wide] flop.lib] $wide
     lassign [datasheet::read_cell [file join $::scratch flop_wide flop.lib] flop_1] library cell
