@@ -14,11 +14,11 @@ namespace eval rail {
     # with its share of the current. VCC is lumped at the slice centre. The bias slice
     # is lumped at the VEE foot of its reference degeneration R9, which is also where
     # its VB is referred to VEE. A divider tail meets VEE at the TopMetal1 stack of its
-    # R3, 14.4 um right of its Q7, and the two tails share the divider's current.
+    # R3, on the fourth column of its latch body, and the two tails share the
+    # divider's current.
     variable places {
         cml_bias_2 {vee {34.8 1.0} reference 34.8}
         cml_ef_2 {vee centre}
-        cml_div2_2 {vee {27.6 0.5 63.6 0.5} tails {27.6 63.6}}
     }
 
     # the clock input held at either DC level
@@ -34,6 +34,14 @@ namespace eval rail {
     variable agreement 1e-3
 }
 source [file join $rail::here lib ngspice.tcl]
+source [file join $rail::root magic lib latch.tcl]
+
+# the divider's tails from its two latch bodies, master then slave
+apply {{} {
+    set r3 [lindex $latch::columns 3]
+    set tails [list $r3 [expr {$latch::width + $r3}]]
+    dict set rail::places cml_div2_2 [dict create vee [concat {*}[lmap x $tails {list $x 0.5}]] tails $tails]
+}}
 
 # kit and template figures
 proc rail::sheet_resistance {path layer} {
