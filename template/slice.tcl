@@ -5,6 +5,13 @@
 # load budget capacitances are those of a 0.3 um Metal2 wire in the kit's
 # magic extraction rules: area and fringe to substrate, and sidewall to the
 # other wire of the pair at 0.5 um
+#
+# npn_ring_tie is the substrate tie of every npn13G2, measured from the
+# device origin: a psubdiffcont strip on the kit's ring at each side, from
+# inner to outer in x and from below to above the origin in y, a Metal1 strap
+# over each strip, and a Metal1 tie-down of the strap's width from the ptap
+# diffusion up to the strip; contacts is the least count of substrate contacts
+# on each side of a ring, which the ring tie check asks of every layout
 
 dict create \
     height 48.0 \
@@ -16,6 +23,10 @@ dict create \
     pair {wire 0.3 pitch 0.8 horizontal metal2 vertical metal3 spacing 2.4 shield_length 20.0} \
     tracks {26.0 28.4 30.8 33.2} \
     ptap {diffusion_bottom 0.2 diffusion_top 1.0 metal_top 1.6 stack_pitch 4.8} \
+    npn_ring_tie {
+        contact {inner 2.75 outer 3.05 below 2.5 above 2.9}
+        strap {inner 2.65 outer 3.15 below 2.6 above 3.0}
+        contacts 16} \
     load_budget {bases 2 wire_um 40.0 ground_ff_per_um 0.075 coupling_ff_per_um 0.088} \
     supply {nominal 3.3 low 3.135 high 3.465} \
     swing {nominal 0.30 min 0.25 max 0.35} \

@@ -60,12 +60,7 @@ proc latch::body {x0 names} {
 
     # upper rings tie down onto the lower rings, Q4 onto the ptap strip
     foreach x [list $x1 $x2 $x3] {
-        foreach side {-1 1} {
-            set inner [expr {$x + $side * 2.65}]
-            set outer [expr {$x + $side * 3.15}]
-            slice::rect m1 [expr {min($inner, $outer)}] [expr {$lower + 2.9}] \
-                [expr {max($inner, $outer)}] [expr {$upper - 2.5}]
-        }
+        slice::npn_tie_between $x $lower $upper
     }
     slice::npn_tie_down $x4 $upper
 

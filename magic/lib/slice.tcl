@@ -151,6 +151,13 @@ proc slice::drop_to_track {x y1 index side} {
 
 # npn13G2 from the kit library, origin at x y, substrate ring tied at both sides
 
+# the x span of one side's contact or strap of the ring tie, from the device at x
+proc slice::ring_tie_span {part x side} {
+    set inner [expr {$x + $side * [get npn_ring_tie $part inner]}]
+    set outer [expr {$x + $side * [get npn_ring_tie $part outer]}]
+    return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
+}
+
 proc slice::npn {name x y} {
     variable npn_offset
     box [fmt [expr {$x - [lindex $npn_offset 0]}]] [fmt [expr {$y - [lindex $npn_offset 1]}]] \
@@ -158,12 +165,12 @@ proc slice::npn {name x y} {
     set instance [getcell npn13G2]
     identify $name
     foreach side {-1 1} {
-        set inner [expr {$x + $side * 2.75}]
-        set outer [expr {$x + $side * 3.05}]
-        rect psc [expr {min($inner, $outer)}] [expr {$y - 2.5}] [expr {max($inner, $outer)}] [expr {$y + 2.9}]
-        set inner [expr {$x + $side * 2.65}]
-        set outer [expr {$x + $side * 3.15}]
-        rect m1 [expr {min($inner, $outer)}] [expr {$y - 2.6}] [expr {max($inner, $outer)}] [expr {$y + 3.0}]
+        lassign [ring_tie_span contact $x $side] x1 x2
+        rect psc $x1 [expr {$y - [get npn_ring_tie contact below]}] \
+            $x2 [expr {$y + [get npn_ring_tie contact above]}]
+        lassign [ring_tie_span strap $x $side] x1 x2
+        rect m1 $x1 [expr {$y - [get npn_ring_tie strap below]}] \
+            $x2 [expr {$y + [get npn_ring_tie strap above]}]
     }
     return [dict create x $x y $y]
 }
@@ -171,9 +178,17 @@ proc slice::npn {name x y} {
 # tie metal of an npn ring down to the ptap strip
 proc slice::npn_tie_down {x y} {
     foreach side {-1 1} {
-        set inner [expr {$x + $side * 2.65}]
-        set outer [expr {$x + $side * 3.15}]
-        rect m1 [expr {min($inner, $outer)}] [get ptap diffusion_bottom] [expr {max($inner, $outer)}] [expr {$y - 2.5}]
+        lassign [ring_tie_span strap $x $side] x1 x2
+        rect m1 $x1 [get ptap diffusion_bottom] $x2 [expr {$y - [get npn_ring_tie contact below]}]
+    }
+}
+
+# tie metal of an npn ring at x upper down onto the ring of the npn at x lower
+proc slice::npn_tie_between {x lower upper} {
+    foreach side {-1 1} {
+        lassign [ring_tie_span strap $x $side] x1 x2
+        rect m1 $x1 [expr {$lower + [get npn_ring_tie contact above]}] \
+            $x2 [expr {$upper - [get npn_ring_tie contact below]}]
     }
 }
 
