@@ -22,7 +22,7 @@ LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED
 DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
-.PHONY: all liberty datasheets test unit signoff clean div_compare
+.PHONY: all liberty datasheets test unit signoff clean div_compare ring_ties
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -110,10 +110,14 @@ unit: $(EXTRACTED) $(DATASHEETS)
 div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 	tclsh benches/div_compare.tcl tt doc/div_sweep_compare.txt
 
+# substrate contacts on both sides of every npn13G2 ring, which no kit rule covers
+ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py template/slice.tcl
+	tclsh checks/ring_ties.tcl build/ring_ties.txt $(LAYOUTS)
+
 signoff: all
 	signoff run signoff/cml.toml
 
-test: all unit signoff
+test: all ring_ties unit signoff
 
 clean:
 	rm -rf build

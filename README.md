@@ -10,7 +10,7 @@ On a fresh machine with the tools below:
 
     make          # every schematic netlist, layout, LEF, Liberty and Verilog view into build/
     make liberty  # only the characterisation, build/lib/cml_tt_3p30V_25C.lib and cml_slow_3p135V_85C.lib
-    make test     # the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
+    make test     # the ring tie check, the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending.
 
@@ -22,7 +22,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` and prints s
 | Magic | layout generators and LEF |
 | xschem | schematics and their netlists |
 | ngspice | benches and characterisation (char/) |
-| KLayout (Python module) | EXTBlock over rppd in the GDS, rppd end counts for the em bench |
+| KLayout (Python module) | EXTBlock over rppd in the GDS, rppd end counts for the em bench, substrate contact counts for the ring tie check |
 | tclsh with tcllib | generators' helpers, bench runners and tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Every package that the requirements name is served on the CI machine, so none is replaced.

@@ -15,11 +15,16 @@ Every cell is a block of one height, drawn on the numbers of `template/slice.tcl
 | pair wires | 0.3 um wide at 0.8 um pitch, horizontal on Metal2, vertical on Metal3, 2.4 um between pairs |
 | through tracks | four pairs on Metal2, lower wires at y 26.0, 28.4, 30.8 and 33.2 um, upper wires 0.8 um above |
 | ptap strip | pSD diffusion from y 0.2 to 1.0 um, Metal1 to 1.6 um, stacked to TopMetal1 every 4.8 um |
+| npn ring tie | on each side of every npn13G2's ring, from the device origin: psubdiffcont x 2.75 to 3.05 um, y -2.5 to +2.9 um; Metal1 strap x 2.65 to 3.15 um, y -2.6 to +3.0 um; Metal1 tie-down of the strap's width from the ptap diffusion (or from the strip of the npn below) up to the strip; at least 16 substrate contacts on each side |
 | load budget per L0 output | 2 bases and 40 um of pair wire (3.0 fF to substrate and 3.5 fF between the wires) |
 
-Rails, the VB line and any through track that a cell leaves whole run edge to edge, so slices join by abutment. A cell cuts a through track only where it takes a pair in or out, and then labels both pieces. Every npn13G2 is the kit's own layout from sg13g2_pr, placed unchanged with its substrate ring tied to the ptap strip. Resistors are rppd from Magic's generator with `bar 0`, and the GDS writer adds EXTBlock over each rppd body.
+Rails, the VB line and any through track that a cell leaves whole run edge to edge, so slices join by abutment. A cell cuts a through track only where it takes a pair in or out, and then labels both pieces. Every npn13G2 is the kit's own layout from sg13g2_pr, placed unchanged with its substrate ring tied on both sides to the ptap strip (`slice::npn`, `slice::npn_tie_down` and `slice::npn_tie_between` in `magic/lib/slice.tcl` read the ring tie from the template). Resistors are rppd from Magic's generator with `bar 0`, and the GDS writer adds EXTBlock over each rppd body.
 
 The pair wire capacitances come from the kit's Magic extraction rules for a 0.3 um Metal2 wire (area and fringe to substrate, sidewall to the other wire of the pair at 0.5 um).
+
+### Ring tie check
+
+LVS sees one substrate net and no kit DRC rule asks for a tie on each side of a ring, so `signoff run` passes a ring that is tied on one side only. `make ring_ties` (part of `make test`) therefore counts, in each built GDS, the substrate contacts (Cont on Activ inside pSD) on the kit ring of every npn13G2 in the hierarchy, left of the ring's opening and right of it in the device's own frame (`checks/ring_ties.py`, KLayout). `checks/ring_ties.tcl` fails a layout when either side of any ring holds fewer contacts than the template's count, when it holds no npn13G2, or when the layout or a line of the counter cannot be read, and writes one line per ring to `build/ring_ties.txt`. The template's 16 is what the 5.4 um strip holds: Magic cuts it into 0.16 um contacts at 0.18 um spacing, and floor((5.4 + 0.18) / 0.34) = 16. At this revision every ring of the six layouts has 16 contacts on each side (2 rings in cml_ef_2, 4 in cml_bias_2, 7 in cml_latch_2, 14 in cml_div2_2, 36 in central_chain, 106 in abutment_array). The tests build cml_ef_2 from two patched copies of the sources: Q1 without its left tie, the mutation that `signoff run` passed at review, and Q2 with its right strip one contact pitch shorter (15 contacts); the check fails both.
 
 ## Supply
 
