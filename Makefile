@@ -111,7 +111,8 @@ div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice bui
 	tclsh benches/div_compare.tcl tt doc/div_sweep_compare.txt
 
 # substrate contacts on both sides of every npn13G2 ring, which no kit rule covers
-ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py template/slice.tcl
+ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py benches/lib/layout.tcl benches/lib/layout.py \
+		template/slice.tcl
 	tclsh checks/ring_ties.tcl build/ring_ties.txt $(LAYOUTS)
 
 signoff: all

@@ -13,6 +13,7 @@ namespace eval em {
     variable match_um 0.0015
 }
 source [file join $em::here headroom.tcl]
+source [file join $em::here lib layout.tcl]
 
 # resistors
 proc em::read_resistors {text} {
@@ -114,25 +115,9 @@ proc em::largest {rows} {
 }
 
 # layout counts
-proc em::python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        return $env(PYTHON_EXE)
-    }
-    return python3
-}
-
 proc em::read_layout {gds} {
     variable here
-    if {![file exists $gds]} {
-        error "no layout $gds"
-    }
-    set status [catch {
-        exec [python] [file join $here lib rppd_ends.py] $gds 2>@1
-    } output]
-    if {$status} {
-        error "rppd_ends failed on $gds: $output"
-    }
+    set output [layout::run [file join $here lib rppd_ends.py] $gds]
     set rppd {}
     foreach line [split [string trim $output] \n] {
         set words [regexp -all -inline {\S+} $line]

@@ -6,8 +6,12 @@
 # the ring's Activ and inside pSD) left of the ring's opening and right of it,
 # taken in the device's own frame; exits 1 with a message on anything else
 
+import os
 import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "lib"))
+from layout import read_top, region  # noqa: E402
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -20,16 +24,9 @@ def fail(message):
     raise SystemExit(1)
 
 
-def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 # the ring: the Activ polygon of the device with an opening, and its opening's box
 def ring_of(layout, device):
-    rings = [polygon for polygon in flat(layout, device, ACTIV).merged().each()
+    rings = [polygon for polygon in region(layout, device, ACTIV).merged().each()
              if polygon.holes() > 0]
     if len(rings) != 1:
         fail(f"{len(rings)} Activ rings in {DEVICE}, expected 1")
@@ -52,15 +49,7 @@ def placements(layout, cell, device, trans):
 
 
 def main(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as problem:
-        fail(f"{path}: {problem}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path}: {len(tops)} top cells")
-    top = tops[0]
+    layout, top = read_top(path, fail)
     device = layout.cell(DEVICE)
     if device is None:
         print("rings 0")
@@ -70,7 +59,7 @@ def main(path):
     dbu = layout.dbu
 
     # substrate contacts of the whole layout
-    contacts = flat(layout, top, CONT) & flat(layout, top, PSD)
+    contacts = region(layout, top, CONT) & region(layout, top, PSD)
 
     lines = []
     for trans in placements(layout, top, device.cell_index(), db.ICplxTrans()):

@@ -10,19 +10,12 @@ namespace eval ring_ties {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 }
+source [file join $ring_ties::root benches lib layout.tcl]
 
 proc ring_ties::least {} {
     variable root
     set template [source [file join $root template slice.tcl]]
     return [dict get $template npn_ring_tie contacts]
-}
-
-proc ring_ties::python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        return $env(PYTHON_EXE)
-    }
-    return python3
 }
 
 # the counter's output as a list of dicts {x y left right}
@@ -56,13 +49,7 @@ proc ring_ties::parse {output} {
 
 proc ring_ties::count {gds} {
     variable here
-    if {![file exists $gds]} {
-        error "no layout $gds"
-    }
-    if {[catch {exec [python] [file join $here ring_ties.py] $gds 2>@1} output]} {
-        error "ring_ties failed on $gds: $output"
-    }
-    return [parse $output]
+    return [parse [layout::run [file join $here ring_ties.py] $gds]]
 }
 
 # report lines and the count of short rings of one layout; the last line is the

@@ -15,7 +15,7 @@ proc em_cells {dir {edit {}}} {
 # synthetic rppd cells, written as GDS at test time
 set em_gds [fresh_dir em_gds]
 case em_case_layouts {
-    exec [em::python] [file join $em_cases rppd_cells.py] $em_gds
+    exec [layout::python] [file join $em_cases rppd_cells.py] $em_gds
     check {[file exists [file join $em_gds good.gds]]}
 }
 

@@ -74,19 +74,17 @@ case ring_ties_one_contact_short_fails {
 
 # the least count over sides and rings, unequal in both orders
 case ring_ties_least_in_both_orders {
-    set a [dict create x 1.0 y 2.0 left 14 right 17]
-    set b [dict create x 3.0 y 4.0 left 18 right 15]
-    foreach order [list [list $a $b] [list $b $a]] {
-        lassign [ring_ties::judge cell $order 16] lines short
-        check {$short == 2}
-        check {[string match "*least 14 contacts (left side of the ring at 1.000 2.000)*" [lindex $lines end]]}
-    }
-    set a [dict create x 1.0 y 2.0 left 17 right 16]
-    set b [dict create x 3.0 y 4.0 left 16 right 15]
-    foreach order [list [list $a $b] [list $b $a]] {
-        lassign [ring_ties::judge cell $order 16] lines short
-        check {$short == 1}
-        check {[string match "*least 15 contacts (right side of the ring at 3.000 4.000)*" [lindex $lines end]]}
+    foreach {a b short least} {
+        {x 1.0 y 2.0 left 14 right 17} {x 3.0 y 4.0 left 18 right 15}
+        2 "least 14 contacts (left side of the ring at 1.000 2.000)"
+        {x 1.0 y 2.0 left 17 right 16} {x 3.0 y 4.0 left 16 right 15}
+        1 "least 15 contacts (right side of the ring at 3.000 4.000)"
+    } {
+        foreach order [list [list $a $b] [list $b $a]] {
+            lassign [ring_ties::judge cell $order 16] lines found
+            check {$found == $short} $order
+            check {[string match "*$least*" [lindex $lines end]]} $order
+        }
     }
 }
 
@@ -108,7 +106,7 @@ case ring_ties_garbled_layout_fails {
 
 case ring_ties_layout_without_npn_fails {
     set dir [fresh_dir ring_ties_no_npn]
-    exec [ring_ties::python] [file join $ring_cases no_npn.py] $dir
+    exec [layout::python] [file join $ring_cases no_npn.py] $dir
     set gds [file join $dir no_npn.gds]
     check {[ring_ties::count $gds] eq {}}
     set report [file join $dir report.txt]

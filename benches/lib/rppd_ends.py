@@ -1,5 +1,6 @@
 import sys
 import klayout.db as db
+from layout import read_top, region
 
 POLY = (5, 0)
 POLYRES = (128, 0)
@@ -11,13 +12,6 @@ VIA1 = (19, 0)
 
 def fail(message):
     raise SystemExit(f"rppd_ends: {message}")
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def measure(layout, cell):
@@ -64,15 +58,7 @@ def measure(layout, cell):
 
 
 def main(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as problem:
-        fail(f"{path}: {problem}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path}: {len(tops)} top cells")
-    top = tops[0]
+    layout, top = read_top(path, fail)
     names = sorted(layout.cell(index).name for index in top.called_cells())
     for name in names:
         if name.startswith("rppd"):
