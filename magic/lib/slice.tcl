@@ -149,15 +149,14 @@ proc slice::drop_to_track {x y1 index side} {
     via 2 $x $y
 }
 
-# npn13G2 from the kit library, origin at x y, substrate ring tied at both sides
-
-# the x span of one side's contact or strap of the ring tie, from the device at x
+# the x span of one side's contact or strap of an npn ring tie, from the device at x
 proc slice::ring_tie_span {part x side} {
     set inner [expr {$x + $side * [get npn_ring_tie $part inner]}]
     set outer [expr {$x + $side * [get npn_ring_tie $part outer]}]
     return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
 }
 
+# npn13G2 from the kit library, origin at x y, substrate ring tied at both sides
 proc slice::npn {name x y} {
     variable npn_offset
     box [fmt [expr {$x - [lindex $npn_offset 0]}]] [fmt [expr {$y - [lindex $npn_offset 1]}]] \
@@ -183,7 +182,7 @@ proc slice::npn_tie_down {x y} {
     }
 }
 
-# tie metal of an npn ring at x upper down onto the ring of the npn at x lower
+# tie metal from the ring of the npn at x upper down to the ring of the npn at x lower
 proc slice::npn_tie_between {x lower upper} {
     foreach side {-1 1} {
         lassign [ring_tie_span strap $x $side] x1 x2
