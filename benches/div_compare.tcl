@@ -116,7 +116,7 @@ proc compare::main {corner report args} {
     set fosc [figure [ngspice::slurp [file join $run command.log]] fosc_ghz]
 
     # second measurements
-    divider::setup $dir $header
+    ngspice::setup $dir $header
     set started [clock milliseconds]
     set fine [fine $dir $header $netlist]
     set fine_seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 
 proc divider::selfosc_main {} {
     lassign [ngspice::bench_env] dir header netlist
-    setup $dir $header
+    ngspice::setup $dir $header
     set frequency [free_run $dir $header $netlist]
     puts "fosc_ghz = [format %.4g [expr {$frequency / 1e9}]]"
 }

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 
 proc divider::sweep_main {} {
     lassign [ngspice::bench_env] dir header netlist
-    setup $dir $header
+    ngspice::setup $dir $header
 
     set log [open [file join $dir div_sweep.csv] w]
     puts $log "ghz,pass,edges,spread,reason"

@@ -255,8 +255,7 @@ proc em::main {} {
     variable root
     lassign [ngspice::bench_env] dir header netlist
 
-    set models [headroom::kit_models [ngspice::slurp $header]]
-    ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
+    ngspice::setup $dir $header
 
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [judge [simulate $dir $header $netlist $states] [file join $root build gds]]

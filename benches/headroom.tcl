@@ -193,15 +193,6 @@ proc headroom::deck {cells cell state drive header netlist} {
 }
 
 # model limits
-proc headroom::kit_models {header_text} {
-    foreach line [split $header_text \n] {
-        if {[regexp -nocase {^\s*\.lib\s+(\S+)/cornerHBT\.lib\s} $line -> dir]} {
-            return $dir
-        }
-    }
-    error "header has no cornerHBT.lib line"
-}
-
 proc headroom::model_limits {text} {
     variable model
     set pattern "(?wi)^\\s*\\.subckt\\s+$model\\s.*?^\\s*\\.ends"
@@ -281,9 +272,9 @@ proc headroom::main {} {
     variable here
     lassign [ngspice::bench_env] dir header netlist
 
-    set models [kit_models [ngspice::slurp $header]]
+    set models [ngspice::kit_models [ngspice::slurp $header]]
     set limits [model_limits [ngspice::slurp [file join $models sg13g2_hbt_mod.lib]]]
-    ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
+    ngspice::setup $dir $header
 
     set states [load_states [file join $here headroom_states.tcl]]
     set rows [simulate $dir $header $netlist $states $limits]

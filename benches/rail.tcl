@@ -497,10 +497,7 @@ proc rail::main {} {
     set ports [dict create schematic $schematic_ports netlist [subckt_ports [ngspice::slurp $netlist]]]
     set plan [plan $slices $length $ports $resistance]
 
-    if {![regexp -line {^\s*\.lib\s+(\S+)/cornerHBT\.lib\s} [ngspice::slurp $header] -> models]} {
-        error "header has no cornerHBT.lib line"
-    }
-    ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
+    ngspice::setup $dir $header
 
     set results [dict create]
     dict for {state drive} $states {

@@ -253,7 +253,7 @@ case divider_point_passes_and_fails {
     set dir [fresh_dir divider_point]
     set header [tt_header $dir]
     set cells [divider_cells $dir]
-    divider::setup $dir $header
+    ngspice::setup $dir $header
     set low [divider::point $dir $header $cells 20.0]
     check {[dict get $low pass] == 1} $low
     set high [divider::point $dir $header $cells 150.0]

@@ -161,7 +161,7 @@ case em_bench_resistor_without_cell {
 case em_bench_missing_gds {
     set dir [fresh_dir em_nogds]
     set header [tt_header $dir]
-    ngspice::spiceinit $dir [file join [headroom::kit_models [ngspice::slurp $header]] .. osdi]
+    ngspice::setup $dir $header
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]
     raises {em::judge $rows [fresh_dir em_empty]} "no layout *cml_ef_2.gds"
@@ -175,7 +175,7 @@ case em_bench_missing_gds {
 case em_sink_hand_check {
     set dir [fresh_dir em_hand_check]
     set header [tt_header $dir]
-    ngspice::spiceinit $dir [file join [headroom::kit_models [ngspice::slurp $header]] .. osdi]
+    ngspice::setup $dir $header
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [em::simulate $dir $header [em_cells $dir] $states]
     foreach row $rows {

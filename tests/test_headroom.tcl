@@ -180,8 +180,7 @@ case ef_vce_hand_check {
     set dir [fresh_dir hand_check]
     set header [tt_header $dir]
     set netlist [extracted_cells $dir]
-    set models [headroom::kit_models [ngspice::slurp $header]]
-    ngspice::spiceinit $dir [file join $models .. osdi]
+    ngspice::setup $dir $header
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [headroom::simulate $dir $header $netlist $states $spec_limits]
     set ef_rows [lmap row $rows {
@@ -190,4 +189,17 @@ case ef_vce_hand_check {
     }]
     set vce [headroom::largest $ef_rows vce]
     check {abs($vce - (0.915 + 0.3)) < 0.05} "simulated $vce"
+}
+
+# the kit's models come from the corner header's cornerHBT.lib line
+case kit_models_from_header {
+    set dir [fresh_dir kit_models]
+    set header [tt_header $dir]
+    check {[ngspice::kit_models [ngspice::slurp $header]] eq [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]}
+    ngspice::setup $dir $header
+    check {[string match "*osdi *.osdi*" [ngspice::slurp [file join $dir .spiceinit]]]}
+    raises {ngspice::kit_models ".lib /x/cornerMOSlv.lib mos_tt"} "header has no cornerHBT.lib line"
+    raises {ngspice::setup $dir [file join $dir absent.spice]} "no file *"
+    set other [write_file [file join $dir other.spice] ".lib /nokit/models/cornerHBT.lib hbt_typ"]
+    raises {ngspice::setup $dir $other} "no osdi models in *"
 }

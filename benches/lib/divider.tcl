@@ -26,7 +26,7 @@ namespace eval divider {
     variable free_edges_min 8
     variable free_swing_min_v 0.1
 }
-source [file join $divider::here .. headroom.tcl]
+source [file join $divider::here ngspice.tcl]
 
 # zero crossings of a trace, linear between samples
 proc divider::crossings {times values {direction rise}} {
@@ -280,11 +280,6 @@ proc divider::run_deck {dir name text} {
     puts $channel $text
     close $channel
     ngspice::run $dir [file tail $path]
-}
-
-proc divider::setup {dir header} {
-    set models [headroom::kit_models [ngspice::slurp $header]]
-    ngspice::spiceinit $dir [file normalize [file join $models .. osdi]]
 }
 
 # one sweep point; frequency in GHz

@@ -23,6 +23,16 @@ proc ngspice::join_lines {text} {
     return $joined
 }
 
+# folder of the kit's ngspice models, from the cornerHBT.lib line of a corner header
+proc ngspice::kit_models {header_text} {
+    foreach line [split $header_text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)/cornerHBT\.lib\s} $line -> dir]} {
+            return $dir
+        }
+    }
+    error "header has no cornerHBT.lib line"
+}
+
 # run folder setup
 proc ngspice::spiceinit {dir osdi_dir} {
     set lines {"set num_threads=1" "set numdgt=10"}
@@ -36,6 +46,11 @@ proc ngspice::spiceinit {dir osdi_dir} {
     set channel [open [file join $dir .spiceinit] w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# run folder setup with the osdi models of the kit that the corner header names
+proc ngspice::setup {dir header} {
+    spiceinit $dir [file normalize [file join [kit_models [slurp $header]] .. osdi]]
 }
 
 # run folder, corner header and netlist that signoff hands a command bench
