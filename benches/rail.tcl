@@ -534,8 +534,11 @@ proc rail::main {} {
     set worst [worst [dict get $result rows]]
     puts stderr [format "rail: worst offset %.4f mV at %.1f um" [dict get $worst offset_mv] [dict get $worst x]]
 
-    foreach row [dict get $result rows] {
-        puts "vee_offset_mv = [format %.4f [dict get $row offset_mv]]"
+    # every tail in every state
+    dict for {state result} $results {
+        foreach row [dict get $result rows] {
+            puts "vee_offset_mv = [format %.4f [dict get $row offset_mv]]"
+        }
     }
 }
 

@@ -214,40 +214,42 @@ case rail_chain_against_hand {
             lappend printed $value
         }
     }
-    check {[llength $printed] == 4} $output
+    check {[llength $printed] == 8} $output
 
-    # currents of the state that the bench took
+    # slice currents of each state, in the order that the bench prints the states
     set channel [open [file join $dir rail.csv] r]
-    set totals {}
     set currents {}
     foreach line [lrange [split [read $channel] \n] 1 end] {
         set fields [split $line ,]
         if {[lindex $fields 1] eq "slice"} {
             lassign $fields state kind slice cell x vee
             dict set currents $state $slice [expr {$vee * 1e-3}]
-            dict set totals $state [expr {([dict exists $totals $state] ? [dict get $totals $state] : 0.0) + $vee}]
         }
     }
     close $channel
-    set state [expr {[dict get $totals clock_high] >= [dict get $totals clock_low] ? "clock_high" : "clock_low"}]
-    set current [dict get $currents $state]
+    check {[dict keys $currents] eq {clock_high clock_low}}
 
     set r [expr {0.018 / 12.0 * (1.0 + 3700e-6 * (25.0 - 27.0))}]
     set length 228.0
-    set sources [list 34.8 [dict get $current xbias] 51.6 [dict get $current xef1] \
-        90.0 [expr {[dict get $current xdiv1] / 2}] 126.0 [expr {[dict get $current xdiv1] / 2}] \
-        145.2 [dict get $current xef2] \
-        183.6 [expr {[dict get $current xdiv2] / 2}] 219.6 [expr {[dict get $current xdiv2] / 2}]]
-    set lift {}
-    foreach x {34.8 90.0 126.0 183.6 219.6} {
-        set sum 0.0
-        foreach {s i} $sources {
-            set sum [expr {$sum + $i * ($x < $s ? $x * ($length - $s) : $s * ($length - $x)) / $length}]
+    set index 0
+    dict for {state current} $currents {
+        set sources [list 34.8 [dict get $current xbias] 51.6 [dict get $current xef1] \
+            90.0 [expr {[dict get $current xdiv1] / 2}] 126.0 [expr {[dict get $current xdiv1] / 2}] \
+            145.2 [dict get $current xef2] \
+            183.6 [expr {[dict get $current xdiv2] / 2}] 219.6 [expr {[dict get $current xdiv2] / 2}]]
+        set lift {}
+        foreach x {34.8 90.0 126.0 183.6 219.6} {
+            set sum 0.0
+            foreach {s i} $sources {
+                set sum [expr {$sum + $i * ($x < $s ? $x * ($length - $s) : $s * ($length - $x)) / $length}]
+            }
+            lappend lift [expr {$r * $sum * 1e3}]
         }
-        lappend lift [expr {$r * $sum * 1e3}]
-    }
-    foreach value $printed hand [lrange $lift 1 end] {
-        set offset [expr {abs($hand - [lindex $lift 0])}]
-        check {abs($value - $offset) < 0.005 * $offset + 1e-4} "printed $value, hand $offset"
+        foreach hand [lrange $lift 1 end] {
+            set value [lindex $printed $index]
+            incr index
+            set offset [expr {abs($hand - [lindex $lift 0])}]
+            check {abs($value - $offset) < 0.005 * $offset + 1e-4} "$state: printed $value, hand $offset"
+        }
     }
 }

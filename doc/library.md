@@ -97,7 +97,7 @@ The generators are drawn to the same limits (1 mA per um of Metal1 wider than 0.
 
 The extraction that signoff simulates holds no wire resistance, so the rail bench (`benches/rail.tcl`) adds the rails itself. It netlists the central chain with xschem, places its slices left to right in the schematic's instance order at the widths of their committed LEFs, and gives every slice a VEE node and a VCC node of its own. Neighbouring nodes are joined by lumped resistors of the template's rails (VEE on 12 um of TopMetal1, VCC on 12 um of TopMetal2), and both ends of each rail are held at the supply. The sheet resistance is read from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`, 18 and 11 mohm per square) and raised with the temperature coefficients of the SG13G2 Process Specification, section 2.13 (3700 and 3800 ppm/K from 27 C).
 
-Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre and the VEE of cml_ef_2 likewise. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. The two tails of cml_div2_2 reach TopMetal1 through the stacks of their R3 at 27.6 and 63.6 um, and the divider's current is shared equally between those two points. vee_offset_mv is the VEE difference between the bias reference and each tail, in the DC state of the clock input that draws the most current. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%.
+Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre and the VEE of cml_ef_2 likewise. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. The two tails of cml_div2_2 reach TopMetal1 through the stacks of their R3 at 27.6 and 63.6 um, and the divider's current is shared equally between those two points. vee_offset_mv is the VEE difference between the bias reference and each tail, printed for each tail in both DC states of the clock input; the bench's log reports the state that draws the most current. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%.
 
 | Tail | Position (um) | Offset tt (mV) | Offset slow (mV) |
 |---|---|---|---|
@@ -106,7 +106,7 @@ Each slice's current is lumped where it meets the rail. VCC is taken at the slic
 | second divider, master | 183.6 | 0.020 | 0.019 |
 | second divider, slave | 219.6 | 0.388 | 0.398 |
 
-These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision. The chain draws 19.6 mA from VEE at tt and 16.3 mA at slow. At tt the rail is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
+These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision, in the clock-high state, which draws the most current; with the clock low each offset is at most 0.1 uV smaller. The chain draws 19.6 mA from VEE at tt and 16.3 mA at slow. At tt the rail is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
 
 ## Cells
 
