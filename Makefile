@@ -49,12 +49,12 @@ build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) magic/lib/extblock.py $< $@
 
-build/verilog/%.v: xschem/%.sym char/verilog.tcl char/functions.tcl
+build/verilog/%.v: xschem/%.sym char/verilog.tcl char/functions.tcl benches/lib/ngspice.tcl
 	tclsh char/verilog.tcl $* build/verilog
 
 # characterised cells take their specify block from the typical liberty
 $(CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: xschem/%.sym char/verilog.tcl \
-		char/functions.tcl char/specify.tcl char/liberty.tcl $(TYPICAL)
+		char/functions.tcl char/specify.tcl char/liberty.tcl benches/lib/ngspice.tcl $(TYPICAL)
 	tclsh char/verilog.tcl $* build/verilog $(TYPICAL)
 
 # build/char/CORNER/CELL.PART.dict

@@ -1,6 +1,7 @@
 # tclsh char/verilog.tcl CELL OUTDIR [LIBERTY]
 
 source [file join [file dirname [file normalize [info script]]] specify.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib ngspice.tcl]
 
 # table entries that the specify block takes
 set nominal {slew 10 load 10 constraint_slew 20}
@@ -11,12 +12,9 @@ proc fail {message} {
 }
 
 proc read_file {path} {
-    if {![file isfile $path]} {
-        fail "$path not found"
+    if {[catch {ngspice::slurp $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

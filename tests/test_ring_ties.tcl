@@ -1,4 +1,5 @@
 source [file join $root checks ring_ties.tcl]
+source [file join $root benches lib ngspice.tcl]
 set ring_cases [file join $cases ring_ties]
 
 # cml_ef_2 built by its generator from a copy of the sources with one patch
@@ -13,10 +14,7 @@ proc ring_tie_mutant {name patch} {
 }
 
 proc ring_tie_report {report} {
-    set channel [open $report r]
-    set text [read $channel]
-    close $channel
-    return [split [string trim $text] \n]
+    return [split [string trim [ngspice::slurp $report]] \n]
 }
 
 # the template's count against a hand calculation: Magic cuts the psubdiffcont
