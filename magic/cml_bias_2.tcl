@@ -136,9 +136,7 @@ slice::rect m3 [expr {$x4 - 0.925}] [expr {$row - 0.68}] [expr {$x4 + 0.925}] [e
 lassign [dict get $r9 top] x1 y1 x2 y2
 slice::rect m2 [expr {$x4 - 0.745}] $y1 [expr {$x4 + 0.745}] [expr {$row - 0.5}]
 
-slice::vb_pin output
-slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
-slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+slice::supply_pins output
 
 slice::finish
 quit -noprompt

@@ -61,9 +61,7 @@ foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
     set y [slice::track_y $index $side]
     slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
 }
-slice::vb_pin inout
-slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
-slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+slice::supply_pins inout
 
 slice::finish
 quit -noprompt

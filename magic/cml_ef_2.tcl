@@ -46,9 +46,7 @@ foreach x $columns input {A A_N} output {Y Y_N} side {0 1} index {1 2} {
     slice::pin $output m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
 }
 
-slice::vb_pin inout
-slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
-slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+slice::supply_pins inout
 
 slice::finish
 quit -noprompt

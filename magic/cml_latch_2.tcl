@@ -33,9 +33,7 @@ foreach pin {Q Q_N} side {0 1} {
     set y [slice::track_y 2 $side]
     slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
 }
-slice::vb_pin inout
-slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
-slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+slice::supply_pins inout
 
 slice::finish
 quit -noprompt

@@ -54,10 +54,8 @@ proc row::track_pin {pin index side edge class} {
 proc row::supply_pins {} {
     set half [expr {[slice::get vb width] / 2.0}]
     slice::rect [slice::get vb layer] 0 [expr {[slice::get vb centre] - $half}] 0.3 [expr {[slice::get vb centre] + $half}]
-    slice::vb_pin inout
     set width $slice::width
     slice::rect m7 0 [slice::get vcc bottom] $width [slice::get vcc top]
-    slice::pin VCC m7 0 [slice::get vcc bottom] $width [slice::get vcc top] power inout
     slice::rect m6 0 [slice::get vee bottom] $width [slice::get vee top]
-    slice::pin VEE m6 0 [slice::get vee bottom] $width [slice::get vee top] ground inout
+    slice::supply_pins inout
 }

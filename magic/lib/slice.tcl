@@ -86,6 +86,14 @@ proc slice::vb_pin {class} {
     pin VB [get vb layer] 0 [expr {$centre - $half}] 0.3 [expr {$centre + $half}] signal $class
 }
 
+# VB with its class, and VCC and VEE over the rails of the whole cell
+proc slice::supply_pins {vb_class} {
+    variable width
+    vb_pin $vb_class
+    pin VCC m7 0 [get vcc bottom] $width [get vcc top] power inout
+    pin VEE m6 0 [get vee bottom] $width [get vee top] ground inout
+}
+
 proc slice::begin {name width {cut_tracks {}}} {
     variable cell
     variable build
