@@ -81,13 +81,13 @@ DIVIDER_RUNS := build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log 
 DIVIDER_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 
 build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log: benches/div_sweep.tcl \
-		benches/lib/divider.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
+		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml div_sweep > build/log/div_sweep.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_sweep.sim.log
 	@test -s $@
 
 build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log: benches/div_selfosc.tcl \
-		benches/lib/divider.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
+		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml div_selfosc > build/log/div_selfosc.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_selfosc.sim.log
 	@test -s $@

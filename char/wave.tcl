@@ -1,48 +1,9 @@
 namespace eval wave {}
 source [file join [file dirname [file normalize [info script]]] config.tcl]
 
-# wrdata text with wr_singlescale and wr_vecnames
+# wrdata text with wr_singlescale and wr_vecnames; every sample time must increase
 proc wave::parse {text {source wrdata}} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] < 3} {
-        error "$source: fewer than two samples"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$source: no header line starting with time"
-    }
-    set width [llength $names]
-    set columns [lrepeat $width {}]
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $width} {
-            error "$source: garbled line: $line"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "$source: garbled value $word"
-            }
-        }
-        set time [lindex $words 0]
-        if {$time <= $previous} {
-            error "$source: time does not increase at $time"
-        }
-        set previous $time
-        for {set i 0} {$i < $width} {incr i} {
-            lset columns $i end+1 [lindex $words $i]
-        }
-    }
-    set wave [dict create]
-    foreach name $names column $columns {
-        dict set wave [string tolower $name] $column
-    }
-    return $wave
+    return [ngspice::wrdata $text $source error]
 }
 
 proc wave::load {path} {
@@ -50,11 +11,7 @@ proc wave::load {path} {
 }
 
 proc wave::column {wave name} {
-    set key [string tolower $name]
-    if {![dict exists $wave $key]} {
-        error "no vector $name in the waveform"
-    }
-    return [dict get $wave $key]
+    return [ngspice::column $wave $name]
 }
 
 # samples from one instant to another

@@ -134,8 +134,16 @@ case divider_trace_repeated_breakpoint {
     check {[lindex [divider::column $trace output] 2] == -5e-2}
 }
 
+# the characteriser's reading of the same trace keeps a repeated time an error
+case wrdata_repeated_time_modes {
+    set text [ngspice::slurp [file join $divider_cases repeated.txt]]
+    raises {ngspice::wrdata $text repeated.txt} "*time does not increase*"
+    raises {ngspice::wrdata $text repeated.txt keep} "repeated must be error or drop*"
+    check {[llength [ngspice::column [ngspice::wrdata $text repeated.txt drop] time]] == 5}
+}
+
 case divider_trace_backwards {
-    raises {divider::read_trace [file join $divider_cases backwards.txt] 4e-12} "*time runs back*"
+    raises {divider::read_trace [file join $divider_cases backwards.txt] 4e-12} "*time does not increase*"
 }
 
 case divider_trace_without_vector {

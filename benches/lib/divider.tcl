@@ -135,63 +135,15 @@ proc divider::judge {inputs outputs period start} {
 }
 
 # trace reading: wrdata with wr_singlescale and wr_vecnames
-proc divider::parse_trace {text source} {
-    set lines [lmap line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        set line
-    }]
-    if {[llength $lines] < 3} {
-        error "$source: fewer than two samples"
-    }
-    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    if {[lindex $names 0] ne "time"} {
-        error "$source: no header line starting with time"
-    }
-    set columns [lrepeat [llength $names] {}]
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} {
-            error "$source: garbled line: $line"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "$source: garbled value $word"
-            }
-        }
-
-        # ngspice writes a breakpoint twice, so a repeated time is dropped
-        set time [lindex $words 0]
-        if {$time < $previous} {
-            error "$source: time runs back at $time"
-        }
-        if {$time == $previous} {
-            continue
-        }
-        set previous $time
-        for {set i 0} {$i < [llength $words]} {incr i} {
-            lset columns $i end+1 [lindex $words $i]
-        }
-    }
-    set trace [dict create]
-    foreach name $names column $columns {
-        dict set trace $name $column
-    }
-    return $trace
-}
-
 proc divider::column {trace name} {
-    if {![dict exists $trace $name]} {
-        error "no vector $name in the trace"
-    }
-    return [dict get $trace $name]
+    return [ngspice::column $trace $name]
 }
 
 proc divider::read_trace {path stop {largest_step ""}} {
     if {![file exists $path]} {
         error "no trace $path"
     }
-    set trace [parse_trace [ngspice::slurp $path] $path]
+    set trace [ngspice::wrdata [ngspice::slurp $path] $path drop]
     set times [column $trace time]
     if {[lindex $times end] < $stop * (1 - 1e-6)} {
         error "$path ends at [lindex $times end] s, before $stop s"

@@ -33,6 +33,68 @@ proc ngspice::kit_models {header_text} {
     error "header has no cornerHBT.lib line"
 }
 
+# wrdata text with wr_singlescale and wr_vecnames as a dict of lower-case vector
+# names; a repeated sample time is an error, or with repeated "drop" its later
+# line is dropped (ngspice writes a breakpoint twice), and a time that runs back
+# is always an error
+proc ngspice::wrdata {text source {repeated error}} {
+    if {$repeated ni {error drop}} {
+        error "repeated must be error or drop, not $repeated"
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 3} {
+        error "$source: fewer than two samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "$source: no header line starting with time"
+    }
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            error "$source: garbled line: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                error "$source: garbled value $word"
+            }
+        }
+        set time [lindex $words 0]
+        if {$time < $previous || ($time == $previous && $repeated eq "error")} {
+            error "$source: time does not increase at $time"
+        }
+        if {$time == $previous} {
+            continue
+        }
+        set previous $time
+        for {set i 0} {$i < $width} {incr i} {
+            lset columns $i end+1 [lindex $words $i]
+        }
+    }
+    set wave [dict create]
+    foreach name $names column $columns {
+        dict set wave [string tolower $name] $column
+    }
+    return $wave
+}
+
+# one vector of a wrdata dict
+proc ngspice::column {wave name} {
+    set key [string tolower $name]
+    if {![dict exists $wave $key]} {
+        error "no vector $name in the waveform"
+    }
+    return [dict get $wave $key]
+}
+
 # run folder setup
 proc ngspice::spiceinit {dir osdi_dir} {
     set lines {"set num_threads=1" "set numdgt=10"}
