@@ -35,11 +35,25 @@ datasheets: $(DATASHEETS)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $* build/xschem
 
-# magic writes the lef beside the raw gds
+# magic writes the lef beside the raw gds; a generator of one function
+# (magic/cml_ef.tcl) draws each of its drives from the CELL it is given
+MAGIC_GENERATE = @mkdir -p build/mag build/log && \
+	echo "CELL=$(basename $(@F)) magic $<" && \
+	CELL=$(basename $(@F)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+		> build/log/$(basename $(@F)).magic.log 2>&1 </dev/null && \
+	test -s build/lef/$(basename $(@F)).lef
+
 build/mag/%.gds: magic/%.tcl $(SLICE) magic/lib/latch.tcl
-	@mkdir -p build/mag build/log
-	magic -dnull -noconsole -rcfile $(MAGICRC) magic/$*.tcl > build/log/$*.magic.log 2>&1 </dev/null
-	@test -s build/lef/$*.lef
+	$(MAGIC_GENERATE)
+
+build/mag/cml_ef_%.gds: magic/cml_ef.tcl $(SLICE)
+	$(MAGIC_GENERATE)
+
+build/mag/cml_latch_%.gds: magic/cml_latch.tcl $(SLICE) magic/lib/latch.tcl
+	$(MAGIC_GENERATE)
+
+build/mag/cml_div2_%.gds: magic/cml_div2.tcl $(SLICE) magic/lib/latch.tcl
+	$(MAGIC_GENERATE)
 
 # rows read the built slices
 build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl

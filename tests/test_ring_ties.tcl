@@ -8,7 +8,7 @@ proc ring_tie_mutant {name patch} {
     file copy [file join $::root magic] [file join $::root template] $tree
     exec patch -d $tree -p1 -s -i [file join $::ring_cases $patch]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    exec magic -dnull -noconsole -rcfile $rc [file join $tree magic cml_ef_2.tcl] \
+    exec env CELL=cml_ef_2 magic -dnull -noconsole -rcfile $rc [file join $tree magic cml_ef.tcl] \
         >& [file join $tree magic.log] < /dev/null
     return [file join $tree build mag cml_ef_2.gds]
 }

@@ -12,6 +12,17 @@ proc slice::get {args} {
     return [dict get $template {*}$args]
 }
 
+# drive of a cell that a generator of one function writes, from the CELL that the Makefile passes
+proc slice::drive_of {function drives} {
+    if {![info exists ::env(CELL)]} {
+        error "CELL is not set for the $function generator"
+    }
+    if {![regexp "^${function}_(\\d+)\$" $::env(CELL) -> drive] || $drive ni $drives} {
+        error "the $function generator draws drives $drives, not $::env(CELL)"
+    }
+    return $drive
+}
+
 proc slice::fmt {value} {
     return [format %.3f $value]
 }

@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] lib slice.tcl]
 
+set drive [slice::drive_of cml_ef {2}]
+
 set width 21.6
 set row 21.0
 set columns {6.0 15.6}
 
 slice::read_kit
-slice::begin cml_ef_2 $width {1.0 1.1}
+slice::begin cml_ef_$drive $width {1.0 1.1}
 
 foreach x $columns input {A A_N} output {Y Y_N} side {0 1} index {1 2} {
     slice::npn Q$index $x $row

@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] lib slice.tcl]
 source [file join [file dirname [info script]] lib latch.tcl]
 
+set drive [slice::drive_of cml_div2 {2}]
+
 set width [expr {2 * $latch::width}]
 set half [expr {[slice::get pair wire] / 2.0}]
 
 slice::read_kit
-slice::begin cml_div2_2 $width {1.0 1.1 2.0 2.1 3.0 3.1}
+slice::begin cml_div2_$drive $width {1.0 1.1 2.0 2.1 3.0 3.1}
 
 # master open while CLK is low, slave while CLK is high
 set names(master) {}

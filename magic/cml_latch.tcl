@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] lib slice.tcl]
 source [file join [file dirname [info script]] lib latch.tcl]
 
+set drive [slice::drive_of cml_latch {2}]
+
 set width $latch::width
 set half [expr {[slice::get pair wire] / 2.0}]
 
 slice::read_kit
-slice::begin cml_latch_2 $width {2.0 2.1}
+slice::begin cml_latch_$drive $width {2.0 2.1}
 set ends [latch::body 0.0 {}]
 
 # outputs to the right pieces of track 2
