@@ -188,3 +188,260 @@ proc latch::outputs_to_track {ends index x_end} {
     slice::via 2 $x [slice::track_y $index 1]
     slice::track_wire $index 1 [expr {$x - 0.2}] $x_end
 }
+
+# Drive 4 body: every device of the drive 2 body as two npn13G2, the tail as two
+# drive 2 tails. Three rows: clock pair below, hold pair in the middle, data pair
+# on top, so each output column stacks a hold and a data collector under its own
+# load. Columns sit at 3.6 + 7.2 k um from the body's outer edge; direction 1 draws
+# the body to the right of x0, -1 mirrors it to the left of x0, and the output
+# columns k2 to k5 always face the inner side.
+namespace eval latch {
+    variable width4 43.2
+    variable rows4 {7.0 19.5 32.0}
+    variable loads4_y 37.9
+}
+
+# x of a local coordinate u of a drive 4 body
+proc latch::x4 {x0 direction u} {
+    return [expr {$x0 + $direction * $u}]
+}
+
+proc latch::rect4 {layer x0 direction u1 y1 u2 y2} {
+    set a [x4 $x0 $direction $u1]
+    set b [x4 $x0 $direction $u2]
+    slice::rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# One drive 4 latch body. names maps Q1A ... R3B to instance names; swap 0 puts the
+# Q_N columns (Q1, Q3) at k2 and k3 and the Q columns (Q2, Q4) at k4 and k5, and
+# 1 exchanges them. Returns the ends that the caller wires:
+#   clock   {x wire} of every clock base column, wire CLK or CLK_N of this latch
+#   data    {x y} of a free spot on the D bus and on the D_N bus (Metal2)
+#   riser   {Q {x ...} Q_N {x ...}}, the Metal3 output risers, free from 23 to 35 um
+proc latch::body4 {x0 direction names swap} {
+    variable rows4
+    variable loads4_y
+    lassign $rows4 lower middle upper
+    set column {}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend column [expr {3.6 + 7.2 * $k}]
+    }
+    set name [dict create]
+    foreach device {Q1A Q1B Q2A Q2B Q3A Q3B Q4A Q4B Q5A Q5B Q6A Q6B Q7A Q7B R1A R1B R2A R2B R3A R3B} {
+        dict set name $device [expr {[dict exists $names $device] ? [dict get $names $device] : $device}]
+    }
+    set at [lmap u $column {x4 $x0 $direction $u}]
+    lassign $at x0k x1k x2k x3k x4k x5k
+    if {$swap} {
+        set role [dict create Q_N [list $x4k $x5k] Q [list $x2k $x3k]]
+        set outward [dict create Q_N -1 Q 1]
+    } else {
+        set role [dict create Q_N [list $x2k $x3k] Q [list $x4k $x5k]]
+        set outward [dict create Q_N 1 Q -1]
+    }
+
+    # devices: clock pair in the lower row, hold and data pairs above it
+    foreach device {Q6A Q5A Q5B Q6B} x [list $x2k $x3k $x4k $x5k] {
+        slice::npn [dict get $name $device] $x $lower
+        slice::npn_tie_down $x $lower
+    }
+    foreach output {Q_N Q} hold {Q3 Q4} data {Q1 Q2} {
+        foreach x [dict get $role $output] suffix {A B} {
+            slice::npn [dict get $name $hold$suffix] $x $middle
+            slice::npn [dict get $name $data$suffix] $x $upper
+            slice::npn_tie_between $x $lower $middle
+            slice::npn_tie_between $x $middle $upper
+        }
+    }
+    foreach device {Q7A Q7B} x [list $x1k $x0k] {
+        slice::npn [dict get $name $device] $x $middle
+        slice::npn_tie_down $x $middle
+    }
+
+    # net HOLD: the middle emitters on a Metal2 plate, dropped at k2 and k5 to Q6A and Q6B
+    set left [expr {min($x2k, $x5k)}]
+    set right [expr {max($x2k, $x5k)}]
+    slice::rect m2 [expr {$left - 0.745}] [expr {$middle - 0.78}] [expr {$right + 0.745}] [expr {$middle + 0.77}]
+    foreach x [list $x2k $x5k] {
+        collector_field $x $lower [expr {$lower + 2.9}]
+        slice::rect m2 [expr {$x - 0.745}] [expr {$lower + 2.0}] [expr {$x + 0.745}] [expr {$middle - 0.78}]
+    }
+
+    # net DATA: the upper emitters on a Metal2 plate, a 2.7 um Metal3 riser in the
+    # k3 to k4 gap down to a Metal2 bar over Q5A and Q5B
+    slice::rect m2 [expr {$left - 0.745}] [expr {$upper - 0.78}] [expr {$right + 0.745}] [expr {$upper + 0.77}]
+    set gap [x4 $x0 $direction 28.8]
+    slice::via_area 2 [expr {$gap - 1.35}] [expr {$upper - 0.78}] [expr {$gap + 1.35}] [expr {$upper + 0.77}]
+    slice::rect m3 [expr {$gap - 1.35}] 11.0 [expr {$gap + 1.35}] [expr {$upper + 0.77}]
+    slice::via_area 2 [expr {$gap - 1.35}] 11.0 [expr {$gap + 1.35}] 13.0
+    set inner [expr {min($x3k, $x4k)}]
+    set outer [expr {max($x3k, $x4k)}]
+    slice::rect m2 [expr {$inner - 0.745}] 11.0 [expr {$outer + 0.745}] 13.0
+    foreach x [list $x3k $x4k] {
+        collector_field $x $lower [expr {$lower + 2.9}]
+        slice::rect m2 [expr {$x - 0.745}] [expr {$lower + 2.0}] [expr {$x + 0.745}] 11.0
+    }
+
+    # net TAIL: a Metal3 plate over the clock pair emitters, a 2.7 um riser in the
+    # k1 to k2 gap up to the Q7A and Q7B collectors
+    foreach x [list $x2k $x3k $x4k $x5k] {
+        slice::via_area 2 [expr {$x - 0.645}] [expr {$lower - 0.68}] [expr {$x + 0.645}] [expr {$lower + 0.67}]
+    }
+    set riser [x4 $x0 $direction 14.4]
+    rect4 m3 $x0 $direction 12.6 [expr {$lower - 0.68}] [expr {39.6 + 0.745}] [expr {$lower + 2.0}]
+    slice::rect m3 [expr {$riser - 1.35}] [expr {$lower - 0.68}] [expr {$riser + 1.35}] [expr {$middle + 2.7}]
+    foreach x [list $x0k $x1k] {
+        collector_field $x $middle [expr {$middle + 2.7}]
+        slice::via_area 2 [expr {$x - 0.925}] [expr {$middle + 1.1}] [expr {$x + 0.925}] [expr {$middle + 2.7}]
+    }
+    rect4 m3 $x0 $direction [expr {3.6 - 0.925}] [expr {$middle + 1.1}] 14.4 [expr {$middle + 2.7}]
+
+    # nets VB and EMITTER_A, EMITTER_B: Q7 bases down to the Metal4 line, emitters
+    # beside R3 down to its lower end, R3's upper end stacked onto VEE
+    foreach x [list $x1k $x0k] suffix {A B} {
+        set base [base_column $x $middle [expr {-$direction}] [slice::get vb centre]]
+        set stack_x [expr {$x - $direction * 1.95}]
+        slice::rect m1 [expr {min($base, $stack_x) - 0.2}] [expr {[slice::get vb centre] - 0.2}] \
+            [expr {max($base, $stack_x) + 0.2}] [expr {[slice::get vb centre] + 0.2}]
+        slice::stack 1 4 $stack_x [slice::get vb centre] 1.0
+
+        set r3 [slice::rppd [dict get $name R3$suffix] 3.2 2.2 $x [expr {$lower + 0.6}]]
+        lassign [dict get $r3 top_m1] rx1 ry1 rx2 ry2
+        slice::rect m1 $rx1 $ry1 $rx2 [expr {$lower + 4.4}]
+        slice::stack 1 6 $x [expr {$lower + 3.6}] 1.6
+        lassign [dict get $r3 bottom] rx1 ry1 rx2 ry2
+        rect4 m2 $x $direction -1.5 [expr {$lower - 2.0}] 3.4 $ry2
+        rect4 m2 $x $direction 1.9 [expr {$lower - 2.0}] 3.4 [expr {$middle - 1.6}]
+        rect4 m2 $x $direction -0.745 [expr {$middle - 1.6}] 3.4 [expr {$middle - 0.78}]
+    }
+
+    # outputs: each column's hold and data collectors on a 1.5 um Metal3 riser up to its load
+    set risers [dict create Q {} Q_N {}]
+    foreach output {Q_N Q} {
+        foreach x [dict get $role $output] suffix {A B} {
+            collector_field $x $middle [expr {$middle + 2.8}]
+            slice::via_area 2 [expr {$x - 0.75}] [expr {$middle + 1.6}] [expr {$x + 0.75}] [expr {$middle + 2.8}]
+            collector_field $x $upper [expr {$upper + 2.6}]
+            slice::via_area 2 [expr {$x - 0.75}] [expr {$upper + 1.4}] [expr {$x + 0.75}] [expr {$upper + 2.6}]
+            slice::rect m3 [expr {$x - 0.75}] [expr {$middle + 1.6}] [expr {$x + 0.75}] [expr {$loads4_y - 1.0}]
+            set load [dict get $name [expr {$output eq "Q" ? "R1" : "R2"}]$suffix]
+            set r [slice::rppd $load 3.4 1.72 $x $loads4_y]
+            slice::via_area 2 [expr {$x - 1.5}] [expr {$loads4_y - 2.2}] [expr {$x + 1.5}] [expr {$loads4_y - 1.0}]
+            lassign [dict get $r top_m1] rx1 ry1 rx2 ry2
+            slice::rect m1 $rx1 $ry1 $rx2 [expr {$loads4_y + 4.2}]
+            slice::stack 1 7 $x [expr {$loads4_y + 3.1}] 2.2
+            dict lappend risers $output $x
+        }
+    }
+
+    # hold pair bases, crossed: Q3 on Q, Q4 on Q_N, on Metal2 bars 1.8 um apart, above the collector fields
+    foreach output {Q_N Q} net {Q Q_N} y {23.6 25.8} {
+        set side [expr {$direction * [dict get $outward $output]}]
+        set ends [lmap x [dict get $role $output] {base_column $x $middle $side $y}]
+        foreach base $ends {
+            slice::via 1 $base $y
+        }
+        set centre [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]
+        set target ""
+        foreach x [dict get $risers $net] {
+            if {$target eq "" || abs($x - $centre) < abs($target - $centre)} {
+                set target $x
+            }
+        }
+        lappend ends $target
+        slice::rect m2 [expr {[::tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y - 0.2}] \
+            [expr {[::tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y + 0.2}]
+        slice::via 2 $target $y
+    }
+
+    # data pair bases on Metal2 bars under the upper row: Q1 on D, Q2 on D_N
+    set data {}
+    foreach output {Q_N Q} bus {D D_N} {
+        set side [expr {$direction * [dict get $outward $output]}]
+        set ends {}
+        foreach x [dict get $role $output] {
+            set base [base_column $x $upper $side 27.8]
+            slice::via 1 $base 27.8
+            lappend ends $base
+        }
+        set x1 [::tcl::mathfunc::min {*}$ends]
+        set x2 [::tcl::mathfunc::max {*}$ends]
+        slice::rect m2 [expr {$x1 - 0.2}] 27.6 [expr {$x2 + 0.2}] 28.0
+        lappend data $bus [list [expr {($x1 + $x2) / 2.0}] 27.8]
+    }
+
+    # clock pair bases down to the clock wires under the lower row
+    set clock {}
+    foreach x [list $x2k $x3k $x4k $x5k] wire {CLK_N CLK CLK CLK_N} {
+        lappend clock [list $x $wire]
+    }
+    return [dict create clock $clock data $data riser $risers]
+}
+
+# Clock of drive 4 bodies: two Metal2 wires under the lower row, CLK at 2.0 um and
+# CLK_N at 4.4 um, 2 um apart because they run the whole cell, each clock base
+# column down to its wire. They reach track 1 at the left edge and, with through
+# set, again at the right edge.
+proc latch::clock4 {bases width through} {
+    set y [dict create CLK 2.0 CLK_N 4.4]
+    set drop [dict create CLK 4.0 CLK_N 1.6]
+    set reach [dict create CLK {} CLK_N {}]
+    foreach base $bases {
+        lassign $base x wire
+        set column [base_column $x 7.0 -1 [dict get $y $wire]]
+        slice::via 1 $column [dict get $y $wire]
+        dict lappend reach $wire $column
+    }
+    foreach wire {CLK CLK_N} side {0 1} {
+        set ends [list [dict get $drop $wire] {*}[dict get $reach $wire]]
+        if {$through} {
+            lappend ends [expr {$width - [dict get $drop $wire]}]
+        }
+        set y_wire [dict get $y $wire]
+        slice::rect m2 [expr {[::tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y_wire - 0.2}] \
+            [expr {[::tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y_wire + 0.2}]
+        set edges [list 0 [dict get $drop $wire]]
+        if {$through} {
+            lappend edges $width [expr {$width - [dict get $drop $wire]}]
+        }
+        foreach {edge x} $edges {
+            slice::drop_to_track $x $y_wire 1 $side
+            slice::track_wire 1 $side [expr {min($edge, $x - 0.2)}] [expr {max($edge, $x + 0.2)}]
+        }
+    }
+}
+
+# One net of a drive 4 cell on a 0.3 um Metal4 wire at y: taps on Metal3 risers,
+# drops to Metal2 data buses at {x y}, and the x of every other end
+proc latch::wire4 {y taps spots {ends {}}} {
+    set xs [concat $taps [lmap spot $spots {lindex $spot 0}] $ends]
+    slice::rect m4 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
+        [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    foreach x $taps {
+        slice::via 3 $x $y
+    }
+    foreach spot $spots {
+        lassign $spot x y_bus
+        slice::via 3 $x $y
+        slice::rect m3 [expr {$x - 0.2}] [expr {min($y, $y_bus) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y_bus) + 0.2}]
+        slice::via 2 $x $y_bus
+    }
+}
+
+# the end of a Metal4 wire at x y onto one wire of a track, on Metal2 out to x_edge
+proc latch::join4 {x y index side x_edge} {
+    set track [slice::track_y $index $side]
+    slice::via 3 $x $y
+    slice::rect m3 [expr {$x - 0.2}] [expr {min($y, $track) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $track) + 0.2}]
+    slice::via 2 $x $track
+    slice::track_wire $index $side [expr {min($x - 0.2, $x_edge)}] [expr {max($x + 0.2, $x_edge)}]
+}
+
+# instance names of a drive 4 body with a prefix letter after the device letter
+proc latch::names4 {prefix} {
+    set names {}
+    foreach device {Q1A Q1B Q2A Q2B Q3A Q3B Q4A Q4B Q5A Q5B Q6A Q6B Q7A Q7B R1A R1B R2A R2B R3A R3B} {
+        lappend names $device [string index $device 0]$prefix[string range $device 1 end]
+    }
+    return $names
+}
