@@ -59,3 +59,14 @@ proc row::supply_pins {} {
     slice::rect m6 0 [slice::get vee bottom] $width [slice::get vee top]
     slice::supply_pins inout
 }
+
+# pins of a chain of dividers: A on the left of track 1, the last divider's I and Q on the right
+proc row::chain_pins {} {
+    foreach pin {A A_N} side {0 1} {
+        track_pin $pin 1 $side 0 input
+    }
+    foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
+        track_pin $pin $index $side 1 output
+    }
+    supply_pins
+}
