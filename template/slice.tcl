@@ -6,6 +6,10 @@
 # magic extraction rules: area and fringe to substrate, and sidewall to the
 # other wire of the pair at 0.5 um
 #
+# inside a drive 4 latch or divider the two wires of a latch output keep pair
+# apart um of clear space wherever they run side by side, except over the last
+# pair join um where the pair meets its track at the pair pitch
+#
 # npn_ring_tie is the substrate tie of every npn13G2, measured from the
 # device origin: a psubdiffcont strip on the kit's ring at each side, from
 # inner to outer in x and from below to above the origin in y, a Metal1 strap
@@ -20,7 +24,7 @@ dict create \
     vcc {layer metal7 name TopMetal2 bottom 36.0 top 48.0} \
     vee {layer metal6 name TopMetal1 bottom 0.0 top 12.0} \
     vb {layer metal4 name Metal4 centre 14.0 width 1.0} \
-    pair {wire 0.3 pitch 0.8 horizontal metal2 vertical metal3 spacing 2.4 shield_length 20.0} \
+    pair {wire 0.3 pitch 0.8 horizontal metal2 vertical metal3 spacing 2.4 shield_length 20.0 apart 1.6 join 4.0} \
     tracks {26.0 28.4 30.8 33.2} \
     ptap {diffusion_bottom 0.2 diffusion_top 1.0 metal_top 1.6 stack_pitch 4.8} \
     npn_ring_tie {
