@@ -78,3 +78,11 @@ dict set states central_chain {
         I open I_N open Q open Q_N open
     }
 }
+
+# drive 4 follower, latch and divider in the states of their drive 2 versions
+dict set states cml_ef_4 [dict get $states cml_ef_2]
+dict set states cml_latch_4 [dict get $states cml_latch_2]
+dict set states cml_div2_4 [dict get $states cml_div2_2]
+
+# 58 GHz front in the states of the central chain
+dict set states front58 [dict get $states central_chain]

@@ -110,6 +110,111 @@ ccqp cq 0 3.0f
 ccqn cq_n 0 3.0f
 ccqpair cq cq_n 3.52f
 
+* driving pair at drive 4 for the drive 4 inputs, on a bias slice of its own, because
+* vb already serves the driving pair, the latch and four load tails. Six more bases
+* on the drive 2 pair would lower its swing, and with it that of the drive 2 entries.
+xbias4 vb4 vcc 0 cml_bias_2
+xload41 vcc a4 vcc rppd w=3.2e-6 l=1.6e-6 b=0
+xload42 vcc a4 vcc rppd w=3.2e-6 l=1.6e-6 b=0
+xload43 vcc a4_n vcc rppd w=3.2e-6 l=1.6e-6 b=0
+xload44 vcc a4_n vcc rppd w=3.2e-6 l=1.6e-6 b=0
+xq41a a4_n inp tail4 0 npn13G2 Nx=1
+xq41b a4_n inp tail4 0 npn13G2 Nx=1
+xq42a a4 inn tail4 0 npn13G2 Nx=1
+xq42b a4 inn tail4 0 npn13G2 Nx=1
+xq43a tail4 vb4 et4a 0 npn13G2 Nx=1
+xq43b tail4 vb4 et4b 0 npn13G2 Nx=1
+xr43a et4a 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xr43b et4b 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+
+* drive 4 follower and drive 4 latch held transparent, with the load budget of the
+* drive 2 entries
+xdut4 a4 a4_n y4 y4_n vb4 vcc 0 cml_ef_4
+xy1 vcc y4 ycommon1 0 npn13G2 Nx=1
+xy2 vcc y4_n ycommon1 0 npn13G2 Nx=1
+xy3 vcc y4 ycommon2 0 npn13G2 Nx=1
+xy4 vcc y4_n ycommon2 0 npn13G2 Nx=1
+xy5 ycommon1 vb4 ye1 0 npn13G2 Nx=1
+xy6 ycommon2 vb4 ye2 0 npn13G2 Nx=1
+xye1 ye1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xye2 ye2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cy4 y4 0 3.0f
+cy4n y4_n 0 3.0f
+cy4pair y4 y4_n 3.52f
+xlatch4 a4 a4_n clk clk_n q4 q4_n vb4 vcc 0 cml_latch_4
+xq41 vcc q4 q4upper1 0 npn13G2 Nx=1
+xq42 vcc q4_n q4upper1 0 npn13G2 Nx=1
+xq43 vcc q4 q4upper2 0 npn13G2 Nx=1
+xq44 vcc q4_n q4upper2 0 npn13G2 Nx=1
+xq45 q4upper1 clk q4lower1 0 npn13G2 Nx=1
+xq46 q4upper2 clk q4lower2 0 npn13G2 Nx=1
+xq47 q4lower1 vb4 q4e1 0 npn13G2 Nx=1
+xq48 q4lower2 vb4 q4e2 0 npn13G2 Nx=1
+xq4e1 q4e1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xq4e2 q4e2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cq4 q4 0 3.0f
+cq4n q4_n 0 3.0f
+cq4pair q4 q4_n 3.52f
+
+* drive 4 divider clocked like the drive 2 one, on a bias slice of its own
+xbias_div4 vb_div4 vcc 0 cml_bias_2
+xdiv4 dclk dclk_n i4 i4_n dq4 dq4_n vb_div4 vcc 0 cml_div2_4
+xdi41 vcc i4 di4u1 0 npn13G2 Nx=1
+xdi42 vcc i4_n di4u1 0 npn13G2 Nx=1
+xdi43 vcc i4 di4u2 0 npn13G2 Nx=1
+xdi44 vcc i4_n di4u2 0 npn13G2 Nx=1
+xdi45 di4u1 clk di4l1 0 npn13G2 Nx=1
+xdi46 di4u2 clk di4l2 0 npn13G2 Nx=1
+xdi47 di4l1 vb_div4 di4e1 0 npn13G2 Nx=1
+xdi48 di4l2 vb_div4 di4e2 0 npn13G2 Nx=1
+xdi4e1 di4e1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xdi4e2 di4e2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cdi4p i4 0 3.0f
+cdi4n i4_n 0 3.0f
+cdi4pair i4 i4_n 3.52f
+xdq41 vcc dq4 dq4u1 0 npn13G2 Nx=1
+xdq42 vcc dq4_n dq4u1 0 npn13G2 Nx=1
+xdq43 vcc dq4 dq4u2 0 npn13G2 Nx=1
+xdq44 vcc dq4_n dq4u2 0 npn13G2 Nx=1
+xdq45 dq4u1 clk dq4l1 0 npn13G2 Nx=1
+xdq46 dq4u2 clk dq4l2 0 npn13G2 Nx=1
+xdq47 dq4l1 vb_div4 dq4e1 0 npn13G2 Nx=1
+xdq48 dq4l2 vb_div4 dq4e2 0 npn13G2 Nx=1
+xdq4e1 dq4e1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xdq4e2 dq4e2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cdq4p dq4 0 3.0f
+cdq4n dq4_n 0 3.0f
+cdq4pair dq4 dq4_n 3.52f
+
+* 58 GHz front on its own bias slice, input from the drive 4 pair
+xfront a4 a4_n fi fi_n fq fq_n vb_front vcc 0 front58
+xfi1 vcc fi fiu1 0 npn13G2 Nx=1
+xfi2 vcc fi_n fiu1 0 npn13G2 Nx=1
+xfi3 vcc fi fiu2 0 npn13G2 Nx=1
+xfi4 vcc fi_n fiu2 0 npn13G2 Nx=1
+xfi5 fiu1 clk fil1 0 npn13G2 Nx=1
+xfi6 fiu2 clk fil2 0 npn13G2 Nx=1
+xfi7 fil1 vb_front fie1 0 npn13G2 Nx=1
+xfi8 fil2 vb_front fie2 0 npn13G2 Nx=1
+xfie1 fie1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xfie2 fie2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cfip fi 0 3.0f
+cfin fi_n 0 3.0f
+cfipair fi fi_n 3.52f
+xfq1 vcc fq fqu1 0 npn13G2 Nx=1
+xfq2 vcc fq_n fqu1 0 npn13G2 Nx=1
+xfq3 vcc fq fqu2 0 npn13G2 Nx=1
+xfq4 vcc fq_n fqu2 0 npn13G2 Nx=1
+xfq5 fqu1 clk fql1 0 npn13G2 Nx=1
+xfq6 fqu2 clk fql2 0 npn13G2 Nx=1
+xfq7 fql1 vb_front fqe1 0 npn13G2 Nx=1
+xfq8 fql2 vb_front fqe2 0 npn13G2 Nx=1
+xfqe1 fqe1 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+xfqe2 fqe2 0 0 rppd w=3.2e-6 l=2.2e-6 b=0
+cfqp fq 0 3.0f
+cfqn fq_n 0 3.0f
+cfqpair fq fq_n 3.52f
+
 * levels averaged over the settled part of each half period; a divider's output
 * half periods start at its first rising crossing after settling, since its
 * power-up state is not set
@@ -152,6 +257,57 @@ foreach pair i dq
   echo "swing_v = $&swing_n"
 end
 foreach pair ci cq
+  let start = {$pair}_rise
+  let high_from = start + 200p
+  let high_to = start + 700p
+  let low_from = start + 1000p
+  let low_to = start + 1500p
+  meas tran {$pair}_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran {$pair}_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = {$pair}_high - {$pair}_low
+  let swing_n = {$pair}_n_high - {$pair}_n_low
+  echo "swing_v = $&swing_p"
+  echo "swing_v = $&swing_n"
+end
+* drive 4 cells and the front
+meas tran y4_high avg v(y4) from=900p to=1010p
+meas tran y4_low avg v(y4) from=1100p to=1200p
+meas tran y4n_high avg v(y4_n) from=1100p to=1200p
+meas tran y4n_low avg v(y4_n) from=900p to=1010p
+meas tran q4_high avg v(q4) from=900p to=1010p
+meas tran q4_low avg v(q4) from=1100p to=1200p
+meas tran q4n_high avg v(q4_n) from=1100p to=1200p
+meas tran q4n_low avg v(q4_n) from=900p to=1010p
+let swing_y4 = y4_high - y4_low
+let swing_y4n = y4n_high - y4n_low
+let swing_q4 = q4_high - q4_low
+let swing_q4n = q4n_high - q4n_low
+echo "swing_v = $&swing_y4"
+echo "swing_v = $&swing_y4n"
+echo "swing_v = $&swing_q4"
+echo "swing_v = $&swing_q4n"
+meas tran i4_rise when v(i4)=v(i4_n) rise=1 from=1000p
+meas tran dq4_rise when v(dq4)=v(dq4_n) rise=1 from=1000p
+meas tran fi_rise when v(fi)=v(fi_n) rise=1 from=1700p
+meas tran fq_rise when v(fq)=v(fq_n) rise=1 from=1700p
+foreach pair i4 dq4
+  let start = {$pair}_rise
+  let high_from = start + 100p
+  let high_to = start + 350p
+  let low_from = start + 500p
+  let low_to = start + 750p
+  meas tran {$pair}_high avg v($pair) from=$&high_from to=$&high_to
+  meas tran {$pair}_low avg v($pair) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_high avg v({$pair}_n) from=$&low_from to=$&low_to
+  meas tran {$pair}_n_low avg v({$pair}_n) from=$&high_from to=$&high_to
+  let swing_p = {$pair}_high - {$pair}_low
+  let swing_n = {$pair}_n_high - {$pair}_n_low
+  echo "swing_v = $&swing_p"
+  echo "swing_v = $&swing_n"
+end
+foreach pair fi fq
   let start = {$pair}_rise
   let high_from = start + 200p
   let high_to = start + 700p

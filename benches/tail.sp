@@ -31,6 +31,17 @@ xdiv clk clk_n i i_n iq iq_n vb vcc vee_div cml_div2_2
 * central chain, input high; its VB is driven by its own bias slice
 xchain d d_n ci ci_n cq cq_n vb_chain vcc 0 central_chain
 
+* drive 4 latch and divider on a bias slice of their own, because vb already serves
+* a latch, a divider and three plain tails, and one cml_bias_2 serves at most four slices
+xbias4 vb4 vcc 0 cml_bias_2
+vvee_latch4 vee_latch4 0 0
+xlatch4 d d_n clk clk_n q4 q4_n vb4 vcc vee_latch4 cml_latch_4
+vvee_div4 vee_div4 0 0
+xdiv4 clk clk_n i4 i4_n iq4 iq4_n vb4 vcc vee_div4 cml_div2_4
+
+* 58 GHz front, input high, on its own bias slice
+xfront d d_n fi fi_n fq fq_n vb_front vcc 0 front58
+
 * tail and reference degeneration are the same rppd, so emitter voltages compare currents
 .control
 op
@@ -58,5 +69,25 @@ let latch_tail = 1000 * i(vvee_latch)
 echo "latch_tail_ma = $&latch_tail"
 let div_tail = 1000 * i(vvee_div) / 2
 echo "div_tail_ma = $&div_tail"
+
+* a drive 4 tail is two halves, each with the reference's rppd, against twice the reference
+let ratio11 = (v(xlatch4.emitter_a) + v(xlatch4.emitter_b)) / (2 * v(xbias4.er))
+echo "tail_ratio = $&ratio11"
+let ratio12 = (v(xdiv4.xmaster.emitter_a) + v(xdiv4.xmaster.emitter_b)) / (2 * v(xbias4.er))
+let ratio13 = (v(xdiv4.xslave.emitter_a) + v(xdiv4.xslave.emitter_b)) / (2 * v(xbias4.er))
+echo "tail_ratio = $&ratio12"
+echo "tail_ratio = $&ratio13"
+let ratio14 = (v(xfront.xdiv1.xmaster.emitter_a) + v(xfront.xdiv1.xmaster.emitter_b)) / (2 * v(xfront.xbias.er))
+let ratio15 = (v(xfront.xdiv1.xslave.emitter_a) + v(xfront.xdiv1.xslave.emitter_b)) / (2 * v(xfront.xbias.er))
+let ratio16 = v(xfront.xdiv2.xmaster.emitter) / v(xfront.xbias.er)
+let ratio17 = v(xfront.xdiv2.xslave.emitter) / v(xfront.xbias.er)
+echo "tail_ratio = $&ratio14"
+echo "tail_ratio = $&ratio15"
+echo "tail_ratio = $&ratio16"
+echo "tail_ratio = $&ratio17"
+let latch4_tail = 1000 * i(vvee_latch4)
+echo "latch4_tail_ma = $&latch4_tail"
+let div4_tail = 1000 * i(vvee_div4) / 2
+echo "div4_tail_ma = $&div4_tail"
 .endc
 .end
