@@ -29,4 +29,34 @@ dict create \
         falling {Q Q_N}
         slews {2 5 10 20 40}
         loads {5 10 20 40 80}
+    } \
+    cml_ef_4 {
+        kind buffer
+        pairs {{A A_N}}
+        outputs {{Y Y_N}}
+        arcs {{A Y}}
+        slews {2 5 10 20 40}
+        loads {5 10 20 40 80}
+    } \
+    cml_latch_4 {
+        kind latch
+        pairs {{D D_N} {CLK CLK_N}}
+        outputs {{Q Q_N}}
+        data D
+        enable CLK
+        slews {2 5 10 20 40}
+        loads {5 10 20 40 80}
+        constraint_slews {5 20 40}
+        constraint_load 10
+        search {{-20 20 9} 9 9}
+    } \
+    cml_div2_4 {
+        kind divider
+        pairs {{CLK CLK_N}}
+        outputs {{I I_N} {Q Q_N}}
+        clock CLK
+        rising {I I_N}
+        falling {Q Q_N}
+        slews {2 5 10 20 40}
+        loads {5 10 20 40 80}
     }
