@@ -1,4 +1,5 @@
-CELLS := cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2 abutment_array central_chain
+CELLS := cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2 cml_ef_4 cml_latch_4 cml_div2_4 \
+	abutment_array central_chain front58
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -9,8 +10,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SLICE := template/slice.tcl magic/lib/slice.tcl
 
 # characterisation: one job for each corner and part, each in its own run folder
-CHARACTERISED := cml_ef_2 cml_latch_2 cml_div2_2
-PARTS := cml_ef_2.tables cml_latch_2.tables cml_latch_2.constraints cml_div2_2.tables
+CHARACTERISED := cml_ef_2 cml_latch_2 cml_div2_2 cml_ef_4 cml_latch_4 cml_div2_4
+PARTS := cml_ef_2.tables cml_latch_2.tables cml_latch_2.constraints cml_div2_2.tables \
+	cml_ef_4.tables cml_latch_4.tables cml_latch_4.constraints cml_div2_4.tables
 TYPICAL := build/lib/cml_tt_3p30V_25C.lib
 LIBERTY := $(TYPICAL) build/lib/cml_slow_3p135V_85C.lib
 CHAR_TOOLS := char/characterise.tcl char/simulate.tcl char/measure.tcl char/wave.tcl \
@@ -58,6 +60,8 @@ build/mag/cml_div2_%.gds: magic/cml_div2.tcl $(SLICE) magic/lib/latch.tcl
 # rows read the built slices
 build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 build/mag/central_chain.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
+build/mag/front58.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_4.gds build/mag/cml_div2_4.gds \
+	build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 
 build/gds/%.gds: build/mag/%.gds magic/lib/extblock.py
 	@mkdir -p build/gds
