@@ -1,4 +1,4 @@
-CELLS := cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2 abutment_array central_chain
+CELLS := cml_bias_2 cml_ef_2 cml_ef_4 cml_latch_2 cml_div2_2 abutment_array central_chain
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 

@@ -14,6 +14,7 @@ dict create \
     } \
     cml_bias_2 {} \
     cml_ef_2 {{buf Y A} {buf Y_N A_N}} \
+    cml_ef_4 {{buf Y A} {buf Y_N A_N}} \
     cml_latch_2 {{latch Q Q_N CLK D}} \
     cml_div2_2 {{div2 I I_N Q Q_N CLK}} \
     central_chain {{buf CLOCK1 A} {div2 HALF HALF_N HALF_Q HALF_Q_N CLOCK1} {buf CLOCK2 HALF} {div2 I I_N Q Q_N CLOCK2}}
