@@ -74,8 +74,8 @@ if {$drive == 2} {
 
     # Master on the left, slave mirrored on the right, output columns of both in the
     # middle; the slave's I_N columns face the master's Q columns, which feed them.
-    set master [latch::body4 4.8 1 [latch::names4 M] 0]
-    set slave [latch::body4 [expr {$width - 2.4}] -1 [latch::names4 S] 1]
+    set master [latch::body4 4.8 1 [latch::names4 M] 0 xmaster_]
+    set slave [latch::body4 [expr {$width - 2.4}] -1 [latch::names4 S] 1 xslave_]
 
     # clock from the left edge; the master's clock pair is crossed
     set bases [lmap base [dict get $master clock] {

@@ -218,7 +218,7 @@ proc latch::rect4 {layer x0 direction u1 y1 u2 y2} {
 #   clock   {x wire} of every clock base column, wire CLK or CLK_N of this latch
 #   data    {x y} of a free spot on the D bus and on the D_N bus (Metal2)
 #   riser   {Q {x ...} Q_N {x ...}}, the Metal3 output risers, free from 23 to 35 um
-proc latch::body4 {x0 direction names swap} {
+proc latch::body4 {x0 direction names swap {prefix ""}} {
     variable rows4
     variable loads4_y
     lassign $rows4 lower middle upper
@@ -312,6 +312,11 @@ proc latch::body4 {x0 direction names swap} {
         lassign [dict get $r3 bottom] rx1 ry1 rx2 ry2
         rect4 m2 $x $direction -1.5 [expr {$lower - 2.0}] 3.4 $ry2
         rect4 m2 $x $direction 1.9 [expr {$lower - 2.0}] 3.4 [expr {$middle - 1.6}]
+
+        # the two tails of a body are alike, so only a label tells their nets apart
+        set label_x [x4 $x $direction 2.65]
+        box [slice::fmt [expr {$label_x - 0.1}]] 12.0 [slice::fmt [expr {$label_x + 0.1}]] 12.2
+        label ${prefix}EMITTER_$suffix c m2
         rect4 m2 $x $direction -0.745 [expr {$middle - 1.6}] 3.4 [expr {$middle - 0.78}]
     }
 
