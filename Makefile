@@ -24,7 +24,7 @@ LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED
 DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
-.PHONY: all liberty datasheets test unit signoff clean div_compare ring_ties
+.PHONY: all liberty datasheets test unit signoff clean div_compare div_project ring_ties
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -127,6 +127,12 @@ unit: $(EXTRACTED) $(DATASHEETS)
 # about ten minutes on three cores, so CI leaves it out
 div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 	tclsh benches/div_compare.tcl tt doc/div_sweep_compare.txt
+
+# drive 4 divider projected from the extracted drive 2 netlists in div_sweep,
+# ten searches three at a time; see doc/div_projection.txt for its run time,
+# which keeps it out of CI
+div_project: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
+	tclsh benches/div_project.tcl doc/div_projection.txt
 
 # substrate contacts on both sides of every npn13G2 ring, which no kit rule covers
 ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py benches/lib/layout.tcl benches/lib/layout.py \

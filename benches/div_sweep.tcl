@@ -1,33 +1,39 @@
 source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 
-proc divider::sweep_main {} {
+proc divider::sweep_main {arguments} {
+    set cells [cells $arguments]
+    if {[llength $cells] != 1} {
+        error "one divider cell, not [llength $cells]: $cells"
+    }
     lassign [ngspice::bench_env] dir header netlist
+    set setup [setup $netlist [lindex $cells 0]]
     ngspice::setup $dir $header
 
     set log [open [file join $dir div_sweep.csv] w]
     puts $log "ghz,pass,edges,spread,reason"
-    set evaluate [list apply {{dir header netlist log ghz} {
-        set result [divider::point $dir $header $netlist $ghz]
+    set evaluate [list apply {{setup dir header netlist log ghz} {
+        set result [divider::point $setup $dir $header $netlist $ghz]
         dict with result {
             puts $log [join [list [format %.4f $ghz] $pass $edges $spread "\"$reason\""] ,]
         }
         flush $log
         return [dict get $result pass]
-    }} $dir $header $netlist $log]
+    }} $setup $dir $header $netlist $log]
     set found [search $evaluate]
     close $log
 
     set channel [open [file join $dir div_sweep.step] w]
     puts $channel "step_ghz [dict get $found step]"
     close $channel
-    puts stderr "div_sweep: [expr {[llength [dict get $found points]] / 2}] points,\
-        last step [dict get $found step] GHz, points in [file join $dir div_sweep.csv]"
+    puts stderr "div_sweep: [dict get $setup cell] through [dict get $setup follower], [dict get $setup load] load,\
+        [expr {[llength [dict get $found points]] / 2}] points, last step [dict get $found step] GHz,\
+        points in [file join $dir div_sweep.csv]"
 
     puts "fmax_in_ghz = [format %.4g [dict get $found fmax]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch divider::sweep_main message]} {
+    if {[catch {divider::sweep_main $argv} message]} {
         puts stderr "div_sweep: $message"
         exit 1
     }

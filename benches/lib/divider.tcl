@@ -7,6 +7,11 @@ namespace eval divider {
     variable drive_ohm 150
     variable mid_below_vdd 0.15
 
+    # load on I and Q for each drive; the start-up kick into I as a share of
+    # the divider's tail current (1 mA at drive 2)
+    variable loads {2 budget 4 slice}
+    variable kick_tail_fraction 0.5
+
     # point judgement, in input periods
     variable settle_periods 20
     variable judged_periods 64
@@ -164,11 +169,204 @@ proc divider::template {} {
     return [source [file join $root template slice.tcl]]
 }
 
-# two bases on each wire and the pair wire of the load budget
-proc divider::load_lines {positive negative index} {
+# subcircuits of a netlist: lower-case name -> {ports {...} lines {...}}
+proc divider::subcircuits {text} {
+    set found [dict create]
+    set name ""
+    foreach line [ngspice::join_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        lappend ports $word
+                    }
+                }
+                dict set found $name [dict create ports $ports lines {}]
+            }
+            .ends {
+                set name ""
+            }
+            "" - "\\**" {}
+            default {
+                if {$name ne ""} {
+                    dict with found $name {
+                        lappend lines $words
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# an instance line whose nodes follow the subcircuit's own port order;
+# connections maps each lower-case port name to a node
+proc divider::instance {subcircuits name cell connections} {
+    set nodes {}
+    foreach port [dict get $subcircuits $cell ports] {
+        if {![dict exists $connections $port]} {
+            error "$cell has a port $port that the deck does not connect"
+        }
+        lappend nodes [dict get $connections $port]
+    }
+    return "$name [join $nodes] $cell"
+}
+
+# devices of a subcircuit and of the subcircuits it holds, as
+# {model nodes parameters} with inner nodes named by their instance path
+proc divider::devices {subcircuits cell {nodes ""} {path ""}} {
+    set ports [dict get $subcircuits $cell ports]
+    if {$nodes eq ""} {
+        set nodes $ports
+    }
+    set map [dict create]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    set found {}
+    foreach words [dict get $subcircuits $cell lines] {
+        if {![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set plain {}
+        set parameters [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set parameters $key $value
+            } else {
+                lappend plain $word
+            }
+        }
+        set model [lindex $plain end]
+        set inner {}
+        foreach node [lrange $plain 0 end-1] {
+            lappend inner [expr {[dict exists $map $node] ? [dict get $map $node] : "$path$node"}]
+        }
+        if {[dict exists $subcircuits $model]} {
+            lappend found {*}[devices $subcircuits $model $inner "$path[lindex $words 0]."]
+        } else {
+            lappend found [list $model $inner $parameters]
+        }
+    }
+    return $found
+}
+
+# a length or width of a device line in metres
+proc divider::metres {value} {
+    if {[regexp -nocase {^([-+.0-9e]+)u$} $value -> number] && [string is double -strict $number]} {
+        return [expr {$number * 1e-6}]
+    }
+    if {[string is double -strict $value]} {
+        return [expr {double($value)}]
+    }
+    error "unreadable size $value"
+}
+
+# rppd between the emitter of each tail device (base on VB) and VEE, the
+# same on every tail; returns {width length} in metres
+proc divider::degeneration {subcircuits cell} {
+    set devices [devices $subcircuits $cell]
+    set sizes {}
+    foreach device $devices {
+        lassign $device model nodes
+        if {$model ne "npn13g2" || [lindex $nodes 1] ne "vb"} {
+            continue
+        }
+        set emitter [lindex $nodes 2]
+        foreach resistor $devices {
+            lassign $resistor kind ends parameters
+            if {$kind eq "rppd" && [lsort [lrange $ends 0 1]] eq [lsort [list $emitter vee]]} {
+                lappend sizes [list [metres [dict get $parameters w]] [metres [dict get $parameters l]]]
+            }
+        }
+    }
+    if {[llength $sizes] == 0} {
+        error "$cell has no rppd from a tail emitter to VEE"
+    }
+    foreach size $sizes {
+        if {abs([lindex $size 0] - [lindex $sizes 0 0]) > 1e-12 || abs([lindex $size 1] - [lindex $sizes 0 1]) > 1e-12} {
+            error "$cell has tails of unequal degeneration: $sizes"
+        }
+    }
+    return [lindex $sizes 0]
+}
+
+# divider, follower and load of one run, from the cell named on the
+# command line and the netlist that holds the cells
+proc divider::setup {netlist cell} {
+    variable loads
+    variable kick_tail_fraction
+    if {![regexp {^cml_div2_([0-9]+)$} $cell -> drive]} {
+        error "unknown divider cell $cell: not a cml_div2 cell"
+    }
+    set subcircuits [subcircuits [ngspice::slurp $netlist]]
+    if {![dict exists $subcircuits $cell]} {
+        error "unknown divider cell $cell: no subcircuit of it in $netlist"
+    }
+    set follower cml_ef_$drive
+    if {![dict exists $subcircuits $follower]} {
+        error "no follower of drive $drive: no subcircuit $follower in $netlist"
+    }
+    if {![dict exists $loads $drive]} {
+        error "no load for drive $drive"
+    }
+    set load [dict get $loads $drive]
+    foreach needed [list cml_bias_2 {*}[expr {$load eq "slice" ? "cml_ef_2" : ""}]] {
+        if {![dict exists $subcircuits $needed]} {
+            error "no subcircuit $needed in $netlist"
+        }
+    }
+    set tail_ma [expr {[dict get [template] tail nominal_ma] * $drive / 2.0}]
+    set result [dict create cell $cell drive $drive follower $follower load $load \
+        kick_ma [expr {$kick_tail_fraction * $tail_ma}] subcircuits $subcircuits]
+    if {$load eq "budget"} {
+        dict set result degeneration [degeneration $subcircuits $cell]
+    }
+    return $result
+}
+
+# the divider cells of a bench's command line
+proc divider::cells {arguments} {
+    if {[llength $arguments] == 0} {
+        error "no divider cell given"
+    }
+    if {[llength [lsort -unique $arguments]] != [llength $arguments]} {
+        error "a divider cell is named twice: $arguments"
+    }
+    return $arguments
+}
+
+# the one value printed under name after the line of a bench that names cell
+proc divider::figure_of {log cell name} {
+    set values {}
+    set current ""
+    foreach line [split $log \n] {
+        if {[regexp {^div_\w+: (\S+) through } $line -> named]} {
+            set current $named
+        } elseif {$current eq $cell && [regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "[llength $values] values of $name for $cell"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "garbled $name for $cell: $value"
+    }
+    return $value
+}
+
+# two bases on each wire and the pair wire of the load budget, each base over
+# a clock device and a tail with the divider's own degeneration
+proc divider::budget_lines {setup positive negative index} {
     set budget [dict get [template] load_budget]
     set ground [expr {[dict get $budget wire_um] * [dict get $budget ground_ff_per_um]}]
     set coupling [expr {[dict get $budget wire_um] * [dict get $budget coupling_ff_per_um]}]
+    lassign [dict get $setup degeneration] width length
     set lines {}
     for {set base 1} {$base <= [dict get $budget bases]} {incr base} {
         set upper upper_${index}_$base
@@ -179,7 +377,7 @@ proc divider::load_lines {positive negative index} {
             "xload_${index}_${base}n vcc $negative $upper 0 npn13G2 Nx=1" \
             "xload_${index}_${base}c $upper load_clk $lower 0 npn13G2 Nx=1" \
             "xload_${index}_${base}t $lower vb $emitter 0 npn13G2 Nx=1" \
-            "xload_${index}_${base}r $emitter 0 0 rppd w=3.2e-6 l=2.2e-6 b=0"
+            "xload_${index}_${base}r $emitter 0 0 rppd w=[format %.6g $width] l=[format %.6g $length] b=0"
     }
     lappend lines \
         "cload_${index}p $positive 0 [format %.4g $ground]f" \
@@ -188,16 +386,37 @@ proc divider::load_lines {positive negative index} {
     return $lines
 }
 
+# the inputs of one extracted cml_ef_2, its outputs on its own sinks
+proc divider::slice_lines {setup positive negative index} {
+    return [list [instance [dict get $setup subcircuits] xload_$index cml_ef_2 \
+        [dict create a $positive a_n $negative y load_${index}_y y_n load_${index}_y_n \
+            vb vb vcc vcc vee 0]]]
+}
+
+# loads of I and Q
+proc divider::load_lines {setup} {
+    if {[dict get $setup load] eq "slice"} {
+        return [list {*}[slice_lines $setup i i_n i] {*}[slice_lines $setup q q_n q]]
+    }
+
+    # the clock devices of the budget's stacks held on
+    return [list "vload_clk load_clk 0 {vdd - 0.92}" \
+        {*}[budget_lines $setup i i_n i] {*}[budget_lines $setup q q_n q]]
+}
+
 # frequency in Hz, 0 for the clock held at its mid level; times in s
-proc divider::deck {header netlist frequency stop step trace {measures {}}} {
+proc divider::deck {setup header netlist frequency stop step trace {measures {}}} {
     variable drive_pp_v
     variable drive_ohm
     variable mid_below_vdd
+    set subcircuits [dict get $setup subcircuits]
+    set cell [dict get $setup cell]
+    set follower [dict get $setup follower]
     set amplitude [expr {$frequency > 0 ? $drive_pp_v / 2.0 : 0}]
-    set lines [list "* cml_div2_2 driven through cml_ef_2 at [format %.6g $frequency] Hz" \
+    set lines [list "* $cell driven through $follower at [format %.6g $frequency] Hz, [dict get $setup load] load" \
         ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" \
-        "xbias vb vcc 0 cml_bias_2"]
+        [instance $subcircuits xbias cml_bias_2 {vb vb vcc vcc vee 0}]]
 
     # sine pair through the source resistance
     lappend lines \
@@ -205,16 +424,14 @@ proc divider::deck {header netlist frequency stop step trace {measures {}}} {
         "vdrive_n drive_n 0 sin({vdd - $mid_below_vdd} -$amplitude $frequency)" \
         "rdrive_p drive_p a $drive_ohm" \
         "rdrive_n drive_n a_n $drive_ohm" \
-        "xfollower a a_n clk clk_n vb vcc 0 cml_ef_2" \
-        "xdut clk clk_n i i_n q q_n vb vcc 0 cml_div2_2"
+        [instance $subcircuits xfollower $follower {a a a_n a_n y clk y_n clk_n vb vb vcc vcc vee 0}] \
+        [instance $subcircuits xdut $cell {clk clk clk_n clk_n i i i_n i_n q q q_n q_n vb vb vcc vcc vee 0}]
 
     # the symmetric operating point is an equilibrium of the loop, so a short
     # current pulse into I starts it
-    lappend lines "ikick 0 i pulse(0 1m 2p 2p 2p 10p 1)"
+    lappend lines "ikick 0 i pulse(0 [format %.6g [dict get $setup kick_ma]]m 2p 2p 2p 10p 1)"
 
-    # loads of I and Q, their clock devices held on
-    lappend lines "vload_clk load_clk 0 {vdd - 0.92}"
-    lappend lines {*}[load_lines i i_n i] {*}[load_lines q q_n q]
+    lappend lines {*}[load_lines $setup]
 
     lappend lines \
         ".tran [format %.10g $step] [format %.10g $stop] 0 [format %.10g $step]" \
@@ -235,7 +452,7 @@ proc divider::run_deck {dir name text} {
 }
 
 # one sweep point; frequency in GHz
-proc divider::point {dir header netlist ghz} {
+proc divider::point {setup dir header netlist ghz} {
     variable settle_periods
     variable judged_periods
     variable steps_per_period
@@ -247,7 +464,7 @@ proc divider::point {dir header netlist ghz} {
     set name [format "div_sweep_%.4f" $ghz]
     set path [file join $dir $name.txt]
     file delete $path
-    run_deck $dir $name [deck $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $path]]
+    run_deck $dir $name [deck $setup $header $netlist [expr {$ghz * 1e9}] $stop $step [file tail $path]]
 
     set trace [read_trace $path $stop $step]
     set times [column $trace time]
@@ -330,16 +547,17 @@ proc divider::oscillation {times values start} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-proc divider::free_run {dir header netlist} {
+proc divider::free_run {setup dir header netlist} {
     variable free_settle_ps
     variable free_window_ps
     variable free_step_ps
     set start [expr {$free_settle_ps * 1e-12}]
     set stop [expr {($free_settle_ps + $free_window_ps) * 1e-12}]
     set step [expr {$free_step_ps * 1e-12}]
-    set path [file join $dir div_selfosc.txt]
+    set name div_selfosc_[dict get $setup cell]
+    set path [file join $dir $name.txt]
     file delete $path
-    run_deck $dir div_selfosc [deck $header $netlist 0 $stop $step [file tail $path]]
+    run_deck $dir $name [deck $setup $header $netlist 0 $stop $step [file tail $path]]
 
     set trace [read_trace $path $stop $step]
     return [oscillation [column $trace time] [column $trace output] $start]

@@ -1,0 +1,371 @@
+source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
+source [file join $divider::root char wiring.tcl]
+
+namespace eval project {
+    variable script [file normalize [info script]]
+    variable root $divider::root
+    variable factors {0 1.0 1.3 1.6 2.0}
+    variable corners {tt slow}
+    variable jobs 3
+    variable target_ghz 58.0
+    variable runs [file join build div_project]
+
+    # net classes of the wiring table in the architecture, as {label part
+    # nets}, part total or pair (to the complement) and nets {net complement ...}
+    variable classes {
+        {"Q, Q_N, I, I_N in all" total {Q Q_N Q_N Q I I_N I_N I}}
+        {"Q, Q_N, I, I_N to the complement" pair {Q Q_N Q_N Q I I_N I_N I}}
+        {"tail" total {xmaster_tail {} xslave_tail {}}}
+        {"data, hold and degeneration nodes" total {xmaster_data {} xmaster_hold {} xmaster_emitter {}
+            xslave_data {} xslave_hold {} xslave_emitter {}}}
+    }
+}
+
+# drive 4 from an extracted drive 2 subcircuit: every npn13G2 and rppd
+# repeated by a second instance on the same nodes (suffix B), every
+# capacitor times factor, the subcircuit renamed
+proc project::drive4 {text from to factor} {
+    set names {}
+    set lines {}
+    set inside 0
+    set seen 0
+    foreach line [ngspice::join_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        switch -glob -- $key {
+            "" - "\\**" { continue }
+            .subckt {
+                if {$inside || [string tolower [lindex $words 1]] ne $from} {
+                    error "unexpected subcircuit in the netlist of $from: $line"
+                }
+                set inside 1
+                incr seen
+                lappend lines [join [lreplace $words 1 1 $to]]
+            }
+            .ends {
+                if {!$inside} {
+                    error ".ends outside a subcircuit: $line"
+                }
+                set inside 0
+                lappend lines ".ends $to"
+            }
+            x* {
+                set plain [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
+                set model [string tolower [lindex $plain end]]
+                set nodes [expr {[llength $plain] - 2}]
+                if {$model eq "npn13g2" && $nodes == 4} {
+                    if {![regexp -nocase {(^|\s)nx=1(\s|$)} $line]} {
+                        error "npn13G2 with Nx other than 1: $line"
+                    }
+                } elseif {$model ne "rppd" || $nodes != 3} {
+                    error "unparsed device line: $line"
+                }
+                lappend names [string tolower [lindex $words 0]]
+                lappend lines [join $words] [join [lreplace $words 0 0 "[lindex $words 0]B"]]
+            }
+            c* {
+                if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]] || [lindex $words 3] < 0} {
+                    error "garbled capacitor line: $line"
+                }
+                lappend lines [join [lreplace $words 3 3 [format %.6g [expr {[lindex $words 3] * $factor}]]]]
+            }
+            r* {
+                lappend lines [join $words]
+            }
+            default {
+                error "unparsed line: $line"
+            }
+        }
+        if {!$inside && ![string match .* $key]} {
+            error "line outside a subcircuit: $line"
+        }
+    }
+    if {$seen != 1 || $inside} {
+        error "the netlist holds $seen complete subcircuits $from, not one"
+    }
+    foreach name $names {
+        if {"${name}b" in $names} {
+            error "a repeated instance would take the name of ${name}B"
+        }
+    }
+    return [join [list "* $to projected from the extracted $from, wiring x $factor" {*}$lines] \n]
+}
+
+# the projected cells for one factor: cml_bias_2 and cml_ef_2 as extracted,
+# cml_ef_4 with its wiring as extracted, cml_div2_4 with its wiring times factor
+proc project::cells {extracted factor} {
+    set text {}
+    foreach cell {cml_bias_2 cml_ef_2 cml_ef_4 cml_div2_4} {
+        set source [string map {_4 _2} $cell]
+        set netlist [ngspice::slurp [file join $extracted $source.spice]]
+        lappend text [switch -- $cell {
+            cml_ef_4 { drive4 $netlist $source $cell 1.0 }
+            cml_div2_4 { drive4 $netlist $source $cell $factor }
+            default { string trim $netlist }
+        }]
+    }
+    return "[join $text \n\n]\n"
+}
+
+# corners of the locked limits (signoff/cml.limits.toml, [[corner]]), each
+# as a dict of its keys
+proc project::limits_corners {path} {
+    set corners [dict create]
+    set blocks {}
+    set current ""
+    foreach line [split [ngspice::slurp $path] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            set current [expr {$line eq {[[corner]]} ? [llength $blocks] : ""}]
+            if {$current ne ""} {
+                lappend blocks [dict create]
+            }
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*"?([^"]*?)"?$} $line -> key value]} {
+            error "$path: unparsed corner line: $line"
+        }
+        lset blocks $current [dict replace [lindex $blocks $current] $key $value]
+    }
+    foreach block $blocks {
+        if {![dict exists $block name]} {
+            error "$path: a corner without a name"
+        }
+        dict set corners [dict get $block name] $block
+    }
+    return $corners
+}
+
+# a corner header in the form that signoff writes into a bench's run folder
+proc project::header {corner models} {
+    foreach key {process res cap hbt vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "corner [dict get $corner name] has no $key in the limits"
+        }
+    }
+    dict with corner {
+        return [join [list "* $name" \
+            ".lib $models/cornerMOSlv.lib mos_$process" \
+            ".lib $models/cornerMOShv.lib mos_$process" \
+            ".lib $models/cornerRES.lib res_$res" \
+            ".lib $models/cornerCAP.lib cap_$cap" \
+            ".lib $models/cornerHBT.lib hbt_$hbt" \
+            ".lib $models/cornerDIO.lib dio_$process" \
+            ".include $models/sg13g2_bondpad.lib" \
+            ".option seed=1 " \
+            ".temp $temp" \
+            ".param vdd=$vdd"] \n]
+    }
+}
+
+# one div_sweep search as a child process, set up as signoff sets up a
+# command bench; returns the pipe that carries its output
+proc project::start {dir} {
+    variable root
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) [file join $dir header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+    set pipe [open |[list [info nameofexecutable] [file join $root benches div_sweep.tcl] cml_div2_4 2>@1] r]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return $pipe
+}
+
+proc project::finished {pipe key} {
+    variable outputs
+    variable running
+    append outputs($key) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        append outputs($key) "\n$message"
+        set outputs($key,failed) 1
+    }
+    set outputs($key,seconds) [expr {([clock milliseconds] - $outputs($key,started)) / 1000.0}]
+    incr running -1
+}
+
+# every search, at most jobs at once; runs is a dict of key -> run folder,
+# and the result a dict of key -> {fmax seconds}
+proc project::sweep_all {runs} {
+    variable jobs
+    variable outputs
+    variable running 0
+    array unset outputs
+    set queue [dict keys $runs]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            set key [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set outputs($key) ""
+            set outputs($key,started) [clock milliseconds]
+            set pipe [start [dict get $runs $key]]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list project::finished $pipe $key]
+            incr running
+        }
+        vwait project::running
+    }
+
+    set results [dict create]
+    set failures {}
+    dict for {key dir} $runs {
+        set log [file join $dir command.log]
+        set channel [open $log w]
+        puts -nonewline $channel $outputs($key)
+        close $channel
+        if {[info exists outputs($key,failed)]} {
+            lappend failures "$key ([string trim [lindex [split [string trim $outputs($key)] \n] end]])"
+            continue
+        }
+        set fmax [dict get [ngspice::values $outputs($key) fmax_in_ghz] fmax_in_ghz]
+        dict set results $key [dict create fmax $fmax seconds $outputs($key,seconds)]
+    }
+    if {[llength $failures] > 0} {
+        error "div_sweep failed for [join $failures {, }]"
+    }
+    return $results
+}
+
+# where fmax_in falls to the target over the factors: {crossed k}, linear in
+# 1/fmax_in between the two factors around it, {above last} when every
+# factor holds it, {below first} when none does; figures holds {factor fmax}
+proc project::factor_at {figures target} {
+    set figures [lsort -real -index 0 $figures]
+    lassign [lindex $figures 0] first first_fmax
+    if {$first_fmax < $target} {
+        return [list below $first]
+    }
+    foreach previous [lrange $figures 0 end-1] next [lrange $figures 1 end] {
+        lassign $previous low low_fmax
+        lassign $next high high_fmax
+        if {$high_fmax < $target} {
+            set share [expr {(1.0 / $target - 1.0 / $low_fmax) / (1.0 / $high_fmax - 1.0 / $low_fmax)}]
+            return [list crossed [expr {$low + ($high - $low) * $share}]]
+        }
+    }
+    return [list above [lindex $figures end 0]]
+}
+
+# wiring of each net class of the extracted drive 2 divider, {label least greatest} in fF
+proc project::wiring_classes {netlist} {
+    variable classes
+    set capacitors [wiring::capacitors [ngspice::slurp $netlist]]
+    set found {}
+    foreach class $classes {
+        lassign $class label part nets
+        set values {}
+        foreach {net complement} $nets {
+            lappend values [expr {[dict get [wiring::of_net $capacitors $net $complement] $part] * 1e15}]
+        }
+        lappend found [list $label [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $found
+}
+
+proc project::span {low high {scale 1.0}} {
+    set low [format %.1f [expr {$low * $scale}]]
+    set high [format %.1f [expr {$high * $scale}]]
+    return [expr {$low eq $high ? "$low fF" : "$low to $high fF"}]
+}
+
+proc project::revision {} {
+    variable root
+    set revision [exec git -C $root rev-parse --short=12 HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append revision " with uncommitted changes"
+    }
+    return $revision
+}
+
+proc project::main {report} {
+    variable root
+    variable factors
+    variable corners
+    variable jobs
+    variable target_ghz
+    variable runs
+    cd $root
+    set started [clock milliseconds]
+    set revision [revision]
+    set extracted [file join build extracted]
+    set limits [limits_corners [file join signoff cml.limits.toml]]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+    # one run folder for each corner and factor
+    file delete -force $runs
+    set folders [dict create]
+    foreach factor $factors {
+        set cells [cells $extracted $factor]
+        foreach corner $corners {
+            if {![dict exists $limits $corner]} {
+                error "no corner $corner in signoff/cml.limits.toml"
+            }
+            set dir [file normalize [file join $runs ${corner}_k$factor]]
+            file mkdir $dir
+            set channel [open [file join $dir header.spice] w]
+            puts $channel [header [dict get $limits $corner] $models]
+            close $channel
+            set channel [open [file join $dir cells.spice] w]
+            puts -nonewline $channel $cells
+            close $channel
+            dict set folders [list $corner $factor] $dir
+        }
+    }
+    set results [sweep_all $folders]
+    set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
+
+    # fmax_in by corner and factor
+    set lines [list "generated by benches/div_project.tcl $report at revision $revision" "" \
+        "cml_div2_4 projected from the extracted drive 2 netlists (signoff extract of cml_bias_2, cml_ef_2 and cml_div2_2): every npn13G2, load and degeneration of cml_div2_2 and cml_ef_2 repeated on the same nodes, the divider's wiring capacitors times k, the follower's as extracted. The deck is div_sweep's (tclsh benches/div_sweep.tcl cml_div2_4): cml_bias_2 on VB, cml_ef_4 in front of the clock, one extracted cml_ef_2 on each of I and Q. fmax_in in GHz, last search step [expr {$divider::coarse_ghz / 2**$divider::halvings}] GHz; corners from signoff/cml.limits.toml." "" \
+        "| Corner | [join [lmap factor $factors {set _ "k = $factor"}] { | }] |" \
+        "|---|[string repeat ---| [llength $factors]]"]
+    foreach corner $corners {
+        set row [lmap factor $factors {format %.4g [dict get $results [list $corner $factor] fmax]}]
+        lappend lines "| $corner | [join $row { | }] |"
+    }
+    set slowest [tcl::mathfunc::max {*}[lmap key [dict keys $results] {dict get $results $key seconds}]]
+    lappend lines "" "[dict size $results] searches, $jobs at a time, in [format %.1f $minutes] minutes; the longest took [format %.0f $slowest] s."
+
+    # the factor at the target and the wiring table
+    set figures [lmap factor $factors {list $factor [dict get $results [list tt $factor] fmax]}]
+    lassign [factor_at $figures $target_ghz] where limit
+    lappend lines "" [switch -- $where {
+        crossed { format "At tt fmax_in falls to %s GHz at k = %.2f, linear in 1/fmax_in between the factors on either side." $target_ghz $limit }
+        above { format "At tt fmax_in stays at or above %s GHz up to k = %s, so the limit below is that factor, not the break-even point." $target_ghz $limit }
+        below { format "At tt fmax_in is below %s GHz even at k = %s, so no wiring holds it and the table has no limit." $target_ghz $limit }
+    }]
+    lappend lines "" "Wiring per net of cml_div2_2 from char/wiring.tcl on build/extracted/cml_div2_2.spice[expr {$where eq "below" ? "" : [format {; the drive 4 limit is k = %.2f times it} $limit]}]." "" \
+        "| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |" \
+        "|---|---|---|---|"
+    foreach class [wiring_classes [file join $extracted cml_div2_2.spice]] {
+        lassign $class label low high
+        set bound [expr {$where eq "below" ? "none" : [span $low $high $limit]}]
+        lappend lines "| $label | [span $low $high] | [span $low $high] | $bound |"
+    }
+
+    set channel [open $report w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/div_project.tcl REPORT"
+        exit 2
+    }
+    if {[catch {project::main [file normalize [lindex $argv 0]]} message]} {
+        puts stderr "div_project: $message"
+        exit 1
+    }
+}
