@@ -92,27 +92,29 @@ $(SWING_RUNS)/tt_vdd_3.3/run.log: $(LAYOUTS) $(SCHEMATICS) benches/swing.sp sign
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml swing > build/log/swing.sim.log 2>&1
 
-# the divider's page reads its sweep and self-oscillation from runs of their own;
-# signoff sim exits 1 on a missed row, which is no failure of the run
-DIVIDER_RUNS := build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log \
+# the divider's page reads its sweep (div_sweep_2) and self-oscillation from runs
+# of their own; signoff sim exits 1 on a missed row, which is no failure of the run.
+# div_selfosc runs every divider, so it needs cml_ef_4 and cml_div2_4 as well
+DIVIDER_RUNS := build/signoff/cml.sim.div_sweep_2/spec/div_sweep_2/slow/command.log \
 	build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log
 DIVIDER_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 
-build/signoff/cml.sim.div_sweep/spec/div_sweep/slow/command.log: benches/div_sweep.tcl \
+build/signoff/cml.sim.div_sweep_2/spec/div_sweep_2/slow/command.log: benches/div_sweep.tcl \
 		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
 	@mkdir -p build/log
-	signoff sim signoff/cml.toml div_sweep > build/log/div_sweep.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_sweep.sim.log
+	signoff sim signoff/cml.toml div_sweep_2 > build/log/div_sweep_2.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_sweep_2.sim.log
 	@test -s $@
 
 build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log: benches/div_selfosc.tcl \
-		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
+		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) \
+		build/extracted/cml_ef_4.spice build/extracted/cml_div2_4.spice signoff/cml.toml
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml div_selfosc > build/log/div_selfosc.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_selfosc.sim.log
 	@test -s $@
 
 build/doc/cml_div2_2.md: $(DIVIDER_RUNS)
 
-build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl $(LIBERTY) lef/%.lef \
+build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl $(LIBERTY) lef/%.lef \
 		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log
 	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)
 

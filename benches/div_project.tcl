@@ -5,6 +5,9 @@ namespace eval project {
     variable script [file normalize [info script]]
     variable root $divider::root
     variable factors {0 1.0 1.3 1.6 2.0}
+
+    # further factors at tt, searched when the last one still holds the target
+    variable further {2.5 3.0 3.5}
     variable corners {tt slow}
     variable jobs 3
     variable target_ghz 58.0
@@ -60,7 +63,7 @@ proc project::drive4 {text from to factor} {
                 } elseif {$model ne "rppd" || $nodes != 3} {
                     error "unparsed device line: $line"
                 }
-                lappend names [string tolower [lindex $words 0]]
+                lappend names [lindex $words 0]
                 lappend lines [join $words] [join [lreplace $words 0 0 "[lindex $words 0]B"]]
             }
             c* {
@@ -83,8 +86,9 @@ proc project::drive4 {text from to factor} {
     if {$seen != 1 || $inside} {
         error "the netlist holds $seen complete subcircuits $from, not one"
     }
+    set lower [lmap name $names {string tolower $name}]
     foreach name $names {
-        if {"${name}b" in $names} {
+        if {[string tolower ${name}B] in $lower} {
             error "a repeated instance would take the name of ${name}B"
         }
     }
@@ -217,23 +221,51 @@ proc project::sweep_all {runs} {
     }
 
     set results [dict create]
-    set failures {}
     dict for {key dir} $runs {
-        set log [file join $dir command.log]
-        set channel [open $log w]
+        set channel [open [file join $dir command.log] w]
         puts -nonewline $channel $outputs($key)
         close $channel
+        set result [dict create seconds $outputs($key,seconds)]
         if {[info exists outputs($key,failed)]} {
-            lappend failures "$key ([string trim [lindex [split [string trim $outputs($key)] \n] end]])"
-            continue
+            dict set result failed [failure $dir $outputs($key)]
+        } else {
+            dict set result fmax [dict get [ngspice::values $outputs($key) fmax_in_ghz] fmax_in_ghz]
         }
-        set fmax [dict get [ngspice::values $outputs($key) fmax_in_ghz] fmax_in_ghz]
-        dict set results $key [dict create fmax $fmax seconds $outputs($key,seconds)]
-    }
-    if {[llength $failures] > 0} {
-        error "div_sweep failed for [join $failures {, }]"
+        dict set results $key $result
     }
     return $results
+}
+
+# what stopped a search: the bench's error, the simulator's own reason
+# from the log of the deck it names, and the points judged before it
+proc project::failure {dir output} {
+    set reason [lsearch -inline -regexp [split $output \n] {^div_sweep: }]
+    if {$reason eq ""} {
+        set reason [string trim $output]
+    }
+    if {[regexp {on (div_sweep_[0-9.]+)\.spice} $reason -> deck]
+            && ![catch {ngspice::slurp [file join $dir $deck.log]} log]
+            && [regexp -line {Timestep too small; time = \S+} $log cause]} {
+        append reason " ($cause)"
+    }
+    set pass ""
+    set fail ""
+    if {![catch {ngspice::slurp [file join $dir div_sweep.csv]} points]} {
+        foreach line [lrange [split [string trim $points] \n] 1 end] {
+            lassign [split $line ,] ghz verdict
+            if {$verdict} {
+                if {$fail eq "" || $ghz < $fail} {
+                    set pass [expr {$pass eq "" ? $ghz : max($pass, $ghz)}]
+                }
+            } elseif {$fail eq "" || $ghz < $fail} {
+                set fail $ghz
+            }
+        }
+    }
+    if {$pass ne "" && $fail ne ""} {
+        append reason [format "; before it the points passed up to %.4g GHz and failed from %.4g GHz" $pass $fail]
+    }
+    return $reason
 }
 
 # where fmax_in falls to the target over the factors: {crossed k}, linear in
@@ -287,6 +319,21 @@ proc project::revision {} {
     return $revision
 }
 
+# run folder of one corner and factor with its header and projected cells
+proc project::folder {extracted corner factor} {
+    variable runs
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set dir [file normalize [file join $runs [dict get $corner name]_k$factor]]
+    file mkdir $dir
+    set channel [open [file join $dir header.spice] w]
+    puts $channel [header $corner $models]
+    close $channel
+    set channel [open [file join $dir cells.spice] w]
+    puts -nonewline $channel [cells $extracted $factor]
+    close $channel
+    return $dir
+}
+
 proc project::main {report} {
     variable root
     variable factors
@@ -294,31 +341,24 @@ proc project::main {report} {
     variable jobs
     variable target_ghz
     variable runs
+    variable further
     cd $root
     set started [clock milliseconds]
     set revision [revision]
     set extracted [file join build extracted]
     set limits [limits_corners [file join signoff cml.limits.toml]]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    foreach corner $corners {
+        if {![dict exists $limits $corner]} {
+            error "no corner $corner in signoff/cml.limits.toml"
+        }
+    }
 
     # one run folder for each corner and factor
     file delete -force $runs
     set folders [dict create]
     foreach factor $factors {
-        set cells [cells $extracted $factor]
         foreach corner $corners {
-            if {![dict exists $limits $corner]} {
-                error "no corner $corner in signoff/cml.limits.toml"
-            }
-            set dir [file normalize [file join $runs ${corner}_k$factor]]
-            file mkdir $dir
-            set channel [open [file join $dir header.spice] w]
-            puts $channel [header [dict get $limits $corner] $models]
-            close $channel
-            set channel [open [file join $dir cells.spice] w]
-            puts -nonewline $channel $cells
-            close $channel
-            dict set folders [list $corner $factor] $dir
+            dict set folders [list $corner $factor] [folder $extracted [dict get $limits $corner] $factor]
         }
     }
     set results [sweep_all $folders]
@@ -330,26 +370,89 @@ proc project::main {report} {
         "| Corner | [join [lmap factor $factors {set _ "k = $factor"}] { | }] |" \
         "|---|[string repeat ---| [llength $factors]]"]
     foreach corner $corners {
-        set row [lmap factor $factors {format %.4g [dict get $results [list $corner $factor] fmax]}]
+        set row {}
+        foreach factor $factors {
+            set result [dict get $results [list $corner $factor]]
+            lappend row [expr {[dict exists $result fmax] ? [format %.4g [dict get $result fmax]] : "failed"}]
+        }
         lappend lines "| $corner | [join $row { | }] |"
     }
     set slowest [tcl::mathfunc::max {*}[lmap key [dict keys $results] {dict get $results $key seconds}]]
     lappend lines "" "[dict size $results] searches, $jobs at a time, in [format %.1f $minutes] minutes; the longest took [format %.0f $slowest] s."
+    set failed [dict filter $results script {key result} {dict exists $result failed}]
+    dict for {key result} $failed {
+        lassign $key corner factor
+        lappend lines "" "The search at $corner, k = $factor, stopped: [dict get $result failed]. Its run folder is [file join $runs ${corner}_k$factor]."
+    }
 
-    # the factor at the target and the wiring table
-    set figures [lmap factor $factors {list $factor [dict get $results [list tt $factor] fmax]}]
-    lassign [factor_at $figures $target_ghz] where limit
+    # the factor at the target, with further searches at tt while the last
+    # factor holds it
+    set figures {}
+    foreach factor $factors {
+        set result [dict get $results [list tt $factor]]
+        if {[dict exists $result fmax]} {
+            lappend figures [list $factor [dict get $result fmax]]
+        }
+    }
+    if {[llength $figures] < [llength $factors]} {
+        set where failed
+        set limit ""
+    } else {
+        lassign [factor_at $figures $target_ghz] where limit
+    }
+    if {$where eq "above"} {
+        set started [clock milliseconds]
+        set folders [dict create]
+        foreach factor $further {
+            dict set folders [list tt $factor] [folder $extracted [dict get $limits tt] $factor]
+        }
+        set more [sweep_all $folders]
+        set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
+        set row {}
+        dict for {key result} $more {
+            lassign $key corner factor
+            if {[dict exists $result failed]} {
+                lappend row "k = $factor failed: [dict get $result failed]"
+                dict set failed $key $result
+            } else {
+                lappend row "[format %.4g [dict get $result fmax]] GHz at k = $factor"
+                lappend figures [list $factor [dict get $result fmax]]
+            }
+        }
+        lappend lines "" "At tt the last factor still holds $target_ghz GHz, so [dict size $more] further searches ran at tt in [format %.1f $minutes] minutes: [join $row {, }]."
+        if {[dict size $failed] > 0} {
+            set where failed
+        } else {
+            lassign [factor_at $figures $target_ghz] where limit
+        }
+    }
+
+    # slow for comparison
+    set slow {}
+    foreach factor $factors {
+        set result [dict get $results [list slow $factor]]
+        if {[dict exists $result fmax]} {
+            lappend slow [list $factor [dict get $result fmax]]
+        }
+    }
+    lassign [factor_at $slow $target_ghz] slow_where slow_limit
+    if {$slow_where eq "crossed"} {
+        lappend lines "" [format "At slow fmax_in falls to %s GHz at k = %.2f, the same way." $target_ghz $slow_limit]
+    }
+
     lappend lines "" [switch -- $where {
         crossed { format "At tt fmax_in falls to %s GHz at k = %.2f, linear in 1/fmax_in between the factors on either side." $target_ghz $limit }
         above { format "At tt fmax_in stays at or above %s GHz up to k = %s, so the limit below is that factor, not the break-even point." $target_ghz $limit }
         below { format "At tt fmax_in is below %s GHz even at k = %s, so no wiring holds it and the table has no limit." $target_ghz $limit }
+        failed { format "A search at tt failed, so the factor at %s GHz is not known and the table has no limit." $target_ghz }
     }]
-    lappend lines "" "Wiring per net of cml_div2_2 from char/wiring.tcl on build/extracted/cml_div2_2.spice[expr {$where eq "below" ? "" : [format {; the drive 4 limit is k = %.2f times it} $limit]}]." "" \
+    set bounded [expr {$where in {crossed above}}]
+    lappend lines "" "Wiring per net of cml_div2_2 from char/wiring.tcl on build/extracted/cml_div2_2.spice[expr {$bounded ? [format {; the drive 4 limit is k = %.2f times it} $limit] : ""}]." "" \
         "| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |" \
         "|---|---|---|---|"
     foreach class [wiring_classes [file join $extracted cml_div2_2.spice]] {
         lassign $class label low high
-        set bound [expr {$where eq "below" ? "none" : [span $low $high $limit]}]
+        set bound [expr {$bounded ? [span $low $high $limit] : "none"}]
         lappend lines "| $label | [span $low $high] | [span $low $high] | $bound |"
     }
 
@@ -357,6 +460,9 @@ proc project::main {report} {
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
+    if {[dict size $failed] > 0} {
+        error "[dict size $failed] of [dict size $results] searches failed"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

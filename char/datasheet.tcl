@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] wiring.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib divider.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -46,6 +47,7 @@ namespace eval datasheet {
             constraints {}
             wiring {Q Q_N I I_N}
             toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
+            sweep div_sweep_2
         }
     }
 }
@@ -332,8 +334,9 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
         }
         if {[dict exists $spec toggle]} {
             set runs [file join $root build signoff]
-            set fmax [bench_figure [file join $runs cml.sim.div_sweep spec div_sweep $corner command.log] fmax_in_ghz]
-            set fosc [bench_figure [file join $runs cml.sim.div_selfosc spec div_selfosc $corner command.log] fosc_ghz]
+            set sweep [dict get $spec sweep]
+            set fmax [bench_figure [file join $runs cml.sim.$sweep spec $sweep $corner command.log] fmax_in_ghz]
+            set fosc [divider::figure_of [ngspice::slurp [file join $runs cml.sim.div_selfosc spec div_selfosc $corner command.log]] $cell fosc_ghz]
             dict set rows "Maximum input frequency (GHz)" $corner [format %.1f $fmax]
             dict set rows "Maximum input frequency (GHz)" kit_$corner [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
             dict set rows "Self-oscillation (GHz)" $corner [format %.1f $fosc]
@@ -352,7 +355,7 @@ proc datasheet::toggle_text {rows} {
     set current_tt [dict get $rows "Supply current (mA)" tt]
     set current_slow [dict get $rows "Supply current (mA)" slow]
     return [join [list \
-        "The maximum input frequency is fmax_in_ghz of the div_sweep bench (benches/div_sweep.tcl) and the self-oscillation fosc_ghz of div_selfosc, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above." \
+        "The maximum input frequency is fmax_in_ghz of the div_sweep_2 bench (`tclsh benches/div_sweep.tcl cml_div2_2`) and the self-oscillation fosc_ghz of div_selfosc for cml_div2_2, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above." \
         "" \
         "At slow the divider reaches [format %.0f [expr {100.0 * $slow / $tt}]]% of its tt input frequency ($slow against $tt GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave [format %.0f [expr {100.0 * $current_slow / $current_tt}]]% of the tt supply current ($current_slow against $current_tt mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop."] \n]
 }

@@ -1,4 +1,5 @@
 source [file join $root benches lib divider.tcl]
+source [file join $root benches div_project.tcl]
 set divider_cases [file join $cases divider]
 
 # synthetic crossings at 60 GHz, window as the sweep places it
@@ -38,15 +39,38 @@ proc divider_judge {outputs} {
     divider::judge [divider_inputs] $outputs $::divider_period $::divider_start
 }
 
-# the netlists of the schematics, cells first
-proc divider_cells {dir {leave {}}} {
+# the netlists of the schematics, cells first; extra lines go at the end
+proc divider_cells {dir {extra {}}} {
     set text ""
     foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2} {
-        if {$cell ni $leave} {
-            append text [ngspice::slurp [file join $::root build xschem $cell.spice]] \n
-        }
+        append text [ngspice::slurp [file join $::root build xschem $cell.spice]] \n
     }
+    append text [join $extra \n] \n
     write_file [file join $dir cells.spice] $text
+}
+
+# the projected drive 4 cells of the extracted netlists
+proc divider_projected {dir factor} {
+    write_file [file join $dir cells.spice] [project::cells [file join $::root build extracted] $factor]
+}
+
+# a command bench run as signoff runs it, with its arguments
+proc divider_bench {script dir header netlist args} {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root benches $script] {*}$args \
+            2> [file join $dir stderr.txt]
+    } output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $status $output [ngspice::slurp [file join $dir stderr.txt]]]
+}
+
+proc divider_count {text pattern} {
+    llength [lsearch -all -regexp [split $text \n] $pattern]
 }
 
 # count and lock
@@ -256,22 +280,261 @@ case divider_oscillation_too_few_edges {
     check {[divider::oscillation $times $values 1e-9] == 0}
 }
 
-# ngspice on the schematics
+# bench arguments, follower and load
+case divider_cell_argument_missing {
+    raises {divider::cells {}} "no divider cell given"
+    raises {divider::cells {cml_div2_2 cml_div2_2}} "a divider cell is named twice*"
+    check {[divider::cells {cml_div2_2 cml_div2_4}] eq {cml_div2_2 cml_div2_4}}
+}
+
+case divider_cell_unknown {
+    set dir [fresh_dir divider_unknown]
+    set cells [divider_cells $dir]
+    raises {divider::setup $cells cml_latch_2} "unknown divider cell cml_latch_2: not a cml_div2 cell"
+    raises {divider::setup $cells cml_div2_8} "unknown divider cell cml_div2_8: no subcircuit *"
+    raises {divider::setup [file join $dir absent.spice] cml_div2_2} "no file *"
+}
+
+case divider_no_follower_of_drive {
+    raises {divider::setup [file join $divider_cases cells_without_followers.spice] cml_div2_4} \
+        "no follower of drive 4: no subcircuit cml_ef_4 *"
+    raises {divider::setup [file join $divider_cases cells_without_followers.spice] cml_div2_3} \
+        "no load for drive 3"
+}
+
+case divider_load_of_drive_2 {
+    set dir [fresh_dir divider_load_2]
+    set setup [divider::setup [divider_cells $dir] cml_div2_2]
+    check {[dict get $setup follower] eq "cml_ef_2" && [dict get $setup load] eq "budget"} [dict remove $setup subcircuits]
+    check {[dict get $setup kick_ma] == 1.0}
+
+    # the degeneration of the latch's tail, two levels down in the schematic
+    lassign [dict get $setup degeneration] width length
+    check {abs($width - 3.2e-6) < 1e-12 && abs($length - 2.2e-6) < 1e-12} [dict get $setup degeneration]
+
+    set deck [divider::deck $setup header.spice cells.spice 40e9 1e-9 1e-13 trace.txt]
+    check {[string match "* cml_div2_2 driven through cml_ef_2 at 4e+10 Hz, budget load*" $deck]}
+    check {[divider_count $deck {^xload_[iq]_[12][pnct] .* npn13G2 Nx=1$}] == 16}
+    check {[divider_count $deck {^xload_[iq]_[12]r emitter_[iq]_[12] 0 0 rppd w=3.2e-06 l=2.2e-06 b=0$}] == 4}
+    check {[divider_count $deck {^cload_(i|q)(p|n|pair) }] == 6}
+    check {[divider_count $deck {cml_ef_2$}] == 1}
+    check {[string first "ikick 0 i pulse(0 1m 2p 2p 2p 10p 1)" $deck] >= 0}
+    check {[string first "xfollower a a_n clk clk_n vb vcc 0 cml_ef_2" $deck] >= 0}
+}
+
+case divider_load_of_drive_4 {
+    set dir [fresh_dir divider_load_4]
+    set setup [divider::setup [divider_projected $dir 1.0] cml_div2_4]
+    check {[dict get $setup follower] eq "cml_ef_4" && [dict get $setup load] eq "slice"} [dict remove $setup subcircuits]
+    check {[dict get $setup kick_ma] == 2.0}
+    check {![dict exists $setup degeneration]}
+
+    set deck [divider::deck $setup header.spice cells.spice 40e9 1e-9 1e-13 trace.txt]
+    check {[string first "xload_i i i_n load_i_y load_i_y_n vb vcc 0 cml_ef_2" $deck] >= 0} $deck
+    check {[string first "xload_q q q_n load_q_y load_q_y_n vb vcc 0 cml_ef_2" $deck] >= 0} $deck
+    check {[divider_count $deck {^xload_}] == 2 && [divider_count $deck {^cload_|^vload_}] == 0}
+    check {[string first "ikick 0 i pulse(0 2m 2p 2p 2p 10p 1)" $deck] >= 0}
+    check {[string first "xdut clk clk_n i i_n q q_n vb vcc 0 cml_div2_4" $deck] >= 0}
+}
+
+case divider_degeneration_unequal_or_missing {
+    raises {divider::setup [file join $divider_cases unequal_tails.spice] cml_div2_2} "cml_div2_2 has tails of unequal degeneration*"
+    raises {divider::setup [file join $divider_cases no_degeneration.spice] cml_div2_2} "cml_div2_2 has no rppd from a tail emitter to VEE"
+}
+
+case divider_instance_by_port_name {
+    set subcircuits [divider::subcircuits ".subckt cell B A\n.ends"]
+    check {[divider::instance $subcircuits x1 cell {a n1 b n2}] eq "x1 n2 n1 cell"}
+    raises {divider::instance $subcircuits x1 cell {a n1}} "cell has a port b that the deck does not connect"
+}
+
+# one figure for each divider in a log
+case divider_figure_of_each_cell {
+    set log "div_selfosc: cml_div2_2 through cml_ef_2, budget load\nfosc_ghz = 13.5\ndiv_selfosc: cml_div2_4 through cml_ef_4, slice load\nfosc_ghz = 21.25\n"
+    check {[divider::figure_of $log cml_div2_2 fosc_ghz] == 13.5}
+    check {[divider::figure_of $log cml_div2_4 fosc_ghz] == 21.25}
+    set swapped "div_selfosc: cml_div2_4 through cml_ef_4, slice load\nfosc_ghz = 21.25\ndiv_selfosc: cml_div2_2 through cml_ef_2, budget load\nfosc_ghz = 13.5\n"
+    check {[divider::figure_of $swapped cml_div2_2 fosc_ghz] == 13.5}
+    check {[divider::figure_of $swapped cml_div2_4 fosc_ghz] == 21.25}
+    raises {divider::figure_of $log cml_div2_8 fosc_ghz} "0 values of fosc_ghz for cml_div2_8"
+    raises {divider::figure_of "$log\nfosc_ghz = 14" cml_div2_4 fosc_ghz} "2 values of fosc_ghz for cml_div2_4"
+    raises {divider::figure_of [string map {21.25 nan} $log] cml_div2_4 fosc_ghz} "garbled fosc_ghz for cml_div2_4: nan"
+}
+
+# drive 4 projection: netlist transform
+case project_drive4_counts {
+    set text [project::drive4 [ngspice::slurp [file join $divider_cases extracted_div2_2.spice]] cml_div2_2 cml_div2_4 1.0]
+    check {[divider_count $text {^\.subckt cml_div2_4 CLK CLK_N I I_N Q Q_N VB VCC VEE$}] == 1} $text
+    check {[divider_count $text {^\.ends cml_div2_4$}] == 1}
+    check {[divider_count $text {cml_div2_2}] == 1} $text
+    check {[divider_count $text { npn13g2 nx=1$}] == 4}
+    check {[divider_count $text { rppd }] == 4}
+    check {[divider_count $text {^XQ7B tail VB emitter VEE npn13g2 nx=1$}] == 1} $text
+    check {[divider_count $text {^X0B VEE emitter VEE rppd l=2.2u w=3.2u$}] == 1}
+    check {[divider_count $text {^C}] == 3 && [divider_count $text {^Rfloat}] == 1}
+}
+
+case project_drive4_scaled_capacitor {
+    set text [project::drive4 [ngspice::slurp [file join $divider_cases extracted_div2_2.spice]] cml_div2_2 cml_div2_4 1.3]
+    check {[regexp -line {^Cw1 I I_N (\S+)$} $text -> value] && abs($value - 3.25e-15) < 1e-21} $text
+    check {[regexp -line {^Cw0 CLK CLK_N (\S+)$} $text -> value] && abs($value - 10.4e-15) < 1e-21} $text
+}
+
+case project_drive4_without_wiring {
+    set text [project::drive4 [ngspice::slurp [file join $divider_cases extracted_div2_2.spice]] cml_div2_2 cml_div2_4 0]
+    check {[divider_count $text {^C\S+ \S+ \S+ 0$}] == 3} $text
+}
+
+case project_drive4_garbled {
+    raises {project::drive4 [ngspice::slurp [file join $divider_cases garbled_capacitor.spice]] cml_div2_2 cml_div2_4 1.0} \
+        "garbled capacitor line: Cw1 I I_N 2.5x-15"
+    raises {project::drive4 "* c\n.subckt cml_div2_2 A\nC1 A 0\n.ends" cml_div2_2 cml_div2_4 1.0} "garbled capacitor line*"
+    raises {project::drive4 [ngspice::slurp [file join $divider_cases nx2.spice]] cml_div2_2 cml_div2_4 1.0} "npn13G2 with Nx other than 1*"
+    raises {project::drive4 ".subckt cml_div2_2 A\nM1 A A 0 0 nmos\n.ends" cml_div2_2 cml_div2_4 1.0} "unparsed line*"
+    raises {project::drive4 ".subckt cml_div2_2 A\nX1 A 0 cml_ef_2\n.ends" cml_div2_2 cml_div2_4 1.0} "unparsed device line*"
+    raises {project::drive4 ".subckt cml_ef_2 A\n.ends" cml_div2_2 cml_div2_4 1.0} "unexpected subcircuit*"
+    raises {project::drive4 ".subckt cml_div2_2 A\nX1 A 0 0 rppd l=1u w=1u\nX1B A 0 0 rppd l=1u w=1u\n.ends" cml_div2_2 cml_div2_4 1.0} \
+        "a repeated instance would take the name of X1B"
+    raises {project::drive4 ".subckt cml_div2_2 A\nC1 A 0 1e-15" cml_div2_2 cml_div2_4 1.0} "*not one"
+}
+
+case project_missing_netlist {
+    set dir [fresh_dir project_missing]
+    raises {project::cells $dir 1.0} "no file *cml_bias_2.spice"
+}
+
+case project_cells_of_extracted {
+    set extracted [file join $root build extracted]
+    set text [project::cells $extracted 1.6]
+    set subcircuits [divider::subcircuits $text]
+    check {[lsort [dict keys $subcircuits]] eq {cml_bias_2 cml_div2_4 cml_ef_2 cml_ef_4}} [dict keys $subcircuits]
+
+    # each capacitor of the divider 1.6 times, the follower's as extracted
+    set divider [ngspice::slurp [file join $extracted cml_div2_2.spice]]
+    set follower [ngspice::slurp [file join $extracted cml_ef_2.spice]]
+    set sum 0.0
+    foreach capacitor [wiring::capacitors $divider] {
+        set sum [expr {$sum + [lindex $capacitor 2]}]
+    }
+    set projected 0.0
+    foreach capacitor [wiring::capacitors [project::drive4 $divider cml_div2_2 cml_div2_4 1.6]] {
+        set projected [expr {$projected + [lindex $capacitor 2]}]
+    }
+    check {abs($projected / $sum - 1.6) < 1e-5} "$projected $sum"
+    set sum 0.0
+    foreach capacitor [wiring::capacitors $follower] {
+        set sum [expr {$sum + [lindex $capacitor 2]}]
+    }
+    set start [string first "\n.subckt cml_ef_4 " $text]
+    set projected 0.0
+    foreach capacitor [wiring::capacitors [string range $text $start [string first "\n.ends cml_ef_4" $text $start]+15]] {
+        set projected [expr {$projected + [lindex $capacitor 2]}]
+    }
+    check {$start > 0 && abs($projected / $sum - 1.0) < 1e-5} "$projected $sum"
+    check {[divider_count $text {npn13g2}] == [divider_count [ngspice::slurp [file join $extracted cml_bias_2.spice]] npn13g2] + 3 * [divider_count $follower npn13g2] + 2 * [divider_count $divider npn13g2]}
+}
+
+# corner headers in signoff's form from the locked limits
+case project_corner_headers {
+    set corners [project::limits_corners [file join $root signoff cml.limits.toml]]
+    set models /kit/models
+    check {[project::header [dict get $corners tt] $models] eq [join {
+        "* tt" ".lib /kit/models/cornerMOSlv.lib mos_tt" ".lib /kit/models/cornerMOShv.lib mos_tt"
+        ".lib /kit/models/cornerRES.lib res_typ" ".lib /kit/models/cornerCAP.lib cap_typ"
+        ".lib /kit/models/cornerHBT.lib hbt_typ" ".lib /kit/models/cornerDIO.lib dio_tt"
+        ".include /kit/models/sg13g2_bondpad.lib" ".option seed=1 " ".temp 25" ".param vdd=3.3"} \n]}
+    set slow [project::header [dict get $corners slow] $models]
+    foreach line {".lib /kit/models/cornerHBT.lib hbt_wcs" ".lib /kit/models/cornerRES.lib res_wcs"
+            ".lib /kit/models/cornerMOSlv.lib mos_ss" ".temp 85" ".param vdd=3.135"} {
+        check {[lsearch -exact [split $slow \n] $line] >= 0} $line
+    }
+    raises {project::limits_corners [file join $divider_cases limits_garbled.toml]} "*unparsed corner line: res \"typ\""
+    raises {project::header [dict get [project::limits_corners [file join $divider_cases limits_no_hbt.toml]] tt] $models} \
+        "corner tt has no hbt in the limits"
+    raises {project::limits_corners [file join $divider_cases absent.toml]} "no file *"
+}
+
+# the factor at 58 GHz, 1/fmax linear between factors
+case project_factor_at_target {
+    # 1/58 lies 0.1724 of the way from 1/60 to 1/50
+    lassign [project::factor_at {{0 80} {1.0 60} {2.0 50}} 58] where value
+    check {$where eq "crossed" && abs($value - 1.17241) < 1e-4} "$where $value"
+    lassign [project::factor_at {{2.0 50} {0 80} {1.0 60}} 58] where value
+    check {$where eq "crossed" && abs($value - 1.17241) < 1e-4} "$where $value"
+    check {[project::factor_at {{0 80} {1.0 58} {2.0 57.5}} 58] eq {crossed 1.0}}
+    check {[lindex [project::factor_at {{0 80} {1.0 58} {2.0 57.5}} 58.0001] 1] < 1.0001}
+    check {[project::factor_at {{0 80} {1.0 60} {2.0 58}} 58] eq {above 2.0}}
+    check {[project::factor_at {{0 57.5} {1.0 50}} 58] eq {below 0}}
+}
+
+case project_wiring_classes {
+    set path [file join $divider_cases wiring_div2_2.spice]
+    set expected {{{Q, Q_N, I, I_N in all} 17.0 22.0} {{Q, Q_N, I, I_N to the complement} 7.0 8.0}
+        {tail 7.0 7.5} {{data, hold and degeneration nodes} 5.0 5.6}}
+    foreach variant {as_drawn swapped} {
+        if {$variant eq "swapped"} {
+            set dir [fresh_dir project_wiring]
+            set path [write_file [file join $dir swapped.spice] [string map {
+                "Q Q_N" "I I_N" "I I_N" "Q Q_N" "Q VEE" "I VEE" "I VEE" "Q VEE" "Q_N VEE" "I_N VEE" "I_N VEE" "Q_N VEE"
+                xmaster xslave xslave xmaster} [ngspice::slurp $path]]]
+        }
+        foreach class [project::wiring_classes $path] want $expected {
+            check {[lindex $class 0] eq [lindex $want 0]} "$variant $class"
+            check {abs([lindex $class 1] - [lindex $want 1]) < 1e-9 && abs([lindex $class 2] - [lindex $want 2]) < 1e-9} "$variant $class"
+        }
+    }
+    check {[project::span 7.0 7.5 1.3] eq "9.1 to 9.8 fF" && [project::span 7.04 7.04] eq "7.0 fF"}
+}
+
+# ngspice on the schematics and the projection
 case divider_point_passes_and_fails {
     set dir [fresh_dir divider_point]
     set header [tt_header $dir]
     set cells [divider_cells $dir]
+    set setup [divider::setup $cells cml_div2_2]
     ngspice::setup $dir $header
-    set low [divider::point $dir $header $cells 20.0]
+    set low [divider::point $setup $dir $header $cells 20.0]
     check {[dict get $low pass] == 1} $low
-    set high [divider::point $dir $header $cells 150.0]
+    set high [divider::point $setup $dir $header $cells 150.0]
     check {[dict get $high pass] == 0} $high
+}
+
+# the projected drive 4 divider draws twice the supply current of drive 2
+case project_current_doubles {
+    set dir [fresh_dir project_current]
+    set header [tt_header $dir]
+    set extracted [file join $root build extracted]
+    set cells [write_file [file join $dir cells.spice] \
+        "[project::cells $extracted 1.0]\n[ngspice::slurp [file join $extracted cml_div2_2.spice]]"]
+    ngspice::setup $dir $header
+    set deck [join [list "* supply of the divider at both drives" ".include $header" ".include $cells" \
+        "vcc vcc 0 {vdd}" "xbias vb vcc 0 cml_bias_2" \
+        "vclk clk 0 {vdd - 0.92}" "vclk_n clk_n 0 {vdd - 1.22}" \
+        "v2 vcc2 0 {vdd}" "x2 clk clk_n i2 i2_n q2 q2_n vb vcc2 0 cml_div2_2" \
+        "v4 vcc4 0 {vdd}" "x4 clk clk_n i4 i4_n q4 q4_n vb vcc4 0 cml_div2_4" \
+        .control op "print -i(v2)" "print -i(v4)" .endc .end] \n]
+    set log [divider::run_deck $dir current $deck]
+    check {[regexp -line {^-i\(v2\)\s*=\s*(\S+)} $log -> two] && [regexp -line {^-i\(v4\)\s*=\s*(\S+)} $log -> four]} $log
+    check {$two > 3e-3 && abs($four / $two - 2.0) < 0.02} "$two $four"
+}
+
+case divider_bench_without_cell {
+    set dir [fresh_dir divider_nocell]
+    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
+    check {$status != 0}
+    check {[string match "div_sweep: no divider cell given*" $errors]} $errors
+    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
+    check {$status != 0}
+    check {[string match "div_selfosc: no divider cell given*" $errors]} $errors
+    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 cml_div2_4] status output errors
+    check {$status != 0}
+    check {[string match "div_sweep: one divider cell, not 2*" $errors]} $errors
 }
 
 case divider_bench_failed_ngspice_run {
     set dir [fresh_dir divider_noblock]
-    set cells [divider_cells $dir cml_div2_2]
-    lassign [run_bench div_sweep.tcl $dir [tt_header $dir] $cells] status output errors
+    set cells [divider_cells $dir {"xbroken n1 n2 nokit_cell"}]
+    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
     check {$status != 0}
     check {![string match *fmax_in_ghz* $output]} $output
     check {[string match "div_sweep: ngspice*" $errors]} $errors
@@ -279,8 +542,30 @@ case divider_bench_failed_ngspice_run {
 
 case divider_selfosc_failed_ngspice_run {
     set dir [fresh_dir divider_selfosc_noblock]
-    set cells [divider_cells $dir cml_div2_2]
-    lassign [run_bench div_selfosc.tcl $dir [tt_header $dir] $cells] status output errors
+    set cells [divider_cells $dir {"xbroken n1 n2 nokit_cell"}]
+    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
     check {$status != 0}
     check {![string match *fosc_ghz* $output]} $output
+    check {[string match "div_selfosc: ngspice*" $errors]} $errors
+}
+
+# both drives in one run, each figure under its divider's line
+case divider_selfosc_each_divider {
+    set dir [fresh_dir divider_selfosc_both]
+    set extracted [file join $root build extracted]
+    set cells [write_file [file join $dir cells.spice] \
+        "[project::cells $extracted 1.0]\n[ngspice::slurp [file join $extracted cml_div2_2.spice]]"]
+    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2 cml_div2_4] status output errors
+    check {$status == 0} "$output $errors"
+    check {[regexp -all -line {^fosc_ghz = } $output] == 2} $output
+    check {[divider::figure_of $output cml_div2_2 fosc_ghz] > 10} $output
+    check {[divider::figure_of $output cml_div2_4 fosc_ghz] > 10} $output
+    check {[string match "div_selfosc: cml_div2_2 through cml_ef_2, budget load\n*" $output]} $output
+}
+
+case project_failed_search_reason {
+    set dir [file join $divider_cases failed_search]
+    set output "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist\nchild process exited abnormally"
+    check {[project::failure $dir $output] eq "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist (Timestep too small; time = 1.4e-11,); before it the points passed up to 81 GHz and failed from 82 GHz"} [project::failure $dir $output]
+    check {[project::failure [file join $divider_cases absent] "div_sweep: no file x"] eq "div_sweep: no file x"}
 }

@@ -354,7 +354,7 @@ proc divider::figure_of {log cell name} {
         error "[llength $values] values of $name for $cell"
     }
     set value [lindex $values 0]
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
         error "garbled $name for $cell: $value"
     }
     return $value

@@ -1,0 +1,6 @@
+kind = "cells"
+
+[[corner]]
+name = "tt"
+process = "tt"
+res "typ"
