@@ -10,7 +10,7 @@ namespace eval project {
     variable further {2.5 3.0 3.5}
     variable corners {tt slow}
     variable jobs 3
-    variable target_ghz 58.0
+    variable target_ghz 58
     variable runs [file join build div_project]
 
     # net classes of the wiring table in the architecture, as {label part
@@ -245,7 +245,7 @@ proc project::failure {dir output} {
     }
     if {[regexp {on (div_sweep_[0-9.]+)\.spice} $reason -> deck]
             && ![catch {ngspice::slurp [file join $dir $deck.log]} log]
-            && [regexp -line {Timestep too small; time = \S+} $log cause]} {
+            && [regexp -line {Timestep too small; time = [^,\s]+} $log cause]} {
         append reason " ($cause)"
     }
     set pass ""
@@ -409,23 +409,32 @@ proc project::main {report} {
         set more [sweep_all $folders]
         set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
         set row {}
+        set stopped 0
         dict for {key result} $more {
             lassign $key corner factor
             if {[dict exists $result failed]} {
                 lappend row "k = $factor failed: [dict get $result failed]"
                 dict set failed $key $result
+                incr stopped
             } else {
                 lappend row "[format %.4g [dict get $result fmax]] GHz at k = $factor"
                 lappend figures [list $factor [dict get $result fmax]]
             }
         }
         lappend lines "" "At tt the last factor still holds $target_ghz GHz, so [dict size $more] further searches ran at tt in [format %.1f $minutes] minutes: [join $row {, }]."
-        if {[dict size $failed] > 0} {
+        if {$stopped > 0} {
             set where failed
         } else {
             lassign [factor_at $figures $target_ghz] where limit
         }
     }
+
+    lappend lines "" [switch -- $where {
+        crossed { format "At tt fmax_in falls to %s GHz at k = %.2f, linear in 1/fmax_in between the factors on either side." $target_ghz $limit }
+        above { format "At tt fmax_in stays at or above %s GHz up to k = %s, so the limit below is that factor, not the break-even point." $target_ghz $limit }
+        below { format "At tt fmax_in is below %s GHz even at k = %s, so no wiring holds it and the table has no limit." $target_ghz $limit }
+        failed { format "A search at tt failed, so the factor at %s GHz is not known and the table has no limit." $target_ghz }
+    }]
 
     # slow for comparison
     set slow {}
@@ -440,12 +449,6 @@ proc project::main {report} {
         lappend lines "" [format "At slow fmax_in falls to %s GHz at k = %.2f, the same way." $target_ghz $slow_limit]
     }
 
-    lappend lines "" [switch -- $where {
-        crossed { format "At tt fmax_in falls to %s GHz at k = %.2f, linear in 1/fmax_in between the factors on either side." $target_ghz $limit }
-        above { format "At tt fmax_in stays at or above %s GHz up to k = %s, so the limit below is that factor, not the break-even point." $target_ghz $limit }
-        below { format "At tt fmax_in is below %s GHz even at k = %s, so no wiring holds it and the table has no limit." $target_ghz $limit }
-        failed { format "A search at tt failed, so the factor at %s GHz is not known and the table has no limit." $target_ghz }
-    }]
     set bounded [expr {$where in {crossed above}}]
     lappend lines "" "Wiring per net of cml_div2_2 from char/wiring.tcl on build/extracted/cml_div2_2.spice[expr {$bounded ? [format {; the drive 4 limit is k = %.2f times it} $limit] : ""}]." "" \
         "| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |" \
@@ -461,7 +464,7 @@ proc project::main {report} {
     close $channel
     puts [join $lines \n]
     if {[dict size $failed] > 0} {
-        error "[dict size $failed] of [dict size $results] searches failed"
+        error "[dict size $failed] searches failed"
     }
 }
 

@@ -566,6 +566,6 @@ case divider_selfosc_each_divider {
 case project_failed_search_reason {
     set dir [file join $divider_cases failed_search]
     set output "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist\nchild process exited abnormally"
-    check {[project::failure $dir $output] eq "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist (Timestep too small; time = 1.4e-11,); before it the points passed up to 81 GHz and failed from 82 GHz"} [project::failure $dir $output]
+    check {[project::failure $dir $output] eq "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist (Timestep too small; time = 1.4e-11); before it the points passed up to 81 GHz and failed from 82 GHz"} [project::failure $dir $output]
     check {[project::failure [file join $divider_cases absent] "div_sweep: no file x"] eq "div_sweep: no file x"}
 }
