@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 source [file join $divider::root char wiring.tcl]
+source [file join $divider::root char config.tcl]
 
 namespace eval project {
     variable script [file normalize [info script]]
@@ -111,61 +112,10 @@ proc project::cells {extracted factor} {
     return "[join $text \n\n]\n"
 }
 
-# corners of the locked limits (signoff/cml.limits.toml, [[corner]]), each
-# as a dict of its keys
-proc project::limits_corners {path} {
-    set corners [dict create]
-    set blocks {}
-    set current ""
-    foreach line [split [ngspice::slurp $path] \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            set current [expr {$line eq {[[corner]]} ? [llength $blocks] : ""}]
-            if {$current ne ""} {
-                lappend blocks [dict create]
-            }
-            continue
-        }
-        if {$current eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*"?([^"]*?)"?$} $line -> key value]} {
-            error "$path: unparsed corner line: $line"
-        }
-        lset blocks $current [dict replace [lindex $blocks $current] $key $value]
-    }
-    foreach block $blocks {
-        if {![dict exists $block name]} {
-            error "$path: a corner without a name"
-        }
-        dict set corners [dict get $block name] $block
-    }
-    return $corners
-}
-
-# a corner header in the form that signoff writes into a bench's run folder
+# a corner header in the form that signoff writes into a bench's run folder,
+# from a corner of the locked limits (signoff/cml.limits.toml, [[corner]])
 proc project::header {corner models} {
-    foreach key {process res cap hbt vdd temp} {
-        if {![dict exists $corner $key]} {
-            error "corner [dict get $corner name] has no $key in the limits"
-        }
-    }
-    dict with corner {
-        return [join [list "* $name" \
-            ".lib $models/cornerMOSlv.lib mos_$process" \
-            ".lib $models/cornerMOShv.lib mos_$process" \
-            ".lib $models/cornerRES.lib res_$res" \
-            ".lib $models/cornerCAP.lib cap_$cap" \
-            ".lib $models/cornerHBT.lib hbt_$hbt" \
-            ".lib $models/cornerDIO.lib dio_$process" \
-            ".include $models/sg13g2_bondpad.lib" \
-            ".option seed=1 " \
-            ".temp $temp" \
-            ".param vdd=$vdd"] \n]
-    }
+    return [join [list "* [dict get $corner name]" {*}[config::header $corner $models]] \n]
 }
 
 # one div_sweep search as a child process, set up as signoff sets up a
@@ -346,7 +296,8 @@ proc project::main {report} {
     set started [clock milliseconds]
     set revision [revision]
     set extracted [file join build extracted]
-    set limits [limits_corners [file join signoff cml.limits.toml]]
+    set path [file join signoff cml.limits.toml]
+    set limits [config::corners [ngspice::slurp $path] $path]
     foreach corner $corners {
         if {![dict exists $limits $corner]} {
             error "no corner $corner in signoff/cml.limits.toml"

@@ -436,22 +436,19 @@ case project_cells_of_extracted {
 
 # corner headers in signoff's form from the locked limits
 case project_corner_headers {
-    set corners [project::limits_corners [file join $root signoff cml.limits.toml]]
+    set path [file join $root signoff cml.limits.toml]
+    set corners [config::corners [ngspice::slurp $path] $path]
     set models /kit/models
     check {[project::header [dict get $corners tt] $models] eq [join {
         "* tt" ".lib /kit/models/cornerMOSlv.lib mos_tt" ".lib /kit/models/cornerMOShv.lib mos_tt"
         ".lib /kit/models/cornerRES.lib res_typ" ".lib /kit/models/cornerCAP.lib cap_typ"
         ".lib /kit/models/cornerHBT.lib hbt_typ" ".lib /kit/models/cornerDIO.lib dio_tt"
-        ".include /kit/models/sg13g2_bondpad.lib" ".option seed=1 " ".temp 25" ".param vdd=3.3"} \n]}
-    set slow [project::header [dict get $corners slow] $models]
-    foreach line {".lib /kit/models/cornerHBT.lib hbt_wcs" ".lib /kit/models/cornerRES.lib res_wcs"
-            ".lib /kit/models/cornerMOSlv.lib mos_ss" ".temp 85" ".param vdd=3.135"} {
-        check {[lsearch -exact [split $slow \n] $line] >= 0} $line
+        ".include /kit/models/sg13g2_bondpad.lib" ".option seed=1" ".temp 25" ".param vdd=3.3"} \n]}
+    set slow [split [project::header [dict get $corners slow] $models] \n]
+    foreach line {"* slow" ".lib /kit/models/cornerHBT.lib hbt_wcs" ".lib /kit/models/cornerRES.lib res_wcs"
+            ".lib /kit/models/cornerMOSlv.lib mos_ss" ".lib /kit/models/cornerDIO.lib dio_ss" ".temp 85" ".param vdd=3.135"} {
+        check {[lsearch -exact $slow $line] >= 0} $line
     }
-    raises {project::limits_corners [file join $divider_cases limits_garbled.toml]} "*unparsed corner line: res \"typ\""
-    raises {project::header [dict get [project::limits_corners [file join $divider_cases limits_no_hbt.toml]] tt] $models} \
-        "corner tt has no hbt in the limits"
-    raises {project::limits_corners [file join $divider_cases absent.toml]} "no file *"
 }
 
 # the factor at 58 GHz, 1/fmax linear between factors
@@ -564,7 +561,11 @@ case divider_selfosc_each_divider {
 }
 
 case project_failed_search_reason {
-    set dir [file join $divider_cases failed_search]
+    set dir [fresh_dir project_failed]
+    file copy -force [file join $divider_cases failed_search.csv] [file join $dir div_sweep.csv]
+    write_file [file join $dir div_sweep_81.5000.log] [join {
+        "doAnalyses: TRAN:  Timestep too small; time = 1.4e-11, timestep = 1.53374e-25: trouble with xdut.xmaster_xq2"
+        "run simulation(s) aborted" "Error: incomplete or empty netlist"} \n]
     set output "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist\nchild process exited abnormally"
     check {[project::failure $dir $output] eq "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist (Timestep too small; time = 1.4e-11); before it the points passed up to 81 GHz and failed from 82 GHz"} [project::failure $dir $output]
     check {[project::failure [file join $divider_cases absent] "div_sweep: no file x"] eq "div_sweep: no file x"}

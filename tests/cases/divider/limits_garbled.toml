@@ -1,6 +1,0 @@
-kind = "cells"
-
-[[corner]]
-name = "tt"
-process = "tt"
-res "typ"
