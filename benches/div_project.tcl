@@ -3,16 +3,15 @@ source [file join $divider::root char wiring.tcl]
 source [file join $divider::root char config.tcl]
 
 namespace eval project {
-    variable script [file normalize [info script]]
     variable root $divider::root
     variable factors {0 1.0 1.3 1.6 2.0}
-
-    # further factors at tt, searched when the last one still holds the target
-    variable further {2.5 3.0 3.5}
     variable corners {tt slow}
     variable jobs 3
     variable target_ghz 58
     variable runs [file join build div_project]
+
+    # further factors at tt, searched when the last one still holds the target
+    variable further {2.5 3.0 3.5}
 
     # net classes of the wiring table in the architecture, as {label part
     # nets}, part total or pair (to the complement) and nets {net complement ...}
@@ -198,20 +197,17 @@ proc project::failure {dir output} {
             && [regexp -line {Timestep too small; time = [^,\s]+} $log cause]} {
         append reason " ($cause)"
     }
-    set pass ""
-    set fail ""
+    set passes {}
+    set fails {}
     if {![catch {ngspice::slurp [file join $dir div_sweep.csv]} points]} {
         foreach line [lrange [split [string trim $points] \n] 1 end] {
             lassign [split $line ,] ghz verdict
-            if {$verdict} {
-                if {$fail eq "" || $ghz < $fail} {
-                    set pass [expr {$pass eq "" ? $ghz : max($pass, $ghz)}]
-                }
-            } elseif {$fail eq "" || $ghz < $fail} {
-                set fail $ghz
-            }
+            lappend [expr {$verdict ? "passes" : "fails"}] $ghz
         }
     }
+    set fail [expr {[llength $fails] ? [tcl::mathfunc::min {*}$fails] : ""}]
+    set below [lmap ghz $passes {expr {$fail eq "" || $ghz < $fail ? $ghz : [continue]}}]
+    set pass [expr {[llength $below] ? [tcl::mathfunc::max {*}$below] : ""}]
     if {$pass ne "" && $fail ne ""} {
         append reason [format "; before it the points passed up to %.4g GHz and failed from %.4g GHz" $pass $fail]
     }
@@ -292,6 +288,7 @@ proc project::main {report} {
     variable target_ghz
     variable runs
     variable further
+    set target [file normalize $report]
     cd $root
     set started [clock milliseconds]
     set revision [revision]
@@ -410,7 +407,7 @@ proc project::main {report} {
         lappend lines "| $label | [span $low $high] | [span $low $high] | $bound |"
     }
 
-    set channel [open $report w]
+    set channel [open $target w]
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
@@ -424,7 +421,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/div_project.tcl REPORT"
         exit 2
     }
-    if {[catch {project::main [file normalize [lindex $argv 0]]} message]} {
+    if {[catch {project::main [lindex $argv 0]} message]} {
         puts stderr "div_project: $message"
         exit 1
     }
