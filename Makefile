@@ -131,8 +131,8 @@ div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice bui
 	tclsh benches/div_compare.tcl tt doc/div_sweep_compare.txt
 
 # drive 4 divider projected from the extracted drive 2 netlists in div_sweep,
-# ten searches three at a time; see doc/div_projection.txt for its run time,
-# which keeps it out of CI
+# ten searches and up to three more three at a time; about five minutes on
+# three cores, so CI leaves it out
 div_project: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 	tclsh benches/div_project.tcl doc/div_projection.txt
 

@@ -412,7 +412,7 @@ proc project::main {report} {
     close $channel
     puts [join $lines \n]
     if {[dict size $failed] > 0} {
-        error "[dict size $failed] searches failed"
+        error "searches that failed: [dict size $failed]"
     }
 }
 

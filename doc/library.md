@@ -161,7 +161,20 @@ Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the
 
 ## Divider benches
 
-The divide-by-2 cml_div2_2 is measured by two command benches, div_sweep (`benches/div_sweep.tcl`) and div_selfosc (`benches/div_selfosc.tcl`), which share `benches/lib/divider.tcl`. Both simulate one deck: a cml_bias_2 on VB, a cml_ef_2 in front of the clock pair, and the divider with the load budget of an L0 output on each of I and Q (two upper-pair bases on each wire, over a clock device and a tail, and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire, computed from `template/slice.tcl`). The follower is driven from a differential sine of 250 mV peak to peak on each wire, centred on vdd - 0.15 V, through 150 ohm per wire. The loop starts from a symmetric operating point on which it can rest, so a 1 mA pulse of 10 ps into I starts it.
+The dividers are measured by two command benches, div_sweep (`benches/div_sweep.tcl`) and div_selfosc (`benches/div_selfosc.tcl`), which share `benches/lib/divider.tcl`. Each takes its divider cells on the command line, and builds one deck for each divider from the netlist that signoff hands it: a cml_bias_2 on VB, the follower of the divider's own drive (cml_ef_N for cml_div2_N) in front of the clock pair, and the divider with the load of its drive on each of I and Q. Every instance is wired by the port names of its subcircuit. The follower is driven from a differential sine of 250 mV peak to peak on each wire, centred on vdd - 0.15 V, through 150 ohm per wire. The loop starts from a symmetric operating point on which it can rest, so a pulse of 10 ps into I starts it. The pulse is half of the divider's tail current, the template's nominal tail times the drive over 2, which gives 1 mA at drive 2 and 2 mA at drive 4.
+
+| Load | Drive | On each of I and Q |
+|---|---|---|
+| budget | 2 | the load budget of an L0 output from `template/slice.tcl`: two upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own tail degeneration (read from the netlist, the rppd between VEE and the emitter of each device whose base is on VB), and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire |
+| slice | 4 | the inputs of one extracted cml_ef_2 (A and A_N on the pair, VB on the bias line, Y and Y_N on the follower's own rppd sinks), the slice that sits at the right of cml_div2_4 in the 58 GHz front, with its input runs and its emitter load |
+
+A divider cell that is not a cml_div2 cell or has no subcircuit in the netlist, a missing follower of its drive, a drive without a load, and a bench with no cell are errors.
+
+| Bench | Command | Cells | Rows |
+|---|---|---|---|
+| div_sweep | `tclsh benches/div_sweep.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | div_fmax (tt), div_fmax_slow (stretch) |
+| div_sweep_2 | `tclsh benches/div_sweep.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | div_fmax_2 (29 GHz, both corners), div_fmax_2_58 and div_fmax_2_58_slow (stretch) |
+| div_selfosc | `tclsh benches/div_selfosc.tcl cml_div2_2 cml_div2_4` | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_4, cml_div2_4 | div_selfosc, on every value |
 
 ### Sweep points
 
@@ -183,20 +196,46 @@ The search starts at 5 GHz and steps up by 16 GHz to the first failure, then hal
 
 ### Self-oscillation
 
-div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 0.1 ps step, and counts the rising edges of I - I_N in the second nanosecond. fosc_ghz is 0 when fewer than 8 edges are found or when any cycle swings less than 0.1 V differential, so that a ring from the start-up pulse that dies away is not counted.
+div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 0.1 ps step, and counts the rising edges of I - I_N in the second nanosecond. fosc_ghz is 0 when fewer than 8 edges are found or when any cycle swings less than 0.1 V differential, so that a ring from the start-up pulse that dies away is not counted. The bench runs its dividers one after the other in one run folder and prints, for each, a line that names the divider, its follower and its load (`div_selfosc: cml_div2_2 through cml_ef_2, budget load`) and then its fosc_ghz. The locked div_selfosc row judges every value, and the divider's datasheet takes the value under its own line.
 
 ### Results
 
-These are the figures of `signoff sim signoff/cml.toml div_sweep` and `div_selfosc` on the extracted netlists at this revision, with the wall time of each run on one core.
+These are the figures of `signoff sim` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
 
-| Figure | tt | Run time | slow | Run time |
-|---|---|---|---|---|
-| fmax_in_ghz | 49 | 50 s | 37 | 51 s |
-| fosc_ghz | 13.5 | 14 s | 11.45 | 12 s |
+| Bench and divider | tt | slow | Run time |
+|---|---|---|---|
+| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 49 s |
+| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 29 s for both dividers |
+| div_selfosc, projected cml_div2_4 at k = 1.0, fosc_ghz | 25.55 | 20.38 | |
+| div_sweep, projected cml_div2_4 at k = 1.0, fmax_in_ghz | 81 | 61 | 75 s |
 
-The divider misses the 58 GHz of the specification at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation.
+cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation. div_sweep and div_selfosc need the extracted cml_ef_4 and cml_div2_4, which are not drawn at this revision, so `signoff/cml.toml` cannot run them yet and their rows stand in signoff/pending. Every div_selfosc figure and the last row of the table therefore come from a configuration under build/ that adds the projected cml_ef_4 and cml_div2_4 of the next section at k = 1.0 as cells, and div_sweep there gives the projection's own figures.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
+
+### Drive 4 projection
+
+Before cml_div2_4 is drawn, `make div_project` (`benches/div_project.tcl`) projects it from the extracted drive 2 netlists and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes about five minutes on three cores, so CI does not run it.
+
+doc/div_projection.txt holds the run at revision d42f6f41320e, which took 5.2 minutes. fmax_in in GHz, with a last search step of 0.5 GHz:
+
+| Corner | k = 0 | k = 1.0 | k = 1.3 | k = 1.6 | k = 2.0 |
+|---|---|---|---|---|---|
+| tt | 108.5 | 81 | 75 | 70 | 64 |
+| slow | stopped | 61 | 57 | 53 | 49 |
+
+At tt the projection holds 58 GHz at k = 2.5 and gives 53 GHz at k = 3.0 and 48.5 GHz at k = 3.5, so it falls to 58 GHz at k = 2.50. At slow it falls to 58 GHz at k = 1.22. The search at slow with no wiring stopped at 81.5 GHz, where ngspice found its time step too small at 14 ps, the end of the start-up pulse, after its points had passed up to 81 GHz and failed from 82 GHz. `make div_project` ends with an error for as long as that search stops.
+
+The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/wiring.tcl on build/extracted/cml_div2_2.spice, and a limit of 2.50 times them:
+
+| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |
+|---|---|---|---|
+| Q, Q_N, I, I_N in all | 18.8 to 21.6 fF | 18.8 to 21.6 fF | 47.1 to 54.1 fF |
+| Q, Q_N, I, I_N to the complement | 7.4 to 8.1 fF | 7.4 to 8.1 fF | 18.4 to 20.3 fF |
+| tail | 7.0 fF | 7.0 fF | 17.6 fF |
+| data, hold and degeneration nodes | 5.2 to 5.7 fF | 5.2 to 5.7 fF | 13.0 to 14.2 fF |
+
+This table replaces the limit of 1.3 times drive 2's wiring from the earlier projection of the shared notes, which doubled the follower and the next-stage bases of the load budget and used the trial's reference, and gave 62 GHz at k = 1.0. In div_sweep the slice load of cml_div2_4 is far lighter than that load. The target stays drive 2's wiring on every net, and the limit is the break-even point, not a margin.
 
 ## Characterisation
 
