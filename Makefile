@@ -58,7 +58,8 @@ build/mag/cml_div2_%.gds: magic/cml_div2.tcl $(SLICE) magic/lib/latch.tcl
 	$(MAGIC_GENERATE)
 
 # rows read the built slices
-build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
+build/mag/abutment_array.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_latch_2.gds build/mag/cml_div2_2.gds \
+	build/mag/cml_ef_4.gds build/mag/cml_latch_4.gds build/mag/cml_div2_4.gds magic/lib/row.tcl
 build/mag/central_chain.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
 build/mag/front58.gds: build/mag/cml_bias_2.gds build/mag/cml_ef_4.gds build/mag/cml_div2_4.gds \
 	build/mag/cml_ef_2.gds build/mag/cml_div2_2.gds magic/lib/row.tcl
