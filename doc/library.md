@@ -117,7 +117,7 @@ These are the figures of `signoff sim signoff/cml.toml rail` on the extracted ne
 | cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
 | cml_div2_2 | static divide-by-2, two latches in master-slave feedback, I and Q outputs | CLK CLK_N I I_N Q Q_N VB VCC VEE | 72.0 um |
 | central_chain | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2, cml_div2_2 abutted, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 228.0 um |
-| abutment_array | test structure in which the slices meet in pairs | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 734.4 um |
+| abutment_array | test structure in which the slices meet in pairs | A A_N I I_N VB VCC VEE | 1850.4 um |
 
 cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
 
@@ -155,7 +155,32 @@ Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge a
 
 central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
 
-abutment_array abuts 19 slices (bias, bias, follower, latch, latch, bias, latch, divider, follower, divider, bias, follower, bias, divider, follower, latch, follower, follower, bias), so that the DRC of the array covers every junction of two slices in either order but two. A divider never stands left of a latch or of another divider, because its L0 output I on track 1 would then reach a clock pair, which takes L1. Those two junctions stand in signoff/pending. Through the tracks the array is a working circuit. The first follower turns A into the clock of the first three latches and the first divider, each further divider is clocked by a follower from the I of the one before, and the last latch takes the third divider's Q as data and its I, through a follower, as clock. The last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
+abutment_array abuts 38 slices of cml_bias_2, cml_ef_2, cml_latch_2, cml_div2_2, cml_ef_4, cml_latch_4 and cml_div2_4, so that the DRC of the array covers every ordered pair of these slices, a slice beside a copy of itself included, that a legal circuit can hold. That is 33 of the 49 ordered pairs. The order is given below with one row for each clock that a follower makes, and the rows follow each other from left to right.
+
+| Clock | Slices, left to right |
+|---|---|
+| CLOCK1, from A | cml_bias_2, cml_ef_2, cml_div2_2 |
+| CLOCK2 | cml_ef_2, cml_div2_4, cml_bias_2 |
+| CLOCK3 | cml_ef_4, cml_div2_2 |
+| CLOCK4 | cml_ef_2, cml_bias_2, cml_latch_4, cml_div2_4 |
+| CLOCK5 | cml_ef_4, cml_latch_2, cml_div2_4 |
+| CLOCK6 | cml_ef_4, cml_bias_2, cml_latch_2, cml_bias_2, cml_div2_4 |
+| CLOCK7 | cml_ef_2, cml_latch_4, cml_latch_2, cml_div2_2 |
+| CLOCK8 | cml_ef_4, cml_latch_4, cml_div2_2, cml_bias_2, cml_bias_2 |
+| CLOCK9 | cml_ef_4, cml_div2_4 |
+| CLOCK10 | cml_ef_2, cml_latch_2, cml_latch_2, cml_latch_4, cml_latch_4, cml_bias_2, cml_div2_2 |
+
+The other 16 ordered pairs cannot stand in a legal circuit, because track 1 of the left slice meets track 1 of the right one. Each left slice has a row in signoff/pending, and no DRC run covers these junctions.
+
+| Left slice | Right slices not covered | Reason |
+|---|---|---|
+| cml_div2_2, cml_div2_4 | cml_latch_2, cml_latch_4, cml_div2_2, cml_div2_4 | the divider's L0 output I would reach a clock pair, which takes L1, and leave about 2 V across its tail |
+| cml_ef_2, cml_ef_4 | cml_ef_2, cml_ef_4 | the follower's L1 output Y would drive a follower, whose emitter would sit two VBE under VCC with 1.8 V to 2.1 V of VCE |
+| cml_latch_2, cml_latch_4 | cml_ef_2, cml_ef_4 | the latch passes its L1 clock on to the right edge, where it would drive a follower as above |
+
+Through the tracks the array is a working circuit with one input pair and one output pair. The first follower turns A into the clock of the first divider, and each later follower turns the I of the divider before it into the clock of the latches and the divider that follow, so the ten dividers form a ripple counter. Each latch takes the Q of the divider before it, or the output of the latch before it, as data on track 2, and each divider leaves track 2 open at its left edge. The tenth divider's I is the output I, and its Q ends open at the right edge. The row splits into eight runs of neighbouring slices, each with one bias slice and at most four logic slices.
+
+The dividers start with I low and Q high, and their clocks start low, so the first rising edge of A toggles all ten in turn and brings I high, and the next 511 rising edges leave it there. The logic check therefore runs the 24 vectors that signoff/cml.toml gives, A low and high in turn, and judges every step from the first, so it holds I to its start level and then to the high level that the ripple through the whole chain brings. In these 12 rising edges the first divider toggles 12 times, the second 6 times, the third 3 times, the fourth twice and the other six once each. No latch output reaches a port, so the logic check does not judge the latches. The extracted array holds 377 npn13G2 and 4.23 pF of wiring, and its logic run took 35 s of ngspice at tt and 20 s at slow in `signoff run signoff/cml.toml --only drc,lvs,pex,lef,logic` at this revision. Every new slice is added to the array.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, a transparent cml_latch_2 and the two tails of cml_div2_2 with its clock high), against the 5% that the specification allows. The four tails of the central chain stay within 0.3% of the reference current of the chain's own bias slice. A divider tail carries 2.147 mA at tt and 1.754 mA at slow. The port IREF for an external reference is not drawn yet.
 
