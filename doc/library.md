@@ -180,7 +180,7 @@ The other 16 ordered pairs cannot stand in a legal circuit, because track 1 of t
 
 Through the tracks the array is a working circuit with one input pair and one output pair. The first follower turns A into the clock of the first divider, and each later follower turns the I of the divider before it into the clock of the latches and the divider that follow, so the ten dividers form a ripple counter. Each latch takes the Q of the divider before it, or the output of the latch before it, as data on track 2, and each divider leaves track 2 open at its left edge. The tenth divider's I is the output I, and its Q ends open at the right edge. The row splits into eight runs of neighbouring slices, each with one bias slice and at most four logic slices.
 
-The dividers start with I low and Q high, and their clocks start low, so the first rising edge of A toggles all ten in turn and brings I high, and the next 511 rising edges leave it there. The logic check therefore runs the 24 vectors that signoff/cml.toml gives, A low and high in turn, and judges every step from the first, so it holds I to its start level and then to the high level that the ripple through the whole chain brings. In these 12 rising edges the first divider toggles 12 times, the second 6 times, the third 3 times, the fourth twice and the other six once each. No latch output reaches a port, so the logic check does not judge the latches. The extracted array holds 377 npn13G2 and 4.23 pF of wiring, and its logic run took 35 s of ngspice at tt and 20 s at slow in `signoff run signoff/cml.toml --only drc,lvs,pex,lef,logic` at this revision. Every new slice is added to the array.
+The dividers start with I low and Q high, and their clocks start low, so the first rising edge of A toggles all ten in turn and brings I high, and the next 511 rising edges leave it there. The logic check therefore runs the 24 vectors that signoff/cml.toml gives, A low and high in turn, and judges every step from the first, so it holds I to its start level and then to the high level that the ripple through the whole chain brings. In these 12 rising edges the first divider toggles 12 times, the second 6 times, the third 3 times, the fourth twice and the other six once each. No latch output reaches a port, so the logic check does not judge the latches. The extracted array holds 377 npn13G2 and 4.23 pF of wiring, and its logic run took 27 s of ngspice at tt and 20 s at slow in `signoff run signoff/cml.toml --only drc,lvs,pex,lef,logic` at this revision. Every new slice is added to the array.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, a transparent cml_latch_2 and the two tails of cml_div2_2 with its clock high), against the 5% that the specification allows. The four tails of the central chain stay within 0.3% of the reference current of the chain's own bias slice. A divider tail carries 2.147 mA at tt and 1.754 mA at slow. The port IREF for an external reference is not drawn yet.
 
