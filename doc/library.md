@@ -116,7 +116,11 @@ These are the figures of `signoff sim signoff/cml.toml rail` on the extracted ne
 | cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
 | cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
 | cml_div2_2 | static divide-by-2, two latches in master-slave feedback, I and Q outputs | CLK CLK_N I I_N Q Q_N VB VCC VEE | 72.0 um |
+| cml_ef_4 | emitter-follower buffer at drive 4, every device and sink doubled | A A_N Y Y_N VB VCC VEE | 31.2 um |
+| cml_latch_4 | D-latch at drive 4, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 50.4 um |
+| cml_div2_4 | static divide-by-2 at drive 4, for the 58 GHz clock | CLK CLK_N I I_N Q Q_N VB VCC VEE | 93.6 um |
 | central_chain | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2, cml_div2_2 abutted, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 228.0 um |
+| front58 | cml_bias_2, cml_ef_4, cml_div2_4, cml_ef_2, cml_div2_2 abutted, the 58 GHz front, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 259.2 um |
 | abutment_array | test structure in which the slices meet in pairs | A A_N I I_N VB VCC VEE | 1850.4 um |
 
 cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
@@ -154,6 +158,44 @@ The data drops of each latch body run beside its clock drops for about 11 um, so
 Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge and I the 45 um to 53 um of feedback on track 3, each as a pair at 0.8 um pitch. In the terms of the trial of the wiring budget (C_w to ground and C_w/2 between the wires, so 2 C_w for a differential edge), the wiring with the output's load budget comes to C_w of about 18 fF on Q and 19 fF on I, above the 16 fF at which a drive 2 divider reaches 58 GHz at tt.
 
 central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
+
+### Drive 4
+
+A drive 4 cell has the circuit of its drive 2 version with every npn13G2 drawn as two kit Nx = 1 devices in parallel (suffixes A and B in the schematics) and every tail as two drive 2 tails, each with its own 3.2 um by 2.2 um rppd degeneration on the same VB line. Each output has two drive 2 loads (3.4 um by 1.72 um, 10 contacts and 8 Via1 at each end), so each load path carries one drive 2 load current on its own 1.5 um Metal3 riser. One generator per function draws both drives (`magic/cml_ef.tcl`, `magic/cml_latch.tcl`, `magic/cml_div2.tcl`), and the Makefile passes the cell name in CELL.
+
+cml_ef_4 places its four followers interleaved (Q1A, Q2A, Q1B, Q2B) over their sinks, brings A and A_N to the bases on runs of equal length, and takes Y on Metal5 and Y_N on Metal4 from the emitters to the right edge. Inside the cell the two wires of track 1 are 2.4 um apart, and they close to the pair pitch only within the side keep-outs.
+
+The drive 4 latch body (`latch::body4` in `magic/lib/latch.tcl`) has its own floorplan on three npn rows: the clock pair at y = 7.0 um, the hold pair at 19.5 um and the data pair at 32.0 um. The body's columns lie 7.2 um apart. Each of the four output columns stacks a hold device under a data device with the same collector, and one 1.5 um Metal3 riser joins both collectors to the column's own load under the VCC rail. The two Q_N columns lie beside each other and so do the two Q columns, so the complementary risers are 5.7 um apart. The hold bases reach the other output on two Metal2 bars 1.8 um apart between the middle and upper rows, and the data bases sit on a Metal2 bar of each input under the upper row. The tail devices Q7A and Q7B sit in the middle row beside the output columns, with their degenerations under them in the lower row, and reach the clock pair's emitters through a 2.7 um Metal3 riser. The data pair's emitters reach the lower row through a 2.7 um Metal3 riser between the Q_N and Q columns. The two degeneration nets of a body are alike, so each carries a label (EMITTER_A, EMITTER_B) that names it in the extracted netlist.
+
+No through track runs in a drive 4 latch or divider, so no floating metal runs beside a latch output. Inside the cell the two wires of a latch output keep the template's pair apart of 1.6 um of clear space, and they come to the 0.8 um pair pitch only over the last pair join of 4.0 um before the edge where they meet their track. The clock enters on track 1 at the left edge and runs on two Metal2 wires under the lower row, 2 um apart. cml_latch_4 takes D and D_N from track 2 at its left edge on Metal4 and gives Q and Q_N to track 2 at its right edge, and it returns the clock to track 1 at its right edge, so latches on one clock abut into a chain as at drive 2.
+
+cml_div2_4 places the master body on the left and the slave mirrored on the right, so the output columns of both meet in the middle and the slave's I_N columns face the master's Q columns, which feed them. Each output net runs on one 0.3 um Metal4 wire that taps its two risers, drops onto the data bar of the other latch and ends at the right edge. The four wires lie 3.2 um apart, with each net 6.4 um from its complement.
+
+| Pin | Level | Track |
+|---|---|---|
+| CLK, CLK_N | L1 | 1, left |
+| I, I_N | L0 | 1, right |
+| Q, Q_N | L0 | 2, right |
+
+The wiring of every net of cml_div2_4, from the netlist of `signoff extract` (`tclsh char/wiring.tcl build/extracted/cml_div2_4.spice NET COMPLEMENT` at revision 6e3c4ca), against the drive 4 target and limit of the wiring table in "Drive 4 projection" below. It leaves out the load on the outputs and the devices' own capacitances.
+
+| Net | Total (fF) | To its complement (fF) | Target (fF) | Limit (fF) |
+|---|---|---|---|---|
+| Q (master) | 22.19 | 2.58 | 18.8 to 21.6, 7.4 to 8.1 to the complement | 47.1 to 54.1, 18.4 to 20.3 |
+| Q_N (master) | 23.98 | 2.58 | as Q | as Q |
+| I (slave) | 22.73 | 3.00 | as Q | as Q |
+| I_N (slave) | 23.75 | 3.00 | as Q | as Q |
+| tail, master and slave | 15.98, 16.59 | | 7.0 | 17.6 |
+| data, master and slave | 16.60, 17.31 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| hold, master and slave | 11.85, 11.95 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| degeneration, master A and B | 6.68, 5.37 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| degeneration, slave A and B | 6.33, 5.00 | | 5.2 to 5.7 | 13.0 to 14.2 |
+
+The coupling between the wires of each output pair is a third of drive 2's, and every output lies within its limit but 0.6 to 2.4 fF above drive 2's wiring. The tail, data and hold nodes carry two to three times drive 2's wiring, because each joins twice the devices across two rows or more. The data nodes lie above the limit of the projection, which scaled every net alike, and the tails close to it. The divider holds 58 GHz after extraction all the same (div_sweep in "Divider benches"), and the nets above the target stand in signoff/pending. The lone cml_latch_4, with its outputs at the right edge, carries 15.76 fF on Q and 17.98 fF on Q_N (2.70 fF between them), 16.04 fF on its tail, 16.62 fF on its data node, 12.03 fF on its hold node and 6.68 fF and 5.37 fF on its degenerations.
+
+front58 abuts cml_bias_2, cml_ef_4, cml_div2_4, cml_ef_2 and cml_div2_2, the 58 GHz front of the plan. The drive 4 follower turns the 58 GHz input A into the clock of cml_div2_4, whose I and I_N feed only the cml_ef_2 at its right, so no slice lies between the divider and its load. That follower clocks cml_div2_2, whose I and Q are the outputs at a quarter of the input frequency. The Q pair of cml_div2_4 runs on track 2 through cml_ef_2 and ends at the left edge of cml_div2_2. One bias slice serves the four logic slices.
+
+### Abutment array
 
 abutment_array abuts 38 slices of cml_bias_2, cml_ef_2, cml_latch_2, cml_div2_2, cml_ef_4, cml_latch_4 and cml_div2_4, so that the DRC of the array covers every ordered pair of these slices, a slice beside a copy of itself included, that a legal circuit can hold. That is 33 of the 49 ordered pairs. The order is given below with one row for each clock that a follower makes, and the rows follow each other from left to right.
 
@@ -225,16 +267,16 @@ div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 
 
 ### Results
 
-These are the figures of `signoff sim` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
+These are the figures of `signoff run signoff/cml.toml` on the extracted netlists at revision d56ec5d (the drive 4 layouts unchanged since 6e3c4ca). Each corner runs on one core, and the two corners of a bench run side by side.
 
 | Bench and divider | tt | slow | Run time |
 |---|---|---|---|
-| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 64 s |
-| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 31 s for both dividers |
-| div_selfosc, projected cml_div2_4 at k = 1.0, fosc_ghz | 25.55 | 20.38 | |
-| div_sweep, projected cml_div2_4 at k = 1.0, fmax_in_ghz | 81 | 61 | 77 s |
+| div_sweep, cml_div2_4 with the slice load, fmax_in_ghz | 82 | 62 | about 3 minutes |
+| div_sweep_2, cml_div2_2 with the load budget, fmax_in_ghz | 49 | 37 | 64 s |
+| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | |
+| div_selfosc, cml_div2_4 fosc_ghz | 27.41 | 21.33 | |
 
-cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation. div_sweep and div_selfosc need the extracted cml_ef_4 and cml_div2_4, which are not drawn at this revision, so `signoff/cml.toml` cannot run them yet and their rows stand in signoff/pending. Every div_selfosc figure and the last row of the table therefore come from a configuration under build/ that adds the projected cml_ef_4 and cml_div2_4 of the next section at k = 1.0 as cells, and div_sweep there gives the projection's own figures.
+cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at slow as well, where the row is a stretch row. The drive 4 projection of the next section gave 81 GHz at tt and 61 GHz at slow with drive 2's wiring on every net, one search step from the drawn divider, whose outputs carry a little more than drive 2's wiring and whose inner nodes carry two to three times as much. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction, which its stretch rows print in every run. On the schematic netlists the div_sweep_2 and div_selfosc benches gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2, and 20.91 GHz and 16.94 GHz of self-oscillation.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
 
