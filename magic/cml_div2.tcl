@@ -66,7 +66,7 @@ if {$drive == 2} {
     }
     slice::supply_pins inout
 } else {
-    set width 93.6
+    set width [dict get $latch::divider4 width]
     set half [expr {[slice::get pair wire] / 2.0}]
 
     slice::read_kit
@@ -74,8 +74,10 @@ if {$drive == 2} {
 
     # Master on the left, slave mirrored on the right, output columns of both in the
     # middle; the slave's I_N columns face the master's Q columns, which feed them.
-    set master [latch::body4 4.8 1 [latch::names4 M] 0]
-    set slave [latch::body4 [expr {$width - 2.4}] -1 [latch::names4 S] 1]
+    lassign [dict get $latch::divider4 master] x0 direction
+    set master [latch::body4 $x0 $direction [latch::names4 M] 0]
+    lassign [dict get $latch::divider4 slave] x0 direction
+    set slave [latch::body4 $x0 $direction [latch::names4 S] 1]
 
     # clock from the left edge; the master's clock pair is crossed
     set bases [lmap base [dict get $master clock] {

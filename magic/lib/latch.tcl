@@ -199,6 +199,18 @@ namespace eval latch {
     variable width4 43.2
     variable rows4 {7.0 19.5 32.0}
     variable loads4_y 37.9
+
+    # drive 4 divider: its width, and the outer edge and direction of each body
+    variable divider4 {width 93.6 master {4.8 1} slave {91.2 -1}}
+}
+
+# column offsets of a drive 4 body from its outer edge, k0 to k5
+proc latch::columns4 {} {
+    set columns {}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend columns [expr {3.6 + 7.2 * $k}]
+    }
+    return $columns
 }
 
 # x of a local coordinate u of a drive 4 body
@@ -222,10 +234,7 @@ proc latch::body4 {x0 direction names swap} {
     variable rows4
     variable loads4_y
     lassign $rows4 lower middle upper
-    set column {}
-    for {set k 0} {$k < 6} {incr k} {
-        lappend column [expr {3.6 + 7.2 * $k}]
-    }
+    set column [columns4]
     set name [dict create]
     foreach device {Q1A Q1B Q2A Q2B Q3A Q3B Q4A Q4B Q5A Q5B Q6A Q6B Q7A Q7B R1A R1B R2A R2B R3A R3B} {
         dict set name $device [expr {[dict exists $names $device] ? [dict get $names $device] : $device}]
