@@ -14,6 +14,7 @@ dict create \
     } \
     cml_bias_2 {} \
     cml_ef_2 {{buf Y A} {buf Y_N A_N}} \
+    cml_ef_4 {{buf Y A} {buf Y_N A_N}} \
     cml_latch_2 {{latch Q Q_N CLK D}} \
     cml_div2_2 {{div2 I I_N Q Q_N CLK}} \
     cml_latch_4 {{latch Q Q_N CLK D}} \
