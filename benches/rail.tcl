@@ -1,7 +1,7 @@
 namespace eval rail {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    variable chain central_chain
+    variable rows {central_chain front58}
 
     # sheet resistance of the rail metals, typical at 27 C
     variable itf [file join libs.tech parasitics itf sg13g2_typ.itf]
@@ -11,14 +11,15 @@ namespace eval rail {
     variable temperature_coefficients {TopMetal1 3700e-6 TopMetal2 3800e-6}
 
     # Points where a slice's current meets its rails, in um from its left edge, each
-    # with its share of the current. VCC is lumped at the slice centre. The bias slice
-    # is lumped at the VEE foot of its reference degeneration R9, which is also where
-    # its VB is referred to VEE. A divider tail meets VEE at the TopMetal1 stack of its
-    # R3, on the fourth column of its latch body, and the two tails share the
-    # divider's current.
+    # with its share of the current. VCC is lumped at the slice centre, and so is the
+    # VEE of a follower, whose sinks end on the ptap strip. The bias slice is lumped
+    # at the VEE foot of its reference degeneration R9, which is also where its VB is
+    # referred to VEE. A divider tail meets VEE at the TopMetal1 stack of its tail
+    # degeneration, and the divider's tails share its current equally.
     variable places {
         cml_bias_2 {vee {34.8 1.0} reference 34.8}
         cml_ef_2 {vee centre}
+        cml_ef_4 {vee centre}
     }
 
     # the clock input held at either DC level
@@ -36,11 +37,24 @@ namespace eval rail {
 source [file join $rail::here lib ngspice.tcl]
 source [file join $rail::root magic lib latch.tcl]
 
-# the divider's tails from its two latch bodies, master then slave
+# the dividers' tails from their latch bodies, master then slave
 apply {{} {
+    # drive 2: R3 on the fourth column of each body
     set r3 [lindex $latch::columns 3]
-    set tails [list $r3 [expr {$latch::width + $r3}]]
-    dict set rail::places cml_div2_2 [dict create vee [concat {*}[lmap x $tails {list $x 0.5}]] tails $tails]
+    dict set tails cml_div2_2 [list $r3 [expr {$latch::width + $r3}]]
+
+    # drive 4: R3A on column k1 and R3B on column k0 of each body, the slave mirrored
+    foreach body {master slave} {
+        lassign [dict get $latch::divider4 $body] x0 direction
+        foreach k {1 0} {
+            dict lappend tails cml_div2_4 [latch::x4 $x0 $direction [lindex [latch::columns4] $k]]
+        }
+    }
+
+    dict for {cell points} $tails {
+        set share [expr {1.0 / [llength $points]}]
+        dict set rail::places $cell [dict create vee [concat {*}[lmap x $points {list $x $share}]] tails $points]
+    }
 }}
 
 # kit and template figures
@@ -411,24 +425,40 @@ proc rail::worst {rows} {
     return $worst
 }
 
-proc rail::write_csv {path plan results} {
-    set channel [open $path w]
-    puts $channel "state,kind,slice,cell,x_um,vee_current_ma,vcc_current_ma,vee_mv,hand_mv,offset_mv"
-    dict for {state result} $results {
-        set values [dict get $result values]
-        foreach slice [dict get $plan slices] {
-            set name [dict get $slice name]
-            puts $channel [join [list $state slice $name [dict get $slice cell] \
-                [format %.2f [dict get $slice left]] \
-                [format %.4f [expr {[dict get $values i_vee_$name] * 1e3}]] \
-                [format %.4f [expr {[dict get $values i_vcc_$name] * 1e3}]] {} {} {}] ,]
+# the tail farthest from the bias reference
+proc rail::farthest {tails reference} {
+    if {[llength $tails] == 0} {
+        error "no tails"
+    }
+    set far [lindex $tails 0]
+    foreach tail $tails {
+        if {abs([lindex $tail 1] - $reference) > abs([lindex $far 1] - $reference)} {
+            set far $tail
         }
-        puts $channel [join [list $state reference [dict get $plan bias] {} \
-            [dict get $plan reference] {} {} [format %.5f [dict get $result reference_mv]] {} {}] ,]
-        foreach row [dict get $result rows] {
-            dict with row {
-                puts $channel [join [list $state tail $slice {} $x {} {} [format %.5f $vee_mv] \
-                    [format %.5f $hand_mv] [format %.5f $offset_mv]] ,]
+    }
+    return $far
+}
+
+proc rail::write_csv {path plans results} {
+    set channel [open $path w]
+    puts $channel "row,state,kind,slice,cell,x_um,vee_current_ma,vcc_current_ma,vee_mv,hand_mv,offset_mv"
+    dict for {row plan} $plans {
+        dict for {state result} [dict get $results $row] {
+            set values [dict get $result values]
+            foreach slice [dict get $plan slices] {
+                set name [dict get $slice name]
+                puts $channel [join [list $row $state slice $name [dict get $slice cell] \
+                    [format %.2f [dict get $slice left]] \
+                    [format %.4f [expr {[dict get $values i_vee_$name] * 1e3}]] \
+                    [format %.4f [expr {[dict get $values i_vcc_$name] * 1e3}]] {} {} {}] ,]
+            }
+            puts $channel [join [list $row $state reference [dict get $plan bias] {} \
+                [format %.2f [dict get $plan reference]] {} {} [format %.5f [dict get $result reference_mv]] {} {}] ,]
+            foreach tail [dict get $result rows] {
+                dict with tail {
+                    puts $channel [join [list $row $state tail $slice {} [format %.2f $x] {} {} [format %.5f $vee_mv] \
+                        [format %.5f $hand_mv] [format %.5f $offset_mv]] ,]
+                }
             }
         }
     }
@@ -453,14 +483,78 @@ proc rail::number_env {name} {
     return $env($name)
 }
 
+# a row's slices in the schematic's order, at the widths of their committed LEFs
+proc rail::row_plan {dir row resistance netlist_ports} {
+    variable root
+    variable places
+    variable merge_um
+    lassign [read_chain [schematic $dir $row] $row] instances inputs
+    set widths [dict create]
+    set schematic_ports [dict create]
+    foreach instance $instances {
+        set cell [lindex $instance 2]
+        if {![dict exists $widths $cell]} {
+            dict set widths $cell [lef_width [file join $root lef $cell.lef] $cell]
+            dict set schematic_ports $cell [dict get [subckt_ports [schematic $dir $cell]] $cell]
+        }
+    }
+    lassign [floorplan $instances $widths $places] slices length
+    set drawn [lef_width [file join $root lef $row.lef] $row]
+    if {abs($drawn - $length) > $merge_um} {
+        error "slices add up to $length um, $row is drawn $drawn um wide"
+    }
+    set ports [dict create schematic $schematic_ports netlist $netlist_ports]
+    return [list [plan $slices $length $ports $resistance] $inputs]
+}
+
+proc rail::simulate {dir row plan inputs header netlist} {
+    variable states
+    set results [dict create]
+    dict for {state drive} $states {
+        if {[lsort [string tolower [dict keys $drive]]] ne [lsort $inputs]} {
+            error "state $state drives [dict keys $drive], the inputs of $row are $inputs"
+        }
+        lassign [deck $plan $state $drive $header $netlist] text names
+        set path [file join $dir rail.$row.$state.spice]
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        dict set results $state [result $plan [ngspice::values [ngspice::run $dir [file tail $path]] $names]]
+    }
+    return $results
+}
+
+# currents per slice and the hand figure of each tail, in the state that draws the most
+proc rail::report {row plan results} {
+    set state [largest_state $results]
+    set result [dict get $results $state]
+    puts stderr [format "rail: %s, %.1f um, state %s draws %.3f mA from VEE" $row \
+        [dict get $plan length] $state [expr {[dict get $result total] * 1e3}]]
+    foreach slice [dict get $plan slices] {
+        set name [dict get $slice name]
+        puts stderr [format "rail:   %-6s %-11s at %6.1f um, VEE %.4f mA, VCC %.4f mA" $name \
+            [dict get $slice cell] [dict get $slice left] \
+            [expr {[dict get $result values i_vee_$name] * 1e3}] \
+            [expr {[dict get $result values i_vcc_$name] * 1e3}]]
+    }
+    puts stderr [format "rail:   reference at %.1f um, %.4f mV" [dict get $plan reference] \
+        [dict get $result reference_mv]]
+    foreach tail [dict get $result rows] {
+        puts stderr [format "rail:   tail of %s at %.1f um, %.4f mV, superposition %.4f mV, offset %.4f mV" \
+            [dict get $tail slice] [dict get $tail x] [dict get $tail vee_mv] [dict get $tail hand_mv] \
+            [dict get $tail offset_mv]]
+    }
+    set worst [worst [dict get $result rows]]
+    puts stderr [format "rail: %s worst offset %.4f mV at %.1f um" $row [dict get $worst offset_mv] [dict get $worst x]]
+    lassign [farthest [dict get $plan tails] [dict get $plan reference]] name x
+    puts stderr [format "rail: %s tail farthest from the reference: %s at %.1f um" $row $name $x]
+}
+
 proc rail::main {} {
     global env
     variable root
-    variable chain
+    variable rows
     variable itf
-    variable places
-    variable states
-    variable merge_um
     lassign [ngspice::bench_env] dir header netlist
     set temp [number_env SIGNOFF_TEMP]
     if {![info exists env(PDK_ROOT)]} {
@@ -478,66 +572,24 @@ proc rail::main {} {
             $rail $name [expr {$sheet * 1e3}] [expr {[dict get $resistance $rail] * 1e3}] $temp]
     }
 
-    # the row from the schematic, widths from the committed LEFs
-    lassign [read_chain [schematic $dir $chain] $chain] instances inputs
-    set widths [dict create]
-    set schematic_ports [dict create]
-    foreach instance $instances {
-        set cell [lindex $instance 2]
-        if {![dict exists $widths $cell]} {
-            dict set widths $cell [lef_width [file join $root lef $cell.lef] $cell]
-            dict set schematic_ports $cell [dict get [subckt_ports [schematic $dir $cell]] $cell]
-        }
-    }
-    lassign [floorplan $instances $widths $places] slices length
-    set drawn [lef_width [file join $root lef $chain.lef] $chain]
-    if {abs($drawn - $length) > $merge_um} {
-        error "slices add up to $length um, $chain is drawn $drawn um wide"
-    }
-    set ports [dict create schematic $schematic_ports netlist [subckt_ports [ngspice::slurp $netlist]]]
-    set plan [plan $slices $length $ports $resistance]
-
     ngspice::setup $dir $header
-
+    set netlist_ports [subckt_ports [ngspice::slurp $netlist]]
+    set plans [dict create]
     set results [dict create]
-    dict for {state drive} $states {
-        if {[lsort [string tolower [dict keys $drive]]] ne [lsort $inputs]} {
-            error "state $state drives [dict keys $drive], the row's inputs are $inputs"
-        }
-        lassign [deck $plan $state $drive $header $netlist] text names
-        set path [file join $dir rail.$state.spice]
-        set channel [open $path w]
-        puts $channel $text
-        close $channel
-        dict set results $state [result $plan [ngspice::values [ngspice::run $dir [file tail $path]] $names]]
+    foreach row $rows {
+        lassign [row_plan $dir $row $resistance $netlist_ports] plan inputs
+        dict set plans $row $plan
+        dict set results $row [simulate $dir $row $plan $inputs $header $netlist]
+        report $row $plan [dict get $results $row]
     }
-    write_csv [file join $dir rail.csv] $plan $results
+    write_csv [file join $dir rail.csv] $plans $results
 
-    # currents per slice and the hand figure of each tail
-    set state [largest_state $results]
-    set result [dict get $results $state]
-    puts stderr [format "rail: %.1f um row, state %s draws %.3f mA from VEE" $length $state \
-        [expr {[dict get $result total] * 1e3}]]
-    foreach slice $slices {
-        set name [dict get $slice name]
-        puts stderr [format "rail:   %-6s %-11s at %6.1f um, VEE %.4f mA, VCC %.4f mA" $name \
-            [dict get $slice cell] [dict get $slice left] \
-            [expr {[dict get $result values i_vee_$name] * 1e3}] \
-            [expr {[dict get $result values i_vcc_$name] * 1e3}]]
-    }
-    puts stderr [format "rail:   reference at %.1f um, %.4f mV" [dict get $plan reference] \
-        [dict get $result reference_mv]]
-    foreach row [dict get $result rows] {
-        puts stderr [format "rail:   tail at %.1f um, %.4f mV, superposition %.4f mV, offset %.4f mV" \
-            [dict get $row x] [dict get $row vee_mv] [dict get $row hand_mv] [dict get $row offset_mv]]
-    }
-    set worst [worst [dict get $result rows]]
-    puts stderr [format "rail: worst offset %.4f mV at %.1f um" [dict get $worst offset_mv] [dict get $worst x]]
-
-    # every tail in every state
-    dict for {state result} $results {
-        foreach row [dict get $result rows] {
-            puts "vee_offset_mv = [format %.4f [dict get $row offset_mv]]"
+    # every tail of every row in every state
+    dict for {row row_results} $results {
+        dict for {state result} $row_results {
+            foreach tail [dict get $result rows] {
+                puts "vee_offset_mv = [format %.4f [dict get $tail offset_mv]]"
+            }
         }
     }
 }

@@ -185,6 +185,53 @@ case rail_worst_tail_both_orders {
     raises {rail::worst {}} "no tails"
 }
 
+# the 58 GHz front: its worst tail is not the one farthest from the reference
+case rail_front58_picks_both_orders {
+    set slave {slice xdiv1 x 159.6 offset_mv 0.52}
+    set last {slice xdiv2 x 250.8 offset_mv 0.47}
+    check {[dict get [rail::worst [list $slave $last]] x] == 159.6}
+    check {[dict get [rail::worst [list $last $slave]] x] == 159.6}
+
+    set tails {{xdiv1 80.4} {xdiv2 250.8} {xdiv1 15.0}}
+    check {[rail::farthest $tails 34.8] eq {xdiv2 250.8}}
+    check {[rail::farthest [lreverse $tails] 34.8] eq {xdiv2 250.8}}
+    check {[rail::farthest {{xdiv1 0.0} {xdiv1 80.4}} 60.0] eq {xdiv1 0.0}}
+    check {[rail::farthest {{xdiv1 80.4} {xdiv1 0.0}} 60.0] eq {xdiv1 0.0}}
+    raises {rail::farthest {} 34.8} "no tails"
+}
+
+# tails of the drive 4 divider from the generator's numbers: x0 + direction (3.6 + 7.2 k),
+# k1 and k0 of the master at x0 = 4.8, then of the slave at x0 = 91.2 mirrored
+case rail_drive4_divider_tails {
+    set place [dict get $rail::places cml_div2_4]
+    set expected {15.6 8.4 80.4 87.6}
+    check {[llength [dict get $place tails]] == 4}
+    foreach x [dict get $place tails] hand $expected {
+        check {abs($x - $hand) < 1e-9} "tail at $x, by hand $hand"
+    }
+    foreach {x share} [dict get $place vee] hand $expected {
+        check {abs($x - $hand) < 1e-9 && $share == 0.25} "VEE point $x $share"
+    }
+    check {[dict get $rail::places cml_div2_2] eq {vee {27.6 0.5 63.6 0.5} tails {27.6 63.6}}}
+}
+
+# the 58 GHz front as its schematic orders it, with one cell left out of the places
+case rail_front58_missing_place {
+    lassign [rail::read_chain [ngspice::slurp [file join $root build xschem front58.spice]] front58] instances
+    check {[lmap instance $instances {lindex $instance 2}] eq {cml_bias_2 cml_ef_4 cml_div2_4 cml_ef_2 cml_div2_2}}
+    set widths [dict create]
+    foreach instance $instances {
+        set cell [lindex $instance 2]
+        dict set widths $cell [rail::lef_width [file join $root lef $cell.lef] $cell]
+    }
+    lassign [rail::floorplan $instances $widths $rail::places] slices length
+    check {abs($length - [rail::lef_width [file join $root lef front58.lef] front58]) < 1e-9}
+    foreach cell {cml_div2_4 cml_ef_4} {
+        set places [dict remove $rail::places $cell]
+        raises {rail::floorplan $instances $widths $places} "no rail points for $cell"
+    }
+}
+
 case rail_points_inside_slice {
     lassign [rail::read_chain [ngspice::slurp [rail_case chain.spice]] rail_chain] instances
     raises {rail::floorplan $instances {rail_bias 100.0 rail_load 300.0} \
@@ -193,13 +240,34 @@ case rail_points_inside_slice {
         {rail_bias {vee {50.0 1.0} reference 50.0} rail_load {vee {100.0 0.5 200.0 0.4}}}} "*add up*"
 }
 
-# the chain on its schematic netlists at tt, 3.465 V: each tail's offset from the slice
-# currents that the bench prints, lumped where the bench lumps them on a 228 um row
-case rail_chain_against_hand {
-    set dir [fresh_dir rail_chain]
+# The rows on their schematic netlists at tt, 3.465 V: each tail's offset from the
+# slice currents that the bench writes, lumped where the bench lumps them. The
+# central chain is 228 um long. The 58 GHz front is 259.2 um: cml_bias_2 40.8 um,
+# cml_ef_4 31.2 um at 40.8, cml_div2_4 93.6 um at 72.0 with its tails at
+# 72.0 + 4.8 + 10.8 and + 3.6, 72.0 + 91.2 - 10.8 and - 3.6, cml_ef_2 21.6 um at
+# 165.6, and cml_div2_2 at 187.2 with its tails at 27.6 and 63.6 um into it.
+proc rail_hand_offsets {currents length sources tails} {
+    set r [expr {0.018 / 12.0 * (1.0 + 3700e-6 * (25.0 - 27.0))}]
+    set lumped {}
+    foreach {x slice share} $sources {
+        lappend lumped $x [expr {$share * [dict get $currents $slice]}]
+    }
+    set lift {}
+    foreach x [list 34.8 {*}$tails] {
+        set sum 0.0
+        foreach {s i} $lumped {
+            set sum [expr {$sum + $i * ($x < $s ? $x * ($length - $s) : $s * ($length - $x)) / $length}]
+        }
+        lappend lift [expr {$r * $sum * 1e3}]
+    }
+    return [lmap value [lrange $lift 1 end] {expr {abs($value - [lindex $lift 0])}}]
+}
+
+case rail_rows_against_hand {
+    set dir [fresh_dir rail_rows]
     set header [tt_header $dir]
     set text ""
-    foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2} {
+    foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2 cml_ef_4 cml_latch_4 cml_div2_4} {
         append text [ngspice::slurp [file join $root build xschem $cell.spice]] \n
     }
     set netlist [write_file [file join $dir cells.spice] $text]
@@ -214,42 +282,48 @@ case rail_chain_against_hand {
             lappend printed $value
         }
     }
-    check {[llength $printed] == 8} $output
+    # central chain 4 tails, front58 6 tails, each in two states
+    check {[llength $printed] == 20} $output
+    check {[llength [split [string trim $output] \n]] == 20} $output
 
-    # slice currents of each state, in the order that the bench prints the states
+    # slice currents of each row and state, in the order that the bench prints them
     set channel [open [file join $dir rail.csv] r]
     set currents {}
-    foreach line [lrange [split [read $channel] \n] 1 end] {
+    foreach line [lrange [split [string trim [read $channel]] \n] 1 end] {
         set fields [split $line ,]
-        if {[lindex $fields 1] eq "slice"} {
-            lassign $fields state kind slice cell x vee
-            dict set currents $state $slice [expr {$vee * 1e-3}]
+        if {[lindex $fields 2] eq "slice"} {
+            lassign $fields row state kind slice cell x vee
+            dict set currents $row $state $slice [expr {$vee * 1e-3}]
         }
     }
     close $channel
-    check {[dict keys $currents] eq {clock_high clock_low}}
+    check {[dict keys $currents] eq {central_chain front58}}
 
-    set r [expr {0.018 / 12.0 * (1.0 + 3700e-6 * (25.0 - 27.0))}]
-    set length 228.0
-    set index 0
-    dict for {state current} $currents {
-        set sources [list 34.8 [dict get $current xbias] 51.6 [dict get $current xef1] \
-            90.0 [expr {[dict get $current xdiv1] / 2}] 126.0 [expr {[dict get $current xdiv1] / 2}] \
-            145.2 [dict get $current xef2] \
-            183.6 [expr {[dict get $current xdiv2] / 2}] 219.6 [expr {[dict get $current xdiv2] / 2}]]
-        set lift {}
-        foreach x {34.8 90.0 126.0 183.6 219.6} {
-            set sum 0.0
-            foreach {s i} $sources {
-                set sum [expr {$sum + $i * ($x < $s ? $x * ($length - $s) : $s * ($length - $x)) / $length}]
-            }
-            lappend lift [expr {$r * $sum * 1e3}]
+    set rows {
+        central_chain {
+            length 228.0
+            sources {34.8 xbias 1.0 51.6 xef1 1.0 90.0 xdiv1 0.5 126.0 xdiv1 0.5 145.2 xef2 1.0
+                183.6 xdiv2 0.5 219.6 xdiv2 0.5}
+            tails {90.0 126.0 183.6 219.6}
         }
-        foreach hand [lrange $lift 1 end] {
-            set value [lindex $printed $index]
-            incr index
-            set offset [expr {abs($hand - [lindex $lift 0])}]
-            check {abs($value - $offset) < 0.005 * $offset + 1e-4} "$state: printed $value, hand $offset"
+        front58 {
+            length 259.2
+            sources {34.8 xbias 1.0 56.4 xef1 1.0 87.6 xdiv1 0.25 80.4 xdiv1 0.25 152.4 xdiv1 0.25
+                159.6 xdiv1 0.25 176.4 xef2 1.0 214.8 xdiv2 0.5 250.8 xdiv2 0.5}
+            tails {87.6 80.4 152.4 159.6 214.8 250.8}
+        }
+    }
+    set index 0
+    dict for {row hand} $rows {
+        check {[dict keys [dict get $currents $row]] eq {clock_high clock_low}}
+        dict for {state current} [dict get $currents $row] {
+            set offsets [rail_hand_offsets $current [dict get $hand length] [dict get $hand sources] \
+                [dict get $hand tails]]
+            foreach offset $offsets x [dict get $hand tails] {
+                set value [lindex $printed $index]
+                incr index
+                check {abs($value - $offset) < 0.005 * $offset + 1e-4} "$row $state at $x: printed $value, hand $offset"
+            }
         }
     }
 }

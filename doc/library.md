@@ -95,18 +95,34 @@ The generators are drawn to the same limits (1 mA per um of Metal1 wider than 0.
 
 ## Supply rails
 
-The extraction that signoff simulates holds no wire resistance, so the rail bench (`benches/rail.tcl`) adds the rails itself. It netlists the central chain with xschem, places its slices left to right in the schematic's instance order at the widths of their committed LEFs, and gives every slice a VEE node and a VCC node of its own. Neighbouring nodes are joined by lumped resistors of the template's rails (VEE on 12 um of TopMetal1, VCC on 12 um of TopMetal2), and both ends of each rail are held at the supply. The sheet resistance is read from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`, 18 and 11 mohm per square) and raised with the temperature coefficients of the SG13G2 Process Specification, section 2.13 (3700 and 3800 ppm/K from 27 C).
+The extraction that signoff simulates holds no wire resistance, so the rail bench (`benches/rail.tcl`) adds the rails itself. It runs two rows, the central chain and the 58 GHz front (front58). It netlists each row with xschem, places its slices left to right in the schematic's instance order at the widths of their committed LEFs, and gives every slice a VEE node and a VCC node of its own. Neighbouring nodes are joined by lumped resistors of the template's rails (VEE on 12 um of TopMetal1, VCC on 12 um of TopMetal2), and both ends of each rail are held at the supply. The sheet resistance is read from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`, 18 and 11 mohm per square) and raised with the temperature coefficients of the SG13G2 Process Specification, section 2.13 (3700 and 3800 ppm/K from 27 C).
 
-Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre and the VEE of cml_ef_2 likewise. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. The two tails of cml_div2_2 reach TopMetal1 through the stacks of their R3 at 27.6 and 63.6 um, and the divider's current is shared equally between those two points. vee_offset_mv is the VEE difference between the bias reference and each tail, printed for each tail in both DC states of the clock input; the bench's log reports the state that draws the most current. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%.
+Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre, and the VEE of cml_ef_2 and cml_ef_4 likewise, because their sinks end on the ptap strip. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. Every divider tail reaches TopMetal1 through the stack of its degeneration, and the divider's current is shared equally between its tails. The bench takes these points from the latch library (`magic/lib/latch.tcl`), the columns of the latch bodies and the origins of the drive 4 divider's master and mirrored slave.
 
-| Tail | Position (um) | Offset tt (mV) | Offset slow (mV) |
+| Divider | Tail degeneration | Column | Position in the cell (um) |
 |---|---|---|---|
-| first divider, master | 90.0 | 0.336 | 0.342 |
-| first divider, slave | 126.0 | 0.374 | 0.382 |
-| second divider, master | 183.6 | 0.020 | 0.019 |
-| second divider, slave | 219.6 | 0.388 | 0.398 |
+| cml_div2_2 | master R3, slave R3 | fourth of each body | 27.6, 63.6 |
+| cml_div2_4 | master R3A, R3B | k1, k0 from x0 = 4.8 | 15.6, 8.4 |
+| cml_div2_4 | slave R3A, R3B | k1, k0 from x0 = 91.2, mirrored | 80.4, 87.6 |
 
-These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision, in the clock-high state, which draws the most current; with the clock low each offset is at most 0.1 uV smaller. The chain draws 19.6 mA from VEE at tt and 16.3 mA at slow. At tt the rail is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
+vee_offset_mv is the VEE difference between the bias reference and each tail, printed for every tail of both rows in both DC states of the clock input, and the locked rail row judges every value. The bench's log reports for each row the state that draws the most current, its worst tail and the tail farthest from the reference, and rail.csv in the run folder holds the slice currents and the tails of both states. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%, or when a cell of a row has no rail points.
+
+| Row | Tail | Position (um) | Offset tt (mV) | Offset slow (mV) |
+|---|---|---|---|---|
+| central_chain | first divider, master | 90.0 | 0.336 | 0.342 |
+| central_chain | first divider, slave | 126.0 | 0.374 | 0.382 |
+| central_chain | second divider, master | 183.6 | 0.020 | 0.019 |
+| central_chain | second divider, slave | 219.6 | 0.388 | 0.398 |
+| front58 | drive 4 divider, master R3B | 80.4 | 0.544 | 0.553 |
+| front58 | drive 4 divider, master R3A | 87.6 | 0.566 | 0.575 |
+| front58 | drive 4 divider, slave R3A | 152.4 | 0.554 | 0.562 |
+| front58 | drive 4 divider, slave R3B | 159.6 | 0.530 | 0.538 |
+| front58 | second divider, master | 214.8 | 0.062 | 0.066 |
+| front58 | second divider, slave | 250.8 | 0.629 | 0.644 |
+
+These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision (tt at 3.3 V and 25 C, slow at 3.135 V and 85 C), in the clock-high state, which draws the most current. The two clock states differ by at most 0.12 uV. The central chain draws 19.6 mA from VEE at tt and 16.3 mA at slow, and front58 27.9 mA and 23.3 mA. At tt the rail of the central chain is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. front58's rail is 0.386 ohm over 259.2 um, and its highest point, 1.35 mV at 87.6 um, lies at the I R / 8 of 1.35 mV.
+
+In front58 the tail farthest from the bias reference is the slave tail of the second divider at 250.8 um, which also has the largest offset of the row. Of the drive 4 divider's tails the slave's R3B at 159.6 um lies farthest from the bias slice (0.530 mV at tt, 0.538 mV at slow), and its master's R3A at 87.6 um, nearest the rail's highest point, has the largest offset (0.566 mV and 0.575 mV). Every offset is under 7% of the 10 mV limit. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
 
 ## Cells
 
