@@ -143,11 +143,21 @@ case em_bench_prints_every_resistor {
     lassign [run_bench em.tcl $dir [tt_header $dir] [em_cells $dir]] status output errors
     check {$status == 0} $errors
     set figures [regexp -all -inline -line {^em_ratio = [0-9.]+$} $output]
-    # cml_ef_2 2, cml_bias_2 9, cml_latch_2 3, cml_div2_2 6, central_chain 9 + 2 * 2 + 2 * 6
-    check {[llength $figures] == 45} $output
-    check {[llength [split [string trim $output] \n]] == 45} $output
+    # cml_ef_2 2, cml_bias_2 9, cml_latch_2 3, cml_div2_2 6, central_chain 9 + 2 * 2 + 2 * 6,
+    # cml_ef_4 4, cml_latch_4 6, cml_div2_4 12, front58 9 + 4 + 12 + 2 + 6
+    check {[llength $figures] == 100} $output
+    check {[llength [split [string trim $output] \n]] == 100} $output
     set rows [split [string trim [ngspice::slurp [file join $dir em.csv]]] \n]
-    check {[llength $rows] == 46}
+    check {[llength $rows] == 101}
+
+    # resistors of each cell
+    set counted [dict create]
+    foreach row [lrange $rows 1 end] {
+        dict incr counted [lindex [split $row ,] 0]
+    }
+    set expected {cml_ef_2 2 cml_bias_2 9 cml_latch_2 3 cml_div2_2 6 central_chain 25
+        cml_ef_4 4 cml_latch_4 6 cml_div2_4 12 front58 33}
+    check {[lsort -stride 2 $counted] eq [lsort -stride 2 $expected]} $counted
 }
 
 case em_bench_resistor_without_cell {
@@ -194,4 +204,33 @@ case em_sink_hand_check {
         }
     }
     check {abs($ratio / (2.31 / 2.7) - 1) < 0.03} "em_ratio $ratio"
+
+    # Drive 4 against drive 2 in the same run: every sink of cml_ef_4 and every load
+    # of cml_latch_4 carries what the one drive 2 device beside it carries in
+    # cml_ef_2 and cml_latch_2, on the same rppd, so its em_ratio is the same.
+    set largest [dict create]
+    foreach row [em::judge $rows [file join $root build gds]] {
+        dict set largest [dict get $row cell] [dict get $row resistor] $row
+    }
+    foreach {cell drive2 w l count} {cml_ef_4 cml_ef_2 3.2 13.3 4 cml_latch_4 cml_latch_2 3.4 1.72 4} {
+        set reference ""
+        dict for {name row} [dict get $largest $drive2] {
+            if {[dict get $row w] == $w && [dict get $row l] == $l} {
+                set reference $row
+            }
+        }
+        check {$reference ne ""} "$drive2 has no $w by $l resistor"
+        set matched 0
+        dict for {name row} [dict get $largest $cell] {
+            if {[dict get $row w] == $w && [dict get $row l] == $l} {
+                incr matched
+                set current [dict get $row current]
+                check {abs($current / [dict get $reference current] - 1) < 0.02} \
+                    "$cell $name carries $current, $drive2 [dict get $reference current]"
+                check {abs([dict get $row ratio] / [dict get $reference ratio] - 1) < 0.02} \
+                    "$cell $name em_ratio [dict get $row ratio]"
+            }
+        }
+        check {$matched == $count} "$cell has $matched resistors of $w by $l"
+    }
 }

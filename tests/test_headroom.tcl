@@ -160,8 +160,18 @@ case bench_prints_two_figures {
     check {[regexp {^vce_max_v = [0-9.]+\nvbc_max_v = [0-9.]+$} $output]} $output
     set rows [split [string trim [ngspice::slurp [file join $dir headroom.csv]]] \n]
     # header, then devices times states: cml_ef_2 2 * 2, cml_bias_2 4 * 1, cml_latch_2 7 * 3,
-    # cml_div2_2 14 * 2, central_chain 36 * 2
-    check {[llength $rows] == 130}
+    # cml_div2_2 14 * 2, central_chain 36 * 2, cml_ef_4 4 * 2, cml_latch_4 14 * 3,
+    # cml_div2_4 28 * 2, and front58 (4 + 4 + 28 + 2 + 14) * 2
+    check {[llength $rows] == 340}
+
+    # devices times states of each cell
+    set counted [dict create]
+    foreach row [lrange $rows 1 end] {
+        dict incr counted [lindex [split $row ,] 0]
+    }
+    set expected {cml_ef_2 4 cml_bias_2 4 cml_latch_2 21 cml_div2_2 28 central_chain 72
+        cml_ef_4 8 cml_latch_4 42 cml_div2_4 56 front58 104}
+    check {[lsort -stride 2 $counted] eq [lsort -stride 2 $expected]} $counted
 }
 
 case bench_fails_on_cell_without_state {
@@ -176,6 +186,7 @@ case bench_fails_on_cell_without_state {
 # w=3.2 l=13.3 is 260 ohm/sq * 13.3/3.2 = 1080 ohm plus about 11 ohm per end,
 # so 1100 ohm; with its input at vdd - 0.3 the follower sinks
 # (3.465 - 0.3 - 0.915) / 1100 = 2.05 mA and VCE = VBE + 0.3 = 1.215 V.
+# Each of the four followers of cml_ef_4 has a sink of its own, so the same holds.
 case ef_vce_hand_check {
     set dir [fresh_dir hand_check]
     set header [tt_header $dir]
@@ -183,12 +194,14 @@ case ef_vce_hand_check {
     ngspice::setup $dir $header
     set states [headroom::load_states [file join $root benches headroom_states.tcl]]
     set rows [headroom::simulate $dir $header $netlist $states $spec_limits]
-    set ef_rows [lmap row $rows {
-        if {[dict get $row cell] ne "cml_ef_2"} continue
-        set row
-    }]
-    set vce [headroom::largest $ef_rows vce]
-    check {abs($vce - (0.915 + 0.3)) < 0.05} "simulated $vce"
+    foreach cell {cml_ef_2 cml_ef_4} {
+        set ef_rows [lmap row $rows {
+            if {[dict get $row cell] ne $cell} continue
+            set row
+        }]
+        set vce [headroom::largest $ef_rows vce]
+        check {abs($vce - (0.915 + 0.3)) < 0.05} "$cell simulated $vce"
+    }
 }
 
 # the kit's models come from the corner header's cornerHBT.lib line

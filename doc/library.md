@@ -63,11 +63,25 @@ These are the swing bench's values (`benches/swing.sp`, extracted netlists) from
 
 The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter and 5.1 V reverse base-collector, with at most 3 mA of collector current for one emitter. Every stage is arranged so that no device passes 1.6 V of VCE at 3.465 V. Pairs over a tail take L1 inputs, so the tail sits at about VCC - 1.9 V. The beta helper of cml_bias_2 drops its excess voltage across an rppd collector resistor, and the emitter-follower sinks are rppd.
 
-The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (cml_latch_2 Q6, slow), against 1.6 V and 5.1 V. In cml_latch_2 the off device of the clock pair sees the most, 1.22 V at both corners. cml_div2_2 is solved with its clock high and low, and its largest VCE is 1.18 V at tt and 1.25 V at slow (the master's tail QM7 with the clock low). The central chain, with its input either way, reaches the 1.42 V of its own bias slice.
+The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V (`benches/headroom_states.tcl`) and writes one line per device and state to headroom.csv in its run folder, 339 lines at this revision. A drive 4 cell is solved in the states of its drive 2 version, and front58 in those of the central chain.
+
+| Cell | States | Largest VCE tt (V) | Largest VCE slow (V) | Largest VBC tt (V) | Largest VBC slow (V) | Device with the largest VCE |
+|---|---|---|---|---|---|---|
+| cml_bias_2 | 1 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 |
+| cml_ef_2 | 2 | 1.22 | 1.19 | 0.30 | 0.30 | the follower on the low input |
+| cml_ef_4 | 2 | 1.22 | 1.19 | 0.30 | 0.30 | the followers on the low input |
+| cml_latch_2 | 3 | 1.22 | 1.25 | 0.59 | 0.62 | off clock device in hold (tt), tail Q7 (slow) |
+| cml_latch_4 | 3 | 1.22 | 1.25 | 0.59 | 0.62 | off clock device in hold (tt), tail Q7 (slow) |
+| cml_div2_2 | 2 | 1.18 | 1.25 | 0.44 | 0.50 | tail Q7 |
+| cml_div2_4 | 2 | 1.18 | 1.25 | 0.44 | 0.50 | tail Q7 |
+| central_chain | 2 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 of its bias slice |
+| front58 | 2 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 of its bias slice |
+
+These are the figures of headroom.csv from `signoff sim signoff/cml.toml headroom` on the extracted netlists at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The largest VBC of each latch and divider is on the hold device Q6 of a transparent latch. The largest VCE of the library is 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (Q6 of cml_latch_2 and cml_latch_4, slow), against 1.6 V and 5.1 V. The drive 4 cells come within 1 mV of their drive 2 versions on every figure, because each of their devices carries the current of one drive 2 device. A divider's loop has no DC input, so in both clock states its operating point is the balanced one, with each output at the middle of its swing.
 
 ## Current density
 
-Every rppd resistor is held to the current limits of the SG13G2 Process Specification. The em bench (`benches/em.tcl`) runs each cell in the states of the headroom bench at 3.465 V, with a 0 V source in series with one end of every resistor in a copy of the extracted netlist, and keeps each resistor's largest current over the states. The body width and the contacts and Via1 at each end are counted in the resistor's rppd cell in `build/gds/CELL.gds` by `benches/lib/rppd_ends.py` (KLayout), and a netlist resistor is matched to its cell by w and l. Where two cells have the same w and l the weaker counts are used, and a resistor that matches no cell fails the bench. A resistor's em_ratio is the largest of its current over the body limit, over the contacts of its weaker end and over the Via1 of its weaker end, and must not exceed 1. The bench writes one line per resistor to em.csv in its run folder.
+Every rppd resistor is held to the current limits of the SG13G2 Process Specification. The em bench (`benches/em.tcl`) runs each cell in the states of the headroom bench at 3.465 V, with a 0 V source in series with one end of every resistor in a copy of the extracted netlist, and keeps each resistor's largest current over the states. The body width and the contacts and Via1 at each end are counted in the resistor's rppd cell in `build/gds/CELL.gds` by `benches/lib/rppd_ends.py` (KLayout), and a netlist resistor is matched to its cell by w and l. Where two cells have the same w and l the weaker counts are used, and a resistor that matches no cell fails the bench. A resistor's em_ratio is the largest of its current over the body limit, over the contacts of its weaker end and over the Via1 of its weaker end, and must not exceed 1. The bench writes one line per resistor to em.csv in its run folder, 100 lines at this revision.
 
 | Limit | Value | Specification |
 |---|---|---|
@@ -86,8 +100,15 @@ Every rppd resistor is held to the current limits of the SG13G2 Process Specific
 | cml_bias_2 | b to m | 0.85, 9.8 | 2, 2 | 0.189 | 0.315 | 0.159 | 0.265 |
 | cml_latch_2 | tail degeneration (emitter to VEE) | 3.2, 2.2 | 9, 7 | 2.181 | 0.808 | 1.832 | 0.679 |
 | cml_latch_2 | loads (VCC to Q, Q_N) | 3.4, 1.72 | 10, 8 | 2.166 | 0.722 | 1.803 | 0.601 |
+| cml_ef_4 | four emitter sinks (Y, Y_N to VEE) | 3.2, 13.3 | 9, 7 | 2.303 | 0.853 | 2.098 | 0.777 |
+| cml_latch_4 | two tail degenerations R3A, R3B | 3.2, 2.2 | 9, 7 | 2.180 | 0.807 | 1.831 | 0.678 |
+| cml_latch_4 | four loads R1A, R1B, R2A, R2B | 3.4, 1.72 | 10, 8 | 2.165 | 0.722 | 1.801 | 0.601 |
+| cml_div2_4 | four tail degenerations | 3.2, 2.2 | 9, 7 | 2.178 | 0.807 | 1.827 | 0.677 |
+| cml_div2_4 | eight loads | 3.4, 1.72 | 10, 8 | 1.086 | 0.362 | 0.908 | 0.303 |
 
-These are the em values of `signoff run signoff/cml.toml` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench.
+These are the figures of em.csv from `signoff sim signoff/cml.toml em` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench. Every resistor of a drive 4 cell is the drive 2 rppd of its place and carries the current of one drive 2 resistor, within 0.2%.
+
+A divider's loads carry half a tail in the bench (cml_div2_2 1.087 mA at tt), because its loop rests at the balanced operating point in a DC state. The same load carries a whole tail in a latch, so the latch rows above give the load's em_ratio when the divider switches. The central chain and front58 reach the figures of their own slices, and the largest em_ratio of front58 is the 0.853 of the four sinks of its cml_ef_4.
 
 DC wires are not checked yet. The bench reads no collector, emitter or rail path on Metal1 to TopMetal2, nor the vias along them, and no other resistor type than rppd (a netlist with rsil or rhigh fails the bench).
 
