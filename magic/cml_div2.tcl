@@ -75,9 +75,9 @@ if {$drive == 2} {
     # Master on the left, slave mirrored on the right, output columns of both in the
     # middle; the slave's I_N columns face the master's Q columns, which feed them.
     lassign [dict get $latch::divider4 master] x0 direction
-    set master [latch::body4 $x0 $direction [latch::names4 M] 0]
+    set master [latch::body4 $x0 $direction [latch::names4 M] 0 xmaster_]
     lassign [dict get $latch::divider4 slave] x0 direction
-    set slave [latch::body4 $x0 $direction [latch::names4 S] 1]
+    set slave [latch::body4 $x0 $direction [latch::names4 S] 1 xslave_]
 
     # clock from the left edge; the master's clock pair is crossed
     set bases [lmap base [dict get $master clock] {

@@ -154,7 +154,7 @@ In front58 the tail farthest from the bias reference is the slave tail of the se
 | cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
 | cml_div2_2 | static divide-by-2, two latches in master-slave feedback, I and Q outputs | CLK CLK_N I I_N Q Q_N VB VCC VEE | 72.0 um |
 | central_chain | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2, cml_div2_2 abutted, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 228.0 um |
-| abutment_array | test structure in which the slices meet in pairs | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 734.4 um |
+| abutment_array | test structure in which the slices meet in pairs | A A_N I I_N VB VCC VEE | 1850.4 um |
 
 cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
 
@@ -192,13 +192,51 @@ Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge a
 
 central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
 
-abutment_array abuts 19 slices (bias, bias, follower, latch, latch, bias, latch, divider, follower, divider, bias, follower, bias, divider, follower, latch, follower, follower, bias), so that the DRC of the array covers every junction of two slices in either order but two. A divider never stands left of a latch or of another divider, because its L0 output I on track 1 would then reach a clock pair, which takes L1. Those two junctions stand in signoff/pending. Through the tracks the array is a working circuit. The first follower turns A into the clock of the first three latches and the first divider, each further divider is clocked by a follower from the I of the one before, and the last latch takes the third divider's Q as data and its I, through a follower, as clock. The last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
+abutment_array abuts 38 slices of cml_bias_2, cml_ef_2, cml_latch_2, cml_div2_2, cml_ef_4, cml_latch_4 and cml_div2_4, so that the DRC of the array covers every ordered pair of these slices, a slice beside a copy of itself included, that a legal circuit can hold. That is 33 of the 49 ordered pairs. The order is given below with one row for each clock that a follower makes, and the rows follow each other from left to right.
+
+| Clock | Slices, left to right |
+|---|---|
+| CLOCK1, from A | cml_bias_2, cml_ef_2, cml_div2_2 |
+| CLOCK2 | cml_ef_2, cml_div2_4, cml_bias_2 |
+| CLOCK3 | cml_ef_4, cml_div2_2 |
+| CLOCK4 | cml_ef_2, cml_bias_2, cml_latch_4, cml_div2_4 |
+| CLOCK5 | cml_ef_4, cml_latch_2, cml_div2_4 |
+| CLOCK6 | cml_ef_4, cml_bias_2, cml_latch_2, cml_bias_2, cml_div2_4 |
+| CLOCK7 | cml_ef_2, cml_latch_4, cml_latch_2, cml_div2_2 |
+| CLOCK8 | cml_ef_4, cml_latch_4, cml_div2_2, cml_bias_2, cml_bias_2 |
+| CLOCK9 | cml_ef_4, cml_div2_4 |
+| CLOCK10 | cml_ef_2, cml_latch_2, cml_latch_2, cml_latch_4, cml_latch_4, cml_bias_2, cml_div2_2 |
+
+The other 16 ordered pairs cannot stand in a legal circuit, because track 1 of the left slice meets track 1 of the right one. Each left slice has a row in signoff/pending, and no DRC run covers these junctions.
+
+| Left slice | Right slices not covered | Reason |
+|---|---|---|
+| cml_div2_2, cml_div2_4 | cml_latch_2, cml_latch_4, cml_div2_2, cml_div2_4 | the divider's L0 output I would reach a clock pair, which takes L1, and leave about 2 V across its tail |
+| cml_ef_2, cml_ef_4 | cml_ef_2, cml_ef_4 | the follower's L1 output Y would drive a follower, whose emitter would sit two VBE under VCC with 1.8 V to 2.1 V of VCE |
+| cml_latch_2, cml_latch_4 | cml_ef_2, cml_ef_4 | the latch passes its L1 clock on to the right edge, where it would drive a follower as above |
+
+Through the tracks the array is a working circuit with one input pair and one output pair. The first follower turns A into the clock of the first divider, and each later follower turns the I of the divider before it into the clock of the latches and the divider that follow, so the ten dividers form a ripple counter. Each latch takes the Q of the divider before it, or the output of the latch before it, as data on track 2, and each divider leaves track 2 open at its left edge. The tenth divider's I is the output I, and its Q ends open at the right edge. The row splits into eight runs of neighbouring slices, each with one bias slice and at most four logic slices.
+
+The dividers start with I low and Q high, and their clocks start low, so the first rising edge of A toggles all ten in turn and brings I high, and the next 511 rising edges leave it there. The logic check therefore runs the 24 vectors that signoff/cml.toml gives, A low and high in turn, and judges every step from the first, so it holds I to its start level and then to the high level that the ripple through the whole chain brings. In these 12 rising edges the first divider toggles 12 times, the second 6 times, the third 3 times, the fourth twice and the other six once each. No latch output reaches a port, so the logic check does not judge the latches. The extracted array holds 377 npn13G2 and 4.23 pF of wiring, and its logic run took 27 s of ngspice at tt and 20 s at slow in `signoff run signoff/cml.toml --only drc,lvs,pex,lef,logic` at this revision. Every new slice is added to the array.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, a transparent cml_latch_2 and the two tails of cml_div2_2 with its clock high), against the 5% that the specification allows. The four tails of the central chain stay within 0.3% of the reference current of the chain's own bias slice. A divider tail carries 2.147 mA at tt and 1.754 mA at slow. The port IREF for an external reference is not drawn yet.
 
 ## Divider benches
 
-The divide-by-2 cml_div2_2 is measured by two command benches, div_sweep (`benches/div_sweep.tcl`) and div_selfosc (`benches/div_selfosc.tcl`), which share `benches/lib/divider.tcl`. Both simulate one deck: a cml_bias_2 on VB, a cml_ef_2 in front of the clock pair, and the divider with the load budget of an L0 output on each of I and Q (two upper-pair bases on each wire, over a clock device and a tail, and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire, computed from `template/slice.tcl`). The follower is driven from a differential sine of 250 mV peak to peak on each wire, centred on vdd - 0.15 V, through 150 ohm per wire. The loop starts from a symmetric operating point on which it can rest, so a 1 mA pulse of 10 ps into I starts it.
+The dividers are measured by two command benches, div_sweep (`benches/div_sweep.tcl`) and div_selfosc (`benches/div_selfosc.tcl`), which share `benches/lib/divider.tcl`. Each takes its divider cells on the command line, and builds one deck for each divider from the netlist that signoff hands it: a cml_bias_2 on VB, the follower of the divider's own drive (cml_ef_N for cml_div2_N) in front of the clock pair, and the divider with the load of its drive on each of I and Q. Every instance is wired by the port names of its subcircuit. The follower is driven from a differential sine of 250 mV peak to peak on each wire, centred on vdd - 0.15 V, through 150 ohm per wire. The loop starts from a symmetric operating point on which it can rest, so a pulse of 10 ps into I starts it. The pulse is half of the divider's tail current, the template's nominal tail times the drive over 2, which gives 1 mA at drive 2 and 2 mA at drive 4.
+
+| Load | Drive | On each of I and Q |
+|---|---|---|
+| budget | 2 | the load budget of an L0 output from `template/slice.tcl`: two upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own tail degeneration (read from the netlist, the rppd between VEE and the emitter of each device whose base is on VB), and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire |
+| slice | 4 | the inputs of one extracted cml_ef_2 (A and A_N on the pair, VB on the bias line, Y and Y_N on the follower's own rppd sinks), the slice that sits at the right of cml_div2_4 in the 58 GHz front, with its input runs and its emitter load |
+
+A divider cell that is not a cml_div2 cell or has no subcircuit in the netlist, a missing follower of its drive, a drive without a load, and a bench with no cell are errors.
+
+| Bench | Command | Cells | Rows |
+|---|---|---|---|
+| div_sweep | `tclsh benches/div_sweep.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | div_fmax (tt), div_fmax_slow (stretch) |
+| div_sweep_2 | `tclsh benches/div_sweep.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | div_fmax_2 (29 GHz, both corners), div_fmax_2_58 and div_fmax_2_58_slow (stretch) |
+| div_selfosc | `tclsh benches/div_selfosc.tcl cml_div2_2 cml_div2_4` | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_4, cml_div2_4 | div_selfosc, on every value |
 
 ### Sweep points
 
@@ -220,20 +258,46 @@ The search starts at 5 GHz and steps up by 16 GHz to the first failure, then hal
 
 ### Self-oscillation
 
-div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 0.1 ps step, and counts the rising edges of I - I_N in the second nanosecond. fosc_ghz is 0 when fewer than 8 edges are found or when any cycle swings less than 0.1 V differential, so that a ring from the start-up pulse that dies away is not counted.
+div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 0.1 ps step, and counts the rising edges of I - I_N in the second nanosecond. fosc_ghz is 0 when fewer than 8 edges are found or when any cycle swings less than 0.1 V differential, so that a ring from the start-up pulse that dies away is not counted. The bench runs its dividers one after the other in one run folder and prints, for each, a line that names the divider, its follower and its load (`div_selfosc: cml_div2_2 through cml_ef_2, budget load`) and then its fosc_ghz. The locked div_selfosc row judges every value, and the divider's datasheet takes the value under its own line.
 
 ### Results
 
-These are the figures of `signoff sim signoff/cml.toml div_sweep` and `div_selfosc` on the extracted netlists at this revision, with the wall time of each run on one core.
+These are the figures of `signoff sim` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
 
-| Figure | tt | Run time | slow | Run time |
-|---|---|---|---|---|
-| fmax_in_ghz | 49 | 50 s | 37 | 51 s |
-| fosc_ghz | 13.5 | 14 s | 11.45 | 12 s |
+| Bench and divider | tt | slow | Run time |
+|---|---|---|---|
+| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 64 s |
+| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 31 s for both dividers |
+| div_selfosc, projected cml_div2_4 at k = 1.0, fosc_ghz | 25.55 | 20.38 | |
+| div_sweep, projected cml_div2_4 at k = 1.0, fmax_in_ghz | 81 | 61 | 77 s |
 
-The divider misses the 58 GHz of the specification at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation.
+cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation. div_sweep and div_selfosc need the extracted cml_ef_4 and cml_div2_4, which are not drawn at this revision, so `signoff/cml.toml` cannot run them yet and their rows stand in signoff/pending. Every div_selfosc figure and the last row of the table therefore come from a configuration under build/ that adds the projected cml_ef_4 and cml_div2_4 of the next section at k = 1.0 as cells, and div_sweep there gives the projection's own figures.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
+
+### Drive 4 projection
+
+Before cml_div2_4 is drawn, `make div_project` (`benches/div_project.tcl`) projects it from the extracted drive 2 netlists and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes about five minutes on three cores, so CI does not run it.
+
+doc/div_projection.txt holds the run at revision d42f6f41320e, which took 5.2 minutes. fmax_in in GHz, with a last search step of 0.5 GHz:
+
+| Corner | k = 0 | k = 1.0 | k = 1.3 | k = 1.6 | k = 2.0 |
+|---|---|---|---|---|---|
+| tt | 108.5 | 81 | 75 | 70 | 64 |
+| slow | stopped | 61 | 57 | 53 | 49 |
+
+At tt the projection holds 58 GHz at k = 2.5 and gives 53 GHz at k = 3.0 and 48.5 GHz at k = 3.5, so it falls to 58 GHz at k = 2.50. At slow it falls to 58 GHz at k = 1.22. The search at slow with no wiring stopped at 81.5 GHz, where ngspice found its time step too small at 14 ps, the end of the start-up pulse, after its points had passed up to 81 GHz and failed from 82 GHz. `make div_project` ends with an error for as long as that search stops.
+
+The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/wiring.tcl on build/extracted/cml_div2_2.spice, and a limit of 2.50 times them:
+
+| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |
+|---|---|---|---|
+| Q, Q_N, I, I_N in all | 18.8 to 21.6 fF | 18.8 to 21.6 fF | 47.1 to 54.1 fF |
+| Q, Q_N, I, I_N to the complement | 7.4 to 8.1 fF | 7.4 to 8.1 fF | 18.4 to 20.3 fF |
+| tail | 7.0 fF | 7.0 fF | 17.6 fF |
+| data, hold and degeneration nodes | 5.2 to 5.7 fF | 5.2 to 5.7 fF | 13.0 to 14.2 fF |
+
+This table replaces the limit of 1.3 times drive 2's wiring from the earlier projection of the shared notes, which doubled the follower and the next-stage bases of the load budget and used the trial's reference, and gave 62 GHz at k = 1.0. In div_sweep the slice load of cml_div2_4 is far lighter than that load. The target stays drive 2's wiring on every net, and the limit is the break-even point, not a margin.
 
 ## Characterisation
 
