@@ -63,11 +63,25 @@ These are the swing bench's values (`benches/swing.sp`, extracted netlists) from
 
 The model limits of the npn13G2 are 1.6 V collector-emitter, 1.6 V base-emitter and 5.1 V reverse base-collector, with at most 3 mA of collector current for one emitter. Every stage is arranged so that no device passes 1.6 V of VCE at 3.465 V. Pairs over a tail take L1 inputs, so the tail sits at about VCC - 1.9 V. The beta helper of cml_bias_2 drops its excess voltage across an rppd collector resistor, and the emitter-follower sinks are rppd.
 
-The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V. In `signoff run signoff/cml.toml` at this revision the largest VCE was 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (cml_latch_2 Q6, slow), against 1.6 V and 5.1 V. In cml_latch_2 the off device of the clock pair sees the most, 1.22 V at both corners. cml_div2_2 is solved with its clock high and low, and its largest VCE is 1.18 V at tt and 1.25 V at slow (the master's tail QM7 with the clock low). The central chain, with its input either way, reaches the 1.42 V of its own bias slice.
+The headroom bench (`benches/headroom.tcl`) solves the operating point of every npn13G2 of every cell in each input state at 3.465 V (`benches/headroom_states.tcl`) and writes one line per device and state to headroom.csv in its run folder, 339 lines at this revision. A drive 4 cell is solved in the states of its drive 2 version, and front58 in those of the central chain.
+
+| Cell | States | Largest VCE tt (V) | Largest VCE slow (V) | Largest VBC tt (V) | Largest VBC slow (V) | Device with the largest VCE |
+|---|---|---|---|---|---|---|
+| cml_bias_2 | 1 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 |
+| cml_ef_2 | 2 | 1.22 | 1.19 | 0.30 | 0.30 | the follower on the low input |
+| cml_ef_4 | 2 | 1.22 | 1.19 | 0.30 | 0.30 | the followers on the low input |
+| cml_latch_2 | 3 | 1.22 | 1.25 | 0.59 | 0.62 | off clock device in hold (tt), tail Q7 (slow) |
+| cml_latch_4 | 3 | 1.22 | 1.25 | 0.59 | 0.62 | off clock device in hold (tt), tail Q7 (slow) |
+| cml_div2_2 | 2 | 1.18 | 1.25 | 0.44 | 0.50 | tail Q7 |
+| cml_div2_4 | 2 | 1.18 | 1.25 | 0.44 | 0.50 | tail Q7 |
+| central_chain | 2 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 of its bias slice |
+| front58 | 2 | 1.42 | 1.35 | 0.57 | 0.54 | Q2 of its bias slice |
+
+These are the figures of headroom.csv from `signoff sim signoff/cml.toml headroom` on the extracted netlists at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The largest VBC of each latch and divider is on the hold device Q6 of a transparent latch. The largest VCE of the library is 1.42 V (cml_bias_2 Q2, tt) and the largest reverse base-collector voltage 0.62 V (Q6 of cml_latch_2 and cml_latch_4, slow), against 1.6 V and 5.1 V. The drive 4 cells come within 1 mV of their drive 2 versions on every figure, because each of their devices carries the current of one drive 2 device. A divider's loop has no DC input, so in both clock states its operating point is the balanced one, with each output at the middle of its swing.
 
 ## Current density
 
-Every rppd resistor is held to the current limits of the SG13G2 Process Specification. The em bench (`benches/em.tcl`) runs each cell in the states of the headroom bench at 3.465 V, with a 0 V source in series with one end of every resistor in a copy of the extracted netlist, and keeps each resistor's largest current over the states. The body width and the contacts and Via1 at each end are counted in the resistor's rppd cell in `build/gds/CELL.gds` by `benches/lib/rppd_ends.py` (KLayout), and a netlist resistor is matched to its cell by w and l. Where two cells have the same w and l the weaker counts are used, and a resistor that matches no cell fails the bench. A resistor's em_ratio is the largest of its current over the body limit, over the contacts of its weaker end and over the Via1 of its weaker end, and must not exceed 1. The bench writes one line per resistor to em.csv in its run folder.
+Every rppd resistor is held to the current limits of the SG13G2 Process Specification. The em bench (`benches/em.tcl`) runs each cell in the states of the headroom bench at 3.465 V, with a 0 V source in series with one end of every resistor in a copy of the extracted netlist, and keeps each resistor's largest current over the states. The body width and the contacts and Via1 at each end are counted in the resistor's rppd cell in `build/gds/CELL.gds` by `benches/lib/rppd_ends.py` (KLayout), and a netlist resistor is matched to its cell by w and l. Where two cells have the same w and l the weaker counts are used, and a resistor that matches no cell fails the bench. A resistor's em_ratio is the largest of its current over the body limit, over the contacts of its weaker end and over the Via1 of its weaker end, and must not exceed 1. The bench writes one line per resistor to em.csv in its run folder, 100 lines at this revision.
 
 | Limit | Value | Specification |
 |---|---|---|
@@ -86,8 +100,15 @@ Every rppd resistor is held to the current limits of the SG13G2 Process Specific
 | cml_bias_2 | b to m | 0.85, 9.8 | 2, 2 | 0.189 | 0.315 | 0.159 | 0.265 |
 | cml_latch_2 | tail degeneration (emitter to VEE) | 3.2, 2.2 | 9, 7 | 2.181 | 0.808 | 1.832 | 0.679 |
 | cml_latch_2 | loads (VCC to Q, Q_N) | 3.4, 1.72 | 10, 8 | 2.166 | 0.722 | 1.803 | 0.601 |
+| cml_ef_4 | four emitter sinks (Y, Y_N to VEE) | 3.2, 13.3 | 9, 7 | 2.303 | 0.853 | 2.098 | 0.777 |
+| cml_latch_4 | two tail degenerations R3A, R3B | 3.2, 2.2 | 9, 7 | 2.180 | 0.807 | 1.831 | 0.678 |
+| cml_latch_4 | four loads R1A, R1B, R2A, R2B | 3.4, 1.72 | 10, 8 | 2.165 | 0.722 | 1.801 | 0.601 |
+| cml_div2_4 | four tail degenerations | 3.2, 2.2 | 9, 7 | 2.178 | 0.807 | 1.827 | 0.677 |
+| cml_div2_4 | eight loads | 3.4, 1.72 | 10, 8 | 1.086 | 0.362 | 0.908 | 0.303 |
 
-These are the em values of `signoff run signoff/cml.toml` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench.
+These are the figures of em.csv from `signoff sim signoff/cml.toml em` at this revision (tt at 25 C, slow at 85 C, both at 3.465 V). The end contacts set every ratio, and the Via1 of the 1.5 um resistor give the same limit as its contacts. cml_bias_2 is run with VB unloaded, so its helper collector resistor carries no tail base current in the bench. Every resistor of a drive 4 cell is the drive 2 rppd of its place and carries the current of one drive 2 resistor, within 0.2%.
+
+A divider's loads carry half a tail in the bench (cml_div2_2 1.087 mA at tt), because its loop rests at the balanced operating point in a DC state. The same load carries a whole tail in a latch, so the latch rows above give the load's em_ratio when the divider switches. The central chain and front58 reach the figures of their own slices, and the largest em_ratio of front58 is the 0.853 of the four sinks of its cml_ef_4.
 
 DC wires are not checked yet. The bench reads no collector, emitter or rail path on Metal1 to TopMetal2, nor the vias along them, and no other resistor type than rppd (a netlist with rsil or rhigh fails the bench).
 
@@ -95,18 +116,34 @@ The generators are drawn to the same limits (1 mA per um of Metal1 wider than 0.
 
 ## Supply rails
 
-The extraction that signoff simulates holds no wire resistance, so the rail bench (`benches/rail.tcl`) adds the rails itself. It netlists the central chain with xschem, places its slices left to right in the schematic's instance order at the widths of their committed LEFs, and gives every slice a VEE node and a VCC node of its own. Neighbouring nodes are joined by lumped resistors of the template's rails (VEE on 12 um of TopMetal1, VCC on 12 um of TopMetal2), and both ends of each rail are held at the supply. The sheet resistance is read from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`, 18 and 11 mohm per square) and raised with the temperature coefficients of the SG13G2 Process Specification, section 2.13 (3700 and 3800 ppm/K from 27 C).
+The extraction that signoff simulates holds no wire resistance, so the rail bench (`benches/rail.tcl`) adds the rails itself. It runs two rows, the central chain and the 58 GHz front (front58). It netlists each row with xschem, places its slices left to right in the schematic's instance order at the widths of their committed LEFs, and gives every slice a VEE node and a VCC node of its own. Neighbouring nodes are joined by lumped resistors of the template's rails (VEE on 12 um of TopMetal1, VCC on 12 um of TopMetal2), and both ends of each rail are held at the supply. The sheet resistance is read from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`, 18 and 11 mohm per square) and raised with the temperature coefficients of the SG13G2 Process Specification, section 2.13 (3700 and 3800 ppm/K from 27 C).
 
-Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre and the VEE of cml_ef_2 likewise. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. The two tails of cml_div2_2 reach TopMetal1 through the stacks of their R3 at 27.6 and 63.6 um, and the divider's current is shared equally between those two points. vee_offset_mv is the VEE difference between the bias reference and each tail, printed for each tail in both DC states of the clock input; the bench's log reports the state that draws the most current. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%.
+Each slice's current is lumped where it meets the rail. VCC is taken at the slice centre, and the VEE of cml_ef_2 and cml_ef_4 likewise, because their sinks end on the ptap strip. cml_bias_2 is lumped at the VEE foot of its reference degeneration R9 (34.8 um from its left edge), where VB is referred to VEE. Every divider tail reaches TopMetal1 through the stack of its degeneration, and the divider's current is shared equally between its tails. The bench takes these points from the latch library (`magic/lib/latch.tcl`), the columns of the latch bodies and the origins of the drive 4 divider's master and mirrored slave.
 
-| Tail | Position (um) | Offset tt (mV) | Offset slow (mV) |
+| Divider | Tail degeneration | Column | Position in the cell (um) |
 |---|---|---|---|
-| first divider, master | 90.0 | 0.336 | 0.342 |
-| first divider, slave | 126.0 | 0.374 | 0.382 |
-| second divider, master | 183.6 | 0.020 | 0.019 |
-| second divider, slave | 219.6 | 0.388 | 0.398 |
+| cml_div2_2 | master R3, slave R3 | fourth of each body | 27.6, 63.6 |
+| cml_div2_4 | master R3A, R3B | k1, k0 from x0 = 4.8 | 15.6, 8.4 |
+| cml_div2_4 | slave R3A, R3B | k1, k0 from x0 = 91.2, mirrored | 80.4, 87.6 |
 
-These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision, in the clock-high state, which draws the most current; with the clock low each offset is at most 0.1 uV smaller. The chain draws 19.6 mA from VEE at tt and 16.3 mA at slow. At tt the rail is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
+vee_offset_mv is the VEE difference between the bias reference and each tail, printed for every tail of both rows in both DC states of the clock input, and the locked rail row judges every value. The bench's log reports for each row the state that draws the most current, its worst tail and the tail farthest from the reference, and rail.csv in the run folder holds the slice currents and the tails of both states. The bench fails when the ladder's node voltages and the superposition of the simulated slice currents on the same rail differ by more than 0.1%, or when a cell of a row has no rail points.
+
+| Row | Tail | Position (um) | Offset tt (mV) | Offset slow (mV) |
+|---|---|---|---|---|
+| central_chain | first divider, master | 90.0 | 0.336 | 0.342 |
+| central_chain | first divider, slave | 126.0 | 0.374 | 0.382 |
+| central_chain | second divider, master | 183.6 | 0.020 | 0.019 |
+| central_chain | second divider, slave | 219.6 | 0.388 | 0.398 |
+| front58 | drive 4 divider, master R3B | 80.4 | 0.544 | 0.553 |
+| front58 | drive 4 divider, master R3A | 87.6 | 0.566 | 0.575 |
+| front58 | drive 4 divider, slave R3A | 152.4 | 0.554 | 0.562 |
+| front58 | drive 4 divider, slave R3B | 159.6 | 0.530 | 0.538 |
+| front58 | second divider, master | 214.8 | 0.062 | 0.066 |
+| front58 | second divider, slave | 250.8 | 0.629 | 0.644 |
+
+These are the figures of `signoff sim signoff/cml.toml rail` on the extracted netlists at this revision (tt at 3.3 V and 25 C, slow at 3.135 V and 85 C), in the clock-high state, which draws the most current. The two clock states differ by at most 0.12 uV. The central chain draws 19.6 mA from VEE at tt and 16.3 mA at slow, and front58 27.9 mA and 23.3 mA. At tt the rail of the central chain is 0.339 ohm over 228 um, and its highest point, 0.88 mV at 126 um, is close to the I R / 8 of 0.83 mV for an evenly spread load. front58's rail is 0.386 ohm over 259.2 um, and its highest point, 1.35 mV at 87.6 um, lies at the I R / 8 of 1.35 mV.
+
+In front58 the tail farthest from the bias reference is the slave tail of the second divider at 250.8 um, which also has the largest offset of the row. Of the drive 4 divider's tails the slave's R3B at 159.6 um lies farthest from the bias slice (0.530 mV at tt, 0.538 mV at slow), and its master's R3A at 87.6 um, nearest the rail's highest point, has the largest offset (0.566 mV and 0.575 mV). Every offset is under 7% of the 10 mV limit. The VB line on Metal4, the spread of TopMetal sheet resistance between wafers (up to 21 mohm per square) and the demonstrator macro are not modelled.
 
 ## Cells
 
