@@ -200,16 +200,16 @@ div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 
 
 ### Results
 
-These are the figures of `signoff sim` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
+These are the figures of `signoff sim signoff/cml.toml` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
 
 | Bench and divider | tt | slow | Run time |
 |---|---|---|---|
-| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 64 s |
-| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 31 s for both dividers |
-| div_selfosc, projected cml_div2_4 at k = 1.0, fosc_ghz | 25.55 | 20.38 | |
-| div_sweep, projected cml_div2_4 at k = 1.0, fmax_in_ghz | 81 | 61 | 77 s |
+| div_sweep, cml_div2_4 fmax_in_ghz | 82 | 62 | 91 s |
+| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 59 s |
+| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 34 s for both dividers |
+| div_selfosc, cml_div2_4 fosc_ghz | 27.41 | 21.33 | |
 
-cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow, and 20.91 GHz and 16.94 GHz of self-oscillation. div_sweep and div_selfosc need the extracted cml_ef_4 and cml_div2_4, which are not drawn at this revision, so `signoff/cml.toml` cannot run them yet and their rows stand in signoff/pending. Every div_selfosc figure and the last row of the table therefore come from a configuration under build/ that adds the projected cml_ef_4 and cml_div2_4 of the next section at k = 1.0 as cells, and div_sweep there gives the projection's own figures.
+cml_div2_4 meets 58 GHz at both corners with the slice load. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2, and 20.91 GHz and 16.94 GHz of self-oscillation.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
 
