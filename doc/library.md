@@ -215,9 +215,9 @@ cml_div2_4 meets 58 GHz at both corners with the slice load. cml_div2_2 meets th
 
 ### Drive 4 projection
 
-Before cml_div2_4 is drawn, `make div_project` (`benches/div_project.tcl`) projects it from the extracted drive 2 netlists and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes about five minutes on three cores, so CI does not run it.
+`make div_project` (`benches/div_project.tcl`) projects cml_div2_4 from the extracted drive 2 netlists alone, as review E2 asked before any drive 4 layout existed, and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes five to seven minutes on three cores, so CI does not run it.
 
-doc/div_projection.txt holds the run at revision d42f6f41320e, which took 5.2 minutes. fmax_in in GHz, with a last search step of 0.5 GHz:
+doc/div_projection.txt holds the run at revision bd34e1af1357, which took 6.5 minutes on a machine shared with other runs. fmax_in in GHz, with a last search step of 0.5 GHz:
 
 | Corner | k = 0 | k = 1.0 | k = 1.3 | k = 1.6 | k = 2.0 |
 |---|---|---|---|---|---|
@@ -236,6 +236,17 @@ The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/w
 | data, hold and degeneration nodes | 5.2 to 5.7 fF | 5.2 to 5.7 fF | 13.0 to 14.2 fF |
 
 This table replaces the limit of 1.3 times drive 2's wiring from the earlier projection of the shared notes, which doubled the follower and the next-stage bases of the load budget and used the trial's reference, and gave 62 GHz at k = 1.0. In div_sweep the slice load of cml_div2_4 is far lighter than that load. The target stays drive 2's wiring on every net, and the limit is the break-even point, not a margin.
+
+The drawn cml_div2_4 differs from the projection in how its wiring is spread. char/wiring.tcl on its extracted netlist at this revision gives:
+
+| Net of each drive 4 latch | Drive 4 target | Drive 4 limit | Drawn cml_div2_4 |
+|---|---|---|---|
+| Q, Q_N, I, I_N in all | 18.8 to 21.6 fF | 47.1 to 54.1 fF | 22.2 to 24.0 fF |
+| Q, Q_N, I, I_N to the complement | 7.4 to 8.1 fF | 18.4 to 20.3 fF | 2.6 to 3.0 fF |
+| tail | 7.0 fF | 17.6 fF | 16.0 to 16.6 fF |
+| data, hold and degeneration nodes | 5.2 to 5.7 fF | 13.0 to 14.2 fF | 5.0 to 17.3 fF |
+
+Its outputs carry a little more than the target in all but about a third of the target's coupling to the complement, and its tails and data nodes (16.6 and 17.3 fF) carry two to three times drive 2's. The limit holds for wiring that grows on every net by one factor, so the data nodes above it do not by themselves predict a miss: the drawn divider reaches 82 GHz at tt and 62 GHz at slow in div_sweep, against the projection's 81 and 61 GHz at k = 1.0.
 
 ## Characterisation
 
