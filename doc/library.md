@@ -116,8 +116,12 @@ These are the figures of `signoff sim signoff/cml.toml rail` on the extracted ne
 | cml_ef_2 | emitter-follower buffer, L0 in, L1 out, rppd sinks | A A_N Y Y_N VB VCC VEE | 21.6 um |
 | cml_latch_2 | D-latch, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 36.0 um |
 | cml_div2_2 | static divide-by-2, two latches in master-slave feedback, I and Q outputs | CLK CLK_N I I_N Q Q_N VB VCC VEE | 72.0 um |
+| cml_ef_4 | emitter-follower buffer at drive 4, every device and sink doubled | A A_N Y Y_N VB VCC VEE | 31.2 um |
+| cml_latch_4 | D-latch at drive 4, transparent while CLK is high | D D_N CLK CLK_N Q Q_N VB VCC VEE | 50.4 um |
+| cml_div2_4 | static divide-by-2 at drive 4, for the 58 GHz clock | CLK CLK_N I I_N Q Q_N VB VCC VEE | 93.6 um |
 | central_chain | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2, cml_div2_2 abutted, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 228.0 um |
-| abutment_array | test structure in which the slices meet in pairs | A A_N D D_N Y Y_N Q Q_N VB VCC VEE | 734.4 um |
+| front58 | cml_bias_2, cml_ef_4, cml_div2_4, cml_ef_2, cml_div2_2 abutted, the 58 GHz front, divides by four | A A_N I I_N Q Q_N VB VCC VEE | 259.2 um |
+| abutment_array | test structure in which the slices meet in pairs | A A_N I I_N VB VCC VEE | 1850.4 um |
 
 cml_ef_2 takes A and A_N on the left pieces of through track 1 and gives Y and Y_N on the right pieces. VB passes through it untouched.
 
@@ -155,7 +159,70 @@ Compared with a lone latch, Q gains the 40 um of track 2 out to the right edge a
 
 central_chain abuts cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_2 and cml_div2_2, so one bias slice serves four logic slices. The first follower turns the L0 input A into the first divider's clock, and the second follower does the same for the first divider's I. The second divider's I and Q are the chain's outputs at a quarter of the input frequency. The first divider's Q runs on track 2 through the second follower and ends at the second divider's left edge.
 
-abutment_array abuts 19 slices (bias, bias, follower, latch, latch, bias, latch, divider, follower, divider, bias, follower, bias, divider, follower, latch, follower, follower, bias), so that the DRC of the array covers every junction of two slices in either order but two. A divider never stands left of a latch or of another divider, because its L0 output I on track 1 would then reach a clock pair, which takes L1. Those two junctions stand in signoff/pending. Through the tracks the array is a working circuit. The first follower turns A into the clock of the first three latches and the first divider, each further divider is clocked by a follower from the I of the one before, and the last latch takes the third divider's Q as data and its I, through a follower, as clock. The last two followers take that clock down to Y, three VBE under VCC. The signoff logic check therefore holds Y to a highest low level of 0.47 V and a lowest high level of 0.52 V, which are absolute because three VBE move with temperature more than with VCC. Every new slice is added to the array.
+### Drive 4
+
+A drive 4 cell has the circuit of its drive 2 version with every npn13G2 drawn as two kit Nx = 1 devices in parallel (suffixes A and B in the schematics) and every tail as two drive 2 tails, each with its own 3.2 um by 2.2 um rppd degeneration on the same VB line. Each output has two drive 2 loads (3.4 um by 1.72 um, 10 contacts and 8 Via1 at each end), so each load path carries one drive 2 load current on its own 1.5 um Metal3 riser. One generator per function draws both drives (`magic/cml_ef.tcl`, `magic/cml_latch.tcl`, `magic/cml_div2.tcl`), and the Makefile passes the cell name in CELL.
+
+cml_ef_4 places its four followers interleaved (Q1A, Q2A, Q1B, Q2B) over their sinks, brings A and A_N to the bases on runs of equal length, and takes Y on Metal5 and Y_N on Metal4 from the emitters to the right edge. Inside the cell the two wires of track 1 are 2.4 um apart, and they close to the pair pitch only within the side keep-outs.
+
+The drive 4 latch body (`latch::body4` in `magic/lib/latch.tcl`) has its own floorplan on three npn rows: the clock pair at y = 7.0 um, the hold pair at 19.5 um and the data pair at 32.0 um. The body's columns lie 7.2 um apart. Each of the four output columns stacks a hold device under a data device with the same collector, and one 1.5 um Metal3 riser joins both collectors to the column's own load under the VCC rail. The two Q_N columns lie beside each other and so do the two Q columns, so the complementary risers are 5.7 um apart. The hold bases reach the other output on two Metal2 bars 1.8 um apart between the middle and upper rows, and the data bases sit on a Metal2 bar of each input under the upper row. The tail devices Q7A and Q7B sit in the middle row beside the output columns, with their degenerations under them in the lower row, and reach the clock pair's emitters through a 2.7 um Metal3 riser. The data pair's emitters reach the lower row through a 2.7 um Metal3 riser between the Q_N and Q columns. The two degeneration nets of a body are alike, so each carries a label (EMITTER_A, EMITTER_B) that names it in the extracted netlist.
+
+No through track runs in a drive 4 latch or divider, so no floating metal runs beside a latch output. Inside the cell the two wires of a latch output keep the template's pair apart of 1.6 um of clear space, and they come to the 0.8 um pair pitch only over the last pair join of 4.0 um before the edge where they meet their track. The clock enters on track 1 at the left edge and runs on two Metal2 wires under the lower row, 2 um apart. cml_latch_4 takes D and D_N from track 2 at its left edge on Metal4 and gives Q and Q_N to track 2 at its right edge, and it returns the clock to track 1 at its right edge, so latches on one clock abut into a chain as at drive 2.
+
+cml_div2_4 places the master body on the left and the slave mirrored on the right, so the output columns of both meet in the middle and the slave's I_N columns face the master's Q columns, which feed them. Each output net runs on one 0.3 um Metal4 wire that taps its two risers, drops onto the data bar of the other latch and ends at the right edge. The four wires lie 3.2 um apart, with each net 6.4 um from its complement.
+
+| Pin | Level | Track |
+|---|---|---|
+| CLK, CLK_N | L1 | 1, left |
+| I, I_N | L0 | 1, right |
+| Q, Q_N | L0 | 2, right |
+
+The wiring of every net of cml_div2_4, from the netlist of `signoff extract` (`tclsh char/wiring.tcl build/extracted/cml_div2_4.spice NET COMPLEMENT` at revision 6e3c4ca), against the drive 4 target and limit of the wiring table in "Drive 4 projection" below. It leaves out the load on the outputs and the devices' own capacitances.
+
+| Net | Total (fF) | To its complement (fF) | Target (fF) | Limit (fF) |
+|---|---|---|---|---|
+| Q (master) | 22.19 | 2.58 | 18.8 to 21.6, 7.4 to 8.1 to the complement | 47.1 to 54.1, 18.4 to 20.3 |
+| Q_N (master) | 23.98 | 2.58 | as Q | as Q |
+| I (slave) | 22.73 | 3.00 | as Q | as Q |
+| I_N (slave) | 23.75 | 3.00 | as Q | as Q |
+| tail, master and slave | 15.98, 16.59 | | 7.0 | 17.6 |
+| data, master and slave | 16.60, 17.31 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| hold, master and slave | 11.85, 11.95 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| degeneration, master A and B | 6.68, 5.37 | | 5.2 to 5.7 | 13.0 to 14.2 |
+| degeneration, slave A and B | 6.33, 5.00 | | 5.2 to 5.7 | 13.0 to 14.2 |
+
+The coupling between the wires of each output pair is a third of drive 2's, and every output lies within its limit but 0.6 to 2.4 fF above drive 2's wiring. The tail, data and hold nodes carry two to three times drive 2's wiring, because each joins twice the devices across two rows or more. The data nodes lie above the limit of the projection, which scaled every net alike, and the tails close to it. The divider holds 58 GHz after extraction all the same (div_sweep in "Divider benches"), and the nets above the target stand in signoff/pending. The lone cml_latch_4, with its outputs at the right edge, carries 15.76 fF on Q and 17.98 fF on Q_N (2.70 fF between them), 16.04 fF on its tail, 16.62 fF on its data node, 12.03 fF on its hold node and 6.68 fF and 5.37 fF on its degenerations.
+
+front58 abuts cml_bias_2, cml_ef_4, cml_div2_4, cml_ef_2 and cml_div2_2, the 58 GHz front of the plan. The drive 4 follower turns the 58 GHz input A into the clock of cml_div2_4, whose I and I_N feed only the cml_ef_2 at its right, so no slice lies between the divider and its load. That follower clocks cml_div2_2, whose I and Q are the outputs at a quarter of the input frequency. The Q pair of cml_div2_4 runs on track 2 through cml_ef_2 and ends at the left edge of cml_div2_2. One bias slice serves the four logic slices.
+
+### Abutment array
+
+abutment_array abuts 38 slices of cml_bias_2, cml_ef_2, cml_latch_2, cml_div2_2, cml_ef_4, cml_latch_4 and cml_div2_4, so that the DRC of the array covers every ordered pair of these slices, a slice beside a copy of itself included, that a legal circuit can hold. That is 33 of the 49 ordered pairs. The order is given below with one row for each clock that a follower makes, and the rows follow each other from left to right.
+
+| Clock | Slices, left to right |
+|---|---|
+| CLOCK1, from A | cml_bias_2, cml_ef_2, cml_div2_2 |
+| CLOCK2 | cml_ef_2, cml_div2_4, cml_bias_2 |
+| CLOCK3 | cml_ef_4, cml_div2_2 |
+| CLOCK4 | cml_ef_2, cml_bias_2, cml_latch_4, cml_div2_4 |
+| CLOCK5 | cml_ef_4, cml_latch_2, cml_div2_4 |
+| CLOCK6 | cml_ef_4, cml_bias_2, cml_latch_2, cml_bias_2, cml_div2_4 |
+| CLOCK7 | cml_ef_2, cml_latch_4, cml_latch_2, cml_div2_2 |
+| CLOCK8 | cml_ef_4, cml_latch_4, cml_div2_2, cml_bias_2, cml_bias_2 |
+| CLOCK9 | cml_ef_4, cml_div2_4 |
+| CLOCK10 | cml_ef_2, cml_latch_2, cml_latch_2, cml_latch_4, cml_latch_4, cml_bias_2, cml_div2_2 |
+
+The other 16 ordered pairs cannot stand in a legal circuit, because track 1 of the left slice meets track 1 of the right one. Each left slice has a row in signoff/pending, and no DRC run covers these junctions.
+
+| Left slice | Right slices not covered | Reason |
+|---|---|---|
+| cml_div2_2, cml_div2_4 | cml_latch_2, cml_latch_4, cml_div2_2, cml_div2_4 | the divider's L0 output I would reach a clock pair, which takes L1, and leave about 2 V across its tail |
+| cml_ef_2, cml_ef_4 | cml_ef_2, cml_ef_4 | the follower's L1 output Y would drive a follower, whose emitter would sit two VBE under VCC with 1.8 V to 2.1 V of VCE |
+| cml_latch_2, cml_latch_4 | cml_ef_2, cml_ef_4 | the latch passes its L1 clock on to the right edge, where it would drive a follower as above |
+
+Through the tracks the array is a working circuit with one input pair and one output pair. The first follower turns A into the clock of the first divider, and each later follower turns the I of the divider before it into the clock of the latches and the divider that follow, so the ten dividers form a ripple counter. Each latch takes the Q of the divider before it, or the output of the latch before it, as data on track 2, and each divider leaves track 2 open at its left edge. The tenth divider's I is the output I, and its Q ends open at the right edge. The row splits into eight runs of neighbouring slices, each with one bias slice and at most four logic slices.
+
+The dividers start with I low and Q high, and their clocks start low, so the first rising edge of A toggles all ten in turn and brings I high, and the next 511 rising edges leave it there. The logic check therefore runs the 24 vectors that signoff/cml.toml gives, A low and high in turn, and judges every step from the first, so it holds I to its start level and then to the high level that the ripple through the whole chain brings. In these 12 rising edges the first divider toggles 12 times, the second 6 times, the third 3 times, the fourth twice and the other six once each. No latch output reaches a port, so the logic check does not judge the latches. The extracted array holds 377 npn13G2 and 4.23 pF of wiring, and its logic run took 27 s of ngspice at tt and 20 s at slow in `signoff run signoff/cml.toml --only drc,lvs,pex,lef,logic` at this revision. Every new slice is added to the array.
 
 Tail currents on one cml_bias_2 stay within 0.3% of its reference current in the tail bench (three plain tails with collectors at VCC - 1.85 V and VCC - 1.95 V, a transparent cml_latch_2 and the two tails of cml_div2_2 with its clock high), against the 5% that the specification allows. The four tails of the central chain stay within 0.3% of the reference current of the chain's own bias slice. A divider tail carries 2.147 mA at tt and 1.754 mA at slow. The port IREF for an external reference is not drawn yet.
 
@@ -200,16 +267,16 @@ div_selfosc holds both wires of the sine source at vdd - 0.15 V, runs 2 ns at a 
 
 ### Results
 
-These are the figures of `signoff sim signoff/cml.toml` on the extracted netlists at this revision. Each corner runs on one core, and the two corners of a bench run side by side, so the run time is the wall time of both.
+These are the figures of `signoff run signoff/cml.toml` on the extracted netlists at revision d56ec5d (the drive 4 layouts unchanged since 6e3c4ca). Each corner runs on one core, and the two corners of a bench run side by side.
 
 | Bench and divider | tt | slow | Run time |
 |---|---|---|---|
-| div_sweep, cml_div2_4 fmax_in_ghz | 82 | 62 | 91 s |
-| div_sweep_2, cml_div2_2 fmax_in_ghz | 49 | 37 | 59 s |
-| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | 34 s for both dividers |
+| div_sweep, cml_div2_4 with the slice load, fmax_in_ghz | 82 | 62 | about 3 minutes |
+| div_sweep_2, cml_div2_2 with the load budget, fmax_in_ghz | 49 | 37 | 64 s |
+| div_selfosc, cml_div2_2 fosc_ghz | 13.5 | 11.45 | |
 | div_selfosc, cml_div2_4 fosc_ghz | 27.41 | 21.33 | |
 
-cml_div2_4 meets 58 GHz at both corners with the slice load. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction. On the schematic netlists the same benches gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2, and 20.91 GHz and 16.94 GHz of self-oscillation.
+cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at slow as well, where the row is a stretch row. The drive 4 projection of the next section gave 81 GHz at tt and 61 GHz at slow with drive 2's wiring on every net, one search step from the drawn divider, whose outputs carry a little more than drive 2's wiring and whose inner nodes carry two to three times as much. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction, which its stretch rows print in every run. On the schematic netlists the div_sweep_2 and div_selfosc benches gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2, and 20.91 GHz and 16.94 GHz of self-oscillation.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about eight minutes on three cores, so CI does not run it.
 
@@ -236,17 +303,6 @@ The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/w
 | data, hold and degeneration nodes | 5.2 to 5.7 fF | 5.2 to 5.7 fF | 13.0 to 14.2 fF |
 
 This table replaces the limit of 1.3 times drive 2's wiring from the earlier projection of the shared notes, which doubled the follower and the next-stage bases of the load budget and used the trial's reference, and gave 62 GHz at k = 1.0. In div_sweep the slice load of cml_div2_4 is far lighter than that load. The target stays drive 2's wiring on every net, and the limit is the break-even point, not a margin.
-
-The drawn cml_div2_4 differs from the projection in how its wiring is spread. char/wiring.tcl on its extracted netlist at this revision gives:
-
-| Net of each drive 4 latch | Drive 4 target | Drive 4 limit | Drawn cml_div2_4 |
-|---|---|---|---|
-| Q, Q_N, I, I_N in all | 18.8 to 21.6 fF | 47.1 to 54.1 fF | 22.2 to 24.0 fF |
-| Q, Q_N, I, I_N to the complement | 7.4 to 8.1 fF | 18.4 to 20.3 fF | 2.6 to 3.0 fF |
-| tail | 7.0 fF | 17.6 fF | 16.0 to 16.6 fF |
-| data, hold and degeneration nodes | 5.2 to 5.7 fF | 13.0 to 14.2 fF | 5.0 to 17.3 fF |
-
-Its outputs carry a little more than the target in all but about a third of the target's coupling to the complement, and its tails and data nodes (16.6 and 17.3 fF) carry two to three times drive 2's. The limit holds for wiring that grows on every net by one factor, so the data nodes above it do not by themselves predict a miss: the drawn divider reaches 82 GHz at tt and 62 GHz at slow in div_sweep, against the projection's 81 and 61 GHz at k = 1.0.
 
 ## Characterisation
 
