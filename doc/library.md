@@ -319,9 +319,9 @@ cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at 
 
 ### Drive 4 projection
 
-Before cml_div2_4 is drawn, `make div_project` (`benches/div_project.tcl`) projects it from the extracted drive 2 netlists and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes about five minutes on three cores, so CI does not run it.
+`make div_project` (`benches/div_project.tcl`) projects cml_div2_4 from the extracted drive 2 netlists alone, as review E2 asked before any drive 4 layout existed, and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes five to seven minutes on three cores, so CI does not run it.
 
-doc/div_projection.txt holds the run at revision d42f6f41320e, which took 5.2 minutes. fmax_in in GHz, with a last search step of 0.5 GHz:
+doc/div_projection.txt holds the run at revision bd34e1af1357, which took 6.5 minutes on a machine shared with other runs. fmax_in in GHz, with a last search step of 0.5 GHz:
 
 | Corner | k = 0 | k = 1.0 | k = 1.3 | k = 1.6 | k = 2.0 |
 |---|---|---|---|---|---|
