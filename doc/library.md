@@ -24,7 +24,7 @@ The pair wire capacitances come from the kit's Magic extraction rules for a 0.3 
 
 ### Ring tie check
 
-LVS sees one substrate net and no kit DRC rule asks for a tie on each side of a ring, so `signoff run` passes a ring that is tied on one side only. `make ring_ties` (part of `make test`) therefore counts, in each built GDS, the substrate contacts (Cont on Activ inside pSD) on the kit ring of every npn13G2 in the hierarchy, left of the ring's opening and right of it in the device's own frame (`checks/ring_ties.py`, KLayout). `checks/ring_ties.tcl` fails a layout when either side of any ring holds fewer contacts than the template's count, when it holds no npn13G2, or when the layout or a line of the counter cannot be read, and writes one line per ring to `build/ring_ties.txt`. The template's 16 is what the 5.4 um strip holds: Magic cuts it into 0.16 um contacts at 0.18 um spacing, and floor((5.4 + 0.18) / 0.34) = 16. At this revision every ring of the six layouts has 16 contacts on each side (2 rings in cml_ef_2, 4 in cml_bias_2, 7 in cml_latch_2, 14 in cml_div2_2, 36 in central_chain, 106 in abutment_array). The tests build cml_ef_2 from two patched copies of the sources: Q1 without its left tie, the mutation that `signoff run` passed at review, and Q2 with its right strip one contact pitch shorter (15 contacts); the check fails both.
+LVS sees one substrate net and no kit DRC rule asks for a tie on each side of a ring, so `signoff run` passes a ring that is tied on one side only. `make ring_ties` (part of `make test`) therefore counts, in each built GDS, the substrate contacts (Cont on Activ inside pSD) on the kit ring of every npn13G2 in the hierarchy, left of the ring's opening and right of it in the device's own frame (`checks/ring_ties.py`, KLayout). `checks/ring_ties.tcl` fails a layout when either side of any ring holds fewer contacts than the template's count, when it holds no npn13G2, or when the layout or a line of the counter cannot be read, and writes one line per ring to `build/ring_ties.txt`. The template's 16 is what the 5.4 um strip holds: Magic cuts it into 0.16 um contacts at 0.18 um spacing, and floor((5.4 + 0.18) / 0.34) = 16. In `make ring_ties` at revision 9e6c784 every ring of the ten layouts has 16 contacts on each side (2 rings in cml_ef_2, 4 in cml_bias_2, 7 in cml_latch_2, 14 in cml_div2_2, 4 in cml_ef_4, 14 in cml_latch_4, 28 in cml_div2_4, 36 in central_chain, 52 in front58, 377 in abutment_array). The tests build cml_ef_2 from two patched copies of the sources: Q1 without its left tie, the mutation that `signoff run` passed at review, and Q2 with its right strip one contact pitch shorter (15 contacts); the check fails both.
 
 ## Supply
 
