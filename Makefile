@@ -145,7 +145,10 @@ ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py benches/lib/layou
 signoff: all
 	signoff run signoff/cml.toml
 
-test: all ring_ties unit signoff
+# the unit tests extract through signoff, so the whole signoff run waits for them
+test:
+	$(MAKE) all ring_ties unit
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ On a fresh machine with the tools below:
     make liberty  # only the characterisation, build/lib/cml_tt_3p30V_25C.lib and cml_slow_3p135V_85C.lib
     make test     # the ring tie check, the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make -j$(nproc) test` and prints signoff/pending.
 
 ## Tools
 
