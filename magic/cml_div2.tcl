@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] lib latch.tcl]
 
 set drive [slice::drive_of cml_div2 {2 4}]
 
+set half [expr {[slice::get pair wire] / 2.0}]
+
 if {$drive == 2} {
     set width [expr {2 * $latch::width}]
-    set half [expr {[slice::get pair wire] / 2.0}]
 
     slice::read_kit
     slice::begin cml_div2_$drive $width {1.0 1.1 2.0 2.1 3.0 3.1}
@@ -55,19 +56,8 @@ if {$drive == 2} {
         slice::track_wire 3 $side [expr {$x - 0.2}] [expr {$riser + 0.2}]
     }
 
-    # pins
-    foreach pin {CLK CLK_N} side {0 1} {
-        set y [slice::track_y 1 $side]
-        slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
-    }
-    foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
-        set y [slice::track_y $index $side]
-        slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
-    }
-    slice::supply_pins inout
 } else {
     set width [dict get $latch::divider4 width]
-    set half [expr {[slice::get pair wire] / 2.0}]
 
     slice::read_kit
     slice::begin cml_div2_$drive $width {1.0 1.1 2.0 2.1 3.0 3.1 4.0 4.1}
@@ -100,17 +90,18 @@ if {$drive == 2} {
         latch::wire4 $y [dict get $taps $net] [list [dict get $spots $net]] $x_join
         latch::join4 $x_join $y $index $side $width
     }
-
-    foreach pin {CLK CLK_N} side {0 1} {
-        set y [slice::track_y 1 $side]
-        slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
-    }
-    foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
-        set y [slice::track_y $index $side]
-        slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
-    }
-    slice::supply_pins inout
 }
+
+# pins
+foreach pin {CLK CLK_N} side {0 1} {
+    set y [slice::track_y 1 $side]
+    slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
+}
+foreach pin {I I_N Q Q_N} index {1 1 2 2} side {0 1 0 1} {
+    set y [slice::track_y $index $side]
+    slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
+}
+slice::supply_pins inout
 
 slice::finish
 quit -noprompt

@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] lib latch.tcl]
 
 set drive [slice::drive_of cml_latch {2 4}]
 
+set half [expr {[slice::get pair wire] / 2.0}]
+
 if {$drive == 2} {
     set width $latch::width
-    set half [expr {[slice::get pair wire] / 2.0}]
 
     slice::read_kit
     slice::begin cml_latch_$drive $width {2.0 2.1}
@@ -27,19 +28,8 @@ if {$drive == 2} {
         slice::drop_to_track $x $y 1 $side
     }
 
-    # pins
-    foreach pin {CLK CLK_N D D_N} index {1 1 2 2} side {0 1 0 1} {
-        set y [slice::track_y $index $side]
-        slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
-    }
-    foreach pin {Q Q_N} side {0 1} {
-        set y [slice::track_y 2 $side]
-        slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
-    }
-    slice::supply_pins inout
 } else {
     set width 50.4
-    set half [expr {[slice::get pair wire] / 2.0}]
 
     slice::read_kit
     slice::begin cml_latch_$drive $width {1.0 1.1 2.0 2.1 3.0 3.1 4.0 4.1}
@@ -56,17 +46,18 @@ if {$drive == 2} {
     latch::join4 2.8 28.4 2 0 0
     latch::wire4 30.4 {} [list [dict get $ends data D_N]] 2.8
     latch::join4 2.8 30.4 2 1 0
-
-    foreach pin {CLK CLK_N D D_N} index {1 1 2 2} side {0 1 0 1} {
-        set y [slice::track_y $index $side]
-        slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
-    }
-    foreach pin {Q Q_N} side {0 1} {
-        set y [slice::track_y 2 $side]
-        slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
-    }
-    slice::supply_pins inout
 }
+
+# pins
+foreach pin {CLK CLK_N D D_N} index {1 1 2 2} side {0 1 0 1} {
+    set y [slice::track_y $index $side]
+    slice::pin $pin m2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}] signal input
+}
+foreach pin {Q Q_N} side {0 1} {
+    set y [slice::track_y 2 $side]
+    slice::pin $pin m2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}] signal output
+}
+slice::supply_pins inout
 
 slice::finish
 quit -noprompt
