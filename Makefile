@@ -28,7 +28,7 @@ SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY) $(DATASHEETS)
+all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY) $(DATASHEETS) build/doc/div_projection.svg
 
 liberty: $(LIBERTY)
 
@@ -136,6 +136,11 @@ div_compare: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice bui
 # three cores, so CI leaves it out
 div_project: build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
 	tclsh benches/div_project.tcl doc/div_projection.txt
+
+# the projection's plot, drawn from its committed report
+build/doc/div_projection.svg: doc/div_projection.txt benches/plot_projection.tcl benches/lib/ngspice.tcl
+	@mkdir -p build/doc
+	tclsh benches/plot_projection.tcl doc/div_projection.txt $@
 
 # substrate contacts on both sides of every npn13G2 ring, which no kit rule covers
 ring_ties: $(LAYOUTS) checks/ring_ties.tcl checks/ring_ties.py benches/lib/layout.tcl benches/lib/layout.py \

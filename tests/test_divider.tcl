@@ -570,3 +570,37 @@ case project_failed_search_reason {
     check {[project::failure $dir $output] eq "div_sweep: ngspice exited 1 on div_sweep_81.5000.spice: Error: incomplete or empty netlist (Timestep too small; time = 1.4e-11); before it the points passed up to 81 GHz and failed from 82 GHz"} [project::failure $dir $output]
     check {[project::failure [file join $divider_cases absent] "div_sweep: no file x"] eq "div_sweep: no file x"}
 }
+
+# projection plot
+source [file join $root benches plot_projection.tcl]
+
+case plot_reads_projection_report {
+    set points [plot::read_report [ngspice::slurp [file join $cases divider projection.txt]]]
+    check {[dict get $points tt] eq {0 100 1.0 80 2.0 60 2.5 58 3.0 50}} [dict get $points tt]
+    check {[dict get $points slow] eq {1.0 60 2.0 45}} [dict get $points slow]
+    set svg [plot::svg $points projection.txt]
+    check {[regexp -all {<polyline } $svg] == 2}
+    check {[regexp -all {<circle } $svg] == 7}
+    check {[string match "*drawn by benches/plot_projection.tcl from projection.txt*" $svg]}
+}
+
+case plot_fails_on_garbled_figure {
+    check {[catch {plot::read_report [ngspice::slurp [file join $cases divider projection_garbled.txt]]} message]}
+    check {[string match "garbled figure*" $message]} $message
+}
+
+case plot_fails_without_corner {
+    check {[catch {plot::read_report [ngspice::slurp [file join $cases divider projection_no_slow.txt]]} message]}
+    check {[string match "no slow row*" $message]} $message
+}
+
+case plot_fails_on_missing_report {
+    check {[catch {plot::main [file join $cases divider no_such_report.txt] [file join [fresh_dir plot] out.svg]}]}
+}
+
+# the target line lies where a hand calculation puts 58 GHz: 30 + 320 * (1 - 58 / 120) = 195.3
+case plot_target_by_hand {
+    set svg [plot::svg {tt {0 110 1.0 80} slow {1.0 61}} hand]
+    check {[regexp {<line x1="70" y1="([0-9.]+)" x2="610" y2="[0-9.]+" stroke="black" stroke-dasharray} $svg -> y]}
+    check {abs($y - 195.3) < 0.1} $y
+}

@@ -328,6 +328,10 @@ doc/div_projection.txt holds the run at revision bd34e1af1357, which took 6.5 mi
 | tt | 108.5 | 81 | 75 | 70 | 64 |
 | slow | stopped | 61 | 57 | 53 | 49 |
 
+![fmax_in of the projected cml_div2_4 against k at tt and slow](div_projection.svg)
+
+The plot is drawn by `benches/plot_projection.tcl` from doc/div_projection.txt (`make` writes it to build/doc, and it is committed from there).
+
 At tt the projection holds 58 GHz at k = 2.5 and gives 53 GHz at k = 3.0 and 48.5 GHz at k = 3.5, so it falls to 58 GHz at k = 2.50. At slow it falls to 58 GHz at k = 1.22. The search at slow with no wiring stopped at 81.5 GHz, where ngspice found its time step too small at 14 ps, the end of the start-up pulse, after its points had passed up to 81 GHz and failed from 82 GHz. `make div_project` ends with an error for as long as that search stops.
 
 The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/wiring.tcl on build/extracted/cml_div2_2.spice, and a limit of 2.50 times them:
