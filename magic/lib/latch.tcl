@@ -196,7 +196,6 @@ proc latch::outputs_to_track {ends index x_end} {
 # the body to the right of x0, -1 mirrors it to the left of x0, and the output
 # columns k2 to k5 always face the inner side.
 namespace eval latch {
-    variable width4 43.2
     variable rows4 {7.0 19.5 32.0}
     variable loads4_y 37.9
 
