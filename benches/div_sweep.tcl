@@ -1,12 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 
 proc divider::sweep_main {arguments} {
-    set cells [cells $arguments]
+    lassign [arguments $arguments] cells load
     if {[llength $cells] != 1} {
         error "one divider cell, not [llength $cells]: $cells"
     }
     lassign [ngspice::bench_env] dir header netlist
-    set setup [setup $netlist [lindex $cells 0]]
+    set setup [setup $netlist [lindex $cells 0] $load]
     ngspice::setup $dir $header
 
     set log [open [file join $dir div_sweep.csv] w]

@@ -337,6 +337,45 @@ case divider_load_of_drive_4 {
     check {[string first "xdut clk clk_n i i_n q q_n vb vcc 0 cml_div2_4" $deck] >= 0}
 }
 
+# a load word on the command line takes the place of the drive's own load
+case divider_load_word {
+    check {[divider::arguments {cml_div2_4 budget}] eq {cml_div2_4 budget}}
+    check {[divider::arguments {budget cml_div2_4}] eq {cml_div2_4 budget}}
+    check {[divider::arguments {cml_div2_4}] eq {cml_div2_4 {}}}
+    raises {divider::arguments {cml_div2_4 heavy}} "unknown load heavy: not one of budget, slice"
+    raises {divider::arguments {cml_div2_4 budget slice}} "more than one load word: budget slice"
+    raises {divider::arguments {budget}} "no divider cell given"
+    set dir [fresh_dir divider_load_word]
+    raises {divider::setup [divider_cells $dir] cml_div2_2 heavy} "unknown load heavy*"
+    set setup [divider::setup [divider_cells $dir] cml_div2_2 slice]
+    check {[dict get $setup load] eq "slice" && ![dict exists $setup degeneration]}
+}
+
+case divider_budget_load_of_drive_4 {
+    set dir [fresh_dir divider_budget_4]
+    set setup [divider::setup [divider_projected $dir 1.0] cml_div2_4 budget]
+    check {[dict get $setup follower] eq "cml_ef_4" && [dict get $setup load] eq "budget"} [dict remove $setup subcircuits]
+    check {[dict get $setup kick_ma] == 2.0}
+    lassign [dict get $setup degeneration] width length
+    check {abs($width - 3.2e-6) < 1e-12 && abs($length - 2.2e-6) < 1e-12} [dict get $setup degeneration]
+
+    set deck [divider::deck $setup header.spice cells.spice 40e9 1e-9 1e-13 trace.txt]
+    check {[string match "* cml_div2_4 driven through cml_ef_4 at 4e+10 Hz, budget load*" $deck]}
+    check {[divider_count $deck {^xload_[iq]_[12][pnct] .* npn13G2 Nx=1$}] == 16}
+    check {[divider_count $deck {^xload_[iq]_[12]r emitter_[iq]_[12] 0 0 rppd w=3.2e-06 l=2.2e-06 b=0$}] == 4}
+    check {[divider_count $deck {^cload_(i|q)(p|n|pair) }] == 6}
+    check {[divider_count $deck {cml_ef_2$}] == 0}
+}
+
+case divider_bench_bad_load_word {
+    set dir [fresh_dir divider_bad_load]
+    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 heavy] status output errors
+    check {$status != 0}
+    check {![string match *fmax_in_ghz* $output]} $output
+    check {[string match "div_sweep: unknown load heavy*" $errors]} $errors
+    check {[glob -nocomplain -directory $dir div_sweep_*] eq ""}
+}
+
 case divider_degeneration_unequal_or_missing {
     raises {divider::setup [file join $divider_cases unequal_tails.spice] cml_div2_2} "cml_div2_2 has tails of unequal degeneration*"
     raises {divider::setup [file join $divider_cases no_degeneration.spice] cml_div2_2} "cml_div2_2 has no rppd from a tail emitter to VEE"

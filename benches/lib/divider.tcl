@@ -295,8 +295,9 @@ proc divider::degeneration {subcircuits cell} {
 }
 
 # divider, follower and load of one run, from the cell named on the
-# command line and the netlist that holds the cells
-proc divider::setup {netlist cell} {
+# command line and the netlist that holds the cells; an empty load is
+# the load of the divider's drive
+proc divider::setup {netlist cell {load ""}} {
     variable loads
     variable kick_tail_fraction
     if {![regexp {^cml_div2_([0-9]+)$} $cell -> drive]} {
@@ -310,10 +311,13 @@ proc divider::setup {netlist cell} {
     if {![dict exists $subcircuits $follower]} {
         error "no follower of drive $drive: no subcircuit $follower in $netlist"
     }
-    if {![dict exists $loads $drive]} {
-        error "no load for drive $drive"
+    if {$load eq ""} {
+        if {![dict exists $loads $drive]} {
+            error "no load for drive $drive"
+        }
+        set load [dict get $loads $drive]
     }
-    set load [dict get $loads $drive]
+    load_name $load
     foreach needed [list cml_bias_2 {*}[expr {$load eq "slice" ? "cml_ef_2" : ""}]] {
         if {![dict exists $subcircuits $needed]} {
             error "no subcircuit $needed in $netlist"
@@ -337,6 +341,37 @@ proc divider::cells {arguments} {
         error "a divider cell is named twice: $arguments"
     }
     return $arguments
+}
+
+proc divider::load_name {word} {
+    variable loads
+    set known [lsort -unique [dict values $loads]]
+    if {$word ni $known} {
+        error "unknown load $word: not one of [join $known {, }]"
+    }
+    return $word
+}
+
+# divider cells and at most one load word of a bench's command line, the
+# load empty where none is given
+proc divider::arguments {arguments} {
+    set cells {}
+    set words {}
+    foreach word $arguments {
+        if {[string match cml_* $word]} {
+            lappend cells $word
+        } else {
+            lappend words $word
+        }
+    }
+    if {[llength $words] > 1} {
+        error "more than one load word: $words"
+    }
+    set load [lindex $words 0]
+    if {$load ne ""} {
+        load_name $load
+    }
+    return [list [cells $cells] $load]
 }
 
 # the one value printed under name after the line of a bench that names cell

@@ -168,12 +168,13 @@ The dividers are measured by two command benches, div_sweep (`benches/div_sweep.
 | budget | 2 | the load budget of an L0 output from `template/slice.tcl`: two upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own tail degeneration (read from the netlist, the rppd between VEE and the emitter of each device whose base is on VB), and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire |
 | slice | 4 | the inputs of one extracted cml_ef_2 (A and A_N on the pair, VB on the bias line, Y and Y_N on the follower's own rppd sinks), the slice that sits at the right of cml_div2_4 in the 58 GHz front, with its input runs and its emitter load |
 
-A divider cell that is not a cml_div2 cell or has no subcircuit in the netlist, a missing follower of its drive, a drive without a load, and a bench with no cell are errors.
+div_sweep also takes a load word after the cell (`tclsh benches/div_sweep.tcl cml_div2_4 budget`), which puts that load on I and Q in place of the load of the drive. A divider cell that is not a cml_div2 cell or has no subcircuit in the netlist, a missing follower of its drive, a drive without a load, a load word that names no load, more than one load word, and a bench with no cell are errors.
 
 | Bench | Command | Cells | Rows |
 |---|---|---|---|
 | div_sweep | `tclsh benches/div_sweep.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | div_fmax (tt), div_fmax_slow (stretch) |
 | div_sweep_2 | `tclsh benches/div_sweep.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | div_fmax_2 (29 GHz, both corners), div_fmax_2_58 and div_fmax_2_58_slow (stretch) |
+| div_sweep_4_budget | `tclsh benches/div_sweep.tcl cml_div2_4 budget` | cml_bias_2, cml_ef_4, cml_div2_4 | none, a datasheet figure |
 | div_selfosc | `tclsh benches/div_selfosc.tcl cml_div2_2 cml_div2_4` | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_4, cml_div2_4 | div_selfosc, on every value |
 
 ### Sweep points
