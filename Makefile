@@ -92,27 +92,40 @@ $(SWING_RUNS)/tt_vdd_3.3/run.log: $(LAYOUTS) $(SCHEMATICS) benches/swing.sp sign
 	@mkdir -p build/log
 	signoff sim signoff/cml.toml swing > build/log/swing.sim.log 2>&1
 
-# the divider's page reads its sweep (div_sweep_2) and self-oscillation from runs
-# of their own; signoff sim exits 1 on a missed row, which is no failure of the run.
-# div_selfosc runs every divider, so it needs cml_ef_4 and cml_div2_4 as well
-DIVIDER_RUNS := build/signoff/cml.sim.div_sweep_2/spec/div_sweep_2/slow/command.log \
-	build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log
+# the divider pages read their sweeps and self-oscillation from runs of their
+# own; signoff sim exits 1 on a missed row, which is no failure of the run.
+# div_selfosc runs every divider, so it needs the cells of both drives
 DIVIDER_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice build/extracted/cml_div2_2.spice
+DIVIDER_4_NETLISTS := build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice \
+	build/extracted/cml_ef_4.spice build/extracted/cml_div2_4.spice
+DIVIDER_TOOLS := benches/lib/divider.tcl benches/lib/ngspice.tcl signoff/cml.toml
+divider_run = build/signoff/cml.sim.$(1)/spec/$(1)/slow/command.log
 
-build/signoff/cml.sim.div_sweep_2/spec/div_sweep_2/slow/command.log: benches/div_sweep.tcl \
-		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) signoff/cml.toml
-	@mkdir -p build/log
-	signoff sim signoff/cml.toml div_sweep_2 > build/log/div_sweep_2.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_sweep_2.sim.log
-	@test -s $@
+# the bench is the fifth part of the run's path
+DIVIDER_SIM = @mkdir -p build/log && bench=$(word 5,$(subst /, ,$@)) && \
+	echo "signoff sim signoff/cml.toml $$bench" && \
+	{ signoff sim signoff/cml.toml $$bench > build/log/$$bench.sim.log 2>&1 || \
+		grep -q '^row .*, missed:' build/log/$$bench.sim.log; } && \
+	test -s $@
 
-build/signoff/cml.sim.div_selfosc/spec/div_selfosc/slow/command.log: benches/div_selfosc.tcl \
-		benches/lib/divider.tcl benches/lib/ngspice.tcl $(DIVIDER_NETLISTS) \
-		build/extracted/cml_ef_4.spice build/extracted/cml_div2_4.spice signoff/cml.toml
-	@mkdir -p build/log
-	signoff sim signoff/cml.toml div_selfosc > build/log/div_selfosc.sim.log 2>&1 || grep -q '^row .*, missed:' build/log/div_selfosc.sim.log
-	@test -s $@
+$(call divider_run,div_sweep_2): benches/div_sweep.tcl $(DIVIDER_TOOLS) $(DIVIDER_NETLISTS)
+	$(DIVIDER_SIM)
 
-build/doc/cml_div2_2.md: $(DIVIDER_RUNS)
+$(call divider_run,div_sweep): benches/div_sweep.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
+	$(DIVIDER_SIM)
+
+$(call divider_run,div_sweep_4_budget): benches/div_sweep.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
+	$(DIVIDER_SIM)
+
+$(call divider_run,div_selfosc): benches/div_selfosc.tcl $(DIVIDER_TOOLS) $(DIVIDER_NETLISTS) $(DIVIDER_4_NETLISTS)
+	$(DIVIDER_SIM)
+
+build/doc/cml_div2_2.md: $(call divider_run,div_sweep_2) $(call divider_run,div_selfosc)
+build/doc/cml_div2_4.md: $(call divider_run,div_sweep) $(call divider_run,div_sweep_4_budget) \
+	$(call divider_run,div_selfosc)
+
+# the drive 4 latch pages hold their wiring to the projection's table
+build/doc/cml_latch_4.md build/doc/cml_div2_4.md: doc/div_projection.txt
 
 build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl $(LIBERTY) lef/%.lef \
 		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log

@@ -47,9 +47,57 @@ namespace eval datasheet {
             constraints {}
             wiring {Q Q_N I I_N}
             toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
-            sweep div_sweep_2
+            sweeps div_sweep_2
+        }
+        cml_ef_4 {
+            title "Emitter-follower buffer of drive 4, every device and sink of cml_ef_2 twice in parallel"
+            kit sg13g2_buf_1
+            wires {Y y4 Y_N y4n}
+            arcs {{A to Y} {Y A combinational} {X A combinational}}
+            inputs {A A A_N A}
+            constraints {}
+            wiring {}
+        }
+        cml_latch_4 {
+            title "D-latch of drive 4, transparent while CLK is high"
+            kit sg13g2_dlhq_1
+            wires {Q q4 Q_N q4n}
+            arcs {{D to Q} {Q D combinational} {Q D combinational}
+                  {CLK to Q} {Q CLK rising_edge} {Q GATE rising_edge}}
+            inputs {D D D_N D CLK GATE CLK_N GATE}
+            constraints {{D setup to the falling CLK} {D CLK setup_falling} {D GATE setup_falling}
+                         {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
+            wiring {}
+            budget {outputs {Q Q_N} latches {""}}
+        }
+        cml_div2_4 {
+            title "Static divide-by-2 of drive 4, I toggling on the rising CLK and Q on the falling CLK"
+            kit sg13g2_dfrbp_1
+            wires {I i4 I_N i4_n Q dq4 Q_N dq4_n}
+            arcs {{CLK to I} {I CLK rising_edge} {Q CLK rising_edge}
+                  {CLK to Q} {Q CLK falling_edge} {Q CLK rising_edge}}
+            inputs {CLK CLK CLK_N CLK}
+            constraints {}
+            wiring {}
+            budget {outputs {Q Q_N I I_N} latches {xmaster_ xslave_}}
+            toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
+            sweeps {div_sweep div_sweep_4_budget}
         }
     }
+
+    # rows of the drive 4 wiring table of the projection report (benches/div_project.tcl)
+    variable projection [file join doc div_projection.txt]
+    variable projection_header "| Net of each drive 4 latch | Drive 2 extracted | Drive 4 target | Drive 4 limit |"
+    variable classes {
+        total "Q, Q_N, I, I_N in all"
+        pair "Q, Q_N, I, I_N to the complement"
+        tail "tail"
+        inner "data, hold and degeneration nodes"
+    }
+    variable inner_nets {data hold emitter_a emitter_b}
+
+    # how a sweep's load word reads in a sentence
+    variable load_phrases {budget "the load budget" slice "the slice load"}
 }
 
 proc datasheet::cell_text {text cell} {
@@ -221,6 +269,156 @@ proc datasheet::bench_figure {path name} {
     return $value
 }
 
+# the command that signoff ran, from the command.log.cmd of a run folder
+proc datasheet::run_command {path} {
+    set text [string trim [ngspice::slurp $path]]
+    if {![regexp {^cd \S+ && bash -e -o pipefail -c '([^']+)'$} $text -> command]} {
+        error "unparsed command in $path: $text"
+    }
+    return $command
+}
+
+# The sweeps of a divider and its self-oscillation, the latter last, from
+# their signoff sim runs: {bench command follower load figures {CORNER GHz}}.
+# Follower and load are those that the bench printed for the cell.
+proc datasheet::divider_runs {cell root sweeps} {
+    variable corners
+    set found {}
+    foreach bench [list {*}$sweeps div_selfosc] {
+        set run ""
+        set figures [dict create]
+        foreach corner [dict keys $corners] {
+            set folder [file join $root build signoff cml.sim.$bench spec $bench $corner]
+            set path [file join $folder command.log]
+            set log [ngspice::slurp $path]
+            set lines [regexp -all -inline -line "^div_\\w+: $cell through (\\S+), (\\S+) load\\M" $log]
+            if {[llength $lines] != 3} {
+                error "$path names [expr {[llength $lines] / 3}] runs of $cell"
+            }
+            lassign $lines -> follower load
+            set this [dict create bench $bench command [run_command $path.cmd] follower $follower load $load]
+            if {$run ne "" && $run ne $this} {
+                error "the runs of $bench differ between corners: $run against $this"
+            }
+            set run $this
+            if {$bench eq "div_selfosc"} {
+                dict set figures $corner [divider::figure_of $log $cell fosc_ghz]
+            } else {
+                dict set figures $corner [bench_figure $path fmax_in_ghz]
+            }
+        }
+        lappend found [dict merge $run [dict create figures $figures]]
+    }
+    return $found
+}
+
+proc datasheet::load_phrase {load} {
+    variable load_phrases
+    if {![dict exists $load_phrases $load]} {
+        error "unknown load $load"
+    }
+    return [dict get $load_phrases $load]
+}
+
+# the row of a sweep; a divider of one sweep keeps the plain label
+proc datasheet::sweep_label {runs run} {
+    if {[llength $runs] == 2} {
+        return "Maximum input frequency (GHz)"
+    }
+    return "Maximum input frequency with [load_phrase [dict get $run load]] (GHz)"
+}
+
+# the greater end of a span of the projection report, "5.2 to 5.7 fF" or "7.0 fF"
+proc datasheet::span_top {text path} {
+    if {![regexp {^([0-9]+\.?[0-9]*)(?: to ([0-9]+\.?[0-9]*))? fF$} $text -> low high]} {
+        error "$path: unreadable span '$text'"
+    }
+    return [expr {$high eq "" ? double($low) : max(double($low), double($high))}]
+}
+
+# the drive 4 wiring table of the projection report: {revision {label {target limit}}}
+proc datasheet::projection_table {path} {
+    variable projection_header
+    set text [ngspice::slurp $path]
+    if {![regexp -line {^generated by \S+ .* at revision (\S+)} $text -> revision]} {
+        error "$path names no revision"
+    }
+    set lines [split $text \n]
+    set index [lsearch -exact $lines $projection_header]
+    if {$index < 0} {
+        error "$path has no drive 4 wiring table"
+    }
+    if {![string match "|---|*" [lindex $lines $index+1]]} {
+        error "$path: no rule under the wiring table's header"
+    }
+    set classes [dict create]
+    foreach line [lrange $lines $index+2 end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {[llength $fields] != 4 || ![string match |*| [string trim $line]]} {
+            error "$path: unparsed row of the wiring table: $line"
+        }
+        lassign $fields label drive_2 target limit
+        set target [span_top $target $path]
+        set limit [span_top $limit $path]
+        if {$target > $limit} {
+            error "$path: the target of $label lies above its limit"
+        }
+        dict set classes $label [list $target $limit]
+    }
+    return [list $revision $classes]
+}
+
+proc datasheet::against {value target limit} {
+    if {$value <= $target} {
+        return "within the target"
+    }
+    if {$value <= $limit} {
+        return "within the limit"
+    }
+    return "over the limit"
+}
+
+# every net of a drive 4 latch or divider as {net part complement class}
+proc datasheet::budget_nets {budget} {
+    variable classes
+    variable inner_nets
+    set nets {}
+    foreach {net complement} [dict get $budget outputs] {
+        foreach {this that} [list $net $complement $complement $net] {
+            lappend nets [list $this total $that [dict get $classes total]] \
+                [list $this pair $that [dict get $classes pair]]
+        }
+    }
+    foreach prefix [dict get $budget latches] {
+        lappend nets [list ${prefix}tail total "" [dict get $classes tail]]
+        foreach name $inner_nets {
+            lappend nets [list $prefix$name total "" [dict get $classes inner]]
+        }
+    }
+    return $nets
+}
+
+# wiring of each net in fF against its class: {net part value target limit word}
+proc datasheet::budget_rows {netlist budget table} {
+    set capacitors [wiring::capacitors [ngspice::slurp $netlist]]
+    set rows {}
+    foreach item [budget_nets $budget] {
+        lassign $item net part complement label
+        if {![dict exists $table $label]} {
+            error "the projection's wiring table has no row '$label'"
+        }
+        lassign [dict get $table $label] target limit
+        set value [expr {[dict get [wiring::of_net $capacitors $net $complement] $part] * 1e15}]
+        set part [expr {$part eq "pair" ? "to $complement" : "in all"}]
+        lappend rows [dict create net $net part $part value $value target $target limit $limit \
+            word [against $value $target $limit]]
+    }
+    return $rows
+}
+
 # a least pulse width in ps, from a table over the clock slew only
 proc datasheet::pulse_width {library group slew} {
     set index {}
@@ -285,6 +483,9 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
     variable kit_folder
     set spec [dict get $cells $cell]
     set rows {}
+    if {[dict exists $spec toggle]} {
+        set runs [divider_runs $cell $root [dict get $spec sweeps]]
+    }
 
     dict for {corner info} $corners {
         lassign [read_cell [file join $libdir [dict get $info library].lib] $cell] library ours
@@ -333,13 +534,13 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
             }
         }
         if {[dict exists $spec toggle]} {
-            set runs [file join $root build signoff]
-            set sweep [dict get $spec sweep]
-            set fmax [bench_figure [file join $runs cml.sim.$sweep spec $sweep $corner command.log] fmax_in_ghz]
-            set fosc [divider::figure_of [ngspice::slurp [file join $runs cml.sim.div_selfosc spec div_selfosc $corner command.log]] $cell fosc_ghz]
-            dict set rows "Maximum input frequency (GHz)" $corner [format %.1f $fmax]
-            dict set rows "Maximum input frequency (GHz)" kit_$corner [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
-            dict set rows "Self-oscillation (GHz)" $corner [format %.1f $fosc]
+            set kit_toggle [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
+            foreach run [lrange $runs 0 end-1] {
+                set label [sweep_label $runs $run]
+                dict set rows $label $corner [format %.1f [dict get $run figures $corner]]
+                dict set rows $label kit_$corner $kit_toggle
+            }
+            dict set rows "Self-oscillation (GHz)" $corner [format %.1f [dict get [lindex $runs end] figures $corner]]
         }
         set area [format %.1f [liberty::lef_area [file join $root lef $cell.lef] $cell]]
         dict set rows "Area (um2)" $corner $area
@@ -349,18 +550,90 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
 }
 
 # the toggle rate at the two corners, with the tail currents that explain most of it
-proc datasheet::toggle_text {rows} {
-    set tt [dict get $rows "Maximum input frequency (GHz)" tt]
-    set slow [dict get $rows "Maximum input frequency (GHz)" slow]
+proc datasheet::toggle_text {cell rows runs} {
+    set sweeps [lrange $runs 0 end-1]
+    set selfosc [lindex $runs end]
+    set followers [lsort -unique [lmap run $runs {dict get $run follower}]]
+    if {[llength $followers] != 1} {
+        error "the runs of $cell drive it through [join $followers { and }]"
+    }
+    set drive "through a [lindex $followers 0] from a [format %.0f [expr {$divider::drive_pp_v * 1000}]] mV peak-to-peak sine on each wire through $divider::drive_ohm ohm"
+    set judgement "a point passes only when I counts one edge per two input periods and stays locked over $divider::judged_periods input periods"
+    set kit "The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above."
+    set sources [lmap run $sweeps {format "fmax_in_ghz of the %s bench (`%s`)" [dict get $run bench] [dict get $run command]}]
+
+    if {[llength $sweeps] == 1} {
+        set run [lindex $sweeps 0]
+        set paragraphs [list "The maximum input frequency is [lindex $sources 0] and the self-oscillation fosc_ghz of div_selfosc for $cell, both from `signoff sim` on the extracted netlists. The sweep drives CLK $drive, with [load_phrase [dict get $run load]] on I and Q, and $judgement. $kit"]
+    } else {
+        set parts [lmap source $sources run $sweeps {format "%s with %s" $source [load_phrase [dict get $run load]]}]
+        set paragraphs [list "The maximum input frequency is [join $parts { and }], and the self-oscillation is fosc_ghz of div_selfosc for $cell with [load_phrase [dict get $selfosc load]], all from `signoff sim` on the extracted netlists. Each sweep drives CLK $drive, with its load on I and Q, and $judgement. $kit" \
+            [load_text [lmap run $runs {dict get $run load}]]]
+    }
+
+    set ratios {}
+    foreach run $sweeps {
+        set label [sweep_label $runs $run]
+        set tt [dict get $rows $label tt]
+        set slow [dict get $rows $label slow]
+        set ratio "[format %.0f [expr {100.0 * $slow / $tt}]]%"
+        if {[llength $sweeps] == 1} {
+            lappend ratios "$ratio of its tt input frequency ($slow against $tt GHz)"
+        } elseif {[llength $ratios] == 0} {
+            lappend ratios "$ratio of its tt input frequency with [load_phrase [dict get $run load]] ($slow against $tt GHz)"
+        } else {
+            lappend ratios "$ratio with [load_phrase [dict get $run load]] ($slow against $tt GHz)"
+        }
+    }
     set current_tt [dict get $rows "Supply current (mA)" tt]
     set current_slow [dict get $rows "Supply current (mA)" slow]
-    return [join [list \
-        "The maximum input frequency is fmax_in_ghz of the div_sweep_2 bench (`tclsh benches/div_sweep.tcl cml_div2_2`) and the self-oscillation fosc_ghz of div_selfosc for cml_div2_2, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above." \
-        "" \
-        "At slow the divider reaches [format %.0f [expr {100.0 * $slow / $tt}]]% of its tt input frequency ($slow against $tt GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave [format %.0f [expr {100.0 * $current_slow / $current_tt}]]% of the tt supply current ($current_slow against $current_tt mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop."] \n]
+    lappend paragraphs "At slow the divider reaches [join $ratios { and }]. The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave [format %.0f [expr {100.0 * $current_slow / $current_tt}]]% of the tt supply current ($current_slow against $current_tt mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop."
+    return [join $paragraphs "\n\n"]
 }
 
-proc datasheet::page {cell rows} {
+# what each load of the runs is, in their order, from the bench's own numbers
+proc datasheet::load_text {loads} {
+    set sentences {}
+    set seen {}
+    foreach load $loads {
+        if {$load in $seen} {
+            continue
+        }
+        lappend seen $load
+        switch -- $load {
+            slice {
+                lappend sentences "The slice load is one extracted cml_ef_2 on each of I and Q, with its inputs on the pair and its outputs on its own rppd sinks, which is the slice abutted at the right of the divider in the 58 GHz front."
+            }
+            budget {
+                set budget [dict get [divider::template] load_budget]
+                set wire [dict get $budget wire_um]
+                lappend sentences [format "The load budget is that of an L0 output in template/slice.tcl, %d upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own degeneration, and %g um of pair wire (%.1f fF to ground on each wire and %.1f fF between the wires)." \
+                    [dict get $budget bases] $wire [expr {$wire * [dict get $budget ground_ff_per_um]}] \
+                    [expr {$wire * [dict get $budget coupling_ff_per_um]}]]
+            }
+            default {
+                error "unknown load $load"
+            }
+        }
+    }
+    return [join $sentences " "]
+}
+
+# the wiring section of a drive 4 latch or divider
+proc datasheet::budget_text {cell budget_rows revision} {
+    variable projection
+    set lines [list "## Wiring against the drive 4 table" "" \
+        "Wiring is the capacitance of a net in build/extracted/$cell.spice, the netlist of `signoff extract`, summed by char/wiring.tcl without the devices' own and without the output's load budget, so it is the same at both corners. Each net is held to its class in the drive 4 wiring table of $projection, which benches/div_project.tcl wrote at revision $revision. The target of a class is drive 2's extracted wiring and its limit the break-even factor of the projection at tt times that wiring, and where the table gives a span over the nets of drive 2, its greater end is used. A net is within the target at or under the target, within the limit at or under the limit, and over the limit above it." \
+        "" "| Net | Part | Wiring (fF) | Target (fF) | Limit (fF) | Against the table |" "|---|---|---|---|---|---|"]
+    foreach row $budget_rows {
+        dict with row {
+            lappend lines [format "| %s | %s | %.2f | %.1f | %.1f | %s |" $net $part $value $target $limit $word]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::page {cell rows {runs {}} {budget_rows {}} {revision ""}} {
     variable cells
     variable slew
     variable load
@@ -381,12 +654,15 @@ proc datasheet::page {cell rows} {
         "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail." \
         "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks."
     if {[dict exists $spec toggle]} {
-        lappend lines "" [toggle_text $rows]
+        lappend lines "" [toggle_text $cell $rows $runs]
     } else {
         lappend lines "" "The maximum toggle rate is not measured for this cell. It stands in signoff/pending."
     }
     if {[llength [dict get $spec wiring]] > 0} {
         lappend lines "" "Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners."
+    }
+    if {[dict exists $spec budget]} {
+        lappend lines "" [budget_text $cell $budget_rows $revision]
     }
     return [join $lines \n]
 }
@@ -394,6 +670,7 @@ proc datasheet::page {cell rows} {
 proc datasheet::main {argv} {
     variable here
     variable cells
+    variable projection
     global env
     if {[llength $argv] != 4} {
         error "usage: tclsh char/datasheet.tcl CELL OUTDIR LIBDIR SWING_RUNS"
@@ -405,10 +682,22 @@ proc datasheet::main {argv} {
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set rows [figures $cell [file dirname $here] $libdir $swing_runs $env(PDK_ROOT)]
+    set root [file dirname $here]
+    set spec [dict get $cells $cell]
+    set rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)]
+    set runs {}
+    if {[dict exists $spec toggle]} {
+        set runs [divider_runs $cell $root [dict get $spec sweeps]]
+    }
+    set budget_rows {}
+    set revision ""
+    if {[dict exists $spec budget]} {
+        lassign [projection_table [file join $root $projection]] revision table
+        set budget_rows [budget_rows [file join $root build extracted $cell.spice] [dict get $spec budget] $table]
+    }
     file mkdir $outdir
     set channel [open [file join $outdir $cell.md] w]
-    puts $channel [page $cell $rows]
+    puts $channel [page $cell $rows $runs $budget_rows $revision]
     close $channel
 }
 

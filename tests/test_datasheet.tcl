@@ -61,6 +61,17 @@ case datasheet_latch_current_against_swing {
     check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
 }
 
+# The same at drive 4, whose two loads on each wire give 76.05 ohm.
+case datasheet_latch_4_current_against_swing {
+    set rows [datasheet::figures cml_latch_4 $root [file join $root build lib] \
+        [file join $root build signoff cml.sim.swing spec swing] $env(PDK_ROOT)]
+    set current [dict get $rows "Supply current (mA)" tt]
+    set swing [dict get $rows "Swing of Q (V)" tt]
+    set by_hand [expr {$swing / 76.05 * 1000}]
+    check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
+    check {[dict exists $rows "Input capacitance of D_N (fF)"] && [dict exists $rows "Input capacitance of CLK_N (fF)"]}
+}
+
 # Hand value of the kit flop as a divider at 20 ps of slew and 10 fF: 20 ps lies
 # half way along the slews and 10 fF 0.45 of the way along the loads, so CLK to
 # Q_N is 0.15 + 0.45 * 0.2 = 0.24 ns rising and 0.26 ns falling. Setup at 20 ps of
@@ -100,4 +111,122 @@ case datasheet_bench_figure {
     write_file [file join $dir negative.log] "fmax_in_ghz = -1\n"
     raises {datasheet::bench_figure [file join $dir negative.log] fmax_in_ghz} "garbled fmax_in_ghz*"
     raises {datasheet::bench_figure [file join $dir none.log] fmax_in_ghz} "*no file*"
+}
+
+# drive 4 wiring table: the greater end of each span, in either order
+case datasheet_projection_table {
+    lassign [datasheet::projection_table [file join $datasheet_cases projection.txt]] revision table
+    check {$revision eq "0123456789ab"}
+    check {[dict get $table "Q, Q_N, I, I_N in all"] eq {21.6 28.1}} [dict get $table "Q, Q_N, I, I_N in all"]
+    check {[dict get $table "Q, Q_N, I, I_N to the complement"] eq {8.1 10.5}}
+    check {[dict get $table tail] eq {7.0 9.2}}
+    check {[dict size $table] == 4}
+    check {[datasheet::span_top "5.7 to 5.2 fF" here] == 5.7}
+    check {[datasheet::span_top "5.2 to 5.7 fF" here] == 5.7}
+}
+
+case datasheet_projection_table_garbled {
+    set text [ngspice::slurp [file join $datasheet_cases projection.txt]]
+    set dir [fresh_dir projection_garbled]
+    foreach {name from to pattern} {
+        none {9.2 fF |} {none |} "*unreadable span 'none'"
+        unit {9.2 fF |} {9.2 pF |} "*unreadable span '9.2 pF'"
+        short {| tail | 7.0 fF | 7.0 fF | 9.2 fF |} {| tail | 7.0 fF | 9.2 fF |} "*unparsed row*"
+        reversed {| 7.0 fF | 9.2 fF |} {| 9.3 fF | 9.2 fF |} "*the target of tail lies above its limit"
+        header {Drive 4 limit |} {Drive 4 bound |} "*has no drive 4 wiring table"
+        revision {at revision 0123456789ab} {} "*names no revision"
+    } {
+        set path [write_file [file join $dir $name.txt] [string map [list $from $to] $text]]
+        raises {datasheet::projection_table $path} $pattern
+    }
+    raises {datasheet::projection_table [file join $dir absent.txt]} "no file*"
+}
+
+# Nets set just past and just under each bound of projection.txt: Q 28.09 fF
+# in all against 28.1, 10.51 fF to Q_N against 10.5, the tail 9.21 fF against
+# 9.2, data 7.39 and emitter_a 7.41 fF against 7.4, emitter_b 5.71 fF against
+# a target of 5.7.
+case datasheet_wiring_words {
+    lassign [datasheet::projection_table [file join $datasheet_cases projection.txt]] revision table
+    set rows [datasheet::budget_rows [file join $datasheet_cases latch4.spice] {outputs {Q Q_N} latches {""}} $table]
+    set words {}
+    foreach row $rows {
+        dict set words "[dict get $row net] [dict get $row part]" [dict get $row word]
+    }
+    check {[llength $rows] == 9} $words
+    foreach {key word} {
+        "Q in all" "within the limit" "Q to Q_N" "over the limit"
+        "Q_N in all" "within the target" "Q_N to Q" "over the limit"
+        "tail in all" "over the limit" "data in all" "within the limit"
+        "hold in all" "within the target" "emitter_a in all" "over the limit"
+        "emitter_b in all" "within the limit"
+    } {
+        check {[dict get $words $key] eq $word} "$key: [dict get $words $key]"
+    }
+    foreach row $rows {
+        if {[dict get $row net] eq "tail"} {
+            check {abs([dict get $row value] - 9.21) < 1e-9 && [dict get $row limit] == 9.2} $row
+        }
+    }
+}
+
+case datasheet_wiring_missing_net_or_class {
+    lassign [datasheet::projection_table [file join $datasheet_cases projection.txt]] revision table
+    set dir [fresh_dir wiring_missing]
+    set text [ngspice::slurp [file join $datasheet_cases latch4.spice]]
+    set netlist [write_file [file join $dir latch4.spice] [regsub -line {^C7 .*$} $text ""]]
+    raises {datasheet::budget_rows $netlist {outputs {Q Q_N} latches {""}} $table} "no wiring capacitance on net emitter_b"
+    raises {datasheet::budget_rows [file join $datasheet_cases latch4.spice] {outputs {Q Q_N} latches {""}} \
+        [dict remove $table tail]} "*has no row 'tail'"
+    raises {datasheet::budget_rows [file join $datasheet_cases latch4.spice] {outputs {Q Q_N} latches {xmaster_}} \
+        $table} "no wiring capacitance on net xmaster_tail"
+}
+
+# run folders of the divider benches as signoff sim leaves them, under a root of their own
+proc datasheet_runs {root bench lines {command ""}} {
+    foreach corner {tt slow} {
+        set dir [file join $root build signoff cml.sim.$bench spec $bench $corner]
+        file mkdir $dir
+        write_file [file join $dir command.log] [dict get $lines $corner]
+        if {$command eq ""} {
+            set command "cd $root && bash -e -o pipefail -c 'tclsh benches/$bench.tcl cml_div2_4'"
+        }
+        write_file [file join $dir command.log.cmd] $command
+    }
+}
+
+case datasheet_divider_runs {
+    set runs_root [fresh_dir divider_runs]
+    datasheet_runs $runs_root div_sweep {
+        tt "div_sweep: cml_div2_4 through cml_ef_4, slice load, 11 points\nfmax_in_ghz = 82"
+        slow "div_sweep: cml_div2_4 through cml_ef_4, slice load, 10 points\nfmax_in_ghz = 62"
+    }
+    datasheet_runs $runs_root div_sweep_budget {
+        tt "div_sweep: cml_div2_4 through cml_ef_4, budget load, 11 points\nfmax_in_ghz = 71"
+        slow "div_sweep: cml_div2_4 through cml_ef_4, budget load, 10 points\nfmax_in_ghz = 53.5"
+    } "cd $runs_root && bash -e -o pipefail -c 'tclsh benches/div_sweep.tcl cml_div2_4 budget'"
+    datasheet_runs $runs_root div_selfosc {
+        tt "div_selfosc: cml_div2_2 through cml_ef_2, budget load\nfosc_ghz = 13.5\ndiv_selfosc: cml_div2_4 through cml_ef_4, slice load\nfosc_ghz = 27.41"
+        slow "div_selfosc: cml_div2_4 through cml_ef_4, slice load\nfosc_ghz = 21.33\ndiv_selfosc: cml_div2_2 through cml_ef_2, budget load\nfosc_ghz = 11.45"
+    }
+    set runs [datasheet::divider_runs cml_div2_4 $runs_root {div_sweep div_sweep_budget}]
+    check {[llength $runs] == 3}
+    lassign $runs slice budget selfosc
+    check {[dict get $slice load] eq "slice" && [dict get $slice figures] eq {tt 82 slow 62}} $slice
+    check {[dict get $budget command] eq "tclsh benches/div_sweep.tcl cml_div2_4 budget"} $budget
+    check {[dict get $budget figures] eq {tt 71 slow 53.5}} $budget
+    check {[dict get $selfosc figures] eq {tt 27.41 slow 21.33} && [dict get $selfosc follower] eq "cml_ef_4"} $selfosc
+    check {[datasheet::sweep_label $runs $budget] eq "Maximum input frequency with the load budget (GHz)"}
+    check {[datasheet::sweep_label [list $slice $selfosc] $slice] eq "Maximum input frequency (GHz)"}
+    raises {datasheet::divider_runs cml_div2_2 $runs_root {div_sweep}} "*names 0 runs of cml_div2_2"
+    raises {datasheet::divider_runs cml_div2_4 $runs_root {div_sweep div_sweep_absent}} "no file*"
+
+    # a corner run with another load, and a command that signoff did not write
+    datasheet_runs $runs_root div_sweep_mixed {
+        tt "div_sweep: cml_div2_4 through cml_ef_4, slice load\nfmax_in_ghz = 82"
+        slow "div_sweep: cml_div2_4 through cml_ef_4, budget load\nfmax_in_ghz = 53.5"
+    }
+    raises {datasheet::divider_runs cml_div2_4 $runs_root {div_sweep_mixed}} "the runs of div_sweep_mixed differ between corners*"
+    write_file [file join $runs_root build signoff cml.sim.div_sweep spec div_sweep slow command.log.cmd] "tclsh benches/div_sweep.tcl"
+    raises {datasheet::divider_runs cml_div2_4 $runs_root {div_sweep}} "unparsed command in*"
 }

@@ -293,7 +293,7 @@ Each of the three stands in signoff/pending as a 'tool:' row, with the project's
 
 ### Datasheets
 
-doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages. cml_div2_2 has no page yet, because its maximum toggle rate comes from the sine-sweep bench, which is not run on it yet.
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and of the divider benches, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
 
 ## Planned cells
 

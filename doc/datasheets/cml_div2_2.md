@@ -38,7 +38,7 @@ Delays and slews are interpolated in the Liberty tables at 20 ps of input slew a
 
 Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks.
 
-The maximum input frequency is fmax_in_ghz of the div_sweep bench (benches/div_sweep.tcl) and the self-oscillation fosc_ghz of div_selfosc, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above.
+The maximum input frequency is fmax_in_ghz of the div_sweep_2 bench (`tclsh benches/div_sweep.tcl cml_div2_2`) and the self-oscillation fosc_ghz of div_selfosc for cml_div2_2, both from `signoff sim` on the extracted netlists. The sweep drives CLK through a cml_ef_2 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with the load budget on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above.
 
 At slow the divider reaches 76% of its tt input frequency (37.0 against 49.0 GHz). The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave 81% of the tt supply current (3.491 against 4.287 mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop.
 
