@@ -40,7 +40,7 @@ At slow the divider reaches 76% of its tt input frequency with the slice load (6
 
 ## Wiring against the drive 4 table
 
-Wiring is the capacitance of a net in build/extracted/cml_div2_4.spice, the netlist of `signoff extract`, summed by char/wiring.tcl without the devices' own and without the output's load budget, so it is the same at both corners. Each net is held to its class in the drive 4 wiring table of doc/div_projection.txt, which benches/div_project.tcl wrote at revision d42f6f41320e. The target of a class is drive 2's extracted wiring and its limit the break-even factor of the projection at tt times that wiring, and where the table gives a span over the nets of drive 2, its greater end is used. A net is within the target at or under the target, within the limit at or under the limit, and over the limit above it.
+Wiring is the capacitance of a net in build/extracted/cml_div2_4.spice, the netlist of `signoff extract`, summed by char/wiring.tcl without the devices' own and without the output's load budget, so it is the same at both corners. Each net is held to its class in the drive 4 wiring table of doc/div_projection.txt, which benches/div_project.tcl wrote at revision bd34e1af1357. The target of a class is drive 2's extracted wiring and its limit the break-even factor of the projection at tt times that wiring, and where the table gives a span over the nets of drive 2, its greater end is used. A net is within the target at or under the target, within the limit at or under the limit, and over the limit above it.
 
 | Net | Part | Wiring (fF) | Target (fF) | Limit (fF) | Against the table |
 |---|---|---|---|---|---|
