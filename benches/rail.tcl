@@ -100,22 +100,7 @@ proc rail::lef_width {path cell} {
 
 # netlists
 proc rail::subckt_ports {text} {
-    set ports [dict create]
-    foreach line [ngspice::join_lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne ".subckt"} {
-            continue
-        }
-        set names {}
-        foreach word [lrange $words 2 end] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend names [string tolower $word]
-        }
-        dict set ports [lindex $words 1] $names
-    }
-    return $ports
+    return [dict map {name subcircuit} [ngspice::subcircuits $text] {dict get $subcircuit ports}]
 }
 
 # instances in the schematic's order, and the chain's input ports

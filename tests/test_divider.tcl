@@ -382,7 +382,7 @@ case divider_degeneration_unequal_or_missing {
 }
 
 case divider_instance_by_port_name {
-    set subcircuits [divider::subcircuits ".subckt cell B A\n.ends"]
+    set subcircuits [ngspice::subcircuits ".subckt cell B A\n.ends"]
     check {[divider::instance $subcircuits x1 cell {a n1 b n2}] eq "x1 n2 n1 cell"}
     raises {divider::instance $subcircuits x1 cell {a n1}} "cell has a port b that the deck does not connect"
 }
@@ -445,7 +445,7 @@ case project_missing_netlist {
 case project_cells_of_extracted {
     set extracted [file join $root build extracted]
     set text [project::cells $extracted 1.6]
-    set subcircuits [divider::subcircuits $text]
+    set subcircuits [ngspice::subcircuits $text]
     check {[lsort [dict keys $subcircuits]] eq {cml_bias_2 cml_div2_4 cml_ef_2 cml_ef_4}} [dict keys $subcircuits]
 
     # each capacitor of the divider 1.6 times, the follower's as extracted

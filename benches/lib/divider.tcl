@@ -169,39 +169,6 @@ proc divider::template {} {
     return [source [file join $root template slice.tcl]]
 }
 
-# subcircuits of a netlist: lower-case name -> {ports {...} lines {...}}
-proc divider::subcircuits {text} {
-    set found [dict create]
-    set name ""
-    foreach line [ngspice::join_lines $text] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                set name [lindex $words 1]
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] < 0} {
-                        lappend ports $word
-                    }
-                }
-                dict set found $name [dict create ports $ports lines {}]
-            }
-            .ends {
-                set name ""
-            }
-            "" - "\\**" {}
-            default {
-                if {$name ne ""} {
-                    dict with found $name {
-                        lappend lines $words
-                    }
-                }
-            }
-        }
-    }
-    return $found
-}
-
 # an instance line whose nodes follow the subcircuit's own port order;
 # connections maps each lower-case port name to a node
 proc divider::instance {subcircuits name cell connections} {
@@ -303,7 +270,7 @@ proc divider::setup {netlist cell {load ""}} {
     if {![regexp {^cml_div2_([0-9]+)$} $cell -> drive]} {
         error "unknown divider cell $cell: not a cml_div2 cell"
     }
-    set subcircuits [subcircuits [ngspice::slurp $netlist]]
+    set subcircuits [ngspice::subcircuits [ngspice::slurp $netlist]]
     if {![dict exists $subcircuits $cell]} {
         error "unknown divider cell $cell: no subcircuit of it in $netlist"
     }

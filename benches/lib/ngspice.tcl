@@ -23,6 +23,40 @@ proc ngspice::join_lines {text} {
     return $joined
 }
 
+# subcircuits of a netlist: lower-case name -> {ports {...} lines {...}}, each
+# line as its lower-case words
+proc ngspice::subcircuits {text} {
+    set found [dict create]
+    set name ""
+    foreach line [ngspice::join_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        lappend ports $word
+                    }
+                }
+                dict set found $name [dict create ports $ports lines {}]
+            }
+            .ends {
+                set name ""
+            }
+            "" - "\\**" {}
+            default {
+                if {$name ne ""} {
+                    dict with found $name {
+                        lappend lines $words
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # folder of the kit's ngspice models, from the cornerHBT.lib line of a corner header
 proc ngspice::kit_models {header_text} {
     foreach line [split $header_text \n] {
