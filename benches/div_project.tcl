@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 source [file join $divider::root char wiring.tcl]
 source [file join $divider::root char config.tcl]
+source [file join $divider::here pool.tcl]
 
 namespace eval project {
     variable root $divider::root
@@ -117,68 +118,36 @@ proc project::header {corner models} {
     return [join [list "* [dict get $corner name]" {*}[config::header $corner $models]] \n]
 }
 
-# one div_sweep search as a child process, set up as signoff sets up a
-# command bench; returns the pipe that carries its output
-proc project::start {dir} {
-    variable root
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) [file join $dir header.spice]
-    set ::env(SIGNOFF_NETLIST) [file join $dir cells.spice]
-    set pipe [open |[list [info nameofexecutable] [file join $root benches div_sweep.tcl] cml_div2_4 2>@1] r]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return $pipe
-}
-
-proc project::finished {pipe key} {
-    variable outputs
-    variable running
-    append outputs($key) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        append outputs($key) "\n$message"
-        set outputs($key,failed) 1
-    }
-    set outputs($key,seconds) [expr {([clock milliseconds] - $outputs($key,started)) / 1000.0}]
-    incr running -1
-}
-
-# every search, at most jobs at once; runs is a dict of key -> run folder,
-# and the result a dict of key -> {fmax seconds}
+# every div_sweep search as a child process, set up as signoff sets up a
+# command bench, at most jobs at once; runs is a dict of key -> run folder,
+# and the result a dict of key -> {fmax seconds} or {failed seconds}
 proc project::sweep_all {runs} {
     variable jobs
-    variable outputs
-    variable running 0
-    array unset outputs
-    set queue [dict keys $runs]
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $queue] > 0} {
-            set key [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set outputs($key) ""
-            set outputs($key,started) [clock milliseconds]
-            set pipe [start [dict get $runs $key]]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list project::finished $pipe $key]
-            incr running
-        }
-        vwait project::running
+    variable root
+    set tasks [dict create]
+    dict for {key dir} $runs {
+        dict set tasks $key [dict create \
+            command [list [info nameofexecutable] [file join $root benches div_sweep.tcl] cml_div2_4] \
+            env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [file join $dir header.spice] \
+                SIGNOFF_NETLIST [file join $dir cells.spice]]]
     }
+    set finished [pool::run $jobs $tasks]
 
     set results [dict create]
     dict for {key dir} $runs {
+        set output [dict get $finished $key output]
+        set failed [dict get $finished $key failed]
+        if {$failed ne ""} {
+            append output "\n$failed"
+        }
         set channel [open [file join $dir command.log] w]
-        puts -nonewline $channel $outputs($key)
+        puts -nonewline $channel $output
         close $channel
-        set result [dict create seconds $outputs($key,seconds)]
-        if {[info exists outputs($key,failed)]} {
-            dict set result failed [failure $dir $outputs($key)]
+        set result [dict create seconds [dict get $finished $key seconds]]
+        if {$failed ne ""} {
+            dict set result failed [failure $dir $output]
         } else {
-            dict set result fmax [dict get [ngspice::values $outputs($key) fmax_in_ghz] fmax_in_ghz]
+            dict set result fmax [dict get [ngspice::values $output fmax_in_ghz] fmax_in_ghz]
         }
         dict set results $key $result
     }

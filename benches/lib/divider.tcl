@@ -74,7 +74,7 @@ proc divider::count_in {times from to} {
 
 # one point: input and output rising crossings in seconds, period in seconds;
 # the output is judged from its last edge before the window to its first after it
-proc divider::judge {inputs outputs period start} {
+proc divider::judge {inputs outputs period start {spacing 2}} {
     variable judged_periods
     variable lock_limit
     set stop [expr {$start + $judged_periods * $period}]
@@ -103,11 +103,11 @@ proc divider::judge {inputs outputs period start} {
         return $result
     }
 
-    # every edge two input periods after the one before
+    # every edge spacing input periods after the one before
     set edges [list $before {*}$window $after]
     foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
         set periods [expr {round(($next - $previous) / $period)}]
-        if {$periods != 2} {
+        if {$periods != $spacing} {
             dict set result reason "output edges $periods input periods apart at [format %.4g $next] s"
             return $result
         }
@@ -328,7 +328,7 @@ proc divider::setup {netlist cell {load ""}} {
     }
     set tail_ma [expr {[dict get [template] tail nominal_ma] * $drive / 2.0}]
     set result [dict create cell $cell drive $drive follower $follower load $load \
-        kick_ma [expr {$kick_tail_fraction * $tail_ma}] subcircuits $subcircuits]
+        drive_pp_v $divider::drive_pp_v kick_ma [expr {$kick_tail_fraction * $tail_ma}] subcircuits $subcircuits]
     if {$load eq "budget"} {
         dict set result degeneration [degeneration $subcircuits $cell]
     }
@@ -444,13 +444,12 @@ proc divider::load_lines {setup} {
 
 # frequency in Hz, 0 for the clock held at its mid level; times in s
 proc divider::deck {setup header netlist frequency stop step trace {measures {}}} {
-    variable drive_pp_v
     variable drive_ohm
     variable mid_below_vdd
     set subcircuits [dict get $setup subcircuits]
     set cell [dict get $setup cell]
     set follower [dict get $setup follower]
-    set amplitude [expr {$frequency > 0 ? $drive_pp_v / 2.0 : 0}]
+    set amplitude [expr {$frequency > 0 ? [dict get $setup drive_pp_v] / 2.0 : 0}]
     set lines [list "* $cell driven through $follower at [format %.6g $frequency] Hz, [dict get $setup load] load" \
         ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" \
@@ -532,12 +531,19 @@ proc divider::phase_of_point {dir ghz} {
 }
 
 # search: coarse steps up to the first failure, then halving between the
-# last pass and the first failure; evaluate takes GHz and returns 1 or 0
-proc divider::search {evaluate} {
+# last pass and the first failure; evaluate takes GHz and returns 1 or 0,
+# and settings may replace start_ghz, coarse_ghz, coarse_count and halvings
+proc divider::search {evaluate {settings {}}} {
     variable start_ghz
     variable coarse_ghz
     variable coarse_count
     variable halvings
+    dict for {name value} $settings {
+        if {$name ni {start_ghz coarse_ghz coarse_count halvings}} {
+            error "unknown search setting $name"
+        }
+        set $name $value
+    }
     set points {}
     set pass ""
     set fail ""
