@@ -28,7 +28,9 @@ SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY) $(DATASHEETS) build/doc/div_projection.svg
+SENSITIVITY_PLOTS := build/doc/cml_div2_2_sensitivity.svg build/doc/cml_div2_4_sensitivity.svg
+
+all: $(SCHEMATICS) $(LAYOUTS) $(VERILOG) $(LIBERTY) $(DATASHEETS) $(SENSITIVITY_PLOTS) build/doc/div_projection.svg
 
 liberty: $(LIBERTY)
 
@@ -121,9 +123,66 @@ $(call divider_run,div_sweep_4_budget): benches/div_sweep.tcl $(DIVIDER_TOOLS) $
 $(call divider_run,div_selfosc): benches/div_selfosc.tcl $(DIVIDER_TOOLS) $(DIVIDER_NETLISTS) $(DIVIDER_4_NETLISTS)
 	$(DIVIDER_SIM)
 
-build/doc/cml_div2_2.md: $(call divider_run,div_sweep_2) $(call divider_run,div_selfosc)
+# toggle rates of the followers and latches, the dividers' sensitivity curves
+# and the devices of each corner, for the pages
+TOGGLE_TOOLS := benches/toggle.tcl $(DIVIDER_TOOLS) benches/lib/load_budget.tcl benches/swing.sp
+
+$(call divider_run,toggle_ef_2): $(TOGGLE_TOOLS) build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice
+	$(DIVIDER_SIM)
+
+$(call divider_run,toggle_ef_4): $(TOGGLE_TOOLS) build/extracted/cml_bias_2.spice build/extracted/cml_ef_4.spice
+	$(DIVIDER_SIM)
+
+$(call divider_run,toggle_latch_2): $(TOGGLE_TOOLS) build/extracted/cml_bias_2.spice build/extracted/cml_ef_2.spice \
+		build/extracted/cml_latch_2.spice
+	$(DIVIDER_SIM)
+
+$(call divider_run,toggle_latch_4): $(TOGGLE_TOOLS) build/extracted/cml_bias_2.spice build/extracted/cml_ef_4.spice \
+		build/extracted/cml_latch_4.spice
+	$(DIVIDER_SIM)
+
+$(call divider_run,div_sensitivity_2): benches/div_sensitivity.tcl benches/lib/pool.tcl $(DIVIDER_TOOLS) $(DIVIDER_NETLISTS)
+	$(DIVIDER_SIM)
+
+$(call divider_run,div_sensitivity_4): benches/div_sensitivity.tcl benches/lib/pool.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
+	$(DIVIDER_SIM)
+
+$(call divider_run,devices): benches/devices.tcl benches/lib/ngspice.tcl signoff/cml.toml build/extracted/cml_bias_2.spice
+	$(DIVIDER_SIM)
+
+# every mismatch sample of the div_lock row at a divider's nominal toggle rate
+# at tt and below it; the rate is the sweep's fmax_in_ghz
+sweep_fmax = $$(sed -n 's/^fmax_in_ghz = \([0-9.]*\)$$/\1/p' build/signoff/cml.sim.$(1)/spec/$(1)/tt/command.log)
+DIV_LOCK_TOOLS := benches/div_lock_search.tcl benches/div_lock.tcl benches/lib/pool.tcl char/config.tcl $(DIVIDER_TOOLS)
+
+build/div_lock/cml_div2_2/report.txt: $(call divider_run,div_sweep_2) $(DIV_LOCK_TOOLS) $(DIVIDER_NETLISTS)
+	@mkdir -p $(@D)
+	tclsh benches/div_lock_search.tcl cml_div2_2 $(call sweep_fmax,div_sweep_2) $@
+
+build/div_lock/cml_div2_4/report.txt: $(call divider_run,div_sweep) $(DIV_LOCK_TOOLS) $(DIVIDER_4_NETLISTS)
+	@mkdir -p $(@D)
+	tclsh benches/div_lock_search.tcl cml_div2_4 $(call sweep_fmax,div_sweep) $@
+
+# the sensitivity plot of each divider page, from both corners' runs
+sensitivity_runs = $(foreach corner,tt slow,build/signoff/cml.sim.$(1)/spec/$(1)/$(corner))
+
+build/doc/cml_div2_2_sensitivity.svg: $(call divider_run,div_sensitivity_2) benches/plot_sensitivity.tcl
+	@mkdir -p $(@D)
+	tclsh benches/plot_sensitivity.tcl cml_div2_2 $@ $(call sensitivity_runs,div_sensitivity_2)
+
+build/doc/cml_div2_4_sensitivity.svg: $(call divider_run,div_sensitivity_4) benches/plot_sensitivity.tcl
+	@mkdir -p $(@D)
+	tclsh benches/plot_sensitivity.tcl cml_div2_4 $@ $(call sensitivity_runs,div_sensitivity_4)
+
+build/doc/cml_ef_2.md: $(call divider_run,toggle_ef_2)
+build/doc/cml_ef_4.md: $(call divider_run,toggle_ef_4)
+build/doc/cml_latch_2.md: $(call divider_run,toggle_latch_2)
+build/doc/cml_latch_4.md: $(call divider_run,toggle_latch_4)
+build/doc/cml_div2_2.md: $(call divider_run,div_sweep_2) $(call divider_run,div_selfosc) \
+	$(call divider_run,div_sensitivity_2) build/div_lock/cml_div2_2/report.txt
 build/doc/cml_div2_4.md: $(call divider_run,div_sweep) $(call divider_run,div_sweep_4_budget) \
-	$(call divider_run,div_selfosc)
+	$(call divider_run,div_selfosc) $(call divider_run,div_sensitivity_4) build/div_lock/cml_div2_4/report.txt
+$(DATASHEETS): $(call divider_run,devices) char/config.tcl signoff/cml.toml
 
 # the drive 4 latch pages hold their wiring to the projection's table
 build/doc/cml_latch_4.md build/doc/cml_div2_4.md: doc/div_projection.txt

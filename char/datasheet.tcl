@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib divider.tcl]
+source [file join [file dirname [file normalize [info script]]] config.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -25,6 +26,7 @@ namespace eval datasheet {
             inputs {A A A_N A}
             constraints {}
             wiring {}
+            rate {bench toggle_ef_2 kind follower}
         }
         cml_latch_2 {
             title "D-latch, transparent while CLK is high"
@@ -36,6 +38,8 @@ namespace eval datasheet {
             constraints {{D setup to the falling CLK} {D CLK setup_falling} {D GATE setup_falling}
                          {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
             wiring {Q Q_N}
+            rate {bench toggle_latch_2 kind latch}
+            toggle {loop {Q GATE rising_edge} setup {D GATE setup_falling} pulse GATE}
         }
         cml_div2_2 {
             title "Static divide-by-2, I toggling on the rising CLK and Q on the falling CLK"
@@ -49,6 +53,7 @@ namespace eval datasheet {
             toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
             sweeps div_sweep_2
             phase div_sweep_2
+            sensitivity div_sensitivity_2
         }
         cml_ef_4 {
             title "Emitter-follower buffer of drive 4, every device and sink of cml_ef_2 twice in parallel"
@@ -58,6 +63,7 @@ namespace eval datasheet {
             inputs {A A A_N A}
             constraints {}
             wiring {}
+            rate {bench toggle_ef_4 kind follower}
         }
         cml_latch_4 {
             title "D-latch of drive 4, transparent while CLK is high"
@@ -70,6 +76,8 @@ namespace eval datasheet {
                          {D hold to the falling CLK} {D CLK hold_falling} {D GATE hold_falling}}
             wiring {}
             budget {outputs {Q Q_N} latches {""}}
+            rate {bench toggle_latch_4 kind latch}
+            toggle {loop {Q GATE rising_edge} setup {D GATE setup_falling} pulse GATE}
         }
         cml_div2_4 {
             title "Static divide-by-2 of drive 4, I toggling on the rising CLK and Q on the falling CLK"
@@ -84,6 +92,7 @@ namespace eval datasheet {
             toggle {loop {Q_N CLK rising_edge} setup {D CLK setup_rising} pulse CLK}
             sweeps {div_sweep div_sweep_4_budget}
             phase div_sweep
+            sensitivity div_sensitivity_4
         }
     }
 
@@ -447,9 +456,17 @@ proc datasheet::load_phrase {load} {
 # the row of a sweep; a divider of one sweep keeps the plain label
 proc datasheet::sweep_label {runs run} {
     if {[llength $runs] == 2} {
-        return "Maximum input frequency (GHz)"
+        return "Maximum toggle rate, input frequency (GHz)"
     }
-    return "Maximum input frequency with [load_phrase [dict get $run load]] (GHz)"
+    return "Maximum toggle rate, input frequency with [load_phrase [dict get $run load]] (GHz)"
+}
+
+proc datasheet::rate_label {kind} {
+    switch -- $kind {
+        follower { return "Maximum toggle rate, input frequency (GHz)" }
+        latch { return "Maximum toggle rate, clock frequency (GHz)" }
+        default { error "unknown toggle rate kind $kind" }
+    }
 }
 
 # the greater end of a span of the projection report, "5.2 to 5.7 fF" or "7.0 fF"
@@ -597,6 +614,222 @@ proc datasheet::kit_toggle_ghz {library cell toggle} {
 proc datasheet::format_ps {value} { format %.2f $value }
 proc datasheet::format_ff {value} { format %.1f $value }
 
+# the figures that a command bench printed at every corner of its signoff sim
+# run: {bench command figures {CORNER {NAME value ...}}}
+proc datasheet::sim_run {root bench names} {
+    variable corners
+    set command ""
+    set figures [dict create]
+    foreach corner [dict keys $corners] {
+        set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
+        set this [run_command $path.cmd]
+        if {$command ne "" && $command ne $this} {
+            error "the runs of $bench differ between corners: $command against $this"
+        }
+        set command $this
+        foreach name $names {
+            dict set figures $corner $name [bench_figure $path $name]
+        }
+    }
+    return [dict create bench $bench command $command figures $figures]
+}
+
+# a sensitivity curve as {ghz millivolts bound}, bound found, at_most or none
+proc datasheet::read_curve {path} {
+    set lines [split [string trim [ngspice::slurp $path]] \n]
+    if {[lindex $lines 0] ne "ghz,least_mv,bound"} {
+        error "$path: no header ghz,least_mv,bound"
+    }
+    set curve {}
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != 3} {
+            error "$path: unparsed line: $line"
+        }
+        lassign $fields ghz millivolts bound
+        if {![string is double -strict $ghz] || $ghz <= $previous} {
+            error "$path: garbled or unordered frequency: $line"
+        }
+        set previous $ghz
+        switch -- $bound {
+            found - at_most {
+                if {![string is double -strict $millivolts] || $millivolts <= 0} {
+                    error "$path: garbled amplitude: $line"
+                }
+            }
+            none {}
+            default {
+                error "$path: unknown bound $bound"
+            }
+        }
+        lappend curve [list $ghz $millivolts $bound]
+    }
+    if {[llength $curve] == 0} {
+        error "$path: no point"
+    }
+    return $curve
+}
+
+# a divider's sensitivity runs: the bench's figures and each corner's curve
+proc datasheet::sensitivity_run {root bench} {
+    variable corners
+    set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min}]
+    foreach corner [dict keys $corners] {
+        dict set run curves $corner [read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
+    }
+    return $run
+}
+
+proc datasheet::amplitude_words {millivolts bound} {
+    switch -- $bound {
+        found { return [format %.0f $millivolts] }
+        at_most { return [format "at most %.0f" $millivolts] }
+        none { return "no lock" }
+    }
+}
+
+# frequency against least amplitude at both corners, a row for every frequency of either
+proc datasheet::sensitivity_table {run} {
+    variable corners
+    set points [dict create]
+    foreach corner [dict keys $corners] {
+        foreach point [dict get $run curves $corner] {
+            lassign $point ghz millivolts bound
+            dict set points [format %.2f $ghz] $corner [amplitude_words $millivolts $bound]
+        }
+    }
+    set lines [list "| Input frequency (GHz) | [join [lmap corner [dict keys $corners] {string cat "Least amplitude, $corner (mV)"}] { | }] |" \
+        "|---[string repeat |--- [dict size $corners]]|"]
+    foreach ghz [lsort -real [dict keys $points]] {
+        set cells [lmap corner [dict keys $corners] {
+            expr {[dict exists $points $ghz $corner] ? [dict get $points $ghz $corner] : "not run"}
+        }]
+        lappend lines "| $ghz | [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# the mismatch report of a divider: all_locked_ghz nominal_ghz locked_at_nominal samples
+proc datasheet::lock_report {path} {
+    set report [dict create]
+    foreach name {all_locked_ghz nominal_ghz locked_at_nominal samples} {
+        dict set report $name [bench_figure $path $name]
+    }
+    dict with report {
+        if {$locked_at_nominal > $samples || $all_locked_ghz > $nominal_ghz && $locked_at_nominal < $samples} {
+            error "$path: $locked_at_nominal of $samples samples locked at $nominal_ghz GHz against all at $all_locked_ghz GHz"
+        }
+    }
+    return $report
+}
+
+# the mismatch report of a divider, run at the nominal toggle rate of its first sweep at tt
+proc datasheet::divider_lock {cell root runs} {
+    set path [file join build div_lock $cell report.txt]
+    set lock [dict merge [lock_report [file join $root $path]] [dict create path $path]]
+    set nominal [dict get [lindex $runs 0] figures tt]
+    if {[dict get $lock nominal_ghz] != $nominal} {
+        error "$path runs its samples at [dict get $lock nominal_ghz] GHz, not at the sweep's $nominal GHz"
+    }
+    return $lock
+}
+
+# "vdd - 0.3" as "VCC - 0.3 V"
+proc datasheet::level_voltage {expression} {
+    if {$expression eq "vdd"} {
+        return VCC
+    }
+    if {![regexp {^vdd - ([0-9.]+)$} $expression -> drop]} {
+        error "garbled level $expression"
+    }
+    return "VCC - $drop V"
+}
+
+# the level of a pin in words, from its two levels in signoff/cml.toml
+proc datasheet::level_words {direction levels} {
+    lassign $levels low high
+    set classes {input {vdd L0 {vdd - 0.92} L1} output {{vdd - 0.05} L0 {vdd - 1.0} L1}}
+    if {![dict exists $classes $direction $high] || [llength $levels] != 2} {
+        error "unknown $direction level $levels"
+    }
+    set class [dict get $classes $direction $high]
+    if {$direction eq "input"} {
+        return "$class, [level_voltage $low] to [level_voltage $high]"
+    }
+    return "$class, low at or below [level_voltage $low], high at or above [level_voltage $high]"
+}
+
+# every port of a cell in the order of signoff/cml.toml, as
+# {pin direction level tt slow kit}, capacitances in fF
+proc datasheet::port_rows {cell root libdir kit_root} {
+    variable corners
+    variable cells
+    variable kit_folder
+    set spec [dict get $cells $cell]
+    set table [config::cell [ngspice::slurp [file join $root signoff cml.toml]] $cell signoff/cml.toml]
+    set levels [dict get $table levels]
+    set rows {}
+    foreach pin [dict get $table ports] {
+        set row [dict create pin $pin]
+        dict for {corner info} $corners {
+            lassign [read_cell [file join $libdir [dict get $info library].lib] $cell] library ours
+            set pins [liberty::children $ours pin $pin]
+            set supplies [liberty::children $ours pg_pin $pin]
+            if {[llength $pins] == 1} {
+                set group [lindex $pins 0]
+                dict set row direction [liberty::attribute $group direction]
+                set value n/a
+                if {[dict exists [lindex $group 2] capacitance]} {
+                    set value [format_ff [capacitance $library $ours $pin]]
+                }
+                dict set row $corner $value
+            } elseif {[llength $supplies] == 1} {
+                dict set row direction [dict get {primary_power power primary_ground ground} \
+                    [liberty::attribute [lindex $supplies 0] pg_type]]
+                dict set row $corner n/a
+            } else {
+                error "[dict get $info library] has no pin $pin of $cell"
+            }
+        }
+        if {[dict exists $levels $pin]} {
+            dict set row level [level_words [dict get $row direction] [dict get $levels $pin]]
+        } elseif {$pin eq "VB"} {
+            dict set row level "bias, from cml_bias_2"
+        } elseif {$pin in {VCC VEE}} {
+            dict set row level [dict get {VCC "3.3 V at tt, 3.135 V at slow" VEE "0 V"} $pin]
+        } else {
+            error "signoff/cml.toml gives no level of $pin of $cell"
+        }
+        set kit ""
+        if {[dict exists $spec inputs $pin]} {
+            set kit_pin [dict get $spec inputs $pin]
+            set values {}
+            dict for {corner info} $corners {
+                lassign [read_cell [file join $kit_root $kit_folder [dict get $info kit].lib] [dict get $spec kit]] kit_library kit_cell
+                lappend values [format_ff [capacitance $kit_library $kit_cell $kit_pin]]
+            }
+            set kit "$kit_pin, [join $values { / }]"
+        }
+        dict set row kit $kit
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc datasheet::port_table {cell rows} {
+    variable cells
+    set kit [dict get $cells $cell kit]
+    set lines [list "| Pin | Direction | Level | Capacitance, tt (fF) | Capacitance, slow (fF) | $kit pin, typ / slow (fF) |" \
+        "|---|---|---|---|---|---|"]
+    foreach row $rows {
+        dict with row {
+            lappend lines "| $pin | $direction | $level | $tt | $slow | [expr {$kit eq "" ? "n/a" : $kit}] |"
+        }
+    }
+    return [join $lines \n]
+}
+
 # the measured figures of one cell beside its kit cell, for both corners
 proc datasheet::figures {cell root libdir swing_runs kit_root} {
     variable corners
@@ -607,8 +840,15 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
     variable kit_folder
     set spec [dict get $cells $cell]
     set rows {}
-    if {[dict exists $spec toggle]} {
+    if {[dict exists $spec sweeps]} {
         set runs [divider_runs $cell $root [dict get $spec sweeps]]
+        set lock [divider_lock $cell $root $runs]
+    }
+    if {[dict exists $spec rate]} {
+        set rate [sim_run $root [dict get $spec rate bench] {toggle_ghz swing_v}]
+    }
+    if {[dict exists $spec sensitivity]} {
+        set sensitivity [sensitivity_run $root [dict get $spec sensitivity]]
     }
     if {[dict exists $spec phase]} {
         set phase [phase_run $cell $root [dict get $spec phase]]
@@ -648,10 +888,6 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
                     [format_ps [lookup $kit_library [timing $kit {*}$kit_arc] $table $constraint_slew $constraint_slew]]
             }
         }
-        foreach {pin kit_pin} [dict get $spec inputs] {
-            dict set rows "Input capacitance of $pin (fF)" $corner [format_ff [capacitance $library $ours $pin]]
-            dict set rows "Input capacitance of $pin (fF)" kit_$corner [format_ff [capacitance $kit_library $kit $kit_pin]]
-        }
         foreach pin [pairs [dict get $spec inputs]] {
             set difference [imbalance $library $ours $pin]
             dict set rows "Imbalance of $pin and ${pin}_N (fF)" $corner [format %.2f $difference]
@@ -664,7 +900,14 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
                 dict set rows "Wiring on $this, to $that (fF)" $corner [format %.2f [expr {[dict get $figures pair] * 1e15}]]
             }
         }
-        if {[dict exists $spec toggle]} {
+        if {[dict exists $spec rate]} {
+            set label [rate_label [dict get $spec rate kind]]
+            dict set rows $label $corner [format %.1f [dict get $rate figures $corner toggle_ghz]]
+            if {[dict exists $spec toggle]} {
+                dict set rows $label kit_$corner [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
+            }
+        }
+        if {[dict exists $spec sweeps]} {
             set kit_toggle [format %.2f [kit_toggle_ghz $kit_library $kit [dict get $spec toggle]]]
             foreach run [lrange $runs 0 end-1] {
                 set label [sweep_label $runs $run]
@@ -672,6 +915,19 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
                 dict set rows $label kit_$corner $kit_toggle
             }
             dict set rows "Self-oscillation (GHz)" $corner [format %.1f [dict get [lindex $runs end] figures $corner]]
+            set label "Highest input frequency with all [dict get $lock samples] mismatch samples locked (GHz)"
+            set count "Mismatch samples locked at the maximum toggle rate"
+            if {$corner eq "tt"} {
+                dict set rows $label $corner [format %.1f [dict get $lock all_locked_ghz]]
+                dict set rows $count $corner "[dict get $lock locked_at_nominal] of [dict get $lock samples]"
+            } else {
+                dict set rows $label $corner "not run"
+                dict set rows $count $corner "not run"
+            }
+        }
+        if {[dict exists $spec sensitivity]} {
+            dict set rows "Lowest input frequency that divides a 250 mV sine (GHz)" $corner \
+                [format %.2f [dict get $sensitivity figures $corner lowest_ghz]]
         }
         if {[dict exists $spec phase]} {
             lassign [dict get $phase figures $corner] ps degrees
@@ -717,8 +973,8 @@ proc datasheet::balance_text {judged} {
         $limit $datasheet::crossing_shift_ps [join $words {, and }]]
 }
 
-# the toggle rate at the two corners, with the tail currents that explain most of it
-proc datasheet::toggle_text {cell rows runs} {
+# the divider's toggle rate at the two corners and what sets its ratio
+proc datasheet::toggle_text {cell rows runs devices} {
     set sweeps [lrange $runs 0 end-1]
     set selfosc [lindex $runs end]
     set followers [lsort -unique [lmap run $runs {dict get $run follower}]]
@@ -732,30 +988,17 @@ proc datasheet::toggle_text {cell rows runs} {
 
     if {[llength $sweeps] == 1} {
         set run [lindex $sweeps 0]
-        set paragraphs [list "The maximum input frequency is [lindex $sources 0] and the self-oscillation fosc_ghz of div_selfosc for $cell, both from `signoff sim` on the extracted netlists. The sweep drives CLK $drive, with [load_phrase [dict get $run load]] on I and Q, and $judgement. $kit"]
+        set paragraphs [list "The maximum toggle rate of a divider is its maximum input frequency, [lindex $sources 0], and the self-oscillation fosc_ghz of div_selfosc for $cell, both from `signoff sim` on the extracted netlists. The sweep drives CLK $drive, with [load_phrase [dict get $run load]] on I and Q, and $judgement. $kit"]
     } else {
         set parts [lmap source $sources run $sweeps {format "%s with %s" $source [load_phrase [dict get $run load]]}]
-        set paragraphs [list "The maximum input frequency is [join $parts { and }], and the self-oscillation is fosc_ghz of div_selfosc for $cell with [load_phrase [dict get $selfosc load]], all from `signoff sim` on the extracted netlists. Each sweep drives CLK $drive, with its load on I and Q, and $judgement. $kit" \
+        set paragraphs [list "The maximum toggle rate of a divider is its maximum input frequency, [join $parts { and }], and the self-oscillation is fosc_ghz of div_selfosc for $cell with [load_phrase [dict get $selfosc load]], all from `signoff sim` on the extracted netlists. Each sweep drives CLK $drive, with its load on I and Q, and $judgement. $kit" \
             [load_text [lmap run $runs {dict get $run load}]]]
     }
 
-    set ratios {}
-    foreach run $sweeps {
-        set label [sweep_label $runs $run]
-        set tt [dict get $rows $label tt]
-        set slow [dict get $rows $label slow]
-        set ratio "[format %.0f [expr {100.0 * $slow / $tt}]]%"
-        if {[llength $sweeps] == 1} {
-            lappend ratios "$ratio of its tt input frequency ($slow against $tt GHz)"
-        } elseif {[llength $ratios] == 0} {
-            lappend ratios "$ratio of its tt input frequency with [load_phrase [dict get $run load]] ($slow against $tt GHz)"
-        } else {
-            lappend ratios "$ratio with [load_phrase [dict get $run load]] ($slow against $tt GHz)"
-        }
-    }
-    set current_tt [dict get $rows "Supply current (mA)" tt]
-    set current_slow [dict get $rows "Supply current (mA)" slow]
-    lappend paragraphs "At slow the divider reaches [join $ratios { and }]. The swing is held by the bias, so the tail current follows 1/R of rppd, and the slow corner's rppd (286 against 260 ohm per square) and its lower VCC leave [format %.0f [expr {100.0 * $current_slow / $current_tt}]]% of the tt supply current ($current_slow against $current_tt mA). The same wiring and device capacitances are then charged through a larger load with less current, and the wcs HBT at 85 C has a lower transit frequency, so the latch's regeneration takes longer at every point of the loop."
+    set run [lindex $sweeps 0]
+    set label [sweep_label $runs $run]
+    set what [expr {[llength $sweeps] == 1 ? "divider's input frequency" : "divider's input frequency with [load_phrase [dict get $run load]]"}]
+    lappend paragraphs [corner_text $what GHz [dict get $rows $label tt] [dict get $rows $label slow] $devices]
     return [join $paragraphs "\n\n"]
 }
 
@@ -801,15 +1044,93 @@ proc datasheet::budget_text {cell budget_rows revision} {
     return [join $lines \n]
 }
 
-proc datasheet::page {cell rows {runs {}} {budget_rows {}} {revision ""} {phase {}} {judged {}}} {
+# the slow corner against tt from the devices bench, for a figure that
+# falls from tt to slow
+proc datasheet::corner_text {what unit tt slow devices} {
+    set figures [dict get $devices figures]
+    foreach name {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd} {
+        set $name [list [dict get $figures tt $name] [dict get $figures slow $name]]
+    }
+    set ratio [expr {double($slow) / $tt}]
+    set load_ratio [expr {double([lindex $load_ohm 1]) / [lindex $load_ohm 0]}]
+    set ft_ratio [expr {double([lindex $ft_ghz 1]) / [lindex $ft_ghz 0]}]
+    set pair {apply {{values format} {format "$format against $format" [lindex $values 1] [lindex $values 0]}}}
+    return [format "At slow the %s reaches %.0f%% of its tt figure (%s against %s %s). The devices bench (`%s`) gives the causes at both corners. The bias holds the swing, so a drive 2 tail carries %s mA into a load of %s ohm (rppd of %s ohm per square), which makes %s V of swing. The same capacitances are then charged through a load %.0f%% larger, and the npn13G2 at the tail current has a transit frequency of %s GHz, %.0f%% of its tt figure, at the wcs HBT corner and 85 C. VCC is %s V, which the bias keeps out of the swing. The load and the transit frequency alone would leave %.0f%% of the tt speed." \
+        $what [expr {100 * $ratio}] $slow $tt $unit [dict get $devices command] \
+        [{*}$pair $tail_ma %.3f] [{*}$pair $load_ohm %.1f] [{*}$pair $rppd_ohm_square %.1f] [{*}$pair $swing_v %.3f] \
+        [expr {100 * ($load_ratio - 1)}] [{*}$pair $ft_ghz %.0f] [expr {100 * $ft_ratio}] [{*}$pair $vdd %s] \
+        [expr {100 * $ft_ratio / $load_ratio}]]
+}
+
+# the toggle rate of a follower or latch, as its bench measures it
+proc datasheet::rate_text {kind rate} {
+    set command [dict get $rate command]
+    set swings [lmap corner {tt slow} {format %.3f [dict get $rate figures $corner swing_v]}]
+    switch -- $kind {
+        follower {
+            set definition "The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The [dict get $rate bench] bench (`$command`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N."
+        }
+        latch {
+            set definition "The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The [dict get $rate bench] bench (`$command`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N. The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above."
+        }
+    }
+    return "$definition The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is [lindex $swings 0] V at tt and [lindex $swings 1] V at slow."
+}
+
+proc datasheet::lock_text {cell lock} {
+    dict with lock {
+        return [format "Over %d mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to %d, as the div_lock row of signoff draws them), every sample of %s stays locked up to %.1f GHz, and %d of %d stay locked at the nominal maximum toggle rate of %.1f GHz (`tclsh benches/div_lock_search.tcl %s %s`, %s)." \
+            $samples $samples $cell $all_locked_ghz $locked_at_nominal $samples $nominal_ghz $cell [format %g $nominal_ghz] $path]
+    }
+}
+
+# the frequency of a curve's least amplitude
+proc datasheet::least_point {curve} {
+    set best ""
+    foreach point $curve {
+        lassign $point ghz millivolts bound
+        if {$bound ne "none" && ($best eq "" || $millivolts < [lindex $best 1])} {
+            set best $point
+        }
+    }
+    if {$best eq ""} {
+        error "the curve has no locked point"
+    }
+    return $best
+}
+
+proc datasheet::sensitivity_text {cell sensitivity sweep selfosc} {
+    set figures [dict get $sensitivity figures]
+    set fmax [dict get $sweep figures]
+    set least {}
+    foreach corner {tt slow} {
+        lassign [least_point [dict get $sensitivity curves $corner]] ghz millivolts bound
+        if {abs($millivolts - [dict get $figures $corner least_mv_min]) > 0.5} {
+            error "the $corner curve's least point of $millivolts mV is not the bench's least_mv_min"
+        }
+        lappend least [format "%s mV at %.2f GHz at %s" [amplitude_words $millivolts $bound] $ghz $corner]
+        lappend twice [format %.1f [expr {2 * [dict get $selfosc figures $corner]}]]
+    }
+    return [format "The input sensitivity is the least amplitude of the sine at the follower's input, peak to peak on each wire through %g ohm, at which the divider stays locked by the sweep's point judgement. The %s bench (`%s`) finds it at each frequency by a bisection of a fixed count on a log scale, from 1 GHz up to the first frequency past the curve's low point that needs more than 250 mV, and then the two frequencies at which the curve crosses 250 mV by a bisection in frequency. The divider divides a 250 mV sine from %.2f GHz at tt and %.2f GHz at slow up to %.2f and %.2f GHz, against a maximum toggle rate of %.1f and %.1f GHz in the sweep. Its least amplitude is %s, where twice the self-oscillation frequency is %s GHz at tt and %s GHz at slow. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, so a slower clock must have square edges." \
+        $divider::drive_ohm [dict get $sensitivity bench] [dict get $sensitivity command] \
+        [dict get $figures tt lowest_ghz] [dict get $figures slow lowest_ghz] \
+        [dict get $figures tt highest_ghz] [dict get $figures slow highest_ghz] \
+        [dict get $fmax tt] [dict get $fmax slow] [join $least { and }] {*}$twice]
+}
+
+# parts: rows ports runs budget_rows revision phase judged rate devices sensitivity lock
+proc datasheet::page {cell parts} {
     variable cells
     variable slew
     variable load
     variable constraint_slew
     set spec [dict get $cells $cell]
     set kit [dict get $spec kit]
-    set lines [list "<!-- generated by char/datasheet.tcl from lib/, lef/, the swing bench and the kit's Liberty -->" \
-        "# $cell" "" "[dict get $spec title]. Figures of the extracted layout at the library's two corners, beside the kit's $kit at its own typical (1.2 V, 25 C) and slow (1.08 V, 125 C) corners." \
+    dict with parts {}
+    set lines [list "<!-- generated by char/datasheet.tcl from lib/, lef/, signoff/cml.toml, the bench runs and the kit's Liberty -->" \
+        "# $cell" "" "[dict get $spec title]." "" "## Ports" "" [port_table $cell $ports] "" \
+        "## Measured figures" "" \
+        "Figures of the extracted layout at the library's two corners, beside the kit's $kit at its own typical (1.2 V, 25 C) and slow (1.08 V, 125 C) corners." \
         "" "| Figure | tt | slow | $kit typ | $kit slow |" "|---|---|---|---|---|"]
     dict for {name values} $rows {
         set cells_text {}
@@ -823,25 +1144,38 @@ proc datasheet::page {cell rows {runs {}} {budget_rows {}} {revision ""} {phase 
         }
         lappend lines "| $name | [join $cells_text { | }] |"
     }
+    if {[dict exists $spec budget]} {
+        lappend lines "" [budget_text $cell $budget_rows $revision]
+    }
+    if {[dict exists $spec sensitivity]} {
+        lappend lines "" "## Input sensitivity" "" [sensitivity_table $sensitivity] "" \
+            "!\[Least input amplitude against frequency of $cell at tt and slow\](${cell}_sensitivity.svg)"
+    }
+
     lappend lines "" "## Sources" "" \
-        "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail." \
+        "Delays and slews are interpolated in the Liberty tables at $slew ps of input slew and $load fF of load, setup and hold at $constraint_slew ps of clock and data slew. The library's own figures come from lib/cml_tt_3p30V_25C.lib and lib/cml_slow_3p135V_85C.lib, which `make liberty` writes from ngspice runs of char/characterise.tcl on the netlist of `signoff extract`. Its delays and slews are taken at the crossing of the two wires of a pair, the kit's at 50% and 20 to 80% of its rail. Pin capacitances are those of the Liberty, and pin levels those of signoff/cml.toml, with which the logic check drives each input and judges each output." \
         "" "Swing is the settled high level less the settled low level of each wire in the swing bench (benches/swing.sp), from `signoff sim signoff/cml.toml swing` at 3.3 V (tt) and 3.135 V (slow), with the output's load budget on it. The kit's swing is its supply. Supply current is the Liberty static power over VCC, which for a CML cell is its tail and follower current. The area is the LEF size of the slice, which includes its share of rails, taps and tracks."
     if {[llength $judged] > 0} {
         lappend lines "" [balance_text $judged]
     }
-    if {[dict exists $spec toggle]} {
-        lappend lines "" [toggle_text $cell $rows $runs]
-    } else {
-        lappend lines "" "The maximum toggle rate is not measured for this cell. It stands in signoff/pending."
+    if {[dict exists $spec rate]} {
+        set label [rate_label [dict get $spec rate kind]]
+        lappend lines "" [rate_text [dict get $spec rate kind] $rate] "" \
+            [corner_text "[expr {[dict get $spec rate kind] eq "latch" ? "latch" : "follower"}]'s toggle rate" GHz \
+                [dict get $rows $label tt] [dict get $rows $label slow] $devices]
+    }
+    if {[dict exists $spec sweeps]} {
+        lappend lines "" [toggle_text $cell $rows $runs $devices]
+        lappend lines "" [lock_text $cell $lock]
+    }
+    if {[dict exists $spec sensitivity]} {
+        lappend lines "" [sensitivity_text $cell $sensitivity [lindex $runs 0] [lindex $runs end]]
     }
     if {[dict exists $spec phase]} {
         lappend lines "" [phase_text $phase]
     }
     if {[llength [dict get $spec wiring]] > 0} {
         lappend lines "" "Wiring is the capacitance of a net in the netlist of `signoff extract` (char/wiring.tcl), without the devices' own and without the output's load budget, so it is the same at both corners."
-    }
-    if {[dict exists $spec budget]} {
-        lappend lines "" [budget_text $cell $budget_rows $revision]
     }
     return [join $lines \n]
 }
@@ -864,25 +1198,31 @@ proc datasheet::main {argv} {
     }
     set root [file dirname $here]
     set spec [dict get $cells $cell]
-    set rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)]
-    set runs {}
-    if {[dict exists $spec toggle]} {
-        set runs [divider_runs $cell $root [dict get $spec sweeps]]
+    set parts [dict create rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)] \
+        ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" \
+        judged [balance $cell $libdir [listed_pairs [file join $root $pending]]] \
+        devices [sim_run $root devices {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd}]]
+    if {[dict exists $spec sweeps]} {
+        dict set parts runs [divider_runs $cell $root [dict get $spec sweeps]]
+        dict set parts lock [divider_lock $cell $root [dict get $parts runs]]
     }
-    set phase {}
+    if {[dict exists $spec rate]} {
+        dict set parts rate [sim_run $root [dict get $spec rate bench] {toggle_ghz swing_v}]
+    }
+    if {[dict exists $spec sensitivity]} {
+        dict set parts sensitivity [sensitivity_run $root [dict get $spec sensitivity]]
+    }
     if {[dict exists $spec phase]} {
-        set phase [phase_run $cell $root [dict get $spec phase]]
+        dict set parts phase [phase_run $cell $root [dict get $spec phase]]
     }
-    set budget_rows {}
-    set revision ""
     if {[dict exists $spec budget]} {
         lassign [projection_table [file join $root $projection]] revision table
-        set budget_rows [budget_rows [file join $root build extracted $cell.spice] [dict get $spec budget] $table]
+        dict set parts revision $revision
+        dict set parts budget_rows [budget_rows [file join $root build extracted $cell.spice] [dict get $spec budget] $table]
     }
-    set judged [balance $cell $libdir [listed_pairs [file join $root $pending]]]
     file mkdir $outdir
     set channel [open [file join $outdir $cell.md] w]
-    puts $channel [page $cell $rows $runs $budget_rows $revision $phase $judged]
+    puts $channel [page $cell $parts]
     close $channel
 }
 

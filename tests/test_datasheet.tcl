@@ -216,8 +216,8 @@ case datasheet_divider_runs {
     check {[dict get $budget command] eq "tclsh benches/div_sweep.tcl cml_div2_4 budget"} $budget
     check {[dict get $budget figures] eq {tt 71 slow 53.5}} $budget
     check {[dict get $selfosc figures] eq {tt 27.41 slow 21.33} && [dict get $selfosc follower] eq "cml_ef_4"} $selfosc
-    check {[datasheet::sweep_label $runs $budget] eq "Maximum input frequency with the load budget (GHz)"}
-    check {[datasheet::sweep_label [list $slice $selfosc] $slice] eq "Maximum input frequency (GHz)"}
+    check {[datasheet::sweep_label $runs $budget] eq "Maximum toggle rate, input frequency with the load budget (GHz)"}
+    check {[datasheet::sweep_label [list $slice $selfosc] $slice] eq "Maximum toggle rate, input frequency (GHz)"}
     raises {datasheet::divider_runs cml_div2_2 $runs_root {div_sweep}} "*names 0 runs of cml_div2_2"
     raises {datasheet::divider_runs cml_div2_4 $runs_root {div_sweep div_sweep_absent}} "no file*"
 
@@ -390,4 +390,82 @@ meas tran heavier when v(b)=v(bn) cross=1
     check {[regexp {balanced\s*=\s*(\S+)} $log -> balanced] && [regexp {heavier\s*=\s*(\S+)} $log -> heavier]} $log
     set shift [expr {($heavier - $balanced) * 1e12}]
     check {abs($shift / $datasheet::crossing_shift_ps - 1) < 0.1} "shift $shift ps"
+}
+
+# sensitivity curves, the mismatch report and the port levels
+case datasheet_sensitivity_curve_read {
+    set dir [fresh_dir sensitivity_curve]
+    set curve [datasheet::read_curve [write_file [file join $dir good.csv] "ghz,least_mv,bound\n1,,none\n2,200.5,found\n28.28,4,at_most"]]
+    check {$curve eq {{1 {} none} {2 200.5 found} {28.28 4 at_most}}} $curve
+    foreach {name text pattern} {
+        header.csv "ghz,mv,bound\n1,2,found" "*no header*"
+        fields.csv "ghz,least_mv,bound\n1,2" "*unparsed line*"
+        order.csv "ghz,least_mv,bound\n2,2,found\n1,2,found" "*unordered frequency*"
+        amplitude.csv "ghz,least_mv,bound\n1,x,found" "*garbled amplitude*"
+        bound.csv "ghz,least_mv,bound\n1,2,maybe" "*unknown bound maybe"
+        empty.csv "ghz,least_mv,bound" "*no point"
+    } {
+        raises {datasheet::read_curve [write_file [file join $dir $name] $text]} $pattern
+    }
+    raises {datasheet::read_curve [file join $dir absent.csv]} "no file*"
+}
+
+case datasheet_sensitivity_least_point_either_order {
+    check {[datasheet::least_point {{2 30 found} {4 20 found} {8 250 found}}] eq {4 20 found}}
+    check {[datasheet::least_point {{2 20 found} {4 30 found} {8 250 found}}] eq {2 20 found}}
+    check {[datasheet::least_point {{1 {} none} {2 4 at_most} {4 5 found}}] eq {2 4 at_most}}
+    raises {datasheet::least_point {{1 {} none}}} "*no locked point"
+}
+
+case datasheet_sensitivity_table_of_both_corners {
+    set run {curves {tt {{1 {} none} {2 200 found}} slow {{2 230 found} {2.83 4 at_most}}}}
+    set lines [split [datasheet::sensitivity_table $run] \n]
+    check {[lindex $lines 2] eq "| 1.00 | no lock | not run |"} [lindex $lines 2]
+    check {[lindex $lines 3] eq "| 2.00 | 200 | 230 |"} [lindex $lines 3]
+    check {[lindex $lines 4] eq "| 2.83 | not run | at most 4 |"} [lindex $lines 4]
+}
+
+case datasheet_lock_report {
+    set dir [fresh_dir lock_report]
+    set good [write_file [file join $dir good.txt] "all_locked_ghz = 45\nnominal_ghz = 49\nlocked_at_nominal = 20\nsamples = 30"]
+    check {[datasheet::lock_report $good] eq {all_locked_ghz 45 nominal_ghz 49 locked_at_nominal 20 samples 30}}
+    raises {datasheet::lock_report [write_file [file join $dir more.txt] "all_locked_ghz = 45\nnominal_ghz = 49\nlocked_at_nominal = 31\nsamples = 30"]} "*31 of 30 samples*"
+    raises {datasheet::lock_report [write_file [file join $dir above.txt] "all_locked_ghz = 50\nnominal_ghz = 49\nlocked_at_nominal = 29\nsamples = 30"]} "*29 of 30 samples*"
+    raises {datasheet::lock_report [write_file [file join $dir missing.txt] "all_locked_ghz = 45\nnominal_ghz = 49\nsamples = 30"]} "*0 values of locked_at_nominal"
+    raises {datasheet::lock_report [file join $dir absent.txt]} "*no file*"
+}
+
+case datasheet_port_levels {
+    check {[datasheet::level_words input {{vdd - 0.3} vdd}] eq "L0, VCC - 0.3 V to VCC"}
+    check {[datasheet::level_words input {{vdd - 1.22} {vdd - 0.92}}] eq "L1, VCC - 1.22 V to VCC - 0.92 V"}
+    check {[datasheet::level_words output {{vdd - 0.2} {vdd - 0.05}}] eq "L0, low at or below VCC - 0.2 V, high at or above VCC - 0.05 V"}
+    check {[datasheet::level_words output {{vdd - 1.1} {vdd - 1.0}}] eq "L1, low at or below VCC - 1.1 V, high at or above VCC - 1.0 V"}
+    raises {datasheet::level_words input {{vdd - 0.3} {vdd - 0.1}}} "unknown input level*"
+    raises {datasheet::level_words output {vdd vdd}} "unknown output level*"
+    raises {datasheet::level_words input {{vdd + 0.3} vdd}} "garbled level*"
+}
+
+# every port of the latch, its levels from signoff/cml.toml and its
+# capacitances from the Liberty just built
+case datasheet_latch_ports {
+    set rows [datasheet::port_rows cml_latch_2 $root [file join $root build lib] $::env(PDK_ROOT)]
+    check {[lmap row $rows {dict get $row pin}] eq {D D_N CLK CLK_N Q Q_N VB VCC VEE}}
+    set clock [lindex $rows 2]
+    check {[dict get $clock direction] eq "input" && [string match "L1, *" [dict get $clock level]]} $clock
+    check {[dict get $clock tt] > 10 && [dict get $clock slow] > 10 && [string match "GATE, *" [dict get $clock kit]]} $clock
+    check {[dict get [lindex $rows 4] level] eq [datasheet::level_words output {{vdd - 0.2} {vdd - 0.05}}]}
+    check {[dict get [lindex $rows 7] direction] eq "power" && [dict get [lindex $rows 8] direction] eq "ground"}
+}
+
+# hand values: a load 10% larger and a transit frequency 20% lower leave
+# 0.8 / 1.1, 73% of the speed; 30 against 40 GHz is 75%
+case datasheet_corner_text_by_hand {
+    set devices {command {tclsh benches/devices.tcl} figures {
+        tt {tail_ma 2.0 load_ohm 150 rppd_ohm_square 260 swing_v 0.3 ft_ghz 250 vdd 3.3}
+        slow {tail_ma 1.8 load_ohm 165 rppd_ohm_square 286 swing_v 0.297 ft_ghz 200 vdd 3.135}}}
+    set text [datasheet::corner_text "latch's toggle rate" GHz 40.0 30.0 $devices]
+    check {[string match "At slow the latch's toggle rate reaches 75% of its tt figure (30.0 against 40.0 GHz).*" $text]} $text
+    check {[string match "*1.800 against 2.000 mA into a load of 165.0 against 150.0 ohm*" $text]} $text
+    check {[string match "*a load 10% larger*200 against 250 GHz, 80% of its tt figure*" $text]} $text
+    check {[string match "*alone would leave 73% of the tt speed." $text]} $text
 }

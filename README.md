@@ -2,7 +2,7 @@
 
 Current-mode logic slices for the clock path of an optical-link receiver: a 58 GHz sine is divided into quadrature 29 GHz signals, shaped into four 25% phases, and divided on to 1.8125 GHz. Every slice is a full-custom block of one height, drawn by a Magic Tcl generator on the kit's own npn13G2 layout and rppd resistors, with rails on the top metals so that slices abut into a chain.
 
-The cells drawn so far are cml_bias_2 (tail-bias line VB), cml_ef_2 and cml_ef_4 (emitter-follower buffers), cml_latch_2 and cml_latch_4 (D-latches) and cml_div2_2 and cml_div2_4 (static divide-by-2), with central_chain, the abutted row of the central cells that divides by four, front58, the 58 GHz front in which cml_div2_4 takes the 58 GHz clock, and abutment_array, in which the slices meet each other on both sides. The drive 4 cells draw every device as two kit npn13G2 in parallel, from the same generators as drive 2. doc/library.md is the reference manual. It describes the cells and their ports, how slices abut into a row, the slice template and the benches, and names the run behind each figure. doc/datasheets/ holds a measured page for each logic cell. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
+The cells drawn so far are cml_bias_2 (tail-bias line VB), cml_ef_2 and cml_ef_4 (emitter-follower buffers), cml_latch_2 and cml_latch_4 (D-latches) and cml_div2_2 and cml_div2_4 (static divide-by-2), with central_chain, the abutted row of the central cells that divides by four, front58, the 58 GHz front in which cml_div2_4 takes the 58 GHz clock, and abutment_array, in which the slices meet each other on both sides. The drive 4 cells draw every device as two kit npn13G2 in parallel, from the same generators as drive 2. doc/library.md is the reference manual. It describes the cells and their ports, how slices abut into a row, the slice template and the benches, and names the run behind each figure. doc/datasheets/ holds a measured page for each logic cell, with its ports, its figures at tt and slow beside the kit's nearest standard cell, its maximum toggle rate and, for the dividers, the input sensitivity curve and the highest frequency locked over mismatch. doc/design_review.rst holds the review table of the plan, and signoff/pending lists everything that is still open.
 
 ## Building and testing
 
@@ -27,6 +27,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make -j$(nproc) test` a
 | ngspice | benches and characterisation (char/) |
 | KLayout (Python module) | EXTBlock over rppd in the GDS, rppd end counts for the em bench, substrate contact counts for the ring tie check, the pSD check against the kit's npn13G2 |
 | tclsh with tcllib | generators' helpers, bench runners and tests |
+| gnuplot | the sensitivity plots of the divider pages (SVG) |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Every package that the requirements name is served on the CI machine, so none is replaced.
 
