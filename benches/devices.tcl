@@ -6,7 +6,7 @@ namespace eval devices {
     variable sweep {dec 40 1e8 3e12}
     variable slope_tolerance 0.05
     variable latch_names {latch_tail_vce_v latch_vee_ma latch_swing_v}
-    variable device_names {vdd tail_ma load_ohm long_ohm}
+    variable device_names {vdd degeneration_v tail_ma load_ohm long_ohm}
 }
 
 # spice numbers with a scale suffix
@@ -55,7 +55,7 @@ proc devices::latch_parts {text} {
                 if {![dict exists $given nx] || [number [dict get $given nx]] != 1} {
                     error "latch tail is not Nx = 1: $line"
                 }
-                lappend tails [lrange $words 1 3]
+                lappend tails [list [lindex $words 1] [lindex $words 3]]
             }
         } elseif {[lindex $words 4] eq "rppd"} {
             set given [parameters [lrange $words 5 end] $line]
@@ -76,7 +76,7 @@ proc devices::latch_parts {text} {
     if {[llength $tails] != 1} {
         error "cml_latch_2 has [llength $tails] npn13g2 with the base on VB, not one"
     }
-    lassign [lindex $tails 0] collector base emitter
+    lassign [lindex $tails 0] collector emitter
 
     set loads {}
     set degenerations {}
@@ -108,10 +108,11 @@ proc devices::rppd {name plus minus size} {
 
 # latch transparent with D high, inputs at the library's levels
 proc devices::latch_deck {header netlist parts} {
+    variable latch_names
     set collector xlatch.[dict get $parts collector]
     set emitter xlatch.[dict get $parts emitter]
-    return [join [list \
-        "* devices: tail of the extracted cml_latch_2" \
+    set lines [list \
+        "* devices: tail of cml_latch_2" \
         ".include $header" \
         ".include $netlist" \
         "vcc vcc 0 {vdd}" \
@@ -126,17 +127,18 @@ proc devices::latch_deck {header netlist parts} {
         op \
         "let latch_tail_vce_v = v($collector) - v($emitter)" \
         "let latch_vee_ma = 1000 * i(vvee)" \
-        "let latch_swing_v = v(q) - v(q_n)" \
-        {echo "latch_tail_vce_v = $&latch_tail_vce_v"} \
-        {echo "latch_vee_ma = $&latch_vee_ma"} \
-        {echo "latch_swing_v = $&latch_swing_v"} \
-        .endc \
-        .end] \n]
+        "let latch_swing_v = v(q) - v(q_n)"]
+    foreach name $latch_names {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
 }
 
 proc devices::device_deck {header netlist parts vce} {
     variable extra_um
     variable sweep
+    variable device_names
     lassign [dict get $parts load] w l
     set long [list $w [expr {$l + $extra_um * 1e-6}]]
     set lines [list \
@@ -163,13 +165,18 @@ proc devices::device_deck {header netlist parts vce} {
         "blong long 0 i = i(vsense)" \
         [rppd xlong vcc long $long] \
         "" \
+        "* Start the resistor nodes near a 0.3 V drop on the load. Without it the slow" \
+        "* corner's first Newton step finds them singular and falls back on gmin stepping." \
+        ".nodeset v(load)={vdd - 0.3} v(long)={vdd - [format %.3f [expr {0.3 * [lindex $long 1] / $l}]]}" \
+        "" \
         .control \
         op \
         "let vdd = v(vcc)" \
+        "let degeneration_v = v(emitter)" \
         "let tail_ma = 1000 * i(vsense)" \
         "let load_ohm = (v(vcc) - v(load)) / i(vsense)" \
         "let long_ohm = (v(vcc) - v(long)) / i(vsense)"]
-    foreach name {vdd tail_ma load_ohm long_ohm} {
+    foreach name $device_names {
         lappend lines "echo \"$name = \$&$name\""
     }
     lappend lines \
@@ -322,10 +329,12 @@ proc devices::main {} {
 
     puts "vdd = [format %.4f [dict get $values vdd]]"
     puts "tail_vce_v = [format %.4f $vce]"
+    puts "degeneration_v = [format %.4f [dict get $values degeneration_v]]"
     puts "tail_ma = [format %.4f [dict get $values tail_ma]]"
     puts "load_ohm = [format %.2f [dict get $values load_ohm]]"
     puts "rppd_ohm_square = [format %.2f $sheet]"
     puts "swing_v = [format %.4f $swing]"
+    # ft is |h21| f on the -20 dB per decade slope, with the unity crossing beside it
     puts "ft_ghz = [format %.1f [expr {[dict get $transit extrapolated] * 1e-9}]]"
     puts "ft_unity_ghz = [format %.1f [expr {[dict get $transit unity] * 1e-9}]]"
 }

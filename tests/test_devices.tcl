@@ -5,12 +5,12 @@ proc devices_fixture {name} {
     ngspice::slurp [file join $::devices_cases $name]
 }
 
-proc devices_cells {dir {edit {}}} {
+proc devices_cells {dir} {
     set text ""
     foreach cell {cml_bias_2 cml_latch_2} {
         append text [ngspice::slurp [file join $::root build extracted $cell.spice]] \n
     }
-    write_file [file join $dir cells.spice] [string map $edit $text]
+    write_file [file join $dir cells.spice] $text
 }
 
 # the bench at tt on the extracted cells: its figures and its run folder
@@ -20,7 +20,7 @@ proc devices_bench {name} {
     if {$status != 0} {
         error "devices bench failed: $errors"
     }
-    set names {vdd tail_vce_v tail_ma load_ohm rppd_ohm_square swing_v ft_ghz ft_unity_ghz}
+    set names {vdd tail_vce_v degeneration_v tail_ma load_ohm rppd_ohm_square swing_v ft_ghz ft_unity_ghz}
     return [list [ngspice::values $output $names] $dir]
 }
 
@@ -51,7 +51,9 @@ proc devices_grid {from to} {
     return $frequencies
 }
 
-# |h21| of 1000 up to 1 GHz, then the given slopes for a decade each, then -1.5
+# |h21| of 1000 up to 1 GHz, then the given slopes for a decade each, then -1.5.
+# The grid holds every decade boundary, so the central slope across a bend is the
+# mean of its two sides and cannot come near -1 by chance.
 proc devices_segments {slopes} {
     set frequencies [devices_grid 1e8 1e13]
     set gains {}
@@ -136,6 +138,7 @@ case devices_latch_log {
 case devices_device_log {
     set values [devices::device_figures [devices_fixture devices_good.out]]
     check {[dict get $values vdd] == 3.3}
+    check {[dict get $values degeneration_v] == 0.430049}
     check {[dict get $values tail_ma] == 2.14611}
     check {[dict get $values load_ohm] == 151.655}
     check {[dict get $values long_ohm] == 761.086}
@@ -266,6 +269,18 @@ case devices_load_against_kit {
     check {abs([dict get $values load_ohm] / $hand - 1) < 0.015} "[dict get $values load_ohm] against $hand"
 }
 
+# Hand value: the degeneration rppd w=3.2 l=2.2 is 260 ohm * 2.2 / 3.2 = 178.8 ohm plus
+# 35e-6 / 3.2e-6 = 10.9 ohm at each end, so 200.6 ohm, and it carries the tail's
+# emitter current, 1/beta above tail_ma.
+case devices_degeneration_against_kit {
+    lassign [devices_bench devices_degeneration] values
+    lassign [dict get [devices::latch_parts [ngspice::slurp [devices_cells [fresh_dir devices_degeneration_cells]]]] degeneration] w l
+    set sheet [devices_kit_parameter cornerRES.lib {lib res_typ} rsh_rppd]
+    set hand [expr {$sheet * $l / $w + 2 * [devices_kit_parameter resistors_mod.lib {subckt rppd} rzspec] / $w}]
+    set resistance [expr {[dict get $values degeneration_v] / ([dict get $values tail_ma] * 1e-3)}]
+    check {abs($resistance / $hand - 1) < 0.02} "$resistance against $hand"
+}
+
 # The latch's own tail returns its emitter current, 1/beta above the collector current,
 # through VEE, and its output pair stands its tail current times its load apart.
 case devices_tail_and_swing_against_latch {
@@ -288,15 +303,19 @@ case devices_vce_by_hand {
 
 # Second simulation: the same device driven by a base voltage source, its emitter fed
 # from a current source at the tail current and grounded for AC, h21 = i(vc) / i(vb).
+# The substrate is held as far under the emitter as in the bench, because the
+# collector-substrate bias moves the unity crossing by about 2%.
 case devices_ft_second_simulation {
     lassign [devices_bench devices_ft] values dir
     set header [file join $dir header.spice]
     set vce [dict get $values tail_vce_v]
     set tail [expr {[dict get $values tail_ma] * 1e-3}]
+    set degeneration [dict get $values degeneration_v]
     write_file [file join $dir second.spice] [join [list \
         "* second h21" ".include $header" \
         "vbase base 0 dc 0 ac 1" \
-        "xdevice collector base emitter 0 npn13G2 Nx=1" \
+        "xdevice collector base emitter substrate npn13G2 Nx=1" \
+        "bsubstrate substrate 0 v = v(emitter) - $degeneration" \
         "iemitter emitter negative dc $tail" "vnegative negative 0 -5" "cemitter emitter 0 1" \
         "bhold hold 0 v = v(emitter) + $vce" "vcollector hold collector 0" \
         .control op \
@@ -312,6 +331,6 @@ case devices_ft_second_simulation {
     set transit [devices::transit {*}[devices::read_h21 [ngspice::slurp $path] $path]]
     set ft [expr {[dict get $transit extrapolated] * 1e-9}]
     set unity [expr {[dict get $transit unity] * 1e-9}]
-    check {abs($ft / [dict get $values ft_ghz] - 1) < 0.02} "$ft against [dict get $values ft_ghz]"
-    check {abs($unity / [dict get $values ft_unity_ghz] - 1) < 0.02} "$unity against [dict get $values ft_unity_ghz]"
+    check {abs($ft / [dict get $values ft_ghz] - 1) < 0.005} "$ft against [dict get $values ft_ghz]"
+    check {abs($unity / [dict get $values ft_unity_ghz] - 1) < 0.005} "$unity against [dict get $values ft_unity_ghz]"
 }
