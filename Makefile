@@ -147,7 +147,8 @@ $(call divider_run,div_sensitivity_2): benches/div_sensitivity.tcl benches/lib/p
 $(call divider_run,div_sensitivity_4): benches/div_sensitivity.tcl benches/lib/pool.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
 	$(DIVIDER_SIM)
 
-$(call divider_run,devices): benches/devices.tcl benches/lib/ngspice.tcl signoff/cml.toml build/extracted/cml_bias_2.spice
+$(call divider_run,devices): benches/devices.tcl benches/lib/ngspice.tcl signoff/cml.toml build/extracted/cml_bias_2.spice \
+		build/extracted/cml_latch_2.spice
 	$(DIVIDER_SIM)
 
 # every mismatch sample of the div_lock row at a divider's nominal toggle rate

@@ -1044,22 +1044,33 @@ proc datasheet::budget_text {cell budget_rows revision} {
     return [join $lines \n]
 }
 
+# where a measured ratio lies against the two that the devices give, in percent
+proc datasheet::ratio_words {measured load ft} {
+    set near [expr {abs($measured - $ft) <= abs($measured - $load) ? "the transit frequency's" : "the load's"}]
+    if {$measured < min($load, $ft)} {
+        return "lies below both"
+    }
+    if {$measured > max($load, $ft)} {
+        return "lies above both"
+    }
+    return "lies between the two, nearer $near"
+}
+
 # the slow corner against tt from the devices bench, for a figure that
 # falls from tt to slow
 proc datasheet::corner_text {what unit tt slow devices} {
     set figures [dict get $devices figures]
-    foreach name {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd} {
+    foreach name {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd degeneration_v} {
         set $name [list [dict get $figures tt $name] [dict get $figures slow $name]]
     }
-    set ratio [expr {double($slow) / $tt}]
-    set load_ratio [expr {double([lindex $load_ohm 1]) / [lindex $load_ohm 0]}]
-    set ft_ratio [expr {double([lindex $ft_ghz 1]) / [lindex $ft_ghz 0]}]
+    set ratio [expr {100.0 * $slow / $tt}]
+    set load_speed [expr {100.0 * [lindex $load_ohm 0] / [lindex $load_ohm 1]}]
+    set ft_speed [expr {100.0 * [lindex $ft_ghz 1] / [lindex $ft_ghz 0]}]
     set pair {apply {{values format} {format "$format against $format" [lindex $values 1] [lindex $values 0]}}}
-    return [format "At slow the %s reaches %.0f%% of its tt figure (%s against %s %s). The devices bench (`%s`) gives the causes at both corners. The bias holds the swing, so a drive 2 tail carries %s mA into a load of %s ohm (rppd of %s ohm per square), which makes %s V of swing. The same capacitances are then charged through a load %.0f%% larger, and the npn13G2 at the tail current has a transit frequency of %s GHz, %.0f%% of its tt figure, at the wcs HBT corner and 85 C. VCC is %s V, which the bias keeps out of the swing. The load and the transit frequency alone would leave %.0f%% of the tt speed." \
-        $what [expr {100 * $ratio}] $slow $tt $unit [dict get $devices command] \
+    return [format "At slow the %s reaches %.0f%% of its tt figure (%s against %s %s). The devices bench (`%s`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of %s V) and the temperature to %s V, so a drive 2 tail carries %s mA into a load of %s ohm (rppd of %s ohm per square), which makes %s V of swing. The same capacitances are charged through that load, which alone would leave %.0f%% of the tt speed, and the npn13G2 at the tail current has a transit frequency of %s GHz, %.0f%% of its tt figure, at the wcs HBT corner and 85 C. The measured %.0f%% %s." \
+        $what $ratio $slow $tt $unit [dict get $devices command] [{*}$pair $vdd %s] [{*}$pair $degeneration_v %.3f] \
         [{*}$pair $tail_ma %.3f] [{*}$pair $load_ohm %.1f] [{*}$pair $rppd_ohm_square %.1f] [{*}$pair $swing_v %.3f] \
-        [expr {100 * ($load_ratio - 1)}] [{*}$pair $ft_ghz %.0f] [expr {100 * $ft_ratio}] [{*}$pair $vdd %s] \
-        [expr {100 * $ft_ratio / $load_ratio}]]
+        $load_speed [{*}$pair $ft_ghz %.0f] $ft_speed $ratio [ratio_words $ratio $load_speed $ft_speed]]
 }
 
 # the toggle rate of a follower or latch, as its bench measures it
@@ -1201,7 +1212,7 @@ proc datasheet::main {argv} {
     set parts [dict create rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)] \
         ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" \
         judged [balance $cell $libdir [listed_pairs [file join $root $pending]]] \
-        devices [sim_run $root devices {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd}]]
+        devices [sim_run $root devices {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd degeneration_v}]]
     if {[dict exists $spec sweeps]} {
         dict set parts runs [divider_runs $cell $root [dict get $spec sweeps]]
         dict set parts lock [divider_lock $cell $root [dict get $parts runs]]

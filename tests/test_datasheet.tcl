@@ -457,15 +457,24 @@ case datasheet_latch_ports {
     check {[dict get [lindex $rows 7] direction] eq "power" && [dict get [lindex $rows 8] direction] eq "ground"}
 }
 
-# hand values: a load 10% larger and a transit frequency 20% lower leave
-# 0.8 / 1.1, 73% of the speed; 30 against 40 GHz is 75%
+# hand values: a load 10% larger leaves 150 / 165, 91% of the speed, and a
+# transit frequency of 200 against 250 GHz 80%; 30 against 40 GHz is 75%
 case datasheet_corner_text_by_hand {
     set devices {command {tclsh benches/devices.tcl} figures {
-        tt {tail_ma 2.0 load_ohm 150 rppd_ohm_square 260 swing_v 0.3 ft_ghz 250 vdd 3.3}
-        slow {tail_ma 1.8 load_ohm 165 rppd_ohm_square 286 swing_v 0.297 ft_ghz 200 vdd 3.135}}}
+        tt {tail_ma 2.0 load_ohm 150 rppd_ohm_square 260 swing_v 0.3 ft_ghz 250 vdd 3.3 degeneration_v 0.43}
+        slow {tail_ma 1.8 load_ohm 165 rppd_ohm_square 286 swing_v 0.297 ft_ghz 200 vdd 3.135 degeneration_v 0.385}}}
     set text [datasheet::corner_text "latch's toggle rate" GHz 40.0 30.0 $devices]
     check {[string match "At slow the latch's toggle rate reaches 75% of its tt figure (30.0 against 40.0 GHz).*" $text]} $text
-    check {[string match "*1.800 against 2.000 mA into a load of 165.0 against 150.0 ohm*" $text]} $text
-    check {[string match "*a load 10% larger*200 against 250 GHz, 80% of its tt figure*" $text]} $text
-    check {[string match "*alone would leave 73% of the tt speed." $text]} $text
+    check {[string match "*to 0.385 against 0.430 V, so a drive 2 tail carries 1.800 against 2.000 mA into a load of 165.0 against 150.0 ohm*" $text]} $text
+    check {[string match "*alone would leave 91% of the tt speed*200 against 250 GHz, 80% of its tt figure*" $text]} $text
+    check {[string match "*The measured 75% lies below both." $text]} $text
+}
+
+case datasheet_ratio_words_either_order {
+    check {[datasheet::ratio_words 80 91 73] eq "lies between the two, nearer the transit frequency's"}
+    check {[datasheet::ratio_words 80 73 91] eq "lies between the two, nearer the load's"}
+    check {[datasheet::ratio_words 88 91 73] eq "lies between the two, nearer the load's"}
+    check {[datasheet::ratio_words 72 91 73] eq "lies below both"}
+    check {[datasheet::ratio_words 72 73 91] eq "lies below both"}
+    check {[datasheet::ratio_words 92 73 91] eq "lies above both"}
 }
