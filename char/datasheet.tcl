@@ -634,6 +634,36 @@ proc datasheet::sim_run {root bench names} {
     return [dict create bench $bench command $command figures $figures]
 }
 
+# the points of a toggle search as {ghz pass swing}, in the order run
+proc datasheet::read_toggle_points {path} {
+    set lines [split [string trim [ngspice::slurp $path]] \n]
+    if {[lindex $lines 0] ne "ghz,pass,swing_v,reason"} {
+        error "$path: no header ghz,pass,swing_v,reason"
+    }
+    set points {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]+),([01]),([^,]+),"[^"]*"$} $line -> ghz pass swing]
+                || ![string is double -strict $ghz] || ![string is double -strict $swing]} {
+            error "$path: unparsed line: $line"
+        }
+        lappend points [list $ghz $pass $swing]
+    }
+    if {[llength $points] == 0} {
+        error "$path: no point"
+    }
+    return $points
+}
+
+# the toggle runs of a follower or latch with the points of each corner
+proc datasheet::rate_run {root bench} {
+    variable corners
+    set run [sim_run $root $bench {toggle_ghz swing_v}]
+    foreach corner [dict keys $corners] {
+        dict set run points $corner [read_toggle_points [file join $root build signoff cml.sim.$bench spec $bench $corner toggle.csv]]
+    }
+    return $run
+}
+
 # a sensitivity curve as {ghz millivolts bound}, bound found, at_most or none
 proc datasheet::read_curve {path} {
     set lines [split [string trim [ngspice::slurp $path]] \n]
@@ -845,7 +875,7 @@ proc datasheet::figures {cell root libdir swing_runs kit_root} {
         set lock [divider_lock $cell $root $runs]
     }
     if {[dict exists $spec rate]} {
-        set rate [sim_run $root [dict get $spec rate bench] {toggle_ghz swing_v}]
+        set rate [rate_run $root [dict get $spec rate bench]]
     }
     if {[dict exists $spec sensitivity]} {
         set sensitivity [sensitivity_run $root [dict get $spec sensitivity]]
@@ -1085,7 +1115,12 @@ proc datasheet::rate_text {kind rate} {
             set definition "The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The [dict get $rate bench] bench (`$command`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N. The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above."
         }
     }
-    return "$definition The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is [lindex $swings 0] V at tt and [lindex $swings 1] V at slow."
+    set start [lmap corner {tt slow} {lindex [dict get $rate points $corner] 0}]
+    if {[lindex $start 0 0] != [lindex $start 1 0]} {
+        error "the toggle searches of [dict get $rate bench] start at [lindex $start 0 0] and [lindex $start 1 0] GHz"
+    }
+    return [format "%s The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is %s V at tt and %s V at slow. At the search's first point, %g GHz, the least wire swing is %.3f V at tt and %.3f V at slow, which is the margin over 0.25 V that each corner has to lose." \
+        $definition {*}$swings [lindex $start 0 0] [lindex $start 0 2] [lindex $start 1 2]]
 }
 
 proc datasheet::lock_text {cell lock} {
@@ -1218,7 +1253,7 @@ proc datasheet::main {argv} {
         dict set parts lock [divider_lock $cell $root [dict get $parts runs]]
     }
     if {[dict exists $spec rate]} {
-        dict set parts rate [sim_run $root [dict get $spec rate bench] {toggle_ghz swing_v}]
+        dict set parts rate [rate_run $root [dict get $spec rate bench]]
     }
     if {[dict exists $spec sensitivity]} {
         dict set parts sensitivity [sensitivity_run $root [dict get $spec sensitivity]]

@@ -478,3 +478,14 @@ case datasheet_ratio_words_either_order {
     check {[datasheet::ratio_words 72 73 91] eq "lies below both"}
     check {[datasheet::ratio_words 92 73 91] eq "lies above both"}
 }
+
+case datasheet_toggle_points_read {
+    set dir [fresh_dir toggle_points]
+    set good [write_file [file join $dir good.csv] "ghz,pass,swing_v,reason\n5.0000,1,0.291101,\"locked, swing reached\"\n37.0000,0,0.2190,\"swing 0.2190 V on the negative output under 0.25 V\""]
+    check {[datasheet::read_toggle_points $good] eq {{5.0000 1 0.291101} {37.0000 0 0.2190}}}
+    raises {datasheet::read_toggle_points [write_file [file join $dir header.csv] "ghz,pass,swing\n5,1,0.29,\"x\""]} "*no header*"
+    raises {datasheet::read_toggle_points [write_file [file join $dir pass.csv] "ghz,pass,swing_v,reason\n5,2,0.29,\"x\""]} "*unparsed line*"
+    raises {datasheet::read_toggle_points [write_file [file join $dir swing.csv] "ghz,pass,swing_v,reason\n5,1,high,\"x\""]} "*unparsed line*"
+    raises {datasheet::read_toggle_points [write_file [file join $dir empty.csv] "ghz,pass,swing_v,reason"]} "*no point"
+    raises {datasheet::read_toggle_points [file join $dir absent.csv]} "no file*"
+}
