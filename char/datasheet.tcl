@@ -1088,7 +1088,7 @@ proc datasheet::ratio_words {measured load ft} {
 
 # the slow corner against tt from the devices bench, for a figure that
 # falls from tt to slow
-proc datasheet::corner_text {what unit tt slow devices} {
+proc datasheet::corner_text {what unit tt slow devices {below ""}} {
     set figures [dict get $devices figures]
     foreach name {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd degeneration_v} {
         set $name [list [dict get $figures tt $name] [dict get $figures slow $name]]
@@ -1098,9 +1098,11 @@ proc datasheet::corner_text {what unit tt slow devices} {
     set ft_speed [expr {100.0 * [lindex $ft_ghz 1] / [lindex $ft_ghz 0]}]
     set pair {apply {{values format} {format "$format against $format" [lindex $values 1] [lindex $values 0]}}}
     return [format "At slow the %s reaches %.0f%% of its tt figure (%s against %s %s). The devices bench (`%s`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of %s V) and the temperature to %s V, so a drive 2 tail carries %s mA into a load of %s ohm (rppd of %s ohm per square), which makes %s V of swing. The same capacitances are charged through that load, which alone would leave %.0f%% of the tt speed, and the npn13G2 at the tail current has a transit frequency of %s GHz, %.0f%% of its tt figure, at the wcs HBT corner and 85 C. The measured %.0f%% %s." \
-        $what $ratio $slow $tt $unit [dict get $devices command] [{*}$pair $vdd %s] [{*}$pair $degeneration_v %.3f] \
+        $what $ratio $slow $tt $unit [dict get $devices command] [{*}$pair $vdd %.4g] [{*}$pair $degeneration_v %.3f] \
         [{*}$pair $tail_ma %.3f] [{*}$pair $load_ohm %.1f] [{*}$pair $rppd_ohm_square %.1f] [{*}$pair $swing_v %.3f] \
-        $load_speed [{*}$pair $ft_ghz %.0f] $ft_speed $ratio [ratio_words $ratio $load_speed $ft_speed]]
+        $load_speed [{*}$pair $ft_ghz %.0f] $ft_speed $ratio \
+        [string cat [ratio_words $ratio $load_speed $ft_speed] \
+            [expr {$below ne "" && $ratio < min($load_speed, $ft_speed) ? ", $below" : ""}]]]
 }
 
 # the toggle rate of a follower or latch, as its bench measures it
@@ -1208,7 +1210,8 @@ proc datasheet::page {cell parts} {
         set label [rate_label [dict get $spec rate kind]]
         lappend lines "" [rate_text [dict get $spec rate kind] $rate] "" \
             [corner_text "[expr {[dict get $spec rate kind] eq "latch" ? "latch" : "follower"}]'s toggle rate" GHz \
-                [dict get $rows $label tt] [dict get $rows $label slow] $devices]
+                [dict get $rows $label tt] [dict get $rows $label slow] $devices \
+                "because the rate is set by the swing, which starts with less margin over 0.25 V at slow"]
     }
     if {[dict exists $spec sweeps]} {
         lappend lines "" [toggle_text $cell $rows $runs $devices]

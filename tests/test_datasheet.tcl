@@ -69,7 +69,12 @@ case datasheet_latch_4_current_against_swing {
     set swing [dict get $rows "Swing of Q (V)" tt]
     set by_hand [expr {$swing / 76.05 * 1000}]
     check {abs($current - $by_hand) / $by_hand < 0.03} "supply $current mA, swing over load $by_hand mA"
-    check {[dict exists $rows "Input capacitance of D_N (fF)"] && [dict exists $rows "Input capacitance of CLK_N (fF)"]}
+    set ports [datasheet::port_rows cml_latch_4 $root [file join $root build lib] $env(PDK_ROOT)]
+    foreach row $ports {
+        if {[dict get $row pin] in {D_N CLK_N}} {
+            check {[string is double -strict [dict get $row tt]] && [string is double -strict [dict get $row slow]]} $row
+        }
+    }
 }
 
 # Hand value of the kit flop as a divider at 20 ps of slew and 10 fF: 20 ps lies
@@ -468,6 +473,10 @@ case datasheet_corner_text_by_hand {
     check {[string match "*to 0.385 against 0.430 V, so a drive 2 tail carries 1.800 against 2.000 mA into a load of 165.0 against 150.0 ohm*" $text]} $text
     check {[string match "*alone would leave 91% of the tt speed*200 against 250 GHz, 80% of its tt figure*" $text]} $text
     check {[string match "*The measured 75% lies below both." $text]} $text
+    set text [datasheet::corner_text "latch's toggle rate" GHz 40.0 30.0 $devices "for a reason"]
+    check {[string match "*The measured 75% lies below both, for a reason." $text]} $text
+    set text [datasheet::corner_text "latch's toggle rate" GHz 40.0 35.2 $devices "for a reason"]
+    check {[string match "*The measured 88% lies between the two, nearer the load's." $text]} $text
 }
 
 case datasheet_ratio_words_either_order {
