@@ -4,26 +4,27 @@ namespace eval divider {
     variable lock_ghz 58
 }
 
-# time-weighted mean of a trace between from and to, by trapezoids over the
-# samples inside; times in s
+# time-weighted mean of a trace between from and to, linear between
+# samples; times in s
 proc divider::window_mean {times values from to} {
     set area 0.0
-    set first ""
-    set last ""
+    set covered 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        if {$t0 < $from || $t1 > $to} {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b <= $a} {
             continue
         }
-        if {$first eq ""} {
-            set first $t0
-        }
-        set last $t1
-        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        set covered [expr {$covered + $b - $a}]
     }
-    if {$first eq "" || $last - $first < 0.5 * ($to - $from)} {
-        error "the trace covers less than half of the window from $from s to $to s"
+    if {$to <= $from || $covered < ($to - $from) * (1 - 1e-9)} {
+        error "the trace does not cover the window from $from s to $to s"
     }
-    return [expr {$area / ($last - $first)}]
+    return [expr {$area / ($to - $from)}]
 }
 
 # mean of the differential output over the judged window of a point, in V
