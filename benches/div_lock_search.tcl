@@ -232,25 +232,26 @@ proc lock::read_report {text {source report}} {
             error "$source: no $name"
         }
     }
-    dict with values {
-        foreach name {all_locked_ghz nominal_ghz wall_s} {
-            set value [set $name]
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
-                error "$source: garbled $name: $value"
-            }
+    foreach name {all_locked_ghz nominal_ghz wall_s} {
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
+            error "$source: garbled $name: $value"
         }
-        if {$samples != $lock::samples || $seeds ne "1-$lock::samples"} {
-            error "$source: $samples samples of seeds $seeds, not $lock::samples of 1-$lock::samples"
-        }
-        if {![string is integer -strict $locked_at_nominal] || $locked_at_nominal < 0 || $locked_at_nominal > $samples} {
-            error "$source: garbled locked_at_nominal: $locked_at_nominal"
-        }
-        if {![dict exists $points [key $nominal_ghz]] || [dict get $points [key $nominal_ghz]] ne [list $locked_at_nominal $samples]} {
-            error "$source: no point of every sample at the nominal $nominal_ghz GHz with $locked_at_nominal locked"
-        }
-        if {![dict exists $points [key $all_locked_ghz]] || [dict get $points [key $all_locked_ghz]] ne [list $samples $samples]} {
-            error "$source: no point of every sample locked at $all_locked_ghz GHz"
-        }
+    }
+    if {[dict get $values samples] ne $samples || [dict get $values seeds] ne "1-$samples"} {
+        error "$source: [dict get $values samples] samples of seeds [dict get $values seeds], not $samples of 1-$samples"
+    }
+    set at_nominal [dict get $values locked_at_nominal]
+    if {![string is integer -strict $at_nominal] || $at_nominal < 0 || $at_nominal > $samples} {
+        error "$source: garbled locked_at_nominal: $at_nominal"
+    }
+    set nominal [key [dict get $values nominal_ghz]]
+    if {![dict exists $points $nominal] || [dict get $points $nominal] ne [list $at_nominal $samples]} {
+        error "$source: no point of every sample at the nominal [dict get $values nominal_ghz] GHz with $at_nominal locked"
+    }
+    set all_locked [key [dict get $values all_locked_ghz]]
+    if {![dict exists $points $all_locked] || [dict get $points $all_locked] ne [list $samples $samples]} {
+        error "$source: no point of every sample locked at [dict get $values all_locked_ghz] GHz"
     }
     dict set values points $points
     return $values

@@ -102,6 +102,8 @@ case div_lock_report_garbled_or_missing {
     raises {lock::read_report [string map {"ghz 45: 30 locked" "ghz 45: 29 locked"} $good]} "*no point of every sample locked at 45 GHz"
     raises {lock::read_report [string map {"locked_at_nominal = 20" "locked_at_nominal = 21"} $good]} "*no point of every sample at the nominal*"
     raises {lock::read_report [string map {"seeds = 1-30" "seeds = 2-31"} $good]} "*seeds 2-31*"
+    raises {lock::read_report [string map {"samples = 30" "samples = 31"} $good]} "*31 samples*"
+    check {$lock::samples == 30}
     raises {lock::read_report [string map {generated made} $good]} "*no first line*"
     raises {lock::read_report "${good}corner = slow"} "*corner given twice"
 }
