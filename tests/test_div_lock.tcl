@@ -190,7 +190,7 @@ case div_lock_sample_as_signoff_runs_it {
         check {[ngspice::slurp [file join $dir $file]] eq [ngspice::slurp [file join $theirs $file]]} $file
     }
 
-    set verdict [lock::run_samples cml_div2_4 [dict create 1 $dir] 58 1]
+    set verdict [lock::run_samples cml_div2_4 tt [dict create 1 $dir] 58 1]
     set ours [ngspice::values [ngspice::slurp [file join $dir div_lock_58.0000.log]] {locked offset_mv}]
     set signoff [ngspice::values [ngspice::slurp [file join $theirs command.log]] {locked offset_mv}]
     check {$verdict == [dict get $signoff locked] && [dict get $ours locked] == [dict get $signoff locked]} "$ours $signoff"
@@ -207,4 +207,13 @@ case div_lock_sample_as_signoff_runs_it {
     foreach a $mine b $signed {
         check {abs($a - $b) < 1e-14} "$a $b"
     }
+}
+
+case div_lock_search_refuses_bad_arguments {
+    set report [file join [fresh_dir div_lock_main] report.txt]
+    raises {lock::main cml_div2_2} "usage: *"
+    raises {lock::main [list cml_div2_2 fast $report]} "garbled nominal fmax_in fast"
+    raises {lock::main [list cml_div2_2 49 $report hot]} "no corner hot in *"
+    raises {lock::main [list cml_div2_8 49 $report]} "no div_lock or div_sweep bench of cml_div2_8*"
+    check {![file exists $report]}
 }
