@@ -100,6 +100,11 @@ proc lock::key {ghz} {
     return [format %.4f $ghz]
 }
 
+# a frequency as the report prints it, to 0.1 MHz without trailing zeros
+proc lock::number {ghz} {
+    return [string trimright [string trimright [key $ghz] 0] .]
+}
+
 # locked samples at one frequency, in batches of jobs in seed order; with
 # full unset a batch that holds an unlocked sample ends the frequency.
 # evaluate takes GHz and a list of seeds and returns their 0 or 1 in order
@@ -132,9 +137,9 @@ proc lock::tally {evaluate ghz full} {
 }
 
 # every sample at the nominal fmax_in, then a bisection of halvings steps
-# from below_ghz down for the highest frequency at which all of them lock.
-# Below the nominal the low end must hold every sample; where every sample
-# holds the nominal, the bisection runs above it and its top must lose one.
+# from below_ghz down for the highest frequency at which all of them lock;
+# below the nominal the low end must hold every sample, and where every
+# sample holds the nominal the bisection runs above it and its top must lose one
 proc lock::search {evaluate nominal} {
     variable samples
     variable below_ghz
@@ -146,20 +151,19 @@ proc lock::search {evaluate nominal} {
 
     if {$at_nominal == $samples} {
         set pass $nominal
-        set fail [expr {$nominal + $below_ghz}]
-        set tally [tally $evaluate $fail 0]
-        dict set points [key $fail] $tally
+        set top [expr {$nominal + $below_ghz}]
+        set tally [tally $evaluate $top 0]
+        dict set points [key $top] $tally
         if {[lindex $tally 0] == [lindex $tally 1]} {
-            error "every sample locks at [format %.4g $fail] GHz, $below_ghz GHz above the nominal fmax_in of $nominal GHz"
+            error "every sample locks at [number $top] GHz, [number $below_ghz] GHz above the nominal fmax_in of [number $nominal] GHz"
         }
     } else {
         set pass [expr {$nominal - $below_ghz}]
-        set fail $nominal
         set tally [tally $evaluate $pass 0]
         dict set points [key $pass] $tally
         if {[lindex $tally 0] < [lindex $tally 1]} {
             error "[expr {[lindex $tally 1] - [lindex $tally 0]}] of [lindex $tally 1] samples unlocked at the low end,\
-                [format %.4g $pass] GHz"
+                [number $pass] GHz"
         }
     }
 
@@ -171,8 +175,6 @@ proc lock::search {evaluate nominal} {
         dict set points [key $ghz] $tally
         if {[lindex $tally 0] == [lindex $tally 1] && [lindex $tally 1] == $samples} {
             set pass $ghz
-        } else {
-            set fail $ghz
         }
     }
     return [dict create all_locked_ghz $pass nominal_ghz $nominal locked_at_nominal $at_nominal step $step points $points]
@@ -184,15 +186,15 @@ proc lock::report_text {first found cell corner seconds} {
     set lines [list $first \
         "cell = $cell" \
         "corner = $corner" \
-        "all_locked_ghz = [format %.4g [dict get $found all_locked_ghz]]" \
-        "nominal_ghz = [format %.4g [dict get $found nominal_ghz]]" \
+        "all_locked_ghz = [number [dict get $found all_locked_ghz]]" \
+        "nominal_ghz = [number [dict get $found nominal_ghz]]" \
         "locked_at_nominal = [dict get $found locked_at_nominal]" \
         "samples = $samples" \
         "seeds = 1-$samples" \
         "wall_s = [format %.0f $seconds]"]
     dict for {ghz tally} [dict get $found points] {
         lassign $tally locked run
-        lappend lines "ghz [format %.4g $ghz]: $locked locked of $run run"
+        lappend lines "ghz [number $ghz]: $locked locked of $run run"
     }
     return "[join $lines \n]\n"
 }

@@ -217,3 +217,8 @@ case div_lock_search_refuses_bad_arguments {
     raises {lock::main [list cml_div2_8 49 $report]} "no div_lock or div_sweep bench of cml_div2_8*"
     check {![file exists $report]}
 }
+
+case div_lock_report_numbers {
+    check {[lock::number 45.0] eq "45" && [lock::number 100.25] eq "100.25" && [lock::number 77.5] eq "77.5"}
+    check {[lock::number 0.5] eq "0.5" && [lock::number 120] eq "120"}
+}
