@@ -164,6 +164,15 @@ build/div_lock/cml_div2_4/report.txt: $(call divider_run,div_sweep) $(DIV_LOCK_T
 	@mkdir -p $(@D)
 	tclsh benches/div_lock_search.tcl cml_div2_4 $(call sweep_fmax,div_sweep) $@
 
+# the div_lock row's samples as signoff draws them, which the unit tests
+# hold div_lock_search's own samples to
+DIV_LOCK_SAMPLE := build/signoff/cml.sim.div_lock/spec/div_lock/tt_sample_1/command.log
+
+$(DIV_LOCK_SAMPLE): benches/div_lock.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
+	@mkdir -p build/log
+	{ signoff sim -j 3 signoff/cml.toml div_lock > build/log/div_lock.sim.log 2>&1 || \
+		grep -q '^row .*, missed:' build/log/div_lock.sim.log; } && test -s $@
+
 # the sensitivity plot of each divider page, from both corners' runs
 sensitivity_runs = $(foreach corner,tt slow,build/signoff/cml.sim.$(1)/spec/$(1)/$(corner))
 
@@ -196,7 +205,7 @@ build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract signoff/cml.toml $*
 
-unit: $(EXTRACTED) $(DATASHEETS)
+unit: $(EXTRACTED) $(DATASHEETS) $(DIV_LOCK_SAMPLE)
 	tclsh tests/run.tcl
 
 # search of div_sweep against a fine linear sweep, at tt on the extracted divider;
