@@ -77,14 +77,21 @@ proc plot::script {cell svg curves sources} {
         [expr {10.0 ** ceil(log10([tcl::mathfunc::max {*}$frequencies]))}]]
     dict for {corner curve} $curves {
         set colour [dict get $colours $corner]
-        set rows [dict create found {} at_most {} none {}]
+        set rows [dict create locked {} at_most {} none {}]
         foreach point $curve {
             lassign $point ghz least bound
-            dict lappend rows $bound "$ghz [expr {$bound eq "none" ? $none_mv : $least}]"
+            if {$bound eq "none"} {
+                dict lappend rows none "$ghz $none_mv"
+            } else {
+                dict lappend rows locked "$ghz $least"
+            }
+            if {$bound eq "at_most"} {
+                dict lappend rows at_most "$ghz $least"
+            }
         }
-        if {[llength [dict get $rows found]] > 0} {
-            lappend blocks [block ${corner}_found [dict get $rows found]]
-            lappend plots "\$${corner}_found using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb '$colour' title '$corner'"
+        if {[llength [dict get $rows locked]] > 0} {
+            lappend blocks [block ${corner}_locked [dict get $rows locked]]
+            lappend plots "\$${corner}_locked using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb '$colour' title '$corner'"
         }
         if {[llength [dict get $rows at_most]] > 0} {
             lappend blocks [block ${corner}_at_most [dict get $rows at_most]]

@@ -124,6 +124,13 @@ case sensitivity_grid_run_ends {
     check {[llength $::sensitivity_batches] == 6} $::sensitivity_batches
 }
 
+case sensitivity_grid_ends_at_its_last_point {
+    # the twentieth point, 724 GHz, ends the grid; one more would be needed above it
+    set curve [sensitivity::grid {sensitivity_measure 600}]
+    check {[llength $curve] == 20 && [lindex $curve end 2] eq "none"} [lindex $curve end]
+    raises {sensitivity::grid {sensitivity_measure 800}} "the grid has not ended by 20 points"
+}
+
 case sensitivity_grid_never_ends {
     set ::sensitivity_batches {}
     raises {sensitivity::grid {sensitivity_measure 1000}} "the grid has not ended by 20 points"
