@@ -236,6 +236,28 @@ proc sensitivity::answer {output word} {
     return [lrange [lindex $lines 0] 2 end]
 }
 
+# a grid point {ghz least bound} from an amplitude child's output
+proc sensitivity::grid_point {ghz output} {
+    set words [answer $output least]
+    lassign $words bound least
+    switch -- $bound {
+        found - at_most {
+            if {[llength $words] != 2 || ![string is double -strict $least] || [regexp -nocase {nan|inf} $least] || $least <= 0} {
+                error "garbled least amplitude at $ghz GHz: $words"
+            }
+        }
+        none {
+            if {[llength $words] != 1} {
+                error "an amplitude at $ghz GHz without lock: $words"
+            }
+        }
+        default {
+            error "garbled least amplitude at $ghz GHz: $words"
+        }
+    }
+    return [list $ghz $least $bound]
+}
+
 # children with the bench's corner and netlist, each in its own run folder;
 # tasks is a dict of folder name -> child arguments, and the result a dict
 # of folder name -> output
@@ -299,8 +321,7 @@ proc sensitivity::main {arguments} {
         set outputs [sensitivity::run_children $dir $header $netlist $cell $tasks]
         set found {}
         foreach name [dict keys $tasks] ghz $batch {
-            lassign [sensitivity::answer [dict get $outputs $name] least] bound least
-            lappend found [list $ghz $least $bound]
+            lappend found [sensitivity::grid_point $ghz [dict get $outputs $name]]
             sensitivity::gather $dir $name $points
         }
         return $found
@@ -330,7 +351,11 @@ proc sensitivity::main {arguments} {
     set outputs [run_children $dir $header $netlist $cell $tasks]
     set figures [dict create]
     dict for {name output} $outputs {
-        lassign [answer $output crossing] ghz ratio
+        set words [answer $output crossing]
+        lassign $words ghz ratio
+        if {[llength $words] != 2 || ![string is double -strict $ghz] || ![string is double -strict $ratio] || $ghz <= 0} {
+            error "garbled crossing from $name: $words"
+        }
         dict set figures $name $ghz
         puts stderr [format "div_sensitivity: %s at %.4g GHz, last step a ratio of %.4f" $name $ghz $ratio]
         gather $dir $name $points

@@ -175,6 +175,15 @@ case sensitivity_child_answer {
     raises {sensitivity::answer "ngspice exited 1\n" least} "0 lines of least*"
 }
 
+case sensitivity_child_grid_point {
+    check {[sensitivity::grid_point 10.0 "least = found 72.5\n"] eq {10.0 72.5 found}}
+    check {[sensitivity::grid_point 10.0 "least = at_most 4.0\n"] eq {10.0 4.0 at_most}}
+    check {[sensitivity::grid_point 64.0 "least = none \n"] eq {64.0 {} none}}
+    foreach garbled {"least = found" "least = found nan" "least = found -3" "least = maybe 72.5" "least = found 72.5 mV" "least = none 300"} {
+        raises {sensitivity::grid_point 10.0 $garbled} "*at 10.0 GHz*"
+    }
+}
+
 # plot
 proc sensitivity_plot {svg tt slow {path ""}} {
     set saved $::env(PATH)
