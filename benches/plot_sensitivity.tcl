@@ -2,7 +2,7 @@ namespace eval plot {
     variable corners {tt slow}
     variable colours {tt #1f5fa8 slow #c0392b}
     variable drive_mv 250
-    variable none_mv 700
+    variable none_mv {tt 620 slow 800}
     variable range_mv {2 1000}
 }
 
@@ -81,7 +81,7 @@ proc plot::script {cell svg curves sources} {
         foreach point $curve {
             lassign $point ghz least bound
             if {$bound eq "none"} {
-                dict lappend rows none "$ghz $none_mv"
+                dict lappend rows none "$ghz [dict get $none_mv $corner]"
             } else {
                 dict lappend rows locked "$ghz $least"
             }
@@ -118,7 +118,7 @@ proc plot::script {cell svg curves sources} {
         "set samples 400" \
         "set grid xtics ytics mxtics mytics lc rgb '#dddddd'" \
         "set key at screen 0.5, screen 0.2 center top horizontal maxrows 3 box" \
-        "set label 'no lock' at graph 0.01, first $none_mv left offset 0,1" \
+        "set label 'no lock' at graph 0.01, first [dict get $none_mv slow] left offset 0,1" \
         "plot [join $plots ", \\\n     "]"] \n]
 }
 
