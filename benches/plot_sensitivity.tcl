@@ -5,20 +5,11 @@ namespace eval plot {
     variable none_mv {tt 620 slow 800}
     variable range_mv {2 1000}
 }
-
-proc plot::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] lib ngspice.tcl]
 
 # div_sensitivity.csv as {ghz least bound} in rising frequency
 proc plot::read_curve {path} {
-    set lines [split [string trim [slurp $path]] \n]
+    set lines [split [string trim [ngspice::slurp $path]] \n]
     if {[lindex $lines 0] ne "ghz,least_mv,bound"} {
         error "$path: no header ghz,least_mv,bound"
     }
@@ -147,7 +138,7 @@ proc plot::main {cell svg tt_dir slow_dir} {
     if {![file exists $svg] || [file size $svg] == 0} {
         error "gnuplot wrote no $svg"
     }
-    set text [slurp $svg]
+    set text [ngspice::slurp $svg]
     if {[string first </svg> $text] < 0} {
         error "$svg ends before its closing tag"
     }

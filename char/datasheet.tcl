@@ -4,6 +4,8 @@ source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib divider.tcl]
 source [file join [file dirname [file normalize [info script]]] config.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches plot_sensitivity.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches div_sensitivity.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -664,49 +666,12 @@ proc datasheet::rate_run {root bench} {
     return $run
 }
 
-# a sensitivity curve as {ghz millivolts bound}, bound found, at_most or none
-proc datasheet::read_curve {path} {
-    set lines [split [string trim [ngspice::slurp $path]] \n]
-    if {[lindex $lines 0] ne "ghz,least_mv,bound"} {
-        error "$path: no header ghz,least_mv,bound"
-    }
-    set curve {}
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        set fields [split [string trim $line] ,]
-        if {[llength $fields] != 3} {
-            error "$path: unparsed line: $line"
-        }
-        lassign $fields ghz millivolts bound
-        if {![string is double -strict $ghz] || $ghz <= $previous} {
-            error "$path: garbled or unordered frequency: $line"
-        }
-        set previous $ghz
-        switch -- $bound {
-            found - at_most {
-                if {![string is double -strict $millivolts] || $millivolts <= 0} {
-                    error "$path: garbled amplitude: $line"
-                }
-            }
-            none {}
-            default {
-                error "$path: unknown bound $bound"
-            }
-        }
-        lappend curve [list $ghz $millivolts $bound]
-    }
-    if {[llength $curve] == 0} {
-        error "$path: no point"
-    }
-    return $curve
-}
-
 # a divider's sensitivity runs: the bench's figures and each corner's curve
 proc datasheet::sensitivity_run {root bench} {
     variable corners
     set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min}]
     foreach corner [dict keys $corners] {
-        dict set run curves $corner [read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
+        dict set run curves $corner [plot::read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
     }
     return $run
 }
@@ -1132,34 +1097,19 @@ proc datasheet::lock_text {cell lock} {
     }
 }
 
-# the frequency of a curve's least amplitude
-proc datasheet::least_point {curve} {
-    set best ""
-    foreach point $curve {
-        lassign $point ghz millivolts bound
-        if {$bound ne "none" && ($best eq "" || $millivolts < [lindex $best 1])} {
-            set best $point
-        }
-    }
-    if {$best eq ""} {
-        error "the curve has no locked point"
-    }
-    return $best
-}
-
 proc datasheet::sensitivity_text {cell sensitivity sweep selfosc} {
     set figures [dict get $sensitivity figures]
     set fmax [dict get $sweep figures]
     set least {}
     foreach corner {tt slow} {
-        lassign [least_point [dict get $sensitivity curves $corner]] ghz millivolts bound
+        lassign [sensitivity::lowest [dict get $sensitivity curves $corner]] ghz millivolts bound
         if {abs($millivolts - [dict get $figures $corner least_mv_min]) > 0.5} {
             error "the $corner curve's least point of $millivolts mV is not the bench's least_mv_min"
         }
         lappend least [format "%s mV at %.2f GHz at %s" [amplitude_words $millivolts $bound] $ghz $corner]
         lappend twice [format %.1f [expr {2 * [dict get $selfosc figures $corner]}]]
     }
-    return [format "The input sensitivity is the least amplitude of the sine at the follower's input, peak to peak on each wire through %g ohm, at which the divider stays locked by the sweep's point judgement. The %s bench (`%s`) finds it at each frequency by a bisection of a fixed count on a log scale, from 1 GHz up to the first frequency past the curve's low point that needs more than 250 mV, and then the two frequencies at which the curve crosses 250 mV by a bisection in frequency. The divider divides a 250 mV sine from %.2f GHz at tt and %.2f GHz at slow up to %.2f and %.2f GHz, against a maximum toggle rate of %.1f and %.1f GHz in the sweep. Its least amplitude is %s, where twice the self-oscillation frequency is %s GHz at tt and %s GHz at slow. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, so a slower clock must have square edges." \
+    return [format "The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind %g ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The %s bench (`%s`) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from %.2f GHz at tt and %.2f GHz at slow up to %.2f and %.2f GHz, against a maximum toggle rate of %.1f and %.1f GHz in the sweep. Its least amplitude on the grid is %s, where twice the self-oscillation frequency is %s GHz at tt and %s GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges." \
         $divider::drive_ohm [dict get $sensitivity bench] [dict get $sensitivity command] \
         [dict get $figures tt lowest_ghz] [dict get $figures slow lowest_ghz] \
         [dict get $figures tt highest_ghz] [dict get $figures slow highest_ghz] \

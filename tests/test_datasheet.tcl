@@ -398,30 +398,6 @@ meas tran heavier when v(b)=v(bn) cross=1
 }
 
 # sensitivity curves, the mismatch report and the port levels
-case datasheet_sensitivity_curve_read {
-    set dir [fresh_dir sensitivity_curve]
-    set curve [datasheet::read_curve [write_file [file join $dir good.csv] "ghz,least_mv,bound\n1,,none\n2,200.5,found\n28.28,4,at_most"]]
-    check {$curve eq {{1 {} none} {2 200.5 found} {28.28 4 at_most}}} $curve
-    foreach {name text pattern} {
-        header.csv "ghz,mv,bound\n1,2,found" "*no header*"
-        fields.csv "ghz,least_mv,bound\n1,2" "*unparsed line*"
-        order.csv "ghz,least_mv,bound\n2,2,found\n1,2,found" "*unordered frequency*"
-        amplitude.csv "ghz,least_mv,bound\n1,x,found" "*garbled amplitude*"
-        bound.csv "ghz,least_mv,bound\n1,2,maybe" "*unknown bound maybe"
-        empty.csv "ghz,least_mv,bound" "*no point"
-    } {
-        raises {datasheet::read_curve [write_file [file join $dir $name] $text]} $pattern
-    }
-    raises {datasheet::read_curve [file join $dir absent.csv]} "no file*"
-}
-
-case datasheet_sensitivity_least_point_either_order {
-    check {[datasheet::least_point {{2 30 found} {4 20 found} {8 250 found}}] eq {4 20 found}}
-    check {[datasheet::least_point {{2 20 found} {4 30 found} {8 250 found}}] eq {2 20 found}}
-    check {[datasheet::least_point {{1 {} none} {2 4 at_most} {4 5 found}}] eq {2 4 at_most}}
-    raises {datasheet::least_point {{1 {} none}}} "*no locked point"
-}
-
 case datasheet_sensitivity_table_of_both_corners {
     set run {curves {tt {{1 {} none} {2 200 found}} slow {{2 230 found} {2.83 4 at_most}}}}
     set lines [split [datasheet::sensitivity_table $run] \n]

@@ -392,6 +392,9 @@ div_sweep also takes a load word after the cell (`tclsh benches/div_sweep.tcl cm
 | div_sweep_2 | `tclsh benches/div_sweep.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | div_fmax_2 (29 GHz, both corners), div_fmax_2_58 and div_fmax_2_58_slow (stretch) |
 | div_sweep_4_budget | `tclsh benches/div_sweep.tcl cml_div2_4 budget` | cml_bias_2, cml_ef_4, cml_div2_4 | none, a datasheet figure |
 | div_selfosc | `tclsh benches/div_selfosc.tcl cml_div2_2 cml_div2_4` | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_4, cml_div2_4 | div_selfosc, on every value |
+| div_lock | `tclsh benches/div_lock.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | div_lock (tt, 30 mismatch samples) |
+| div_sensitivity_2 | `tclsh benches/div_sensitivity.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | none, a datasheet figure |
+| div_sensitivity_4 | `tclsh benches/div_sensitivity.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | none, a datasheet figure |
 
 ### Sweep points
 
@@ -433,6 +436,27 @@ cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at 
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about ten minutes on three cores, so CI does not run it. The report committed with 9e39890 gives 49 GHz for both the search and the linear sweep, whose first failure is 49.25 GHz, and 13.5 GHz for both self-oscillation figures (0.035% apart). Its runs took 434 s in all.
 
+### Input sensitivity
+
+div_sensitivity (`benches/div_sensitivity.tcl`) finds the least amplitude of the sine source at which a divider stays locked, at frequencies from 1 GHz to past its fmax_in. The deck, the load and the point judgement are those of div_sweep, and only the amplitude changes. It is the amplitude of the source behind 150 ohm on each wire, the quantity that the sweep holds at 250 mV.
+
+| Step | Rule |
+|---|---|
+| Frequencies | 1 GHz times 2^(k/2), two per octave, two at a time in child runs of their own |
+| Amplitude at one frequency | 512 mV first, and no least amplitude when it does not lock. Then six halvings on a log scale between 4 and 512 mV, and 4 mV itself when every halving locks (bound at_most). The last step is a factor of 1.08 |
+| End of the grid | the first frequency past the curve's low point of 250 mV or less that needs more than 250 mV or does not lock. A grid that has not ended by its twentieth point is an error |
+| Crossings of 250 mV | both grid points around each crossing are run again at 250 mV and must agree with the grid, then five halvings in frequency on a log scale (a last step of a factor of 1.011) give lowest_ghz and highest_ghz |
+
+The bench prints lowest_ghz, highest_ghz and least_mv_min, writes the curve to div_sensitivity.csv and every point of every search to div_sensitivity_points.csv, and keeps each search's decks, logs and traces in a child folder of its run folder. `make` draws each divider's curve at tt and slow with `benches/plot_sensitivity.tcl`, which writes a gnuplot script and an SVG beside it, and the divider pages show it.
+
+The curve falls from 1 GHz to a narrow dip near twice the self-oscillation frequency, where the divider locks to almost any input, and rises to 250 mV at fmax_in. highest_ghz is fmax_in found by another search path, and the two agree within their steps. Below lowest_ghz the sine moves too slowly through the switching range of the clock pair, and the divider counts extra edges (three rising edges of I every two input periods in cml_div2_4 at 1 GHz, even at 512 mV). A clock below that frequency must therefore have square edges, such as the output of a CML slice, with a slew inside the 2 to 40 ps of the Liberty tables.
+
+### Mismatch
+
+The div_lock row holds cml_div2_4 locked at 58 GHz in each of 30 mismatch samples at tt. signoff runs `benches/div_lock.tcl` once for each sample, with the kit's _mismatch sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP and cornerHBT and `.option seed=N` for N = 1 to 30. The bench runs one point of div_sweep's deck at 58 GHz and prints locked (1 or 0) and offset_mv, the mean of I - I_N over the judged window, because signoff judges a sampled row only when a figure beside the count changes between samples.
+
+`benches/div_lock_search.tcl CELL NOMINAL_GHZ REPORT` runs the same samples outside signoff, for the divider pages. It writes each sample's header as signoff does (a test holds it to a header of a signoff sample run, byte for byte) and the netlist that signoff assembles for the bench, and runs the samples three at a time in folders of their own under build/div_lock/CELL. At the nominal fmax_in of the sweep it runs all 30 samples and counts the locked ones. It then bisects five times between nominal - 16 GHz, where every sample must lock, and the nominal, to the highest frequency at which all 30 lock, with a last step of 0.5 GHz. At each frequency below the nominal a sample that does not lock ends the frequency's runs. The bisection takes every sample to lock at every frequency below one at which it locks.
+
 ### Drive 4 projection
 
 `make div_project` (`benches/div_project.tcl`) projects cml_div2_4 from the extracted drive 2 netlists alone, as review E2 asked before any drive 4 layout existed, and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes five to seven minutes on three cores, so CI does not run it.
@@ -460,6 +484,32 @@ The wiring table of cml_div2_4 from that run gives the drive 2 figures of char/w
 | data, hold and degeneration nodes | 5.2 to 5.7 fF | 5.2 to 5.7 fF | 13.0 to 14.2 fF |
 
 This table replaces the limit of 1.3 times drive 2's wiring from the earlier projection of the shared notes, which doubled the follower and the next-stage bases of the load budget and used the trial's reference, and gave 62 GHz at k = 1.0. In div_sweep the slice load of cml_div2_4 is far lighter than that load. The target stays drive 2's wiring on every net, and the limit is the break-even point, not a margin.
+
+## Toggle rates
+
+Every page gives the maximum toggle rate of its cell at tt and slow, each measured by a command bench of its own on the extracted netlist that `signoff sim` hands it. No spec row judges these figures, so `signoff run` leaves the benches out and `make` runs them with `signoff sim`.
+
+| Cell | Maximum toggle rate |
+|---|---|
+| cml_ef_2, cml_ef_4 | the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget |
+| cml_latch_2, cml_latch_4 | the highest clock frequency at which the latch passes data that changes in every clock cycle, with every output wire at 0.25 V of swing or more |
+| cml_div2_2, cml_div2_4 | fmax_in_ghz of the divider's sweep ("Divider benches") |
+
+The follower and latch benches are `benches/toggle.tcl` (toggle_ef_2, toggle_ef_4, toggle_latch_2 and toggle_latch_4 in signoff/cml.toml). The follower takes a differential sine of the nominal swing, 0.30 V peak to peak on each wire, centred on vdd - 0.15 V, through the load resistance of its drive (150 ohm at drive 2, 75 ohm at drive 4), and carries the L1 load budget of the swing bench on Y and Y_N. The latch takes its clock as the divider sweep does, a 250 mV peak-to-peak sine on each wire through 150 ohm into the follower of its own drive, and its data as a sine of the nominal swing at half the clock frequency through the load resistance of its drive. The data sine crosses in the middle of the clock's low half, while the latch holds, so Q takes one new value in every clock period. Q and Q_N carry the L0 load budget of the divider sweep. A bias slice drives VB in both decks.
+
+The swing of a wire at a point is taken over the 64 judged input periods after 20.5 periods of settling, split into output periods: the least of the per-period highs less the greatest of the per-period lows, so that every bit must reach it. A follower point passes when both wires reach 0.25 V. A latch point passes when Q - Q_N crosses exactly once in every clock period, every crossing stays within 0.15 of a period of its place against the clock (the divider's lock rule), and both wires reach 0.25 V. The search is that of the divider sweep, from 5 GHz in 16 GHz steps to the first failure and then five halvings to a 0.5 GHz step, and a cell that passes at 197 GHz stops the bench with an error. toggle_ghz is the last pass and swing_v its least wire swing, and toggle.csv in the run folder holds every point.
+
+The devices bench (`benches/devices.tcl`, devices in signoff/cml.toml) gives the figures of each corner that set its speed, on the extracted cml_bias_2 and cml_latch_2:
+
+| Figure | What the bench runs |
+|---|---|
+| tail_vce_v | the VCE of the tail of the extracted cml_latch_2, transparent with D high, from an operating point |
+| tail_ma | the collector current of one npn13G2 with its base on VB of the extracted cml_bias_2, its emitter on the latch's own degeneration and its collector held at tail_vce_v |
+| degeneration_v | the voltage across that degeneration |
+| load_ohm | the latch's own load rppd carrying tail_ma |
+| rppd_ohm_square | the sheet resistance of rppd, from the load and a second rppd 8 um longer, so that the heads cancel |
+| swing_v | tail_ma times load_ohm |
+| ft_ghz | the transit frequency of one npn13G2 at tail_ma and tail_vce_v, |h21| times frequency where |h21| falls at 20 dB per decade (ft_unity_ghz is the unity crossing itself, which lies higher because |h21| levels off near 0.5 above about 300 GHz) |
 
 ## Characterisation
 
@@ -521,7 +571,9 @@ Each item stands in signoff/pending, as a 'tool:' row with the project's own che
 
 ### Datasheets
 
-doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, a `signoff sim` run of the swing bench and of the divider benches, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the mismatch report of div_lock_search, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
+
+A page opens with its port table (pin, direction, level and capacitance at tt and slow, beside the kit cell's pin), then the measured table at tt and slow beside the kit cell, then any plot, and ends with the sources of every figure. The measured table holds the swing, supply current, delays and slews, the imbalance of each input pair, the wiring of the outputs, and the maximum toggle rate ("Toggle rates"). Each page explains the ratio of its toggle rate at slow to tt from the devices bench, and says whether it lies between the ratios that the load and the transit frequency give or outside them. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The divider pages add the highest frequency at which all 30 mismatch samples stay locked and the count locked at the nominal rate, the lowest frequency that divides a 250 mV sine, and the sensitivity curve as a table and a plot. The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
 
 ## Planned cells
 
