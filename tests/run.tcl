@@ -51,14 +51,15 @@ proc tt_header {dir} {
     write_file [file join $dir header.spice] [join $lines \n]
 }
 
-# a command bench run as signoff runs it: status, standard output, standard error
-proc run_bench {script dir header netlist} {
+# a command bench run as signoff runs it, with its arguments: status, standard
+# output, standard error
+proc run_bench {script dir header netlist args} {
     set saved [array get ::env]
     set ::env(SIGNOFF_DIR) $dir
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $netlist
     set status [catch {
-        exec [info nameofexecutable] [file join $::root benches $script] \
+        exec [info nameofexecutable] [file join $::root benches $script] {*}$args \
             2> [file join $dir stderr.txt]
     } output]
     array unset ::env SIGNOFF_*

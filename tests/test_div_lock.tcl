@@ -14,19 +14,6 @@ proc lock_search {limits nominal} {
     lock::search [list lock_limits $limits] $nominal
 }
 
-# the bench run as signoff runs it, with its arguments
-proc lock_bench {dir header netlist args} {
-    set saved [array get ::env]
-    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches div_lock.tcl] {*}$args \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output [ngspice::slurp [file join $dir stderr.txt]]]
-}
-
 proc lock_tt {} {
     set path [file join $::root signoff cml.limits.toml]
     return [dict get [config::corners [ngspice::slurp $path] $path] tt]
@@ -165,13 +152,13 @@ case div_lock_window_mean_by_hand {
 case div_lock_bench_refuses_bad_input {
     set dir [fresh_dir div_lock_bench]
     set netlist [file join $root build signoff cml.sim.div_sweep_2 spec div_sweep_2 tt cells.spice]
-    lassign [lock_bench $dir [tt_header $dir] $netlist] status output errors
+    lassign [run_bench div_lock.tcl $dir [tt_header $dir] $netlist] status output errors
     check {$status != 0 && [string match "*usage*" $errors]} $errors
-    lassign [lock_bench $dir [tt_header $dir] $netlist cml_div2_2 fast] status output errors
+    lassign [run_bench div_lock.tcl $dir [tt_header $dir] $netlist cml_div2_2 fast] status output errors
     check {$status != 0 && [string match "*garbled frequency fast*" $errors]} $errors
-    lassign [lock_bench $dir [tt_header $dir] $netlist cml_latch_2] status output errors
+    lassign [run_bench div_lock.tcl $dir [tt_header $dir] $netlist cml_latch_2] status output errors
     check {$status != 0 && [string match "*not a cml_div2 cell*" $errors]} $errors
-    lassign [lock_bench $dir [tt_header $dir] [file join $dir none.spice] cml_div2_2] status output errors
+    lassign [run_bench div_lock.tcl $dir [tt_header $dir] [file join $dir none.spice] cml_div2_2] status output errors
     check {$status != 0 && [string match "*no file*" $errors]} $errors
 }
 

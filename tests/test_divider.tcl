@@ -54,21 +54,6 @@ proc divider_projected {dir factor} {
     write_file [file join $dir cells.spice] [project::cells [file join $::root build extracted] $factor]
 }
 
-# a command bench run as signoff runs it, with its arguments
-proc divider_bench {script dir header netlist args} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches $script] {*}$args \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output [ngspice::slurp [file join $dir stderr.txt]]]
-}
-
 proc divider_count {text pattern} {
     llength [lsearch -all -regexp [split $text \n] $pattern]
 }
@@ -474,7 +459,7 @@ case divider_budget_load_of_drive_4 {
 
 case divider_bench_bad_load_word {
     set dir [fresh_dir divider_bad_load]
-    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 heavy] status output errors
+    lassign [run_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 heavy] status output errors
     check {$status != 0}
     check {![string match *fmax_in_ghz* $output]} $output
     check {[string match "div_sweep: unknown load heavy*" $errors]} $errors
@@ -679,13 +664,13 @@ case project_current_doubles {
 
 case divider_bench_without_cell {
     set dir [fresh_dir divider_nocell]
-    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
+    lassign [run_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
     check {$status != 0}
     check {[string match "div_sweep: no divider cell given*" $errors]} $errors
-    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
+    lassign [run_bench div_selfosc.tcl $dir [tt_header $dir] [divider_cells $dir]] status output errors
     check {$status != 0}
     check {[string match "div_selfosc: no divider cell given*" $errors]} $errors
-    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 cml_div2_4] status output errors
+    lassign [run_bench div_sweep.tcl $dir [tt_header $dir] [divider_cells $dir] cml_div2_2 cml_div2_4] status output errors
     check {$status != 0}
     check {[string match "div_sweep: one divider cell, not 2*" $errors]} $errors
 }
@@ -693,7 +678,7 @@ case divider_bench_without_cell {
 case divider_bench_failed_ngspice_run {
     set dir [fresh_dir divider_noblock]
     set cells [divider_cells $dir {"xbroken n1 n2 nokit_cell"}]
-    lassign [divider_bench div_sweep.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
+    lassign [run_bench div_sweep.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
     check {$status != 0}
     check {![string match *fmax_in_ghz* $output]} $output
     check {[string match "div_sweep: ngspice*" $errors]} $errors
@@ -702,7 +687,7 @@ case divider_bench_failed_ngspice_run {
 case divider_selfosc_failed_ngspice_run {
     set dir [fresh_dir divider_selfosc_noblock]
     set cells [divider_cells $dir {"xbroken n1 n2 nokit_cell"}]
-    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
+    lassign [run_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
     check {$status != 0}
     check {![string match *fosc_ghz* $output]} $output
     check {[string match "div_selfosc: ngspice*" $errors]} $errors
@@ -714,7 +699,7 @@ case divider_selfosc_each_divider {
     set extracted [file join $root build extracted]
     set cells [write_file [file join $dir cells.spice] \
         "[project::cells $extracted 1.0]\n[ngspice::slurp [file join $extracted cml_div2_2.spice]]"]
-    lassign [divider_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2 cml_div2_4] status output errors
+    lassign [run_bench div_selfosc.tcl $dir [tt_header $dir] $cells cml_div2_2 cml_div2_4] status output errors
     check {$status == 0} "$output $errors"
     check {[regexp -all -line {^fosc_ghz = } $output] == 2} $output
     check {[divider::figure_of $output cml_div2_2 fosc_ghz] > 10} $output

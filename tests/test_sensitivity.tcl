@@ -261,21 +261,6 @@ case sensitivity_plot_gnuplot_fails {
     }
 }
 
-# bench
-proc sensitivity_bench {dir header netlist args} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches div_sensitivity.tcl] {*}$args \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output [ngspice::slurp [file join $dir stderr.txt]]]
-}
-
 proc sensitivity_schematics {dir extra} {
     set text ""
     foreach cell {cml_bias_2 cml_ef_2 cml_latch_2 cml_div2_2} {
@@ -295,7 +280,7 @@ case sensitivity_bench_arguments {
         {amplitude cml_div2_2} "div_sensitivity: usage: amplitude CELL GHZ*"
         {crossing cml_div2_2 40} "div_sensitivity: usage: crossing CELL PASS_GHZ FAIL_GHZ*"
     } {
-        lassign [sensitivity_bench $dir $header $cells {*}$arguments] status output errors
+        lassign [run_bench div_sensitivity.tcl $dir $header $cells {*}$arguments] status output errors
         check {$status != 0 && [string match $pattern $errors]} "$arguments: $errors"
         check {![string match *=* $output]} $output
     }
@@ -304,7 +289,7 @@ case sensitivity_bench_arguments {
 case sensitivity_bench_failed_ngspice_run {
     set dir [fresh_dir sensitivity_failed]
     set cells [sensitivity_schematics $dir {"xbroken n1 n2 nokit_cell"}]
-    lassign [sensitivity_bench $dir [tt_header $dir] $cells cml_div2_2] status output errors
+    lassign [run_bench div_sensitivity.tcl $dir [tt_header $dir] $cells cml_div2_2] status output errors
     check {$status != 0} $output
     check {![string match *_ghz* $output] && ![string match *least_mv* $output]} $output
     check {[string match "*div_sensitivity: runs that failed: amplitude_1.0000: div_sensitivity: ngspice*" $errors]} $errors
@@ -327,7 +312,7 @@ case sensitivity_least_against_neighbours {
 
     set search [file join $dir search]
     file mkdir $search
-    lassign [sensitivity_bench $search $header $cells amplitude cml_div2_2 10] status output errors
+    lassign [run_bench div_sensitivity.tcl $search $header $cells amplitude cml_div2_2 10] status output errors
     check {$status == 0} $errors
     lassign [sensitivity::answer $output least] bound least
     check {$bound eq "found" && $least > 8 && $least < 500} $output

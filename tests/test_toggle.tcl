@@ -80,20 +80,6 @@ proc toggle_tt_header {dir} {
     write_file [file join $dir header.spice] [join [list "* tt" {*}[config::header $corner $models]] \n]
 }
 
-proc toggle_bench {dir header netlist args} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $dir
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches toggle.tcl] {*}$args \
-            2> [file join $dir stderr.txt]
-    } output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    return [list $status $output [ngspice::slurp [file join $dir stderr.txt]]]
-}
-
 proc toggle_count {text pattern} {
     llength [lsearch -all -regexp [split $text \n] $pattern]
 }
@@ -314,7 +300,7 @@ case toggle_bench_by_hand {
     # 66 GHz passes with 0.30 / sqrt(1 + 0.66^2) = 0.2504 V and 66.5 GHz fails
     set dir [fresh_dir toggle_bench_rc]
     set header [toggle_tt_header $dir]
-    lassign [toggle_bench $dir $header [file join $toggle_cases rc_follower.spice] cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir $header [file join $toggle_cases rc_follower.spice] cml_ef_2] status output errors
     check {$status == 0} "$output $errors"
     check {[ngspice::values $output {toggle_ghz swing_v}] eq {toggle_ghz 66 swing_v 0.2504}} $output
     set csv [split [string trim [ngspice::slurp [file join $dir toggle.csv]]] \n]
@@ -326,7 +312,7 @@ case toggle_bench_by_hand {
     # the slower filter on Y_N instead
     set swapped [write_file [file join $dir swapped.spice] \
         [string map {1.591549f 1.446863f 1.446863f 1.591549f} [ngspice::slurp [file join $toggle_cases rc_follower.spice]]]]
-    lassign [toggle_bench $dir $header $swapped cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir $header $swapped cml_ef_2] status output errors
     check {$status == 0} "$output $errors"
     check {[ngspice::values $output {toggle_ghz swing_v}] eq {toggle_ghz 66 swing_v 0.2504}} $output
     check {[string match {*"swing 0.249* V on the negative output under 0.25 V"} [string trim [ngspice::slurp [file join $dir toggle.csv]]]]}
@@ -334,7 +320,7 @@ case toggle_bench_by_hand {
 
 case toggle_bench_first_point_fails {
     set dir [fresh_dir toggle_bench_dead]
-    lassign [toggle_bench $dir [toggle_tt_header $dir] [file join $toggle_cases dead_follower.spice] cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir [toggle_tt_header $dir] [file join $toggle_cases dead_follower.spice] cml_ef_2] status output errors
     check {$status == 0} "$output $errors"
     check {[string trim $output] eq "toggle_ghz = 0"} $output
     check {[string match "*no passing point, so no swing*" $errors]} $errors
@@ -343,7 +329,7 @@ case toggle_bench_first_point_fails {
 
 case toggle_bench_runs_off_its_top {
     set dir [fresh_dir toggle_bench_ideal]
-    lassign [toggle_bench $dir [toggle_tt_header $dir] [file join $toggle_cases ideal_follower.spice] cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir [toggle_tt_header $dir] [file join $toggle_cases ideal_follower.spice] cml_ef_2] status output errors
     check {$status != 0}
     check {![string match *toggle_ghz* $output]} $output
     check {[string match "*toggle: no failing point up to 197.0 GHz*" $errors]} $errors
@@ -353,12 +339,12 @@ case toggle_bench_arguments_and_failed_run {
     set dir [fresh_dir toggle_bench_broken]
     set header [toggle_tt_header $dir]
     set netlist [file join $toggle_cases ideal_follower.spice]
-    lassign [toggle_bench $dir $header $netlist] status output errors
+    lassign [run_bench toggle.tcl $dir $header $netlist] status output errors
     check {$status != 0 && [string match "toggle: one cell, not 0*" $errors]} $errors
-    lassign [toggle_bench $dir $header $netlist cml_ef_2 cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir $header $netlist cml_ef_2 cml_ef_2] status output errors
     check {$status != 0 && [string match "toggle: one cell, not 2*" $errors]} $errors
     set broken [write_file [file join $dir broken.spice] "[ngspice::slurp $netlist]\nxbroken n1 n2 nokit_cell"]
-    lassign [toggle_bench $dir $header $broken cml_ef_2] status output errors
+    lassign [run_bench toggle.tcl $dir $header $broken cml_ef_2] status output errors
     check {$status != 0}
     check {![string match *toggle_ghz* $output]} $output
     check {[string match "toggle: ngspice*" $errors]} $errors
