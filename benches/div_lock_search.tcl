@@ -288,15 +288,6 @@ proc lock::run_samples {cell corner_name folders ghz seeds} {
     return $verdicts
 }
 
-proc lock::revision {} {
-    variable root
-    set revision [exec git -C $root rev-parse --short=12 HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append revision " with uncommitted changes"
-    }
-    return $revision
-}
-
 proc lock::main {arguments} {
     variable root
     variable runs
@@ -314,7 +305,7 @@ proc lock::main {arguments} {
     set target [file normalize $report]
     cd $root
     set started [clock milliseconds]
-    set revision [revision]
+    set revision [config::revision $root]
 
     set path [file join signoff cml.limits.toml]
     set corners [config::corners [ngspice::slurp $path] $path]

@@ -225,15 +225,6 @@ proc project::span {low high {scale 1.0}} {
     return [expr {$low eq $high ? "$low fF" : "$low to $high fF"}]
 }
 
-proc project::revision {} {
-    variable root
-    set revision [exec git -C $root rev-parse --short=12 HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append revision " with uncommitted changes"
-    }
-    return $revision
-}
-
 # run folder of one corner and factor with its header and projected cells
 proc project::folder {extracted corner factor} {
     variable runs
@@ -260,7 +251,7 @@ proc project::main {report} {
     set target [file normalize $report]
     cd $root
     set started [clock milliseconds]
-    set revision [revision]
+    set revision [config::revision $root]
     set extracted [file join build extracted]
     set path [file join signoff cml.limits.toml]
     set limits [config::corners [ngspice::slurp $path] $path]

@@ -180,3 +180,12 @@ proc config::level {expression vdd} {
     }
     return [expr $text]
 }
+
+# the commit of a checkout, marked where tracked files differ from it
+proc config::revision {root} {
+    set revision [exec git -C $root rev-parse --short=12 HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append revision " with uncommitted changes"
+    }
+    return $revision
+}
