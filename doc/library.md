@@ -150,6 +150,8 @@ Logic is differential, one pair per signal. Two levels are used. L0 is the colle
 
 These are the levels of signoff/cml.toml, with which the logic check drives each input and judges each output. An input is driven between its two levels, and an output passes when its low level lies at or below the first figure and its high level at or above the second. An L0 output feeds L0 inputs or a follower, and only a follower's output, or the clock that a latch passes on, feeds a clock pair. The nominal swing and its limits are given under "Swing".
 
+A divider's clock follower divides a sine of the library's drive, 250 mV peak to peak on each wire through 150 ohm, only between the two ends of its sensitivity curve at 250 mV ("Input sensitivity"): cml_div2_2 from 1.54 GHz and cml_div2_4 from 3.22 GHz at tt. A slower clock must have square edges, such as a CML output, with a slew inside the 2 to 40 ps of the Liberty tables.
+
 Each L0 output drives at most its load budget from `template/slice.tcl`: two upper-pair bases on each wire and 40 um of pair wire (3.0 fF to ground and 3.5 fF between the wires). The swing bench holds every output with that load. cml_div2_4 is the exception. It drives only the follower abutted to its right, and its benches load it with that extracted slice ("Divider benches").
 
 ### Tracks
@@ -434,6 +436,15 @@ At 56226bb, before cml_ef_2 was drawn with balanced inputs and the drive 4 clock
 
 cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at slow as well, where the row is a stretch row. The drive 4 projection of the next section gave 81 GHz at tt and 61 GHz at slow with drive 2's wiring on every net, one search step from the drawn divider, whose outputs carry a little more than drive 2's wiring and whose inner nodes carry two to three times as much. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction, which its stretch rows print in every run. On the schematic netlists div_sweep_2 gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2 (`signoff sim signoff/cml.toml div_sweep_2 --schematic`, recorded in the shared notes on divider speed), and div_selfosc gave 20.91 GHz and 16.94 GHz of self-oscillation (recorded with commit 15b0c32).
 
+Over the 30 mismatch samples of the div_lock row at tt, and on the input sensitivity curves, the benches give the figures below (`tclsh benches/div_lock_search.tcl` and div_sensitivity_2 and div_sensitivity_4 in `make` at 78a4767; the searches took 513 s and 577 s with three samples at a time, and the sensitivity runs 5 to 15 minutes a corner with two children each on a machine loaded with other runs). cml_div2_4 locks at 58 GHz in all 30 samples, which the div_lock row judges in every `signoff run`.
+
+| Divider | Samples locked at fmax_in | All 30 locked up to | Divides a 250 mV sine, tt | Divides a 250 mV sine, slow | Least amplitude on the grid, tt and slow |
+|---|---|---|---|---|---|
+| cml_div2_2 | 21 of 30 at 49 GHz | 46 GHz | 1.54 to 48.82 GHz | 1.72 to 37.24 GHz | 19.7 mV and at most 4 mV, both at 22.6 GHz |
+| cml_div2_4 | 10 of 30 at 82 GHz | 77.5 GHz | 3.22 to 82.10 GHz | 3.29 to 61.95 GHz | 31.0 mV and 18.2 mV, both at 45.3 GHz |
+
+The nominal fmax_in of each divider holds in a third to two thirds of the samples, so a block should plan on the all-samples figure. The upper end of each 250 mV range is fmax_in found by another search path, within 0.2 GHz of div_sweep's figure.
+
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about ten minutes on three cores, so CI does not run it. The report committed with 9e39890 gives 49 GHz for both the search and the linear sweep, whose first failure is 49.25 GHz, and 13.5 GHz for both self-oscillation figures (0.035% apart). Its runs took 434 s in all.
 
 ### Input sensitivity
@@ -510,6 +521,30 @@ The devices bench (`benches/devices.tcl`, devices in signoff/cml.toml) gives the
 | rppd_ohm_square | the sheet resistance of rppd, from the load and a second rppd 8 um longer, so that the heads cancel |
 | swing_v | tail_ma times load_ohm |
 | ft_ghz | the transit frequency of one npn13G2 at tail_ma and tail_vce_v, |h21| times frequency where |h21| falls at 20 dB per decade (ft_unity_ghz is the unity crossing itself, which lies higher because |h21| levels off near 0.5 above about 300 GHz) |
+
+These are the figures of the toggle and devices benches in the `signoff sim` runs of `make` at 78a4767, on the extracted netlists. The divider rates are fmax_in_ghz of div_sweep_2 and div_sweep (slice load) from the same runs.
+
+| Cell | tt (GHz) | slow (GHz) | slow against tt | Least wire swing at 5 GHz, tt and slow (V) |
+|---|---|---|---|---|
+| cml_ef_2 | 68 | 52 | 76% | 0.287, 0.285 |
+| cml_ef_4 | 92 | 72.5 | 79% | 0.287, 0.285 |
+| cml_latch_2 | 48 | 30.5 | 64% | 0.330, 0.291 |
+| cml_latch_4 | 56.5 | 36.5 | 65% | 0.334, 0.297 |
+| cml_div2_2 | 49 | 37 | 76% | |
+| cml_div2_4 | 82 | 62 | 76% | |
+
+| Devices bench | tt | slow | slow against tt |
+|---|---|---|---|
+| vdd (V) | 3.3 | 3.135 | 95% |
+| tail_vce_v (V) | 1.019 | 0.938 | |
+| degeneration_v (V) | 0.430 | 0.385 | 90% |
+| tail_ma (mA) | 2.146 | 1.753 | 82% |
+| load_ohm (ohm) | 151.7 | 165.3 | 109% |
+| rppd_ohm_square (ohm) | 259.0 | 288.2 | 111% |
+| swing_v (V) | 0.326 | 0.290 | 89% |
+| ft_ghz (GHz) | 346 | 253 | 73% |
+
+The bias makes each tail current follow 1/R of rppd, so that the swing across an rppd load would hold, but the degeneration voltage that cml_bias_2 sets falls with the supply and the temperature as well, so the tail current falls by 18% and the swing by 11%. The wiring and device capacitances do not change with the corner, so the RC of a node grows with the load alone, which leaves 92% of the tt speed. The transit frequency of the npn13G2 at the tail current falls to 73%, with the wcs HBT model at 85 C and a smaller current. The followers and the dividers keep 76% to 79% of their tt rate, between the load's 92% and the transit frequency's 73% and near the latter. The latches keep 64% and 65%, below both, because their rate is set by the swing, and at slow their swing starts with 0.29 V against 0.33 V at tt, so less of it can be lost before 0.25 V.
 
 ## Characterisation
 
