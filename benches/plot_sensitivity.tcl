@@ -1,4 +1,4 @@
-namespace eval plot {
+namespace eval curve_plot {
     variable corners {tt slow}
     variable colours {tt #1f5fa8 slow #c0392b}
     variable drive_mv 250
@@ -8,7 +8,7 @@ namespace eval plot {
 source [file join [file dirname [file normalize [info script]]] lib ngspice.tcl]
 
 # div_sensitivity.csv as {ghz least bound} in rising frequency
-proc plot::read_curve {path} {
+proc curve_plot::read_curve {path} {
     set lines [split [string trim [ngspice::slurp $path]] \n]
     if {[lindex $lines 0] ne "ghz,least_mv,bound"} {
         error "$path: no header ghz,least_mv,bound"
@@ -48,12 +48,12 @@ proc plot::read_curve {path} {
     return $curve
 }
 
-proc plot::block {name rows} {
+proc curve_plot::block {name rows} {
     return [join [list "\$$name << EOD" {*}$rows EOD] \n]
 }
 
 # gnuplot script for the curves, a dict of corner -> curve
-proc plot::script {cell svg curves sources} {
+proc curve_plot::script {cell svg curves sources} {
     variable colours
     variable drive_mv
     variable none_mv
@@ -113,7 +113,7 @@ proc plot::script {cell svg curves sources} {
         "plot [join $plots ", \\\n     "]"] \n]
 }
 
-proc plot::main {cell svg tt_dir slow_dir} {
+proc curve_plot::main {cell svg tt_dir slow_dir} {
     variable corners
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot not found"
@@ -159,7 +159,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/plot_sensitivity.tcl CELL OUT.svg TT_RUN_DIR SLOW_RUN_DIR"
         exit 2
     }
-    if {[catch {plot::main {*}$argv} message]} {
+    if {[catch {curve_plot::main {*}$argv} message]} {
         puts stderr "plot_sensitivity: $message"
         exit 1
     }

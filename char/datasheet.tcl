@@ -671,7 +671,7 @@ proc datasheet::sensitivity_run {root bench} {
     variable corners
     set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min}]
     foreach corner [dict keys $corners] {
-        dict set run curves $corner [plot::read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
+        dict set run curves $corner [curve_plot::read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
     }
     return $run
 }
