@@ -211,36 +211,19 @@ proc devices::device_figures {log} {
 
 # wrdata of |h21| over frequency
 proc devices::read_h21 {text source} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] < 4} {
-        error "$source: fewer than three points"
-    }
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {frequency h21}} {
+    set wave [ngspice::wrdata $text $source error frequency]
+    if {[dict keys $wave] ne {frequency h21}} {
         error "$source: header is not frequency h21"
     }
-    set frequencies {}
-    set gains {}
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            error "$source: garbled line: $line"
+    set frequencies [dict get $wave frequency]
+    set gains [dict get $wave h21]
+    if {[llength $frequencies] < 3} {
+        error "$source: fewer than three points"
+    }
+    foreach value [concat $frequencies $gains] {
+        if {$value <= 0} {
+            error "$source: garbled value $value"
         }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word] || $word <= 0} {
-                error "$source: garbled value $word"
-            }
-        }
-        lassign $words frequency gain
-        if {[llength $frequencies] > 0 && $frequency <= [lindex $frequencies end]} {
-            error "$source: frequency does not increase at $frequency"
-        }
-        lappend frequencies $frequency
-        lappend gains $gain
     }
     return [list $frequencies $gains]
 }

@@ -20,6 +20,23 @@ namespace eval sensitivity {
     variable frequency_halvings 5
 }
 
+# count halvings on a log scale between a value at which evaluate returns 1
+# and one at which it returns 0: {pass fail points}
+proc sensitivity::halve {evaluate pass fail count} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        set middle [expr {sqrt($pass * $fail)}]
+        set verdict [{*}$evaluate $middle]
+        lappend points $middle $verdict
+        if {$verdict} {
+            set pass $middle
+        } else {
+            set fail $middle
+        }
+    }
+    return [list $pass $fail $points]
+}
+
 # least amplitude by halving on a log scale; evaluate takes mV and returns
 # 1 or 0; the result holds least (mV, empty for none), bound (found, at_most
 # or none) and points {mV verdict ...}
@@ -34,23 +51,11 @@ proc sensitivity::least {evaluate} {
         return [dict create least "" bound none points $points]
     }
 
-    set low $low_mv
-    set high $high_mv
-    set failed 0
-    for {set index 0} {$index < $amplitude_halvings} {incr index} {
-        set middle [expr {sqrt($low * $high)}]
-        set verdict [{*}$evaluate $middle]
-        lappend points $middle $verdict
-        if {$verdict} {
-            set high $middle
-        } else {
-            set low $middle
-            set failed 1
-        }
-    }
+    lassign [halve $evaluate $high_mv $low_mv $amplitude_halvings] high low halved
+    lappend points {*}$halved
 
     # every halving passed, so the lower end itself decides
-    if {!$failed} {
+    if {$low == $low_mv} {
         set verdict [{*}$evaluate $low_mv]
         lappend points $low_mv $verdict
         if {$verdict} {
@@ -165,16 +170,8 @@ proc sensitivity::crossing {evaluate pass fail} {
                 [expr {$verdict ? "locks" : "does not lock"}] at the drive"
         }
     }
-    for {set index 0} {$index < $frequency_halvings} {incr index} {
-        set middle [expr {sqrt($pass * $fail)}]
-        set verdict [{*}$evaluate $middle]
-        lappend points $middle $verdict
-        if {$verdict} {
-            set pass $middle
-        } else {
-            set fail $middle
-        }
-    }
+    lassign [halve $evaluate $pass $fail $frequency_halvings] pass fail halved
+    lappend points {*}$halved
     return [dict create ghz $pass ratio [expr {max($pass, $fail) / min($pass, $fail)}] points $points]
 }
 

@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] lib toggle.tcl]
 
 proc toggle::main {arguments} {
-    variable search
     variable points {}
     if {[llength $arguments] != 1} {
         error "one cell, not [llength $arguments]: $arguments"
@@ -23,7 +22,7 @@ proc toggle::main {arguments} {
         flush $log
         return [dict get $result pass]
     }} $setup $dir $header $netlist $log]
-    set found [divider::search $evaluate $search]
+    set found [divider::search $evaluate]
     close $log
 
     set toggle [dict get $found fmax]

@@ -395,23 +395,16 @@ proc datasheet::divider_runs {cell root sweeps} {
 # point at each corner: {bench command figures {CORNER {ps degrees GHz}}}.
 proc datasheet::phase_run {cell root bench} {
     variable corners
-    set command ""
+    set run [sim_run $root $bench {phase_ghz fmax_in_ghz}]
     set figures [dict create]
     foreach corner [dict keys $corners] {
         set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
-        set log [ngspice::slurp $path]
-        set count [regexp -all -line "^div_sweep: $cell through " $log]
+        set count [regexp -all -line "^div_sweep: $cell through " [ngspice::slurp $path]]
         if {$count != 1} {
             error "$path names $count sweeps of $cell"
         }
-        set this [run_command $path.cmd]
-        if {$command ne "" && $command ne $this} {
-            error "the runs of $bench differ between corners: $command against $this"
-        }
-        set command $this
-
-        set ghz [bench_figure $path phase_ghz]
-        set fmax [bench_figure $path fmax_in_ghz]
+        set ghz [dict get $run figures $corner phase_ghz]
+        set fmax [dict get $run figures $corner fmax_in_ghz]
         if {$ghz != $fmax} {
             error "$path gives the phase at $ghz GHz, not at the highest locked point of $fmax GHz"
         }
@@ -424,7 +417,7 @@ proc datasheet::phase_run {cell root bench} {
         }
         dict set figures $corner [list $ps $degrees $ghz]
     }
-    return [dict create bench $bench command $command figures $figures]
+    return [dict create bench $bench command [dict get $run command] figures $figures]
 }
 
 # "Q leads I by 8.61 ps (89.9 degrees)" from signed figures

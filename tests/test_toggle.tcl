@@ -285,13 +285,15 @@ proc toggle_below {limit ghz} {
     expr {$ghz <= $limit}
 }
 
-case toggle_search_settings {
+# the toggle search is the divider sweep's: 5 GHz, 16 GHz steps up to
+# 197 GHz, then five halvings to 0.5 GHz
+case toggle_search_points {
     set ::toggle_asked {}
-    set found [divider::search {toggle_below 68.2} $toggle::search]
+    set found [divider::search {toggle_below 68.2}]
     check {[dict get $found fmax] == 68.0 && [dict get $found step] == 0.5} $found
     check {$::toggle_asked eq {5.0 21.0 37.0 53.0 69.0 61.0 65.0 67.0 68.0 68.5}} $::toggle_asked
     set ::toggle_asked {}
-    raises {divider::search {toggle_below 1000} $toggle::search} "no failing point up to 197.0 GHz"
+    raises {divider::search {toggle_below 1000}} "no failing point up to 197.0 GHz"
 }
 
 # the bench on stand-in cells

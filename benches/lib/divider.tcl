@@ -531,19 +531,12 @@ proc divider::phase_of_point {dir ghz} {
 }
 
 # search: coarse steps up to the first failure, then halving between the
-# last pass and the first failure; evaluate takes GHz and returns 1 or 0,
-# and settings may replace start_ghz, coarse_ghz, coarse_count and halvings
-proc divider::search {evaluate {settings {}}} {
+# last pass and the first failure; evaluate takes GHz and returns 1 or 0
+proc divider::search {evaluate} {
     variable start_ghz
     variable coarse_ghz
     variable coarse_count
     variable halvings
-    dict for {name value} $settings {
-        if {$name ni {start_ghz coarse_ghz coarse_count halvings}} {
-            error "unknown search setting $name"
-        }
-        set $name $value
-    }
     set points {}
     set pass ""
     set fail ""

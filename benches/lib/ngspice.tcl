@@ -71,7 +71,7 @@ proc ngspice::kit_models {header_text} {
 # names; a repeated sample time is an error, or with repeated "drop" its later
 # line is dropped (ngspice writes a breakpoint twice), and a time that runs back
 # is always an error
-proc ngspice::wrdata {text source {repeated error}} {
+proc ngspice::wrdata {text source {repeated error} {scale time}} {
     if {$repeated ni {error drop}} {
         error "repeated must be error or drop, not $repeated"
     }
@@ -85,8 +85,8 @@ proc ngspice::wrdata {text source {repeated error}} {
         error "$source: fewer than two samples"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$source: no header line starting with time"
+    if {[lindex $names 0] ne $scale} {
+        error "$source: no header line starting with $scale"
     }
     set width [llength $names]
     set columns [lrepeat $width {}]
@@ -103,7 +103,7 @@ proc ngspice::wrdata {text source {repeated error}} {
         }
         set time [lindex $words 0]
         if {$time < $previous || ($time == $previous && $repeated eq "error")} {
-            error "$source: time does not increase at $time"
+            error "$source: $scale does not increase at $time"
         }
         if {$time == $previous} {
             continue

@@ -1,9 +1,6 @@
 namespace eval toggle {
     variable here [file dirname [file normalize [info script]]]
 
-    # search in GHz: coarse steps up to 197 GHz, the last step 16 / 2^5 = 0.5 GHz
-    variable search {start_ghz 5.0 coarse_ghz 16.0 coarse_count 12 halvings 5}
-
     # data crossing in the middle of the clock's low half, as a phase of the
     # data sine in degrees
     variable data_phase_deg 45
