@@ -28,7 +28,7 @@ namespace eval datasheet {
             inputs {A A A_N A}
             constraints {}
             wiring {}
-            rate {bench toggle_ef_2 kind follower}
+            rate {bench toggle_ef_2 kind follower clocks cml_div2_2}
         }
         cml_latch_2 {
             title "D-latch, transparent while CLK is high"
@@ -65,7 +65,7 @@ namespace eval datasheet {
             inputs {A A A_N A}
             constraints {}
             wiring {}
-            rate {bench toggle_ef_4 kind follower}
+            rate {bench toggle_ef_4 kind follower clocks cml_div2_4}
         }
         cml_latch_4 {
             title "D-latch of drive 4, transparent while CLK is high"
@@ -715,7 +715,8 @@ proc datasheet::lock_report {path} {
 # the mismatch report of a divider, run at the nominal toggle rate of its first sweep at tt
 proc datasheet::divider_lock {cell root runs} {
     set path [file join build div_lock $cell report.txt]
-    set lock [dict merge [lock_report [file join $root $path]] [dict create path $path]]
+    set lock [dict merge [lock_report [file join $root $path]] \
+        [dict create path $path load [dict get [lindex $runs 0] load]]]
     set nominal [dict get [lindex $runs 0] figures tt]
     if {[dict get $lock nominal_ghz] != $nominal} {
         error "$path runs its samples at [dict get $lock nominal_ghz] GHz, not at the sweep's $nominal GHz"
@@ -976,7 +977,8 @@ proc datasheet::toggle_text {cell rows runs devices} {
 
     if {[llength $sweeps] == 1} {
         set run [lindex $sweeps 0]
-        set paragraphs [list "The maximum toggle rate of a divider is its maximum input frequency, [lindex $sources 0], and the self-oscillation fosc_ghz of div_selfosc for $cell, both from `signoff sim` on the extracted netlists. The sweep drives CLK $drive, with [load_phrase [dict get $run load]] on I and Q, and $judgement. $kit"]
+        set paragraphs [list "The maximum toggle rate of a divider is its maximum input frequency, [lindex $sources 0], and the self-oscillation fosc_ghz of div_selfosc for $cell, both from `signoff sim` on the extracted netlists. The sweep drives CLK $drive, with [load_phrase [dict get $run load]] on I and Q, and $judgement. $kit" \
+            [load_text [lmap run $runs {dict get $run load}]]]
     } else {
         set parts [lmap source $sources run $sweeps {format "%s with %s" $source [load_phrase [dict get $run load]]}]
         set paragraphs [list "The maximum toggle rate of a divider is its maximum input frequency, [join $parts { and }], and the self-oscillation is fosc_ghz of div_selfosc for $cell with [load_phrase [dict get $selfosc load]], all from `signoff sim` on the extracted netlists. Each sweep drives CLK $drive, with its load on I and Q, and $judgement. $kit" \
@@ -1004,11 +1006,7 @@ proc datasheet::load_text {loads} {
                 lappend sentences "The slice load is one extracted cml_ef_2 on each of I and Q, with its inputs on the pair and its outputs on its own rppd sinks, which is the slice abutted at the right of the divider in the 58 GHz front."
             }
             budget {
-                set budget [dict get [divider::template] load_budget]
-                set wire [dict get $budget wire_um]
-                lappend sentences [format "The load budget is that of an L0 output in template/slice.tcl, %d upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own degeneration, and %g um of pair wire (%.1f fF to ground on each wire and %.1f fF between the wires)." \
-                    [dict get $budget bases] $wire [expr {$wire * [dict get $budget ground_ff_per_um]}] \
-                    [expr {$wire * [dict get $budget coupling_ff_per_um]}]]
+                lappend sentences "The load budget is that of an L0 output in template/slice.tcl, [budget_words 0 divider's]. [heavier_words divider {input frequency}]"
             }
             default {
                 error "unknown load $load"
@@ -1016,6 +1014,39 @@ proc datasheet::load_text {loads} {
         }
     }
     return [join $sentences " "]
+}
+
+# an output's load budget from the template, L0 (level 0) or L1 (level 1)
+proc datasheet::budget_words {level {owner ""}} {
+    set budget [dict get [divider::template] load_budget]
+    set wire [dict get $budget wire_um]
+    set pair_wire [format "%g um of pair wire (%.1f fF to ground on each wire and %.1f fF between the wires)" \
+        $wire [expr {$wire * [dict get $budget ground_ff_per_um]}] [expr {$wire * [dict get $budget coupling_ff_per_um]}]]
+    switch -- $level {
+        0 {
+            return "[dict get $budget bases] upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a tail with the $owner own degeneration, and $pair_wire"
+        }
+        1 {
+            return "[dict get $budget bases] pair bases on each wire, each pair on a degenerated tail of its own with its collectors on VCC, and $pair_wire"
+        }
+    }
+    error "no load budget of level $level"
+}
+
+# what a real upper pair does to a figure measured with the L0 budget
+proc datasheet::heavier_words {cell figure} {
+    return "No gain multiplies the base-collector capacitance of a pair whose collectors are on VCC. An upper pair with its collectors on its load resistors, such as the data pair of a latch, is a heavier load, under which the $cell reaches a lower $figure than with the budget."
+}
+
+# the tt capacitances of a divider's clock pins in the Liberty: {pin ff ...}
+proc datasheet::clock_pins {libdir divider} {
+    variable corners
+    lassign [read_cell [file join $libdir [dict get $corners tt library].lib] $divider] library cell
+    set pins {}
+    foreach pin {CLK CLK_N} {
+        lappend pins $pin [format_ff [capacitance $library $cell $pin]]
+    }
+    return $pins
 }
 
 # the wiring section of a drive 4 latch or divider
@@ -1064,15 +1095,20 @@ proc datasheet::corner_text {what unit tt slow devices {below ""}} {
 }
 
 # the toggle rate of a follower or latch, as its bench measures it
-proc datasheet::rate_text {kind rate} {
+# clock is the clock pins of the divider that a follower clocks, {} for a latch
+proc datasheet::rate_text {kind rate {clock {}}} {
     set command [dict get $rate command]
     set swings [lmap corner {tt slow} {format %.3f [dict get $rate figures $corner swing_v]}]
     switch -- $kind {
         follower {
-            set definition "The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The [dict get $rate bench] bench (`$command`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N."
+            if {[llength $clock] != 2} {
+                error "the follower's page needs the clock pins of the divider that it clocks"
+            }
+            lassign $clock divider pins
+            set definition "The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The [dict get $rate bench] bench (`$command`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N, [budget_words 1]. A divider's clock pair is a heavier load (CLK and CLK_N of $divider are [dict get $pins CLK] and [dict get $pins CLK_N] fF at tt in the Liberty), so a follower that clocks a divider keeps 0.25 V of swing only to a lower frequency. The divider's own maximum input frequency is measured through the follower of its drive, and the divider's page gives it."
         }
         latch {
-            set definition "The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The [dict get $rate bench] bench (`$command`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N. The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above."
+            set definition "The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The [dict get $rate bench] bench (`$command`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N, [budget_words 0 latch's]. [heavier_words latch {toggle rate}] The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above."
         }
     }
     set start [lmap corner {tt slow} {lindex [dict get $rate points $corner] 0}]
@@ -1085,8 +1121,8 @@ proc datasheet::rate_text {kind rate} {
 
 proc datasheet::lock_text {cell lock} {
     dict with lock {
-        return [format "Over %d mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to %d, as the div_lock row of signoff draws them), every sample of %s stays locked up to %.1f GHz, and %d of %d stay locked at the nominal maximum toggle rate of %.1f GHz (`tclsh benches/div_lock_search.tcl %s %s`, %s)." \
-            $samples $samples $cell $all_locked_ghz $locked_at_nominal $samples $nominal_ghz $cell [format %g $nominal_ghz] $path]
+        return [format "Over %d mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to %d, as the div_lock row of signoff draws them), with %s on I and Q, every sample of %s stays locked up to %.1f GHz, and %d of %d stay locked at the nominal maximum toggle rate of %.1f GHz (`tclsh benches/div_lock_search.tcl %s %s`, %s)." \
+            $samples $samples [load_phrase $load] $cell $all_locked_ghz $locked_at_nominal $samples $nominal_ghz $cell [format %g $nominal_ghz] $path]
     }
 }
 
@@ -1109,7 +1145,7 @@ proc datasheet::sensitivity_text {cell sensitivity sweep selfosc} {
         [dict get $fmax tt] [dict get $fmax slow] [join $least { and }] {*}$twice]
 }
 
-# parts: rows ports runs budget_rows revision phase judged rate devices sensitivity lock
+# parts: rows ports runs budget_rows revision phase judged rate clock devices sensitivity lock
 proc datasheet::page {cell parts} {
     variable cells
     variable slew
@@ -1151,7 +1187,7 @@ proc datasheet::page {cell parts} {
     }
     if {[dict exists $spec rate]} {
         set label [rate_label [dict get $spec rate kind]]
-        lappend lines "" [rate_text [dict get $spec rate kind] $rate] "" \
+        lappend lines "" [rate_text [dict get $spec rate kind] $rate $clock] "" \
             [corner_text "[expr {[dict get $spec rate kind] eq "latch" ? "latch" : "follower"}]'s toggle rate" GHz \
                 [dict get $rows $label tt] [dict get $rows $label slow] $devices \
                 "because the rate is set by the swing, which starts with less margin over 0.25 V at slow"]
@@ -1191,7 +1227,7 @@ proc datasheet::main {argv} {
     set root [file dirname $here]
     set spec [dict get $cells $cell]
     set parts [dict create rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)] \
-        ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" \
+        ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" clock {} \
         judged [balance $cell $libdir [listed_pairs [file join $root $pending]]] \
         devices [sim_run $root devices {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd degeneration_v}]]
     if {[dict exists $spec sweeps]} {
@@ -1200,6 +1236,10 @@ proc datasheet::main {argv} {
     }
     if {[dict exists $spec rate]} {
         dict set parts rate [rate_run $root [dict get $spec rate bench]]
+        if {[dict exists $spec rate clocks]} {
+            set divider [dict get $spec rate clocks]
+            dict set parts clock [list $divider [clock_pins $libdir $divider]]
+        }
     }
     if {[dict exists $spec sensitivity]} {
         dict set parts sensitivity [sensitivity_run $root [dict get $spec sensitivity]]

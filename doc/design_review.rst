@@ -200,3 +200,8 @@ The extracted cml_div2_2 reached 49 GHz at tt, and the plan gained a floorplan r
      - medium
      - Moot with F3.
      - none
+   * - F6
+     - The benches' budget pairs have their collectors on VCC, unstated in any document, and real upper pairs or clock pins load an output more.
+     - medium
+     - The manual states both budgets and each page its load.
+     - doc/library.md and the pages.

@@ -474,3 +474,48 @@ case datasheet_toggle_points_read {
     raises {datasheet::read_toggle_points [write_file [file join $dir empty.csv] "ghz,pass,swing_v,reason"]} "*no point"
     raises {datasheet::read_toggle_points [file join $dir absent.csv]} "no file*"
 }
+
+case datasheet_budget_words {
+    set level0 [datasheet::budget_words 0 latch's]
+    check {[string match "2 upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a tail with the latch's own degeneration, and 40 um of pair wire (3.0 fF to ground on each wire and 3.5 fF between the wires)" $level0]} $level0
+    set level1 [datasheet::budget_words 1]
+    check {[string match "2 pair bases on each wire, each pair on a degenerated tail of its own with its collectors on VCC, and 40 um*" $level1]} $level1
+    raises {datasheet::budget_words 2} "no load budget of level 2"
+}
+
+# each pin keeps its own figure, whichever of the two is larger
+case datasheet_clock_pins {
+    set dir [file join $datasheet_cases clocks]
+    check {[datasheet::clock_pins $dir div_1] eq {CLK 43.7 CLK_N 42.5}}
+    check {[datasheet::clock_pins $dir swapped_1] eq {CLK 42.5 CLK_N 43.7}}
+    raises {datasheet::clock_pins $dir single_1} "*has no pin CLK_N"
+    raises {datasheet::clock_pins $dir garbled_1} "*"
+    raises {datasheet::clock_pins $dir none_1} "*no cell none_1"
+    raises {datasheet::clock_pins $datasheet_cases div_1} "no file*"
+}
+
+# the follower page's clock pins against the divider's own port table
+case datasheet_clock_pins_of_the_built_divider {
+    set libdir [file join $root build lib]
+    set rows [datasheet::port_rows cml_div2_2 $root $libdir $::env(PDK_ROOT)]
+    set ports [dict create]
+    foreach row $rows {
+        dict set ports [dict get $row pin] [dict get $row tt]
+    }
+    check {[datasheet::clock_pins $libdir cml_div2_2] eq [list CLK [dict get $ports CLK] CLK_N [dict get $ports CLK_N]]}
+}
+
+case datasheet_rate_and_lock_name_their_load {
+    set rate {bench toggle_ef_2 command {tclsh benches/toggle.tcl cml_ef_2}
+        figures {tt {swing_v 0.251} slow {swing_v 0.2505}}
+        points {tt {{5 1 0.287}} slow {{5 1 0.285}}}}
+    raises {datasheet::rate_text follower $rate} "the follower's page needs*"
+    set text [datasheet::rate_text follower $rate {cml_div2_2 {CLK 43.7 CLK_N 42.5}}]
+    check {[string match "*with the L1 load budget on Y and Y_N, 2 pair bases on each wire*CLK and CLK_N of cml_div2_2 are 43.7 and 42.5 fF at tt*" $text]} $text
+    set text [datasheet::rate_text latch [dict replace $rate bench toggle_latch_2]]
+    check {[string match "*L0 load budget on Q and Q_N, 2 upper-pair bases*collectors on VCC*the latch reaches a lower toggle rate than with the budget.*" $text]} $text
+    set lock {samples 30 all_locked_ghz 46 locked_at_nominal 21 nominal_ghz 49 path report.txt load budget}
+    check {[string match "*draws them), with the load budget on I and Q, every sample of cml_div2_2 stays locked up to 46.0 GHz*" [datasheet::lock_text cml_div2_2 $lock]]}
+    raises {datasheet::lock_text cml_div2_2 [dict replace $lock load heavy]} "unknown load heavy"
+    raises {datasheet::lock_text cml_div2_2 [dict remove $lock load]} "*load*"
+}

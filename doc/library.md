@@ -152,7 +152,9 @@ These are the levels of signoff/cml.toml, with which the logic check drives each
 
 A divider's clock follower divides a sine of the library's drive, 250 mV peak to peak on each wire through 150 ohm, only between the two ends of its sensitivity curve at 250 mV ("Input sensitivity"): cml_div2_2 from 1.54 GHz and cml_div2_4 from 3.22 GHz at tt. A slower clock must have square edges, such as a CML output, with a slew inside the 2 to 40 ps of the Liberty tables.
 
-Each L0 output drives at most its load budget from `template/slice.tcl`: two upper-pair bases on each wire and 40 um of pair wire (3.0 fF to ground and 3.5 fF between the wires). The swing bench holds every output with that load. cml_div2_4 is the exception. It drives only the follower abutted to its right, and its benches load it with that extracted slice ("Divider benches").
+Each L0 output drives at most its load budget from `template/slice.tcl`: two upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a degenerated tail, and 40 um of pair wire (3.0 fF to ground and 3.5 fF between the wires). Each L1 output drives at most two pair bases on each wire, each pair on a degenerated tail of its own with its collectors on VCC, and 40 um of pair wire. The swing bench holds every output with its budget, and the toggle benches and every divider bench of cml_div2_2 measure with it. cml_div2_4 is the exception. It drives only the follower abutted to its right, and its benches load it with that extracted slice ("Divider benches"), except div_sweep_4_budget, which measures it with the budget.
+
+No gain multiplies the base-collector capacitance of a budget pair, because its collectors are on VCC. A real upper pair with its collectors on its load resistors, such as the data pair of a latch, is a heavier load than the L0 budget. Every L1 output of the library drives a clock pair, and a divider's clock pins are a heavier load than the L1 budget (CLK of cml_div2_2 is 43.7 fF in lib/cml_tt_3p30V_25C.lib). Under either heavier load a cell reaches a lower frequency than its page gives for the budget. A divider's own maximum input frequency is measured through the follower of its drive, so a follower that clocks a divider is rated by the divider's figure.
 
 ### Tracks
 
@@ -211,13 +213,14 @@ Every cell is a block of one height, drawn on the numbers of `template/slice.tcl
 | through tracks | four pairs on Metal2, lower wires at y 26.0, 28.4, 30.8 and 33.2 um, upper wires 0.8 um above |
 | ptap strip | pSD diffusion from y 0.2 to 1.0 um, Metal1 to 1.6 um, stacked to TopMetal1 every 4.8 um |
 | npn ring tie | on each side of every npn13G2's ring, from the device origin: psubdiffcont x 2.75 to 3.05 um, y -2.5 to +2.9 um; Metal1 strap x 2.65 to 3.15 um, y -2.6 to +3.0 um; Metal1 tie-down of the strap's width from the ptap diffusion (or from the strip of the npn below) up to the strip; at least 16 substrate contacts on each side |
-| load budget per L0 output | 2 bases and 40 um of pair wire (3.0 fF to substrate and 3.5 fF between the wires) |
+| load budget per L0 output | 2 upper-pair bases, each pair with its collectors on VCC over a clock device held on and a degenerated tail, and 40 um of pair wire (3.0 fF to substrate and 3.5 fF between the wires) |
+| load budget per L1 output | 2 pair bases, each pair on a degenerated tail of its own with its collectors on VCC, and 40 um of pair wire as for L0 |
 
 No generator reads the shield length or the drive 4 pair spacing. No shield is drawn, the through tracks run 2.4 um apart without one, and the drive 4 generators draw the pair spacing from numbers of their own. The template also holds the supply range, the swing limits, the VBE of an npn13G2 at 2 mA (0.915 V), the tails' degeneration voltage and nominal current, and the npn13G2 model limits, which the sections below give.
 
 Rails, the VB line and any through track that a cell leaves whole run edge to edge, so slices join by abutment. Every npn13G2 is the kit's own layout from sg13g2_pr, placed unchanged with its substrate ring tied on both sides to the ptap strip (`slice::npn`, `slice::npn_tie_down` and `slice::npn_tie_between` in `magic/lib/slice.tcl` read the ring tie from the template). The ring tie's contact strip lies on the kit's ring on each side of the device, and the strap and tie-down lie over it. Resistors are rppd from Magic's generator with `bar 0`, and the GDS writer adds EXTBlock over each rppd body.
 
-The load budget's capacitances are those of a 0.3 um Metal2 wire in the kit's Magic extraction rules (area and fringe to substrate, sidewall to the other wire of the pair at 0.5 um).
+The template holds one load_budget entry (bases and pair wire) for both levels, and the load_budget subcircuit of `benches/swing.sp` draws it in the L0 form (level=0) and the L1 form (level=1). The load budget's capacitances are those of a 0.3 um Metal2 wire in the kit's Magic extraction rules (area and fringe to substrate, sidewall to the other wire of the pair at 0.5 um).
 
 When Magic writes a slice's GDS, it prints "CIF error in cell CELL, layer PSD: parent and child disagree on CIF" twice for each npn13G2 (build/log/CELL.magic.log), once for each ring tie. The slice paints a psubdiffcont strip on each side of the kit cell's ring, 2.75 to 3.05 um from the device origin. Magic generates the slice's own pSD from the slice's paint alone, and the tech file's pSD rule for a substrate tie grows the diffusion by 30 nm and removes what falls in the guard-ring halo of an npn, which only the kit cell carries. The slice alone therefore gives each strip a pSD piece of 0.36 um by 5.46 um, where the slice with the kit cell gives none, and Magic reports the difference and writes the piece. Reading the kit cell writable leaves both messages, so they do not come from the read-only import.
 
@@ -383,7 +386,7 @@ The dividers are measured by two command benches, div_sweep (`benches/div_sweep.
 
 | Load | Drive | On each of I and Q |
 |---|---|---|
-| budget | 2 | the load budget of an L0 output from `template/slice.tcl`: two upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own tail degeneration (read from the netlist, the rppd between VEE and the emitter of each device whose base is on VB), and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire |
+| budget | 2 | the load budget of an L0 output from `template/slice.tcl`: two upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a tail with the divider's own tail degeneration (read from the netlist, the rppd between VEE and the emitter of each device whose base is on VB), and 3.0 fF to ground and 3.5 fF between the wires for 40 um of pair wire |
 | slice | 4 | the inputs of one extracted cml_ef_2 (A and A_N on the pair, VB on the bias line, Y and Y_N on the follower's own rppd sinks), the slice that sits at the right of cml_div2_4 in the 58 GHz front, with its input runs and its emitter load |
 
 div_sweep also takes a load word after the cell (`tclsh benches/div_sweep.tcl cml_div2_4 budget`), which puts that load on I and Q in place of the load of the drive. A divider cell that is not a cml_div2 cell or has no subcircuit in the netlist, a missing follower of its drive, a drive without a load, a load word that names no load, more than one load word, and a bench with no cell are errors.
@@ -443,7 +446,7 @@ Over the 30 mismatch samples of the div_lock row at tt, and on the input sensiti
 | cml_div2_2 | 21 of 30 at 49 GHz | 46 GHz | 1.54 to 48.82 GHz | 1.72 to 37.24 GHz | 19.7 mV and at most 4 mV, both at 22.6 GHz |
 | cml_div2_4 | 10 of 30 at 82 GHz | 77.5 GHz | 3.22 to 82.10 GHz | 3.29 to 61.95 GHz | 31.0 mV and 18.2 mV, both at 45.3 GHz |
 
-The nominal fmax_in of each divider holds in a third to two thirds of the samples, so a block should plan on the all-samples figure. The upper end of each 250 mV range is fmax_in found by another search path, within 0.2 GHz of div_sweep's figure.
+The nominal fmax_in of each divider holds in a third to two thirds of the samples, so a block should plan on the all-samples figure. Each divider's figures are those of its own load, the load budget for cml_div2_2 and the slice load for cml_div2_4. The upper end of each 250 mV range is fmax_in found by another search path, within 0.2 GHz of div_sweep's figure.
 
 `make div_compare` checks the search against a linear sweep in 0.25 GHz steps from 5 GHz on the extracted netlists at tt, and the self-oscillation against ngspice's own measurement of ten periods of Q at a 0.05 ps step. It writes doc/div_sweep_compare.txt and takes about ten minutes on three cores, so CI does not run it. The report committed with 9e39890 gives 49 GHz for both the search and the linear sweep, whose first failure is 49.25 GHz, and 13.5 GHz for both self-oscillation figures (0.035% apart). Its runs took 434 s in all.
 
@@ -506,7 +509,7 @@ Every page gives the maximum toggle rate of its cell at tt and slow, each measur
 | cml_latch_2, cml_latch_4 | the highest clock frequency at which the latch passes data that changes in every clock cycle, with every output wire at 0.25 V of swing or more |
 | cml_div2_2, cml_div2_4 | fmax_in_ghz of the divider's sweep ("Divider benches") |
 
-The follower and latch benches are `benches/toggle.tcl` (toggle_ef_2, toggle_ef_4, toggle_latch_2 and toggle_latch_4 in signoff/cml.toml). The follower takes a differential sine of the nominal swing, 0.30 V peak to peak on each wire, centred on vdd - 0.15 V, through the load resistance of its drive (150 ohm at drive 2, 75 ohm at drive 4), and carries the L1 load budget of the swing bench on Y and Y_N. The latch takes its clock as the divider sweep does, a 250 mV peak-to-peak sine on each wire through 150 ohm into the follower of its own drive, and its data as a sine of the nominal swing at half the clock frequency through the load resistance of its drive. The data sine crosses in the middle of the clock's low half, while the latch holds, so Q takes one new value in every clock period. Q and Q_N carry the L0 load budget of the divider sweep. A bias slice drives VB in both decks.
+The follower and latch benches are `benches/toggle.tcl` (toggle_ef_2, toggle_ef_4, toggle_latch_2 and toggle_latch_4 in signoff/cml.toml). The follower takes a differential sine of the nominal swing, 0.30 V peak to peak on each wire, centred on vdd - 0.15 V, through the load resistance of its drive (150 ohm at drive 2, 75 ohm at drive 4), and carries the L1 load budget of the swing bench on Y and Y_N ("Port levels"). The latch takes its clock as the divider sweep does, a 250 mV peak-to-peak sine on each wire through 150 ohm into the follower of its own drive, and its data as a sine of the nominal swing at half the clock frequency through the load resistance of its drive. The data sine crosses in the middle of the clock's low half, while the latch holds, so Q takes one new value in every clock period. Q and Q_N carry the L0 load budget of the divider sweep ("Port levels"). A bias slice drives VB in both decks.
 
 The swing of a wire at a point is taken over the 64 judged input periods after 20.5 periods of settling, split into output periods: the least of the per-period highs less the greatest of the per-period lows, so that every bit must reach it. A follower point passes when both wires reach 0.25 V. A latch point passes when Q - Q_N crosses exactly once in every clock period, every crossing stays within 0.15 of a period of its place against the clock (the divider's lock rule), and both wires reach 0.25 V. The search is that of the divider sweep, from 5 GHz in 16 GHz steps to the first failure and then five halvings to a 0.5 GHz step, and a cell that passes at 197 GHz stops the bench with an error. toggle_ghz is the last pass and swing_v its least wire swing, and toggle.csv in the run folder holds every point.
 
@@ -608,7 +611,7 @@ Each item stands in signoff/pending, as a 'tool:' row with the project's own che
 
 doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the mismatch report of div_lock_search, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
 
-A page opens with its port table (pin, direction, level and capacitance at tt and slow, beside the kit cell's pin), then the measured table at tt and slow beside the kit cell, then any plot, and ends with the sources of every figure. The measured table holds the swing, supply current, delays and slews, the imbalance of each input pair, the wiring of the outputs, and the maximum toggle rate ("Toggle rates"). Each page explains the ratio of its toggle rate at slow to tt from the devices bench, and says whether it lies between the ratios that the load and the transit frequency give or outside them. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The divider pages add the highest frequency at which all 30 mismatch samples stay locked and the count locked at the nominal rate, the lowest frequency that divides a 250 mV sine, and the sensitivity curve as a table and a plot. The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
+A page opens with its port table (pin, direction, level and capacitance at tt and slow, beside the kit cell's pin), then the measured table at tt and slow beside the kit cell, then any plot, and ends with the sources of every figure. The measured table holds the swing, supply current, delays and slews, the imbalance of each input pair, the wiring of the outputs, and the maximum toggle rate ("Toggle rates"). Each page explains the ratio of its toggle rate at slow to tt from the devices bench, and says whether it lies between the ratios that the load and the transit frequency give or outside them. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The follower, latch and divider pages define the load budget that their toggle rate holds for, the follower pages name the clock pins of the divider of their drive as a heavier load, and the divider pages name the load of their lock figures. The divider pages add the highest frequency at which all 30 mismatch samples stay locked and the count locked at the nominal rate, the lowest frequency that divides a 250 mV sine, and the sensitivity curve as a table and a plot. The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
 
 ## Planned cells
 

@@ -104,11 +104,11 @@ The imbalance of an input pair is the difference of its two pins' Liberty capaci
 
 The maximum toggle rate of a divider is its maximum input frequency, fmax_in_ghz of the div_sweep bench (`tclsh benches/div_sweep.tcl cml_div2_4`) with the slice load and fmax_in_ghz of the div_sweep_4_budget bench (`tclsh benches/div_sweep.tcl cml_div2_4 budget`) with the load budget, and the self-oscillation is fosc_ghz of div_selfosc for cml_div2_4 with the slice load, all from `signoff sim` on the extracted netlists. Each sweep drives CLK through a cml_ef_4 from a 250 mV peak-to-peak sine on each wire through 150 ohm, with its load on I and Q, and a point passes only when I counts one edge per two input periods and stays locked over 64 input periods. The kit's figure is its flip-flop as a divider with Q_N on D, the larger of its CLK to Q_N delay plus the setup of D and twice its least clock pulse, from its own Liberty at the slews and load above.
 
-The slice load is one extracted cml_ef_2 on each of I and Q, with its inputs on the pair and its outputs on its own rppd sinks, which is the slice abutted at the right of the divider in the 58 GHz front. The load budget is that of an L0 output in template/slice.tcl, 2 upper-pair bases on each wire, each over a clock device held on and a tail with the divider's own degeneration, and 40 um of pair wire (3.0 fF to ground on each wire and 3.5 fF between the wires).
+The slice load is one extracted cml_ef_2 on each of I and Q, with its inputs on the pair and its outputs on its own rppd sinks, which is the slice abutted at the right of the divider in the 58 GHz front. The load budget is that of an L0 output in template/slice.tcl, 2 upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a tail with the divider's own degeneration, and 40 um of pair wire (3.0 fF to ground on each wire and 3.5 fF between the wires). No gain multiplies the base-collector capacitance of a pair whose collectors are on VCC. An upper pair with its collectors on its load resistors, such as the data pair of a latch, is a heavier load, under which the divider reaches a lower input frequency than with the budget.
 
 At slow the divider's input frequency with the slice load reaches 76% of its tt figure (62.0 against 82.0 GHz). The devices bench (`tclsh benches/devices.tcl`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of 3.135 against 3.3 V) and the temperature to 0.385 against 0.430 V, so a drive 2 tail carries 1.752 against 2.146 mA into a load of 165.2 against 151.7 ohm (rppd of 288.2 against 259.0 ohm per square), which makes 0.290 against 0.326 V of swing. The same capacitances are charged through that load, which alone would leave 92% of the tt speed, and the npn13G2 at the tail current has a transit frequency of 253 against 346 GHz, 73% of its tt figure, at the wcs HBT corner and 85 C. The measured 76% lies between the two, nearer the transit frequency's.
 
-Over 30 mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to 30, as the div_lock row of signoff draws them), every sample of cml_div2_4 stays locked up to 77.5 GHz, and 10 of 30 stay locked at the nominal maximum toggle rate of 82.0 GHz (`tclsh benches/div_lock_search.tcl cml_div2_4 82`, build/div_lock/cml_div2_4/report.txt).
+Over 30 mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to 30, as the div_lock row of signoff draws them), with the slice load on I and Q, every sample of cml_div2_4 stays locked up to 77.5 GHz, and 10 of 30 stay locked at the nominal maximum toggle rate of 82.0 GHz (`tclsh benches/div_lock_search.tcl cml_div2_4 82`, build/div_lock/cml_div2_4/report.txt).
 
 The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind 150 ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The div_sensitivity_4 bench (`tclsh benches/div_sensitivity.tcl cml_div2_4`) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from 3.22 GHz at tt and 3.29 GHz at slow up to 82.10 and 61.95 GHz, against a maximum toggle rate of 82.0 and 62.0 GHz in the sweep. Its least amplitude on the grid is 31 mV at 45.25 GHz at tt and 18 mV at 45.25 GHz at slow, where twice the self-oscillation frequency is 54.6 GHz at tt and 42.5 GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges.
 

@@ -41,6 +41,6 @@ Swing is the settled high level less the settled low level of each wire in the s
 
 The imbalance of an input pair is the difference of its two pins' Liberty capacitances. It is held at or under 1.92 fF, which behind the drive 2 load of 150 ohm moves the pair's crossing by 0.1 ps (ln 2 R dC / 2). Over both corners A and A_N differ by at most 0.06 fF, within the limit.
 
-The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The toggle_ef_2 bench (`tclsh benches/toggle.tcl cml_ef_2`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N. The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is 0.251 V at tt and 0.251 V at slow. At the search's first point, 5 GHz, the least wire swing is 0.287 V at tt and 0.285 V at slow, which is the margin over 0.25 V that each corner has to lose.
+The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The toggle_ef_2 bench (`tclsh benches/toggle.tcl cml_ef_2`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N, 2 pair bases on each wire, each pair on a degenerated tail of its own with its collectors on VCC, and 40 um of pair wire (3.0 fF to ground on each wire and 3.5 fF between the wires). A divider's clock pair is a heavier load (CLK and CLK_N of cml_div2_2 are 43.7 and 42.5 fF at tt in the Liberty), so a follower that clocks a divider keeps 0.25 V of swing only to a lower frequency. The divider's own maximum input frequency is measured through the follower of its drive, and the divider's page gives it. The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is 0.251 V at tt and 0.251 V at slow. At the search's first point, 5 GHz, the least wire swing is 0.287 V at tt and 0.285 V at slow, which is the margin over 0.25 V that each corner has to lose.
 
 At slow the follower's toggle rate reaches 76% of its tt figure (52.0 against 68.0 GHz). The devices bench (`tclsh benches/devices.tcl`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of 3.135 against 3.3 V) and the temperature to 0.385 against 0.430 V, so a drive 2 tail carries 1.752 against 2.146 mA into a load of 165.2 against 151.7 ohm (rppd of 288.2 against 259.0 ohm per square), which makes 0.290 against 0.326 V of swing. The same capacitances are charged through that load, which alone would leave 92% of the tt speed, and the npn13G2 at the tail current has a transit frequency of 253 against 346 GHz, 73% of its tt figure, at the wcs HBT corner and 85 C. The measured 76% lies between the two, nearer the transit frequency's.

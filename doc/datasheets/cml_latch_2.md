@@ -56,7 +56,7 @@ Swing is the settled high level less the settled low level of each wire in the s
 
 The imbalance of an input pair is the difference of its two pins' Liberty capacitances. It is held at or under 1.92 fF, which behind the drive 2 load of 150 ohm moves the pair's crossing by 0.1 ps (ln 2 R dC / 2). Over both corners D and D_N differ by at most 0.84 fF, within the limit, and CLK and CLK_N differ by at most 1.47 fF, within the limit.
 
-The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The toggle_latch_2 bench (`tclsh benches/toggle.tcl cml_latch_2`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N. The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above. The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is 0.251 V at tt and 0.251 V at slow. At the search's first point, 5 GHz, the least wire swing is 0.330 V at tt and 0.291 V at slow, which is the margin over 0.25 V that each corner has to lose.
+The maximum toggle rate of a latch is the highest clock frequency at which it passes data that changes in every clock cycle. The toggle_latch_2 bench (`tclsh benches/toggle.tcl cml_latch_2`) clocks the latch through a follower of its drive from a 250 mV peak-to-peak sine on each wire through 150 ohm, as the divider sweep does, and drives D and D_N with a sine of the nominal 0.30 V at half the clock frequency that crosses while the latch holds. A point passes when Q crosses once in every clock period, stays locked to the clock, and every output wire reaches the specification's swing of 0.25 V with the L0 load budget on Q and Q_N, 2 upper-pair bases on each wire, each pair with its collectors on VCC and its emitters over a clock device held on and a tail with the latch's own degeneration, and 40 um of pair wire (3.0 fF to ground on each wire and 3.5 fF between the wires). No gain multiplies the base-collector capacitance of a pair whose collectors are on VCC. An upper pair with its collectors on its load resistors, such as the data pair of a latch, is a heavier load, under which the latch reaches a lower toggle rate than with the budget. The kit's figure is its latch with the same data, the larger of its GATE to Q delay plus the setup of D and twice its least gate pulse, from its own Liberty at the slews and load above. The search steps in frequency with a fixed count on the extracted netlist at each corner of `signoff sim`, and the least wire swing at the highest passing point is 0.251 V at tt and 0.251 V at slow. At the search's first point, 5 GHz, the least wire swing is 0.330 V at tt and 0.291 V at slow, which is the margin over 0.25 V that each corner has to lose.
 
 At slow the latch's toggle rate reaches 64% of its tt figure (30.5 against 48.0 GHz). The devices bench (`tclsh benches/devices.tcl`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of 3.135 against 3.3 V) and the temperature to 0.385 against 0.430 V, so a drive 2 tail carries 1.752 against 2.146 mA into a load of 165.2 against 151.7 ohm (rppd of 288.2 against 259.0 ohm per square), which makes 0.290 against 0.326 V of swing. The same capacitances are charged through that load, which alone would leave 92% of the tt speed, and the npn13G2 at the tail current has a transit frequency of 253 against 346 GHz, 73% of its tt figure, at the wcs HBT corner and 85 C. The measured 64% lies below both, because the rate is set by the swing, which starts with less margin over 0.25 V at slow.
 
