@@ -712,7 +712,7 @@ proc datasheet::lock_report {path} {
     return $report
 }
 
-# the mismatch report of a divider, run at the nominal toggle rate of its first sweep at tt
+# the mismatch report of a divider, run at the nominal toggle rate and with the load of its first sweep at tt
 proc datasheet::divider_lock {cell root runs} {
     set path [file join build div_lock $cell report.txt]
     set lock [dict merge [lock_report [file join $root $path]] \
@@ -1094,17 +1094,17 @@ proc datasheet::corner_text {what unit tt slow devices {below ""}} {
             [expr {$below ne "" && $ratio < min($load_speed, $ft_speed) ? ", $below" : ""}]]]
 }
 
-# the toggle rate of a follower or latch, as its bench measures it
-# clock is the clock pins of the divider that a follower clocks, {} for a latch
-proc datasheet::rate_text {kind rate {clock {}}} {
+# the toggle rate of a follower or latch, as its bench measures it; a
+# follower's rate also holds clock, the divider that it clocks and its clock pins
+proc datasheet::rate_text {kind rate} {
     set command [dict get $rate command]
     set swings [lmap corner {tt slow} {format %.3f [dict get $rate figures $corner swing_v]}]
     switch -- $kind {
         follower {
-            if {[llength $clock] != 2} {
+            if {![dict exists $rate clock]} {
                 error "the follower's page needs the clock pins of the divider that it clocks"
             }
-            lassign $clock divider pins
+            lassign [dict get $rate clock] divider pins
             set definition "The maximum toggle rate of a follower is the highest input frequency at which every output wire still reaches the specification's swing of 0.25 V with its load budget. The [dict get $rate bench] bench (`$command`) drives A and A_N with a sine of the nominal 0.30 V peak to peak on each wire through the load resistance of the drive, with the L1 load budget on Y and Y_N, [budget_words 1]. A divider's clock pair is a heavier load (CLK and CLK_N of $divider are [dict get $pins CLK] and [dict get $pins CLK_N] fF at tt in the Liberty), so a follower that clocks a divider keeps 0.25 V of swing only to a lower frequency. The divider's own maximum input frequency is measured through the follower of its drive, and the divider's page gives it."
         }
         latch {
@@ -1145,7 +1145,7 @@ proc datasheet::sensitivity_text {cell sensitivity sweep selfosc} {
         [dict get $fmax tt] [dict get $fmax slow] [join $least { and }] {*}$twice]
 }
 
-# parts: rows ports runs budget_rows revision phase judged rate clock devices sensitivity lock
+# parts: rows ports runs budget_rows revision phase judged rate devices sensitivity lock
 proc datasheet::page {cell parts} {
     variable cells
     variable slew
@@ -1187,7 +1187,7 @@ proc datasheet::page {cell parts} {
     }
     if {[dict exists $spec rate]} {
         set label [rate_label [dict get $spec rate kind]]
-        lappend lines "" [rate_text [dict get $spec rate kind] $rate $clock] "" \
+        lappend lines "" [rate_text [dict get $spec rate kind] $rate] "" \
             [corner_text "[expr {[dict get $spec rate kind] eq "latch" ? "latch" : "follower"}]'s toggle rate" GHz \
                 [dict get $rows $label tt] [dict get $rows $label slow] $devices \
                 "because the rate is set by the swing, which starts with less margin over 0.25 V at slow"]
@@ -1227,7 +1227,7 @@ proc datasheet::main {argv} {
     set root [file dirname $here]
     set spec [dict get $cells $cell]
     set parts [dict create rows [figures $cell $root $libdir $swing_runs $env(PDK_ROOT)] \
-        ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" clock {} \
+        ports [port_rows $cell $root $libdir $env(PDK_ROOT)] runs {} phase {} budget_rows {} revision "" \
         judged [balance $cell $libdir [listed_pairs [file join $root $pending]]] \
         devices [sim_run $root devices {tail_ma load_ohm rppd_ohm_square swing_v ft_ghz vdd degeneration_v}]]
     if {[dict exists $spec sweeps]} {
@@ -1238,7 +1238,7 @@ proc datasheet::main {argv} {
         dict set parts rate [rate_run $root [dict get $spec rate bench]]
         if {[dict exists $spec rate clocks]} {
             set divider [dict get $spec rate clocks]
-            dict set parts clock [list $divider [clock_pins $libdir $divider]]
+            dict set parts rate clock [list $divider [clock_pins $libdir $divider]]
         }
     }
     if {[dict exists $spec sensitivity]} {

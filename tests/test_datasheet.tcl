@@ -510,7 +510,7 @@ case datasheet_rate_and_lock_name_their_load {
         figures {tt {swing_v 0.251} slow {swing_v 0.2505}}
         points {tt {{5 1 0.287}} slow {{5 1 0.285}}}}
     raises {datasheet::rate_text follower $rate} "the follower's page needs*"
-    set text [datasheet::rate_text follower $rate {cml_div2_2 {CLK 43.7 CLK_N 42.5}}]
+    set text [datasheet::rate_text follower [dict replace $rate clock {cml_div2_2 {CLK 43.7 CLK_N 42.5}}]]
     check {[string match "*with the L1 load budget on Y and Y_N, 2 pair bases on each wire*CLK and CLK_N of cml_div2_2 are 43.7 and 42.5 fF at tt*" $text]} $text
     set text [datasheet::rate_text latch [dict replace $rate bench toggle_latch_2]]
     check {[string match "*L0 load budget on Q and Q_N, 2 upper-pair bases*collectors on VCC*the latch reaches a lower toggle rate than with the budget.*" $text]} $text
