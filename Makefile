@@ -24,7 +24,7 @@ LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED
 DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
-.PHONY: all liberty datasheets test unit signoff clean div_compare div_project ring_ties route_pins kit_psd
+.PHONY: all liberty datasheets test unit signoff clean div_compare div_project sensitivity ring_ties route_pins kit_psd
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -173,31 +173,42 @@ $(DIV_LOCK_SAMPLE): benches/div_lock.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
 	{ signoff sim -j 3 signoff/cml.toml div_lock > build/log/div_lock.sim.log 2>&1 || \
 		grep -q '^row .*, missed:' build/log/div_lock.sim.log; } && test -s $@
 
-# the sensitivity plot of each divider page, from both corners' runs
-sensitivity_runs = $(foreach corner,tt slow,build/signoff/cml.sim.$(1)/spec/$(1)/$(corner))
+# the sensitivity runs of both dividers, kept in doc/sensitivity with a record
+# of their inputs, which the unit tests hold to the checkout; both corners of
+# both benches at once take about 25 minutes on eight cores, so CI leaves the
+# runs out and the pages and plots read the kept ones
+sensitivity: $(call divider_run,div_sensitivity_2) $(call divider_run,div_sensitivity_4) \
+		benches/keep_sensitivity.tcl char/config.tcl signoff/cml.limits.toml
+	tclsh benches/keep_sensitivity.tcl
 
-build/doc/cml_div2_2_sensitivity.svg: $(call divider_run,div_sensitivity_2) benches/plot_sensitivity.tcl
-	@mkdir -p $(@D)
-	tclsh benches/plot_sensitivity.tcl cml_div2_2 $@ $(call sensitivity_runs,div_sensitivity_2)
+# the sensitivity plot of each divider page, from both corners' kept runs
+kept_runs = $(foreach corner,tt slow,doc/sensitivity/$(1)/$(corner))
+kept_files = $(foreach run,$(call kept_runs,$(1)),$(run)/div_sensitivity.csv $(run)/output.txt $(run)/command.txt)
 
-build/doc/cml_div2_4_sensitivity.svg: $(call divider_run,div_sensitivity_4) benches/plot_sensitivity.tcl
+build/doc/cml_div2_2_sensitivity.svg: $(call kept_files,div_sensitivity_2) benches/plot_sensitivity.tcl
 	@mkdir -p $(@D)
-	tclsh benches/plot_sensitivity.tcl cml_div2_4 $@ $(call sensitivity_runs,div_sensitivity_4)
+	tclsh benches/plot_sensitivity.tcl cml_div2_2 $@ $(call kept_runs,div_sensitivity_2)
+
+build/doc/cml_div2_4_sensitivity.svg: $(call kept_files,div_sensitivity_4) benches/plot_sensitivity.tcl
+	@mkdir -p $(@D)
+	tclsh benches/plot_sensitivity.tcl cml_div2_4 $@ $(call kept_runs,div_sensitivity_4)
 
 build/doc/cml_ef_2.md: $(call divider_run,toggle_ef_2)
 build/doc/cml_ef_4.md: $(call divider_run,toggle_ef_4)
 build/doc/cml_latch_2.md: $(call divider_run,toggle_latch_2)
 build/doc/cml_latch_4.md: $(call divider_run,toggle_latch_4)
 build/doc/cml_div2_2.md: $(call divider_run,div_sweep_2) $(call divider_run,div_selfosc) \
-	$(call divider_run,div_sensitivity_2) build/div_lock/cml_div2_2/report.txt
+	$(call kept_files,div_sensitivity_2) doc/sensitivity/inputs.txt build/div_lock/cml_div2_2/report.txt
 build/doc/cml_div2_4.md: $(call divider_run,div_sweep) $(call divider_run,div_sweep_4_budget) \
-	$(call divider_run,div_selfosc) $(call divider_run,div_sensitivity_4) build/div_lock/cml_div2_4/report.txt
+	$(call divider_run,div_selfosc) $(call kept_files,div_sensitivity_4) doc/sensitivity/inputs.txt \
+	build/div_lock/cml_div2_4/report.txt
 $(DATASHEETS): $(call divider_run,devices) char/config.tcl signoff/cml.toml
 
 # the drive 4 latch pages hold their wiring to the projection's table
 build/doc/cml_latch_4.md build/doc/cml_div2_4.md: doc/div_projection.txt
 
-build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl $(LIBERTY) lef/%.lef \
+build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl benches/keep_sensitivity.tcl \
+		$(LIBERTY) lef/%.lef \
 		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log signoff/pending template/slice.tcl
 	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)
 

@@ -6,6 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 source [file join [file dirname [file normalize [info script]]] config.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches plot_sensitivity.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches div_sensitivity.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches keep_sensitivity.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -611,13 +612,20 @@ proc datasheet::format_ff {value} { format %.1f $value }
 
 # the figures that a command bench printed at every corner of its signoff sim
 # run: {bench command figures {CORNER {NAME value ...}}}
-proc datasheet::sim_run {root bench names} {
+# the figures of a bench at each corner from its signoff sim run, or from the
+# runs that benches/keep_sensitivity.tcl kept in the folder kept
+proc datasheet::sim_run {root bench names {kept ""}} {
     variable corners
     set command ""
     set figures [dict create]
     foreach corner [dict keys $corners] {
-        set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
-        set this [run_command $path.cmd]
+        if {$kept eq ""} {
+            set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
+            set this [run_command $path.cmd]
+        } else {
+            set path [file join $kept $corner output.txt]
+            set this [run_command [file join $kept $corner command.txt]]
+        }
         if {$command ne "" && $command ne $this} {
             error "the runs of $bench differ between corners: $command against $this"
         }
@@ -659,13 +667,17 @@ proc datasheet::rate_run {root bench} {
     return $run
 }
 
-# a divider's sensitivity runs: the bench's figures and each corner's curve
+# a divider's sensitivity runs as kept in doc/sensitivity: the bench's
+# figures, each corner's curve, and the revision of the record
 proc datasheet::sensitivity_run {root bench} {
     variable corners
-    set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min}]
+    set kept [kept::folder $root $bench]
+    set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min} $kept]
     foreach corner [dict keys $corners] {
-        dict set run curves $corner [curve_plot::read_curve [file join $root build signoff cml.sim.$bench spec $bench $corner div_sensitivity.csv]]
+        dict set run curves $corner [curve_plot::read_curve [file join $kept $corner div_sensitivity.csv]]
     }
+    dict set run kept [file join {*}$kept::folder $bench]
+    dict set run revision [lindex [kept::read_record [file join [kept::folder $root] $kept::record]] 0]
     return $run
 }
 
@@ -1138,8 +1150,9 @@ proc datasheet::sensitivity_text {cell sensitivity sweep selfosc} {
         lappend least [format "%s mV at %.2f GHz at %s" [amplitude_words $millivolts $bound] $ghz $corner]
         lappend twice [format %.1f [expr {2 * [dict get $selfosc figures $corner]}]]
     }
-    return [format "The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind %g ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The %s bench (`%s`) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from %.2f GHz at tt and %.2f GHz at slow up to %.2f and %.2f GHz, against a maximum toggle rate of %.1f and %.1f GHz in the sweep. Its least amplitude on the grid is %s, where twice the self-oscillation frequency is %s GHz at tt and %s GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges." \
+    return [format "The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind %g ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The %s bench (`%s`, whose runs `make sensitivity` keeps in %s, at revision %s) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from %.2f GHz at tt and %.2f GHz at slow up to %.2f and %.2f GHz, against a maximum toggle rate of %.1f and %.1f GHz in the sweep. Its least amplitude on the grid is %s, where twice the self-oscillation frequency is %s GHz at tt and %s GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges." \
         $divider::drive_ohm [dict get $sensitivity bench] [dict get $sensitivity command] \
+        [dict get $sensitivity kept] [dict get $sensitivity revision] \
         [dict get $figures tt lowest_ghz] [dict get $figures slow lowest_ghz] \
         [dict get $figures tt highest_ghz] [dict get $figures slow highest_ghz] \
         [dict get $fmax tt] [dict get $fmax slow] [join $least { and }] {*}$twice]

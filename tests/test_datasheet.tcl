@@ -519,3 +519,24 @@ case datasheet_rate_and_lock_name_their_load {
     raises {datasheet::lock_text cml_div2_2 [dict replace $lock load heavy]} "unknown load heavy"
     raises {datasheet::lock_text cml_div2_2 [dict remove $lock load]} "*load*"
 }
+
+# the divider pages read the sensitivity runs that make sensitivity keeps
+case datasheet_sensitivity_from_the_kept_runs {
+    set run [datasheet::sensitivity_run $root div_sensitivity_4]
+    set record [kept::read_record [file join $root doc sensitivity inputs.txt]]
+    check {[dict get $run kept] eq "doc/sensitivity/div_sensitivity_4"} [dict get $run kept]
+    check {[dict get $run revision] eq [lindex $record 0]} [dict get $run revision]
+    check {[dict get $run command] eq "tclsh benches/div_sensitivity.tcl cml_div2_4"} [dict get $run command]
+    foreach corner {tt slow} {
+        set output [ngspice::slurp [file join $root doc sensitivity div_sensitivity_4 $corner output.txt]]
+        check {[regexp -line {^highest_ghz = (\S+)$} $output -> highest]}
+        check {[dict get $run figures $corner highest_ghz] == $highest} "$corner $highest"
+        check {[lindex [dict get $run curves $corner] 0 0] == 1.0} [dict get $run curves $corner]
+    }
+
+    set dir [fresh_dir datasheet_kept]
+    file mkdir [file join $dir doc]
+    file copy [file join $root doc sensitivity] [file join $dir doc]
+    file delete [file join $dir doc sensitivity div_sensitivity_4 slow output.txt]
+    raises {datasheet::sensitivity_run $dir div_sensitivity_4} "no file *div_sensitivity_4/slow/output.txt"
+}

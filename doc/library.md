@@ -398,8 +398,8 @@ div_sweep also takes a load word after the cell (`tclsh benches/div_sweep.tcl cm
 | div_sweep_4_budget | `tclsh benches/div_sweep.tcl cml_div2_4 budget` | cml_bias_2, cml_ef_4, cml_div2_4 | none, a datasheet figure |
 | div_selfosc | `tclsh benches/div_selfosc.tcl cml_div2_2 cml_div2_4` | cml_bias_2, cml_ef_2, cml_div2_2, cml_ef_4, cml_div2_4 | div_selfosc, on every value |
 | div_lock | `tclsh benches/div_lock.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | div_lock (tt, 30 mismatch samples) |
-| div_sensitivity_2 | `tclsh benches/div_sensitivity.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | none, a datasheet figure |
-| div_sensitivity_4 | `tclsh benches/div_sensitivity.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | none, a datasheet figure |
+| div_sensitivity_2 | `tclsh benches/div_sensitivity.tcl cml_div2_2` | cml_bias_2, cml_ef_2, cml_div2_2 | none, a datasheet figure from the runs that `make sensitivity` keeps |
+| div_sensitivity_4 | `tclsh benches/div_sensitivity.tcl cml_div2_4` | cml_bias_2, cml_ef_2, cml_ef_4, cml_div2_4 | none, a datasheet figure from the runs that `make sensitivity` keeps |
 
 ### Sweep points
 
@@ -461,7 +461,11 @@ div_sensitivity (`benches/div_sensitivity.tcl`) finds the least amplitude of the
 | End of the grid | the first frequency past the curve's low point of 250 mV or less that needs more than 250 mV or does not lock. A grid that has not ended by its twentieth point is an error |
 | Crossings of 250 mV | both grid points around each crossing are run again at 250 mV and must agree with the grid, then five halvings in frequency on a log scale (a last step of a factor of 1.011) give lowest_ghz and highest_ghz |
 
-The bench prints lowest_ghz, highest_ghz and least_mv_min, writes the curve to div_sensitivity.csv and every point of every search to div_sensitivity_points.csv, and keeps each search's decks, logs and traces in a child folder of its run folder. `make` draws each divider's curve at tt and slow with `benches/plot_sensitivity.tcl`, which writes a gnuplot script and an SVG beside it, and the divider pages show it.
+The bench prints lowest_ghz, highest_ghz and least_mv_min, writes the curve to div_sensitivity.csv and every point of every search to div_sensitivity_points.csv, and keeps each search's decks, logs and traces in a child folder of its run folder.
+
+Its runs are the largest part of the project's simulation, more than every other bench and the characterisation together, so CI does not run them. `make sensitivity` runs both benches with `signoff sim` at both corners and then `benches/keep_sensitivity.tcl`, which copies each run's output (as output.txt), command (command.txt), corner header, curve and points into doc/sensitivity/BENCH/CORNER and writes doc/sensitivity/inputs.txt. That record names the revision and holds the SHA-1 of each input of the runs: benches/div_sensitivity.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl and the extracted netlist of each cell of the benches. The keeper refuses a run that lacks a file or a figure, or whose netlist is not the extracted netlist as it is now. The unit tests (tests/test_kept_sensitivity.tcl) fail when an input has changed since the kept runs, when the record lacks an input or names one that the benches no longer read, when a kept header is not that of its corner in signoff/cml.limits.toml, and when a kept command is not the bench's command in signoff/cml.toml. A change to the dividers' layouts or to the benches therefore fails CI until `make sensitivity` runs again and its runs are committed. The record does not cover the kit's model files or signoff itself. The same tests simulate one point of the kept cml_div2_2 curve at tt again on the extracted netlists, 11.31 GHz at its least amplitude and at the last amplitude below it that the search ran, and require the first to lock and the second not to.
+
+`make` draws each divider's curve at tt and slow from the kept runs with `benches/plot_sensitivity.tcl`, which writes a gnuplot script and an SVG beside it, and the divider pages show it.
 
 The curve falls from 1 GHz to a narrow dip near twice the self-oscillation frequency, where the divider locks to almost any input, and rises to 250 mV at fmax_in. highest_ghz is fmax_in found by another search path, and the two agree within their steps. Below lowest_ghz the sine moves too slowly through the switching range of the clock pair, and the divider counts extra edges (three rising edges of I every two input periods in cml_div2_4 at 1 GHz, even at 512 mV). A clock below that frequency must therefore have square edges, such as the output of a CML slice, with a slew inside the 2 to 40 ps of the Liberty tables.
 
@@ -609,7 +613,7 @@ Each item stands in signoff/pending, as a 'tool:' row with the project's own che
 
 ### Datasheets
 
-doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the mismatch report of div_lock_search, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the sensitivity runs kept in doc/sensitivity, the mismatch report of div_lock_search, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
 
 A page opens with its port table (pin, direction, level and capacitance at tt and slow, beside the kit cell's pin), then the measured table at tt and slow beside the kit cell, then any plot, and ends with the sources of every figure. The measured table holds the swing, supply current, delays and slews, the imbalance of each input pair, the wiring of the outputs, and the maximum toggle rate ("Toggle rates"). Each page explains the ratio of its toggle rate at slow to tt from the devices bench, and says whether it lies between the ratios that the load and the transit frequency give or outside them. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The follower, latch and divider pages define the load budget that their toggle rate holds for, the follower pages name the clock pins of the divider of their drive as a heavier load, and the divider pages name the load of their lock figures. The divider pages add the highest frequency at which all 30 mismatch samples stay locked and the count locked at the nominal rate, the lowest frequency that divides a 250 mV sine, and the sensitivity curve as a table and a plot. The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
 
