@@ -113,15 +113,6 @@ proc kept::read_record {path} {
     return [list $revision $digests]
 }
 
-# the command of a run from its command.txt, as signoff wrote it
-proc kept::command {path} {
-    set text [string trim [ngspice::slurp $path]]
-    if {![regexp {^cd \S+ && bash -e -o pipefail -c '([^']+)'$} $text -> command]} {
-        error "unparsed command in $path: $text"
-    }
-    return $command
-}
-
 # what keeps the kept runs from standing for the checkout, one message each;
 # empty where they stand for it
 proc kept::differences {root} {
@@ -157,7 +148,7 @@ proc kept::differences {root} {
             if {[lindex $lines 0] ne "* $corner" || [join [lrange $lines 1 end] \n] ne $header} {
                 lappend found "$bench $corner: the kept run's header.spice is not that of the corner"
             }
-            set command [command [file join $dir command.txt]]
+            set command [config::run_command [file join $dir command.txt]]
             set current [dict get [bench_table $root $bench] command]
             if {$command ne $current} {
                 lappend found "$bench $corner: the kept run ran '$command', the bench now runs '$current'"

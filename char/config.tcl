@@ -181,6 +181,15 @@ proc config::level {expression vdd} {
     return [expr $text]
 }
 
+# the command that signoff ran, from the command.log.cmd of a run folder
+proc config::run_command {path} {
+    set text [string trim [ngspice::slurp $path]]
+    if {![regexp {^cd \S+ && bash -e -o pipefail -c '([^']+)'$} $text -> command]} {
+        error "unparsed command in $path: $text"
+    }
+    return $command
+}
+
 # the commit of a checkout, marked where tracked files differ from it
 proc config::revision {root} {
     set revision [exec git -C $root rev-parse --short=12 HEAD]

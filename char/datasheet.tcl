@@ -349,15 +349,6 @@ proc datasheet::bench_figure {path name {sign positive}} {
     return $value
 }
 
-# the command that signoff ran, from the command.log.cmd of a run folder
-proc datasheet::run_command {path} {
-    set text [string trim [ngspice::slurp $path]]
-    if {![regexp {^cd \S+ && bash -e -o pipefail -c '([^']+)'$} $text -> command]} {
-        error "unparsed command in $path: $text"
-    }
-    return $command
-}
-
 # The sweeps of a divider and its self-oscillation, the latter last, from
 # their signoff sim runs: {bench command follower load figures {CORNER GHz}}.
 # Follower and load are those that the bench printed for the cell.
@@ -376,7 +367,7 @@ proc datasheet::divider_runs {cell root sweeps} {
                 error "$path names [expr {[llength $lines] / 3}] runs of $cell"
             }
             lassign $lines -> follower load
-            set this [dict create bench $bench command [run_command $path.cmd] follower $follower load $load]
+            set this [dict create bench $bench command [config::run_command $path.cmd] follower $follower load $load]
             if {$run ne "" && $run ne $this} {
                 error "the runs of $bench differ between corners: $run against $this"
             }
@@ -621,10 +612,10 @@ proc datasheet::sim_run {root bench names {kept ""}} {
     foreach corner [dict keys $corners] {
         if {$kept eq ""} {
             set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
-            set this [run_command $path.cmd]
+            set this [config::run_command $path.cmd]
         } else {
             set path [file join $kept $corner output.txt]
-            set this [run_command [file join $kept $corner command.txt]]
+            set this [config::run_command [file join $kept $corner command.txt]]
         }
         if {$command ne "" && $command ne $this} {
             error "the runs of $bench differ between corners: $command against $this"
