@@ -212,8 +212,10 @@ build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/
 		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log signoff/pending template/slice.tcl
 	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)
 
-# the headroom tests simulate the extracted netlists
-build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+# the headroom tests simulate the extracted netlists; signoff extract reads the
+# schematic netlist of every cell inside the one it extracts, so each
+# extraction waits for all of them
+build/extracted/%.spice: build/gds/%.gds $(SCHEMATICS)
 	signoff extract signoff/cml.toml $*
 
 unit: $(EXTRACTED) $(DATASHEETS) $(DIV_LOCK_SAMPLE)
