@@ -175,8 +175,9 @@ $(DIV_LOCK_SAMPLE): benches/div_lock.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
 
 # the sensitivity runs of both dividers, kept in doc/sensitivity with a record
 # of their inputs, which the unit tests hold to the checkout; both corners of
-# both benches at once take about 25 minutes on eight cores, so CI leaves the
-# runs out and the pages and plots read the kept ones
+# both benches at once took 30 minutes on eight cores at 55f64b9, the slow
+# corner of div_sensitivity_4 the longest, so CI leaves the runs out and the
+# pages and plots read the kept ones
 sensitivity: $(call divider_run,div_sensitivity_2) $(call divider_run,div_sensitivity_4) \
 		benches/keep_sensitivity.tcl char/config.tcl signoff/cml.limits.toml
 	tclsh benches/keep_sensitivity.tcl

@@ -439,7 +439,7 @@ At 56226bb, before cml_ef_2 was drawn with balanced inputs and the drive 4 clock
 
 cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at slow as well, where the row is a stretch row. The drive 4 projection of the next section gave 81 GHz at tt and 61 GHz at slow with drive 2's wiring on every net, one search step from the drawn divider, whose outputs carry a little more than drive 2's wiring and whose inner nodes carry two to three times as much. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction, which its stretch rows print in every run. On the schematic netlists div_sweep_2 gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2 (`signoff sim signoff/cml.toml div_sweep_2 --schematic`, recorded in the shared notes on divider speed), and div_selfosc gave 20.91 GHz and 16.94 GHz of self-oscillation (recorded with commit 15b0c32).
 
-Over the 30 mismatch samples of the div_lock row at tt, and on the input sensitivity curves, the benches give the figures below (`tclsh benches/div_lock_search.tcl` and div_sensitivity_2 and div_sensitivity_4 in `make` at 78a4767; the searches took 513 s and 577 s with three samples at a time, and the sensitivity runs 5 to 15 minutes a corner with two children each on a machine loaded with other runs). cml_div2_4 locks at 58 GHz in all 30 samples, which the div_lock row judges in every `signoff run`.
+Over the 30 mismatch samples of the div_lock row at tt, and on the input sensitivity curves, the benches give the figures below (`tclsh benches/div_lock_search.tcl` in `make` at 78a4767, whose searches took 513 s and 577 s with three samples at a time, and div_sensitivity_2 and div_sensitivity_4 in `make sensitivity` at 55f64b9, kept in doc/sensitivity). cml_div2_4 locks at 58 GHz in all 30 samples, which the div_lock row judges in every `signoff run`.
 
 | Divider | Samples locked at fmax_in | All 30 locked up to | Divides a 250 mV sine, tt | Divides a 250 mV sine, slow | Least amplitude on the grid, tt and slow |
 |---|---|---|---|---|---|
@@ -463,7 +463,9 @@ div_sensitivity (`benches/div_sensitivity.tcl`) finds the least amplitude of the
 
 The bench prints lowest_ghz, highest_ghz and least_mv_min, writes the curve to div_sensitivity.csv and every point of every search to div_sensitivity_points.csv, and keeps each search's decks, logs and traces in a child folder of its run folder.
 
-Its runs are the largest part of the project's simulation, more than every other bench and the characterisation together, so CI does not run them. `make sensitivity` runs both benches with `signoff sim` at both corners and then `benches/keep_sensitivity.tcl`, which copies each run's output (as output.txt), command (command.txt), corner header, curve and points into doc/sensitivity/BENCH/CORNER and writes doc/sensitivity/inputs.txt. That record names the revision and holds the SHA-1 of each input of the runs: benches/div_sensitivity.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl and the extracted netlist of each cell of the benches. The keeper refuses a run that lacks a file or a figure, or whose netlist is not the extracted netlist as it is now. The unit tests (tests/test_kept_sensitivity.tcl) fail when an input has changed since the kept runs, when the record lacks an input or names one that the benches no longer read, when a kept header is not that of its corner in signoff/cml.limits.toml, and when a kept command is not the bench's command in signoff/cml.toml. A change to the dividers' layouts or to the benches therefore fails CI until `make sensitivity` runs again and its runs are committed. The record does not cover the kit's model files or signoff itself. The same tests simulate one point of the kept cml_div2_2 curve at tt again on the extracted netlists, 11.31 GHz at its least amplitude and at the last amplitude below it that the search ran, and require the first to lock and the second not to.
+Its children ran for 111 minutes in all in `make sensitivity` at 55f64b9 (17 and 18 minutes at tt and slow for div_sensitivity_2, 24 and 52 minutes for div_sensitivity_4), and in CI beside the other runs of `make test` the slow corner of div_sensitivity_4 ran past the 30 minutes that signoff/cml.toml gives it, so CI does not run them. `make sensitivity` runs both benches with `signoff sim` at both corners and then `benches/keep_sensitivity.tcl`, which copies each run's output (as output.txt), command (command.txt), corner header, curve and points into doc/sensitivity/BENCH/CORNER and writes doc/sensitivity/inputs.txt. That record names the revision and holds the SHA-1 of each input of the runs: benches/div_sensitivity.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl and the extracted netlist of each cell of the benches. The keeper refuses a run that lacks a file or a figure, or whose netlist is not the extracted netlist as it is now. The unit tests (tests/test_kept_sensitivity.tcl) fail when an input has changed since the kept runs, when the record lacks an input or names one that the benches no longer read, when a kept header is not that of its corner in signoff/cml.limits.toml, and when a kept command is not the bench's command in signoff/cml.toml. A change to the dividers' layouts or to the benches therefore fails CI until `make sensitivity` runs again and its runs are committed. The record does not cover the kit's model files or signoff itself. The same tests simulate one point of the kept cml_div2_2 curve at tt again on the extracted netlists, 11.31 GHz at its least amplitude and at the last amplitude below it that the search ran, and require the first to lock and the second not to.
+
+`make sensitivity` at 55f64b9 took 30 minutes on eight cores, with the four corners side by side and two children each. The slow corner of div_sensitivity_4 took longest, 29.7 minutes, of which the last 13 ran beside a CI run. That is within a minute of the 30 minutes that signoff/cml.toml gives each corner of the bench, so `make sensitivity` wants the machine to itself. Every curve and every point of its searches is the same as in the runs from which the pages were written before (`make` in the working tree of 2d1961b).
 
 `make` draws each divider's curve at tt and slow from the kept runs with `benches/plot_sensitivity.tcl`, which writes a gnuplot script and an SVG beside it, and the divider pages show it.
 
