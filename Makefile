@@ -24,7 +24,7 @@ LIBERTY_TOOLS := char/liberty.tcl char/config.tcl char/cells.tcl $(CHARACTERISED
 DATASHEETS := $(CHARACTERISED:%=build/doc/%.md)
 SWING_RUNS := build/signoff/cml.sim.swing/spec/swing
 
-.PHONY: all liberty datasheets test unit signoff clean div_compare div_project sensitivity ring_ties route_pins kit_psd
+.PHONY: all liberty datasheets test unit signoff clean div_compare div_project sensitivity lock ring_ties route_pins kit_psd
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -164,6 +164,15 @@ build/div_lock/cml_div2_4/report.txt: $(call divider_run,div_sweep) $(DIV_LOCK_T
 	@mkdir -p $(@D)
 	tclsh benches/div_lock_search.tcl cml_div2_4 $(call sweep_fmax,div_sweep) $@
 
+# both searches, kept in doc/div_lock with a record of their inputs, which the
+# unit tests hold to the checkout; the pages hold each report's nominal to
+# the sweep of the same build. The searches run 210 and 162 samples of about
+# half a minute each, three at a time, so CI leaves them out and the pages read
+# the kept reports
+lock: build/div_lock/cml_div2_2/report.txt build/div_lock/cml_div2_4/report.txt \
+		benches/keep_lock.tcl benches/lib/kept.tcl
+	tclsh benches/keep_lock.tcl
+
 # the div_lock row's samples as signoff draws them, which the unit tests
 # hold div_lock_search's own samples to
 DIV_LOCK_SAMPLE := build/signoff/cml.sim.div_lock/spec/div_lock/tt_sample_1/command.log
@@ -179,7 +188,7 @@ $(DIV_LOCK_SAMPLE): benches/div_lock.tcl $(DIVIDER_TOOLS) $(DIVIDER_4_NETLISTS)
 # corner of div_sensitivity_4 the longest, so CI leaves the runs out and the
 # pages and plots read the kept ones
 sensitivity: $(call divider_run,div_sensitivity_2) $(call divider_run,div_sensitivity_4) \
-		benches/keep_sensitivity.tcl char/config.tcl signoff/cml.limits.toml
+		benches/keep_sensitivity.tcl benches/lib/kept.tcl char/config.tcl signoff/cml.limits.toml
 	tclsh benches/keep_sensitivity.tcl
 
 # the sensitivity plot of each divider page, from both corners' kept runs
@@ -199,16 +208,17 @@ build/doc/cml_ef_4.md: $(call divider_run,toggle_ef_4)
 build/doc/cml_latch_2.md: $(call divider_run,toggle_latch_2)
 build/doc/cml_latch_4.md: $(call divider_run,toggle_latch_4)
 build/doc/cml_div2_2.md: $(call divider_run,div_sweep_2) $(call divider_run,div_selfosc) \
-	$(call kept_files,div_sensitivity_2) doc/sensitivity/inputs.txt build/div_lock/cml_div2_2/report.txt
+	$(call kept_files,div_sensitivity_2) doc/sensitivity/inputs.txt doc/div_lock/cml_div2_2.txt
 build/doc/cml_div2_4.md: $(call divider_run,div_sweep) $(call divider_run,div_sweep_4_budget) \
 	$(call divider_run,div_selfosc) $(call kept_files,div_sensitivity_4) doc/sensitivity/inputs.txt \
-	build/div_lock/cml_div2_4/report.txt
+	doc/div_lock/cml_div2_4.txt
 $(DATASHEETS): $(call divider_run,devices) char/config.tcl signoff/cml.toml
 
 # the drive 4 latch pages hold their wiring to the projection's table
 build/doc/cml_latch_4.md build/doc/cml_div2_4.md: doc/div_projection.txt
 
-build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl benches/keep_sensitivity.tcl \
+build/doc/%.md: char/datasheet.tcl char/liberty.tcl char/wiring.tcl benches/lib/divider.tcl benches/lib/kept.tcl \
+		benches/keep_sensitivity.tcl benches/keep_lock.tcl benches/div_lock_search.tcl \
 		$(LIBERTY) lef/%.lef \
 		build/extracted/%.spice $(SWING_RUNS)/tt_vdd_3.3/run.log signoff/pending template/slice.tcl
 	tclsh char/datasheet.tcl $* build/doc build/lib $(SWING_RUNS)

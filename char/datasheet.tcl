@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] config.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches plot_sensitivity.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches div_sensitivity.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches keep_sensitivity.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches keep_lock.tcl]
 
 namespace eval datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -662,13 +663,13 @@ proc datasheet::rate_run {root bench} {
 # figures, each corner's curve, and the revision of the record
 proc datasheet::sensitivity_run {root bench} {
     variable corners
-    set kept [kept::folder $root $bench]
+    set kept [keep_sensitivity::folder $root $bench]
     set run [sim_run $root $bench {lowest_ghz highest_ghz least_mv_min} $kept]
     foreach corner [dict keys $corners] {
         dict set run curves $corner [curve_plot::read_curve [file join $kept $corner div_sensitivity.csv]]
     }
-    dict set run kept [file join {*}$kept::folder $bench]
-    dict set run revision [lindex [kept::read_record [file join [kept::folder $root] $kept::record]] 0]
+    dict set run kept [file join {*}$keep_sensitivity::folder $bench]
+    dict set run revision [lindex [keep_sensitivity::read_record $root] 0]
     return $run
 }
 
@@ -715,11 +716,13 @@ proc datasheet::lock_report {path} {
     return $report
 }
 
-# the mismatch report of a divider, run at the nominal toggle rate and with the load of its first sweep at tt
+# the mismatch report of a divider as `make lock` keeps it, run at the
+# nominal toggle rate and with the load of its first sweep at tt
 proc datasheet::divider_lock {cell root runs} {
-    set path [file join build div_lock $cell report.txt]
+    set path [file join {*}$keep_lock::folder $cell.txt]
     set lock [dict merge [lock_report [file join $root $path]] \
-        [dict create path $path load [dict get [lindex $runs 0] load]]]
+        [dict create path $path load [dict get [lindex $runs 0] load] \
+            revision [dict get [keep_lock::read_report $root $cell [file join $root $path]] revision]]]
     set nominal [dict get [lindex $runs 0] figures tt]
     if {[dict get $lock nominal_ghz] != $nominal} {
         error "$path runs its samples at [dict get $lock nominal_ghz] GHz, not at the sweep's $nominal GHz"
@@ -1124,8 +1127,8 @@ proc datasheet::rate_text {kind rate} {
 
 proc datasheet::lock_text {cell lock} {
     dict with lock {
-        return [format "Over %d mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to %d, as the div_lock row of signoff draws them), with %s on I and Q, every sample of %s stays locked up to %.1f GHz, and %d of %d stay locked at the nominal maximum toggle rate of %.1f GHz (`tclsh benches/div_lock_search.tcl %s %s`, %s)." \
-            $samples $samples [load_phrase $load] $cell $all_locked_ghz $locked_at_nominal $samples $nominal_ghz $cell [format %g $nominal_ghz] $path]
+        return [format "Over %d mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to %d, as the div_lock row of signoff draws them), with %s on I and Q, every sample of %s stays locked up to %.1f GHz, and %d of %d stay locked at the nominal maximum toggle rate of %.1f GHz (`tclsh benches/div_lock_search.tcl %s %s` at revision %s, whose report `make lock` keeps in %s)." \
+            $samples $samples [load_phrase $load] $cell $all_locked_ghz $locked_at_nominal $samples $nominal_ghz $cell [format %g $nominal_ghz] $revision $path]
     }
 }
 

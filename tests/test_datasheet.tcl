@@ -514,8 +514,9 @@ case datasheet_rate_and_lock_name_their_load {
     check {[string match "*with the L1 load budget on Y and Y_N, 2 pair bases on each wire*CLK and CLK_N of cml_div2_2 are 43.7 and 42.5 fF at tt*" $text]} $text
     set text [datasheet::rate_text latch [dict replace $rate bench toggle_latch_2]]
     check {[string match "*L0 load budget on Q and Q_N, 2 upper-pair bases*collectors on VCC*the latch reaches a lower toggle rate than with the budget.*" $text]} $text
-    set lock {samples 30 all_locked_ghz 46 locked_at_nominal 21 nominal_ghz 49 path report.txt load budget}
+    set lock {samples 30 all_locked_ghz 46 locked_at_nominal 21 nominal_ghz 49 path report.txt load budget revision 0123abcd}
     check {[string match "*draws them), with the load budget on I and Q, every sample of cml_div2_2 stays locked up to 46.0 GHz*" [datasheet::lock_text cml_div2_2 $lock]]}
+    check {[string match "*(`tclsh benches/div_lock_search.tcl cml_div2_2 49` at revision 0123abcd, whose report `make lock` keeps in report.txt)." [datasheet::lock_text cml_div2_2 $lock]]}
     raises {datasheet::lock_text cml_div2_2 [dict replace $lock load heavy]} "unknown load heavy"
     raises {datasheet::lock_text cml_div2_2 [dict remove $lock load]} "*load*"
 }
@@ -523,7 +524,7 @@ case datasheet_rate_and_lock_name_their_load {
 # the divider pages read the sensitivity runs that make sensitivity keeps
 case datasheet_sensitivity_from_the_kept_runs {
     set run [datasheet::sensitivity_run $root div_sensitivity_4]
-    set record [kept::read_record [file join $root doc sensitivity inputs.txt]]
+    set record [keep_sensitivity::read_record $root]
     check {[dict get $run kept] eq "doc/sensitivity/div_sensitivity_4"} [dict get $run kept]
     check {[dict get $run revision] eq [lindex $record 0]} [dict get $run revision]
     check {[dict get $run command] eq "tclsh benches/div_sensitivity.tcl cml_div2_4"} [dict get $run command]

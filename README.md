@@ -14,6 +14,7 @@ On a fresh machine with the tools below:
     make kit_psd  # the pSD that each layout adds inside an npn13G2 against the kit cell's own
     make test     # the ring tie, route and pSD checks, the unit tests (tclsh tests/run.tcl), then signoff run signoff/cml.toml
     make sensitivity  # the dividers' input sensitivity runs, kept in doc/sensitivity for their pages; CI leaves them out
+    make lock     # the dividers' mismatch searches, kept in doc/div_lock for their pages; CI leaves them out
 
 CI runs `.ci/run`, which installs what is missing, runs `make -j$(nproc) test` and prints signoff/pending.
 

@@ -477,6 +477,8 @@ The div_lock row holds cml_div2_4 locked at 58 GHz in each of 30 mismatch sample
 
 `benches/div_lock_search.tcl CELL NOMINAL_GHZ REPORT` runs the same samples outside signoff, for the divider pages. It writes each sample's header as signoff does (a test holds it to a header of a signoff sample run, byte for byte) and the netlist that signoff assembles for the bench, and runs the samples three at a time in folders of their own under build/div_lock/CELL. At the nominal fmax_in of the sweep it runs all 30 samples and counts the locked ones. It then bisects five times between nominal - 16 GHz, where every sample must lock, and the nominal, to the highest frequency at which all 30 lock, with a last step of 0.5 GHz. At each frequency below the nominal a sample that does not lock ends the frequency's runs. The bisection takes every sample to lock at every frequency below one at which it locks.
 
+CI does not run the searches. `make lock` runs both and then `benches/keep_lock.tcl`, which copies each report to doc/div_lock/CELL.txt and writes doc/div_lock/inputs.txt, a record of the same form as that of the sensitivity runs: the revision, and the SHA-1 of benches/div_lock_search.tcl, benches/div_lock.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl, char/config.tcl (which writes the corner lines of each sample's header) and the extracted netlist of each cell that the searches simulate. The keeper refuses a report that does not read back, that is not of its cell at tt on the cells of its bench, or whose search left a sample folder missing or with a netlist that is not the extracted netlists as they are now. The unit tests (tests/test_kept_lock.tcl) fail when an input has changed since the kept reports, when the record lacks an input or names one that the searches no longer read, and when a kept report is missing or does not read back as its cell's. The page build fails when a kept report's nominal is not the fmax_in of the divider's sweep in the same build. The shared part of both keepers is benches/lib/kept.tcl. The same tests run cml_div2_2 again on the extracted netlists: sample 1 must lock at the kept all_locked_ghz, and at the lowest frequency above it that the report gives short of all run, the samples of its last batch must hold as many unlocked as the report counts.
+
 ### Drive 4 projection
 
 `make div_project` (`benches/div_project.tcl`) projects cml_div2_4 from the extracted drive 2 netlists alone, as review E2 asked before any drive 4 layout existed, and runs the div_sweep search on the projection. cml_div2_4 is cml_div2_2 with a second Nx = 1 instance of every npn13G2 and a second instance of every rppd load and degeneration on the same nodes, and every wiring capacitor of the divider times k. cml_ef_4 is cml_ef_2 treated the same way with its wiring as extracted, and cml_bias_2 is as extracted. The deck is that of div_sweep on cml_div2_4 with the slice load, run by the bench script itself in one run folder under build/div_project/ for each corner and k, three at a time. The corner headers take their models, supply and temperature from the corners of `signoff/cml.limits.toml` and have the form that signoff writes. When fmax_in at tt still holds 58 GHz at the last k, three more searches run at tt at k = 2.5, 3.0 and 3.5. The factor at which fmax_in falls to 58 GHz is taken linear in 1/fmax_in between the two factors around it. The script writes doc/div_projection.txt and takes five to seven minutes on three cores, so CI does not run it.
@@ -615,7 +617,7 @@ Each item stands in signoff/pending, as a 'tool:' row with the project's own che
 
 ### Datasheets
 
-doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the sensitivity runs kept in doc/sensitivity, the mismatch report of div_lock_search, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
+doc/datasheets/ holds one page for each characterised cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty tables, the LEF, the [[cell]] tables of signoff/cml.toml, `signoff sim` runs of the swing, toggle, devices and divider benches, the sensitivity runs kept in doc/sensitivity, the mismatch reports of div_lock_search kept in doc/div_lock, and the kit's own Liberty of the nearest standard cell. `make` rebuilds the pages and the sensitivity plots into build/doc, and they are committed from there. CI rebuilds them but does not compare them with the committed pages.
 
 A page opens with its port table (pin, direction, level and capacitance at tt and slow, beside the kit cell's pin), then the measured table at tt and slow beside the kit cell, then any plot, and ends with the sources of every figure. The measured table holds the swing, supply current, delays and slews, the imbalance of each input pair, the wiring of the outputs, and the maximum toggle rate ("Toggle rates"). Each page explains the ratio of its toggle rate at slow to tt from the devices bench, and says whether it lies between the ratios that the load and the transit frequency give or outside them. The page of cml_div2_2 takes its input frequency from div_sweep_2, and that of cml_div2_4 from div_sweep (slice load) and div_sweep_4_budget (load budget). The follower, latch and divider pages define the load budget that their toggle rate holds for, the follower pages name the clock pins of the divider of their drive as a heavier load, and the divider pages name the load of their lock figures. The divider pages add the highest frequency at which all 30 mismatch samples stay locked and the count locked at the nominal rate, the lowest frequency that divides a 250 mV sine, and the sensitivity curve as a table and a plot. The pages of cml_latch_4 and cml_div2_4 hold the wiring of every net of each latch against its class in the drive 4 wiring table of doc/div_projection.txt, and name each net within the target, within the limit or over the limit.
 
