@@ -166,9 +166,9 @@ build/div_lock/cml_div2_4/report.txt: $(call divider_run,div_sweep) $(DIV_LOCK_T
 
 # both searches, kept in doc/div_lock with a record of their inputs, which the
 # unit tests hold to the checkout; the pages hold each report's nominal to
-# the sweep of the same build. The searches run 210 and 162 samples of about
-# half a minute each, three at a time, so CI leaves them out and the pages read
-# the kept reports
+# the sweep of the same build. At 4ba9172 the searches ran 162 and 210 samples
+# three at a time in 19 and 25 minutes, so CI leaves them out and the pages
+# read the kept reports
 lock: build/div_lock/cml_div2_2/report.txt build/div_lock/cml_div2_4/report.txt \
 		benches/keep_lock.tcl benches/lib/kept.tcl
 	tclsh benches/keep_lock.tcl

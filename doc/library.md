@@ -439,7 +439,7 @@ At 56226bb, before cml_ef_2 was drawn with balanced inputs and the drive 4 clock
 
 cml_div2_4 holds the 58 GHz of the specification at tt after extraction, and at slow as well, where the row is a stretch row. The drive 4 projection of the next section gave 81 GHz at tt and 61 GHz at slow with drive 2's wiring on every net, one search step from the drawn divider, whose outputs carry a little more than drive 2's wiring and whose inner nodes carry two to three times as much. cml_div2_2 meets the 29 GHz that it takes in the chain at both corners and misses 58 GHz at tt after extraction, which its stretch rows print in every run. On the schematic netlists div_sweep_2 gave 73.5 GHz at tt and 54 GHz at slow for cml_div2_2 (`signoff sim signoff/cml.toml div_sweep_2 --schematic`, recorded in the shared notes on divider speed), and div_selfosc gave 20.91 GHz and 16.94 GHz of self-oscillation (recorded with commit 15b0c32).
 
-Over the 30 mismatch samples of the div_lock row at tt, and on the input sensitivity curves, the benches give the figures below (`tclsh benches/div_lock_search.tcl` in `make` at 78a4767, whose searches took 513 s and 577 s with three samples at a time, and div_sensitivity_2 and div_sensitivity_4 in `make sensitivity` at 55f64b9, kept in doc/sensitivity). cml_div2_4 locks at 58 GHz in all 30 samples, which the div_lock row judges in every `signoff run`.
+Over the 30 mismatch samples of the div_lock row at tt, and on the input sensitivity curves, the benches give the figures below (`tclsh benches/div_lock_search.tcl` in `make lock` at 4ba9172, kept in doc/div_lock, and div_sensitivity_2 and div_sensitivity_4 in `make sensitivity` at 55f64b9, kept in doc/sensitivity). cml_div2_4 locks at 58 GHz in all 30 samples, which the div_lock row judges in every `signoff run`.
 
 | Divider | Samples locked at fmax_in | All 30 locked up to | Divides a 250 mV sine, tt | Divides a 250 mV sine, slow | Least amplitude on the grid, tt and slow |
 |---|---|---|---|---|---|
@@ -477,7 +477,7 @@ The div_lock row holds cml_div2_4 locked at 58 GHz in each of 30 mismatch sample
 
 `benches/div_lock_search.tcl CELL NOMINAL_GHZ REPORT` runs the same samples outside signoff, for the divider pages. It writes each sample's header as signoff does (a test holds it to a header of a signoff sample run, byte for byte) and the netlist that signoff assembles for the bench, and runs the samples three at a time in folders of their own under build/div_lock/CELL. At the nominal fmax_in of the sweep it runs all 30 samples and counts the locked ones. It then bisects five times between nominal - 16 GHz, where every sample must lock, and the nominal, to the highest frequency at which all 30 lock, with a last step of 0.5 GHz. At each frequency below the nominal a sample that does not lock ends the frequency's runs. The bisection takes every sample to lock at every frequency below one at which it locks.
 
-CI does not run the searches. `make lock` runs both and then `benches/keep_lock.tcl`, which copies each report to doc/div_lock/CELL.txt and writes doc/div_lock/inputs.txt, a record of the same form as that of the sensitivity runs: the revision, and the SHA-1 of benches/div_lock_search.tcl, benches/div_lock.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl, char/config.tcl (which writes the corner lines of each sample's header) and the extracted netlist of each cell that the searches simulate. The keeper refuses a report that does not read back, that is not of its cell at tt on the cells of its bench, or whose search left a sample folder missing or with a netlist that is not the extracted netlists as they are now. The unit tests (tests/test_kept_lock.tcl) fail when an input has changed since the kept reports, when the record lacks an input or names one that the searches no longer read, and when a kept report is missing or does not read back as its cell's. The page build fails when a kept report's nominal is not the fmax_in of the divider's sweep in the same build. The shared part of both keepers is benches/lib/kept.tcl. The same tests run cml_div2_2 again on the extracted netlists: sample 1 must lock at the kept all_locked_ghz, and at the lowest frequency above it that the report gives short of all run, the samples of its last batch must hold as many unlocked as the report counts.
+CI does not run the searches. `make lock` runs both and then `benches/keep_lock.tcl`, which copies each report to doc/div_lock/CELL.txt and writes doc/div_lock/inputs.txt, a record of the same form as that of the sensitivity runs: the revision, and the SHA-1 of benches/div_lock_search.tcl, benches/div_lock.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl, char/config.tcl (which writes the corner lines of each sample's header) and the extracted netlist of each cell that the searches simulate. The keeper refuses a report that does not read back, that is not of its cell at tt on the cells of its bench, or whose search left a sample folder missing or with a netlist that is not the extracted netlists as they are now. The unit tests (tests/test_kept_lock.tcl) fail when an input has changed since the kept reports, when the record lacks an input or names one that the searches no longer read, and when a kept report is missing or does not read back as its cell's. The page build fails when a kept report's nominal is not the fmax_in of the divider's sweep in the same build. The shared part of both keepers is benches/lib/kept.tcl. In `make lock` at 4ba9172 the searches of cml_div2_2 and cml_div2_4 ran 162 and 210 samples in 1111 s and 1477 s, three samples at a time, their first 20 minutes beside a CI run, and gave the same tallies at every frequency as the reports that the pages read before. The same tests run cml_div2_2 again on the extracted netlists: sample 1 must lock at the kept all_locked_ghz, and at the lowest frequency above it that the report gives short of all run, the samples of its last batch must hold as many unlocked as the report counts.
 
 ### Drive 4 projection
 

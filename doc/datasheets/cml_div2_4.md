@@ -108,7 +108,7 @@ The slice load is one extracted cml_ef_2 on each of I and Q, with its inputs on 
 
 At slow the divider's input frequency with the slice load reaches 76% of its tt figure (62.0 against 82.0 GHz). The devices bench (`tclsh benches/devices.tcl`) gives the causes at both corners. The bias makes the tail current follow 1/R of rppd, and its degeneration voltage falls with the supply (VCC of 3.135 against 3.3 V) and the temperature to 0.385 against 0.430 V, so a drive 2 tail carries 1.752 against 2.146 mA into a load of 165.2 against 151.7 ohm (rppd of 288.2 against 259.0 ohm per square), which makes 0.290 against 0.326 V of swing. The same capacitances are charged through that load, which alone would leave 92% of the tt speed, and the npn13G2 at the tail current has a transit frequency of 253 against 346 GHz, 73% of its tt figure, at the wcs HBT corner and 85 C. The measured 76% lies between the two, nearer the transit frequency's.
 
-Over 30 mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to 30, as the div_lock row of signoff draws them), with the slice load on I and Q, every sample of cml_div2_4 stays locked up to 77.5 GHz, and 10 of 30 stay locked at the nominal maximum toggle rate of 82.0 GHz (`tclsh benches/div_lock_search.tcl cml_div2_4 82`, build/div_lock/cml_div2_4/report.txt).
+Over 30 mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to 30, as the div_lock row of signoff draws them), with the slice load on I and Q, every sample of cml_div2_4 stays locked up to 77.5 GHz, and 10 of 30 stay locked at the nominal maximum toggle rate of 82.0 GHz (`tclsh benches/div_lock_search.tcl cml_div2_4 82` at revision 4ba9172b8fe6, whose report `make lock` keeps in doc/div_lock/cml_div2_4.txt).
 
 The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind 150 ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The div_sensitivity_4 bench (`tclsh benches/div_sensitivity.tcl cml_div2_4`, whose runs `make sensitivity` keeps in doc/sensitivity/div_sensitivity_4, at revision 55f64b924100) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from 3.22 GHz at tt and 3.29 GHz at slow up to 82.10 and 61.95 GHz, against a maximum toggle rate of 82.0 and 62.0 GHz in the sweep. Its least amplitude on the grid is 31 mV at 45.25 GHz at tt and 18 mV at 45.25 GHz at slow, where twice the self-oscillation frequency is 54.6 GHz at tt and 42.5 GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges.
 
