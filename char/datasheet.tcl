@@ -603,9 +603,8 @@ proc datasheet::format_ps {value} { format %.2f $value }
 proc datasheet::format_ff {value} { format %.1f $value }
 
 # the figures that a command bench printed at every corner of its signoff sim
-# run: {bench command figures {CORNER {NAME value ...}}}
-# the figures of a bench at each corner from its signoff sim run, or from the
-# runs that benches/keep_sensitivity.tcl kept in the folder kept
+# run, or of the runs that benches/keep_sensitivity.tcl kept in the folder
+# kept: {bench command figures {CORNER {NAME value ...}}}
 proc datasheet::sim_run {root bench names {kept ""}} {
     variable corners
     set command ""

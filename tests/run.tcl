@@ -37,6 +37,25 @@ proc write_file {path text} {
     return $path
 }
 
+proc append_file {path text} {
+    set channel [open $path a]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a root of its own for a keeper's cases: the signoff files, the given inputs
+# and a copy of the kept folder under doc/
+proc kept_copy {name inputs kept} {
+    set dir [fresh_dir $name]
+    foreach path [list signoff/cml.toml signoff/cml.limits.toml {*}$inputs] {
+        file mkdir [file join $dir [file dirname $path]]
+        file copy -force [file join $::root $path] [file join $dir $path]
+    }
+    file mkdir [file join $dir doc]
+    file copy -force $kept [file join $dir doc]
+    return $dir
+}
+
 # corner header of the typical models at the em and headroom supply
 proc tt_header {dir} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]

@@ -9,14 +9,7 @@ case kept_lock_stands_for_the_checkout {
 # a root of its own with the files that the record names and the kept
 # reports, for the cases that change one of them
 proc kept_lock_root {name} {
-    set dir [fresh_dir kept_lock_$name]
-    foreach path [list signoff/cml.toml signoff/cml.limits.toml {*}[keep_lock::inputs $::root]] {
-        file mkdir [file join $dir [file dirname $path]]
-        file copy -force [file join $::root $path] [file join $dir $path]
-    }
-    file mkdir [file join $dir doc]
-    file copy -force [keep_lock::folder $::root] [file join $dir doc]
-    return $dir
+    kept_copy kept_lock_$name [keep_lock::inputs $::root] [keep_lock::folder $::root]
 }
 
 case kept_lock_copy_stands {
@@ -27,9 +20,7 @@ case kept_lock_copy_stands {
 case kept_lock_changed_inputs {
     foreach path {benches/div_lock.tcl char/config.tcl build/extracted/cml_div2_2.spice} {
         set dir [kept_lock_root changed_[file rootname [file tail $path]]]
-        set channel [open [file join $dir $path] a]
-        puts $channel ""
-        close $channel
+        append_file [file join $dir $path] "\n"
         set found [keep_lock::differences $dir]
         check {$found eq [list "$path: changed since the kept runs"]} $found
     }
@@ -104,9 +95,7 @@ case kept_lock_keep_refuses_a_search {
     raises {keep_lock::keep $dir "a case"} "the search of cml_div2_4 left no folder of sample 30"
     file rename $sample.moved $sample
 
-    set channel [open [file join $dir build extracted cml_ef_4.spice] a]
-    puts $channel "* one more line"
-    close $channel
+    append_file [file join $dir build extracted cml_ef_4.spice] "* one more line\n"
     raises {keep_lock::keep $dir "a case"} "the search of cml_div2_4 did not simulate the extracted netlists as they are now in tt_sample_*"
     check {[ngspice::slurp $record] eq $before}
 }

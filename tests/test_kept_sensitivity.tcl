@@ -12,20 +12,7 @@ case kept_runs_stand_for_the_checkout {
 # a root of its own with the files that the record and the runs name, and
 # the kept runs, for the cases that change one of them
 proc kept_root {name} {
-    set dir [fresh_dir kept_$name]
-    foreach path [list signoff/cml.toml signoff/cml.limits.toml {*}[keep_sensitivity::inputs $::root]] {
-        file mkdir [file join $dir [file dirname $path]]
-        file copy -force [file join $::root $path] [file join $dir $path]
-    }
-    file mkdir [file join $dir doc]
-    file copy -force [keep_sensitivity::folder $::root] [file join $dir doc]
-    return $dir
-}
-
-proc kept_append {path text} {
-    set channel [open $path a]
-    puts -nonewline $channel $text
-    close $channel
+    kept_copy kept_$name [keep_sensitivity::inputs $::root] [keep_sensitivity::folder $::root]
 }
 
 proc kept_record {dir lines} {
@@ -40,7 +27,7 @@ case kept_copy_stands {
 case kept_changed_inputs {
     foreach path {build/extracted/cml_div2_4.spice build/extracted/cml_bias_2.spice benches/lib/divider.tcl} {
         set dir [kept_root changed_[file rootname [file tail $path]]]
-        kept_append [file join $dir $path] " "
+        append_file [file join $dir $path] " "
         set found [keep_sensitivity::differences $dir]
         check {$found eq [list "$path: changed since the kept runs"]} $found
     }
@@ -173,7 +160,7 @@ case kept_keep_refuses_a_run {
     raises {keep_sensitivity::keep $dir "a case"} "the run of div_sensitivity_4 at slow prints no highest_ghz"
     write_file $log $text
 
-    kept_append [file join $dir build extracted cml_ef_2.spice] "* one more line\n"
+    append_file [file join $dir build extracted cml_ef_2.spice] "* one more line\n"
     raises {keep_sensitivity::keep $dir "a case"} "the run of div_sensitivity_2 at tt did not simulate build/extracted/cml_ef_2.spice as it is now"
     check {[ngspice::slurp $record] eq $before}
 }
