@@ -2,9 +2,11 @@
 # pages and their plots, with a record of the inputs that the runs depend on:
 # the bench's scripts and the extracted netlist of each cell of the bench. The
 # corner of each run is kept in its header.spice and its command in
-# command.txt. `make sensitivity` runs both benches with signoff sim and then
-# this script; the unit tests hold the record to the checkout, so a kept run
-# whose inputs have changed fails them until `make sensitivity` runs again.
+# command.txt. The kept files are the run's own, with the checkout's path
+# written as . and the kit's as $PDK_ROOT. `make sensitivity` runs both
+# benches with signoff sim and then this script; the unit tests hold the
+# record to the checkout, so a kept run whose inputs have changed fails them
+# until `make sensitivity` runs again.
 source [file join [file dirname [file normalize [info script]]] lib kept.tcl]
 
 namespace eval keep_sensitivity {
@@ -36,6 +38,16 @@ proc keep_sensitivity::run_folder {root bench corner} {
     return [file join $root build signoff cml.sim.$bench spec $bench $corner]
 }
 
+# the models of the kit as a kept header names them
+proc keep_sensitivity::models {} {
+    return {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
+}
+
+# a run's text with the paths of this machine written as the kept files hold them
+proc keep_sensitivity::portable {root text} {
+    return [string map [list [file normalize $root] . $::env(PDK_ROOT) {$PDK_ROOT}] $text]
+}
+
 # paths below the root of every input of the runs, the scripts first and
 # then each cell's extracted netlist in the order of the benches' cells
 proc keep_sensitivity::inputs {root} {
@@ -60,7 +72,7 @@ proc keep_sensitivity::differences {root} {
     variable benches
     lassign [read_record $root] revision digests
     set found [kept::input_differences $root $digests [inputs $root]]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [models]
     dict for {corner table} [kept::corners $root] {
         set header [join [config::header $table $models] \n]
         foreach bench $benches {
@@ -124,7 +136,9 @@ proc keep_sensitivity::keep {root {revision ""}} {
             set run [run_folder $root $bench $corner]
             file mkdir [folder $root $bench $corner]
             foreach {name kept} $files {
-                file copy [file join $run $name] [file join [folder $root $bench $corner] $kept]
+                set channel [open [file join [folder $root $bench $corner] $kept] w]
+                puts -nonewline $channel [portable $root [ngspice::slurp [file join $run $name]]]
+                close $channel
             }
         }
     }

@@ -90,6 +90,9 @@ case kept_corner_and_command {
     write_file $header [string map {"* slow" "* tt"} $text]
     set found [keep_sensitivity::differences $dir]
     check {$found eq [list "div_sensitivity_2 slow: the kept run's header.spice is not that of the corner"]} $found
+    write_file $header [string map [list {$PDK_ROOT} /opt/nokit] $text]
+    set found [keep_sensitivity::differences $dir]
+    check {$found eq [list "div_sensitivity_2 slow: the kept run's header.spice is not that of the corner"]} $found
     write_file $header $text
 
     set command [file join [keep_sensitivity::folder $dir div_sensitivity_4 tt] command.txt]
@@ -113,8 +116,13 @@ proc kept_runs {dir} {
         foreach corner {tt slow} {
             set run [keep_sensitivity::run_folder $dir $bench $corner]
             file mkdir $run
+            # the paths of this machine, as signoff writes them
             foreach {name kept} $keep_sensitivity::files {
-                file copy -force [file join [keep_sensitivity::folder $dir $bench $corner] $kept] [file join $run $name]
+                set text [ngspice::slurp [file join [keep_sensitivity::folder $dir $bench $corner] $kept]]
+                set channel [open [file join $run $name] w]
+                puts -nonewline $channel [string map [list {$PDK_ROOT} $::env(PDK_ROOT) "cd . " "cd $dir " \
+                    " ./build/" " $dir/build/"] $text]
+                close $channel
             }
             set text "* The cells of bench $bench\n"
             foreach cell $cells {
