@@ -93,6 +93,10 @@ proc keep_lock::keep {root {revision ""}} {
     variable generator
     variable cells
     variable record
+    # the checkout as it is before this writes its own tracked files
+    if {$revision eq ""} {
+        set revision [config::revision $root]
+    }
     foreach cell $cells {
         set run [run_report $root $cell]
         read_report $root $cell $run
@@ -112,9 +116,6 @@ proc keep_lock::keep {root {revision ""}} {
     file mkdir [folder $root]
     foreach cell $cells {
         file copy -force [run_report $root $cell] [report $root $cell]
-    }
-    if {$revision eq ""} {
-        set revision [config::revision $root]
     }
     kept::write [file join [folder $root] $record] [kept::record_text $root $generator $revision \
         "from the reports of benches/div_lock_search.tcl for [join $cells { and }] (make lock)" [inputs $root]]

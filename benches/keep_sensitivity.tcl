@@ -103,6 +103,10 @@ proc keep_sensitivity::keep {root {revision ""}} {
     variable files
     variable figures
     variable record
+    # the checkout as it is before this writes its own tracked files
+    if {$revision eq ""} {
+        set revision [config::revision $root]
+    }
     set corners [dict keys [kept::corners $root]]
     foreach bench $benches {
         set cells [dict get [kept::bench_table $root $bench] cell]
@@ -141,9 +145,6 @@ proc keep_sensitivity::keep {root {revision ""}} {
                 close $channel
             }
         }
-    }
-    if {$revision eq ""} {
-        set revision [config::revision $root]
     }
     kept::write [file join [folder $root] $record] [kept::record_text $root $generator $revision \
         "from the runs of signoff sim for [join $benches { and }] (make sensitivity)" [inputs $root]]
