@@ -203,8 +203,8 @@ case kept_point_against_a_second_simulation {
     check {[dict get $found bound] eq "found" && abs([lindex $point 1] - $least) < 0.01 && $below ne ""} "$found $point"
 
     set dir [fresh_dir kept_point]
-    set header [file join $dir header.spice]
-    file copy [file join $kept header.spice] $header
+    set header [write_file [file join $dir header.spice] \
+        [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [ngspice::slurp [file join $kept header.spice]]]]
     set text ""
     foreach cell {cml_bias_2 cml_ef_2 cml_div2_2} {
         append text [ngspice::slurp [file join $root build extracted $cell.spice]] \n

@@ -463,9 +463,9 @@ div_sensitivity (`benches/div_sensitivity.tcl`) finds the least amplitude of the
 
 The bench prints lowest_ghz, highest_ghz and least_mv_min, writes the curve to div_sensitivity.csv and every point of every search to div_sensitivity_points.csv, and keeps each search's decks, logs and traces in a child folder of its run folder.
 
-Its children ran for 111 minutes in all in `make sensitivity` at 55f64b9 (17 and 18 minutes at tt and slow for div_sensitivity_2, 24 and 52 minutes for div_sensitivity_4), and in CI beside the other runs of `make test` the slow corner of div_sensitivity_4 ran past the 30 minutes that signoff/cml.toml gives it, so CI does not run them. `make sensitivity` runs both benches with `signoff sim` at both corners and then `benches/keep_sensitivity.tcl`, which copies each run's output (as output.txt), command (command.txt), corner header, curve and points into doc/sensitivity/BENCH/CORNER and writes doc/sensitivity/inputs.txt. That record names the revision and holds the SHA-1 of each input of the runs: benches/div_sensitivity.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl and the extracted netlist of each cell of the benches. The keeper refuses a run that lacks a file or a figure, or whose netlist is not the extracted netlist as it is now. The unit tests (tests/test_kept_sensitivity.tcl) fail when an input has changed since the kept runs, when the record lacks an input or names one that the benches no longer read, when a kept header is not that of its corner in signoff/cml.limits.toml, and when a kept command is not the bench's command in signoff/cml.toml. A change to the dividers' layouts or to the benches therefore fails CI until `make sensitivity` runs again and its runs are committed. The record does not cover the kit's model files or signoff itself. The same tests simulate one point of the kept cml_div2_2 curve at tt again on the extracted netlists, 11.31 GHz at its least amplitude and at the last amplitude below it that the search ran, and require the first to lock and the second not to.
+Its children ran for 111 minutes in all in `make sensitivity` at 55f64b9 (17 and 18 minutes at tt and slow for div_sensitivity_2, 24 and 52 minutes for div_sensitivity_4), and in CI beside the other runs of `make test` the slow corner of div_sensitivity_4 ran past the 30 minutes that signoff/cml.toml gives it, so CI does not run them. `make sensitivity` runs both benches with `signoff sim` at both corners and then `benches/keep_sensitivity.tcl`, which copies each run's output (as output.txt), command (command.txt), corner header, curve and points into doc/sensitivity/BENCH/CORNER, with the checkout's path written as . and the kit's as $PDK_ROOT, and writes doc/sensitivity/inputs.txt. That record names the revision and holds the SHA-1 of each input of the runs: benches/div_sensitivity.tcl, benches/lib/divider.tcl, benches/lib/ngspice.tcl and the extracted netlist of each cell of the benches. The keeper refuses a run that lacks a file or a figure, or whose netlist is not the extracted netlist as it is now. The unit tests (tests/test_kept_sensitivity.tcl) fail when an input has changed since the kept runs, when the record lacks an input or names one that the benches no longer read, when a kept header is not that of its corner in signoff/cml.limits.toml, and when a kept command is not the bench's command in signoff/cml.toml. A change to the dividers' layouts or to the benches therefore fails CI until `make sensitivity` runs again and its runs are committed. The record does not cover the kit's model files or signoff itself. The same tests simulate one point of the kept cml_div2_2 curve at tt again on the extracted netlists, 11.31 GHz at its least amplitude and at the last amplitude below it that the search ran, and require the first to lock and the second not to.
 
-`make sensitivity` at 55f64b9 took 30 minutes on eight cores, with the four corners side by side and two children each. The slow corner of div_sensitivity_4 took longest, 29.7 minutes, of which the last 13 ran beside a CI run. That is within a minute of the 30 minutes that signoff/cml.toml gives each corner of the bench, so `make sensitivity` wants the machine to itself. Every curve and every point of its searches is the same as in the runs from which the pages were written before (`make` in the working tree of 2d1961b).
+`make sensitivity` at 55f64b9 took 30 minutes on eight cores, with the four corners side by side and two children each. The slow corner of div_sensitivity_4 took longest, 29.7 minutes, of which the last 13 ran beside a CI run. That is within a minute of the 30 minutes that signoff/cml.toml gives each corner of the bench, so `make sensitivity` wants the machine to itself. Every curve and every point of its searches is the same as in the runs from which the pages were written before (`make` in the working tree of 2d1961b). The kept files were written again from the same runs by `tclsh benches/keep_sensitivity.tcl` at e9533fb, when the keeper began to write the paths as above; the record's inputs did not change, and the keeper found the runs on the extracted netlists as they are.
 
 `make` draws each divider's curve at tt and slow from the kept runs with `benches/plot_sensitivity.tcl`, which writes a gnuplot script and an SVG beside it, and the divider pages show it.
 

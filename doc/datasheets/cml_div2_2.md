@@ -91,7 +91,7 @@ At slow the divider's input frequency reaches 76% of its tt figure (37.0 against
 
 Over 30 mismatch samples at tt (the kit's _mismatch model sections with seeds 1 to 30, as the div_lock row of signoff draws them), with the load budget on I and Q, every sample of cml_div2_2 stays locked up to 46.0 GHz, and 21 of 30 stay locked at the nominal maximum toggle rate of 49.0 GHz (`tclsh benches/div_lock_search.tcl cml_div2_2 49` at revision 4ba9172b8fe6, whose report `make lock` keeps in doc/div_lock/cml_div2_2.txt).
 
-The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind 150 ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The div_sensitivity_2 bench (`tclsh benches/div_sensitivity.tcl cml_div2_2`, whose runs `make sensitivity` keeps in doc/sensitivity/div_sensitivity_2, at revision 55f64b924100) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from 1.54 GHz at tt and 1.72 GHz at slow up to 48.82 and 37.24 GHz, against a maximum toggle rate of 49.0 and 37.0 GHz in the sweep. Its least amplitude on the grid is 20 mV at 22.63 GHz at tt and at most 4 mV at 22.63 GHz at slow, where twice the self-oscillation frequency is 27.0 GHz at tt and 22.9 GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges.
+The input sensitivity is the least amplitude of the sine source, peak to peak on each wire behind 150 ohm at the follower's input, at which the divider stays locked by the sweep's point judgement. The div_sensitivity_2 bench (`tclsh benches/div_sensitivity.tcl cml_div2_2`, whose runs `make sensitivity` keeps in doc/sensitivity/div_sensitivity_2, at revision e9533fb05cb3) finds it on a grid of two frequencies per octave from 1 GHz, each by six halvings on a log scale between 4 and 512 mV (a last step of a factor of 1.08, so the threshold lies between the figure over 1.08 and the figure), up to the first frequency past the curve's low point that needs more than 250 mV. It then finds the two frequencies at which the curve crosses 250 mV by five halvings in frequency on a log scale. The divider divides a 250 mV sine from 1.54 GHz at tt and 1.72 GHz at slow up to 48.82 and 37.24 GHz, against a maximum toggle rate of 49.0 and 37.0 GHz in the sweep. Its least amplitude on the grid is 20 mV at 22.63 GHz at tt and at most 4 mV at 22.63 GHz at slow, where twice the self-oscillation frequency is 27.0 GHz at tt and 22.9 GHz at slow. The dip around that frequency is narrower than the grid's half octave, so the least figure depends on how near a grid point falls to it. Below the lowest frequency a sine moves too slowly through the clock pair's switching range, and the divider counts extra edges, so a slower clock must have square edges.
 
 The phase of Q against I is the mean time from a rising crossing of I against I_N to the one rising crossing of Q against Q_N within half an output period of it, over the 64 judged input periods of the highest locked point of a sweep, and it is negative where Q crosses first. Q leads I by 10.25 ps (90.4 degrees) at an input of 49.0 GHz in the tt run of div_sweep_2 (`tclsh benches/div_sweep.tcl cml_div2_2`), and Q leads I by 13.57 ps (90.4 degrees) at an input of 37.0 GHz in its slow run.
 
