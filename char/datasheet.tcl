@@ -614,8 +614,8 @@ proc datasheet::sim_run {root bench names {kept ""}} {
             set path [file join $root build signoff cml.sim.$bench spec $bench $corner command.log]
             set this [config::run_command $path.cmd]
         } else {
-            set path [file join $kept $corner output.txt]
-            set this [config::run_command [file join $kept $corner command.txt]]
+            set path [file join $kept $corner [dict get $keep_sensitivity::files command.log]]
+            set this [config::run_command [file join $kept $corner [dict get $keep_sensitivity::files command.log.cmd]]]
         }
         if {$command ne "" && $command ne $this} {
             error "the runs of $bench differ between corners: $command against $this"
